@@ -1,0 +1,41 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOGS := build/logs
+
+.NOTPARALLEL:
+.PHONY: setup test sim check plots
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# pytest exits 5 when it collects nothing, which fails this target too
+test:
+	$(PYTHON) -m pytest -q
+
+sim:
+	signoff sim signoff/pll.toml loop --corner tt
+
+# Every configuration must end in SIGNOFF PASS or SIGNOFF OPEN with exit 0
+check: setup test
+	@if [ -z "$(CONFIGS)" ]; then echo "check: no configuration in signoff/ besides limits files"; exit 1; fi
+	@mkdir -p $(LOGS)
+	@failed=0; \
+	for config in $(CONFIGS); do \
+	  log=$(LOGS)/$$(basename $$config .toml).log; \
+	  echo "== signoff run $$config (full log in $$log)"; \
+	  status=0; signoff run $$config > $$log 2>&1 < /dev/null || status=$$?; \
+	  tail -n 40 $$log; \
+	  verdict=$$(grep -v '^[[:space:]]*$$' $$log | tail -n 1 | sed 's/[[:space:]]*$$//'); \
+	  if [ $$status -ne 0 ]; then \
+	    echo "check: signoff run $$config exited with $$status"; failed=1; \
+	  elif [ "$$verdict" != "SIGNOFF PASS" ] && [ "$$verdict" != "SIGNOFF OPEN" ]; then \
+	    echo "check: signoff run $$config ended with '$$verdict'"; failed=1; \
+	  fi; \
+	done; \
+	echo "== pending rows (signoff/pending)"; \
+	if [ -f signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \
+	exit $$failed
+
+plots:
+	$(PYTHON) doc/plots.py

@@ -1,0 +1,203 @@
+"""Timing, spectral and power figures from simulated waveforms and edge times."""
+
+import math
+
+import numpy as np
+
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape:
+        raise ValueError(f"time and signal must be 1-D of one length, got {t.shape} and {v.shape}")
+    if t.size < 2:
+        raise ValueError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds non-finite values")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time must not decrease")
+    return t, v
+
+
+def _edges(edges, what):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0:
+        raise ValueError(f"{what} must be a non-empty 1-D list of times")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{what} holds non-finite times")
+    if np.any(np.diff(edges) < 0):
+        raise ValueError(f"{what} must be in time order")
+    return edges
+
+
+def _wrap(x, period):
+    """Into (-period/2, period/2]."""
+    return period / 2 - np.mod(period / 2 - np.asarray(x, dtype=float), period)
+
+
+def crossings(t, v, level, edge="rise"):
+    t, v = _waveform(t, v)
+    if edge not in ("rise", "fall", "both"):
+        raise ValueError(f"edge must be 'rise', 'fall' or 'both', not {edge!r}")
+
+    # A sample at the level counts as above, so every crossing is found once
+    above = v >= level
+    change = np.flatnonzero(above[1:] != above[:-1])
+    if edge == "rise":
+        change = change[above[change + 1]]
+    elif edge == "fall":
+        change = change[~above[change + 1]]
+
+    t0, t1 = t[change], t[change + 1]
+    v0, v1 = v[change], v[change + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(t, v, level, cycles=None):
+    rises = crossings(t, v, level, "rise")
+    if cycles is not None:
+        if cycles < 1:
+            raise ValueError("cycles must be at least 1")
+        if rises.size < cycles + 1:
+            raise ValueError(f"{cycles} cycles asked for, {max(rises.size - 1, 0)} found")
+        rises = rises[-(cycles + 1):]
+    if rises.size < 2:
+        raise ValueError("fewer than two rising crossings")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Feedback edge minus the nearest one to each reference edge (ties go to the earlier)."""
+    ref = _edges(ref_edges, "reference edges")
+    fb = _edges(fb_edges, "feedback edges")
+    after = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
+    before = np.clip(after - 1, 0, fb.size - 1)
+    nearest = np.where(np.abs(fb[before] - ref) <= np.abs(fb[after] - ref), fb[before], fb[after])
+    return nearest - ref
+
+
+def settle_index(errors, tolerance, hold):
+    """Start of the first run of at least `hold` errors within tolerance, or None."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0:
+        raise ValueError("errors must be a non-empty 1-D list")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("errors hold non-finite values")
+    if tolerance < 0:
+        raise ValueError("tolerance must not be negative")
+    if int(hold) != hold or hold < 1:
+        raise ValueError("hold must be a whole number of cycles, at least 1")
+
+    run = 0
+    for index, inside in enumerate(np.abs(errors) <= tolerance):
+        run = run + 1 if inside else 0
+        if run == hold:
+            return index - hold + 1
+    return None
+
+
+def spur_dbc(edge_times, f_out, f_ref):
+    """Reference sideband in dBc of a clock at f_out, from its edge times.
+
+    The edges are fitted by least squares to a grid plus a tone at f_ref over the last whole
+    reference periods. Fitting the tone with the grid keeps the grid's slope from absorbing
+    part of it over a short window. The tone's peak phase deviation beta (radians) gives a
+    sideband of 20 log10(beta / 2).
+    """
+    edges = _edges(edge_times, "edge times")
+    if not (f_out > 0 and f_ref > 0):
+        raise ValueError("frequencies must be positive")
+    if f_ref >= f_out / 2:
+        raise ValueError("f_ref must be below half of f_out")
+    period = 1 / f_out
+
+    # Cycle index of each edge, so a missing edge leaves a gap
+    steps = np.rint(np.diff(edges) / period)
+    if np.any(steps < 1):
+        raise ValueError("edges closer than half a period")
+    cycle = np.concatenate(([0.0], np.cumsum(steps)))
+
+    # Last whole reference periods
+    per_ref = f_out / f_ref
+    whole = math.floor((cycle[-1] + 1) / per_ref)
+    if whole < 1:
+        raise ValueError("edges span less than one reference period")
+    keep = cycle > cycle[-1] - round(whole * per_ref)
+    cycle, edges = cycle[keep], edges[keep]
+    if edges.size < 5:
+        raise ValueError("too few edges for the fit")
+
+    grid_period = np.polyfit(cycle, edges, 1)[0]
+    angle = 2 * np.pi * f_ref * grid_period * cycle
+    basis = np.column_stack((np.ones_like(cycle), cycle - cycle.mean(), np.cos(angle), np.sin(angle)))
+    origin = edges[0]
+    solution, *_ = np.linalg.lstsq(basis, edges - origin, rcond=None)
+    beta = 2 * np.pi * f_out * math.hypot(solution[2], solution[3])
+    with np.errstate(divide="ignore"):
+        return float(20 * np.log10(beta / 2))
+
+
+def static_phase_error(ref_edges, out_edges, period):
+    """Mean of each output edge less its nearest reference edge, wrapped into (-T/2, T/2].
+
+    The offsets are unwrapped about their circular mean first, so a phase near T/2 that jitters
+    across the wrap point still averages correctly.
+    """
+    ref = _edges(ref_edges, "reference edges")
+    out = _edges(out_edges, "output edges")
+    if not period > 0:
+        raise ValueError("period must be positive")
+
+    offsets = -phase_errors(out, ref)
+    circular = np.angle(np.mean(np.exp(2j * np.pi * offsets / period))) * period / (2 * np.pi)
+    mean = circular + np.mean(_wrap(offsets - circular, period))
+    return float(_wrap(mean, period))
+
+
+def code_steps(delays, period, count=128):
+    """Delay steps for each code to the next and from the last back to code 0 one period later.
+
+    Steps are wrapped into (-T/2, T/2], so delays measured modulo the period give the same steps.
+    Returns the steps in seconds and how many of them are positive.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size != count:
+        raise ValueError(f"expected {count} delays, got {delays.size}")
+    if not np.all(np.isfinite(delays)):
+        raise ValueError("delays hold non-finite values")
+    if not period > 0:
+        raise ValueError("period must be positive")
+
+    steps = _wrap(np.diff(np.append(delays, delays[0] + period)), period)
+    return [float(step) for step in steps], int(np.count_nonzero(steps > 0))
+
+
+def min_pulse(t, v, level):
+    times = crossings(t, v, level, "both")
+    if times.size < 2:
+        raise ValueError("fewer than two crossings, so no whole pulse")
+    return float(np.min(np.diff(times)))
+
+
+def average_power(t, i, vdd, t0, t1):
+    """Mean of vdd * i over [t0, t1], trapezoidal over uneven time steps.
+
+    Pass the current drawn from the supply (minus ngspice's i(vdd) source current); a negative
+    mean is refused because it almost always means the wrong sign.
+    """
+    t, i = _waveform(t, i)
+    vdd = np.broadcast_to(np.asarray(vdd, dtype=float), t.shape)
+    if not np.all(np.isfinite(vdd)):
+        raise ValueError("vdd holds non-finite values")
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise ValueError(f"window [{t0}, {t1}] is not inside the waveform [{t[0]}, {t[-1]}]")
+
+    power = vdd * i
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, power)], power[inside], [np.interp(t1, t, power)]))
+    energy = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
+    mean = energy / (t1 - t0)
+    if mean < 0:
+        raise ValueError(f"mean power {mean:.4g} W is negative; pass the current drawn from the supply")
+    return float(mean)

@@ -1,0 +1,324 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+T_OUT = 2e-9
+F_OUT = 500e6
+F_REF = 50e6
+
+
+def square(high_times, low_times, start=1e-9, step=1e-12, edge=20e-12, vdd=1.8):
+    """Piecewise-linear clock with the given high and low times, repeated in turn."""
+    corners_t, corners_v = [0.0], [0.0]
+    now = start
+    for high, low in zip(high_times, low_times):
+        corners_t += [now, now + edge, now + high, now + high + edge]
+        corners_v += [0.0, vdd, vdd, 0.0]
+        now += high + low
+    corners_t.append(now + 1e-9)
+    corners_v.append(0.0)
+    t = np.arange(0.0, corners_t[-1], step)
+    return t, np.interp(t, corners_t, corners_v)
+
+
+# crossings
+
+def test_crossings_interpolate_between_coarse_samples():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert measure.crossings(t, v, 0.25, "rise") == pytest.approx([0.25])
+    assert measure.crossings(t, v, 0.25, "fall") == pytest.approx([2.75])
+    assert measure.crossings(t, v, 0.25, "both") == pytest.approx([0.25, 2.75])
+
+
+def test_crossings_keep_rise_and_fall_apart():
+    t, v = square([0.3e-9, 0.5e-9], [0.7e-9, 0.5e-9])
+    rises = measure.crossings(t, v, 0.9, "rise")
+    falls = measure.crossings(t, v, 0.9, "fall")
+    assert rises == pytest.approx([1.01e-9, 2.01e-9], abs=1e-15)
+    assert falls == pytest.approx([1.31e-9, 2.51e-9], abs=1e-15)
+
+
+def test_crossing_on_a_sample_counts_once():
+    t = np.arange(6.0)
+    v = np.array([0.0, 0.5, 1.0, 0.5, 0.0, 0.5])
+    assert measure.crossings(t, v, 0.5, "rise") == pytest.approx([1.0, 5.0])
+    assert measure.crossings(t, v, 0.5, "fall") == pytest.approx([3.0])
+
+
+@pytest.mark.parametrize(
+    "t, v, edge",
+    [
+        ([0.0, 1.0, 2.0], [0.0, 1.0], "rise"),
+        ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], "rise"),
+        ([0.0, 1.0, 2.0], [0.0, np.nan, 0.0], "rise"),
+        ([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], "up"),
+        ([0.0], [0.0], "rise"),
+    ],
+)
+def test_crossings_refuse_bad_input(t, v, edge):
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.5, edge)
+
+
+# frequency
+
+def test_frequency_of_a_coarse_sine():
+    t = np.linspace(0, 40e-9, 2001)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * F_OUT * t + 0.4)
+    assert measure.frequency(t, v, 0.9) == pytest.approx(F_OUT, rel=1e-6)
+
+
+def test_frequency_uses_the_last_cycles():
+    t = np.linspace(0, 40e-9, 40001)
+    f = np.where(t < 20e-9, 400e6, 600e6)
+    phase = np.concatenate(([0.0], np.cumsum(2 * np.pi * f[:-1] * np.diff(t))))
+    v = np.sin(phase + 0.1)
+    assert measure.frequency(t, v, 0.0, cycles=5) == pytest.approx(600e6, rel=1e-4)
+    assert measure.frequency(t, v, 0.0) < 560e6
+
+
+def test_frequency_refuses_too_few_cycles():
+    t = np.linspace(0, 4e-9, 401)
+    v = np.sin(2 * np.pi * F_OUT * t + 0.1)
+    with pytest.raises(ValueError):
+        measure.frequency(t, v, 0.0, cycles=5)
+    with pytest.raises(ValueError):
+        measure.frequency(t, np.zeros_like(t), 0.5)
+
+
+# phase errors
+
+def test_phase_error_is_positive_when_feedback_lags():
+    ref = np.arange(5) * 20e-9
+    fb = ref + np.array([1e-9, 1e-9, -2e-9, 0.5e-9, 0.0])
+    assert measure.phase_errors(ref, fb) == pytest.approx([1e-9, 1e-9, -2e-9, 0.5e-9, 0.0], abs=1e-18)
+
+
+def test_phase_error_pairs_the_nearest_feedback_edge():
+    ref = np.array([20e-9, 40e-9, 60e-9])
+    fb = np.array([5e-9, 19e-9, 23e-9, 42.5e-9, 57e-9, 61e-9, 80e-9])
+    assert measure.phase_errors(ref, fb) == pytest.approx([-1e-9, 2.5e-9, 1e-9], abs=1e-18)
+
+
+@pytest.mark.parametrize("ref, fb", [([], [1.0]), ([1.0], []), ([2.0, 1.0], [1.0]), ([1.0], [np.nan])])
+def test_phase_error_refuses_bad_edges(ref, fb):
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, fb)
+
+
+# settling
+
+def test_settle_index_finds_the_first_long_enough_run():
+    errors = [5, -4, 0.5, 3, -0.5, 0.2, -1.0, 0.1, 2]
+    assert measure.settle_index(errors, 1.0, 3) == 4
+    assert measure.settle_index(errors, 1.0, 1) == 2
+    assert measure.settle_index(errors, 1.0, 5) is None
+    assert measure.settle_index(np.negative(errors), 1.0, 3) == 4
+
+
+def test_settle_index_tolerance_is_inclusive():
+    assert measure.settle_index([2.0, 1.0, -1.0], 1.0, 2) == 1
+
+
+@pytest.mark.parametrize("errors, tolerance, hold", [([], 1, 1), ([1.0], -1, 1), ([1.0], 1, 0), ([1.0], 1, 1.5), ([np.nan], 1, 1)])
+def test_settle_index_refuses_bad_input(errors, tolerance, hold):
+    with pytest.raises(ValueError):
+        measure.settle_index(errors, tolerance, hold)
+
+
+# reference spur
+
+def clock_edges(cycles, beta, f_ref=F_REF, start=1.3e-9, period=T_OUT, extra=None):
+    k = np.arange(cycles)
+    deviation = beta / (2 * np.pi * F_OUT) * np.sin(2 * np.pi * f_ref * k * period + 0.7)
+    if extra is not None:
+        deviation = deviation + extra(k)
+    return start + k * period + deviation
+
+
+@pytest.mark.parametrize("beta", [0.01, 0.02, 0.001])
+def test_spur_of_a_known_tone(beta):
+    expected = 20 * np.log10(beta / 2)
+    assert measure.spur_dbc(clock_edges(1000, beta), F_OUT, F_REF) == pytest.approx(expected, abs=0.01)
+
+
+def test_spur_over_a_short_window_and_a_frequency_offset():
+    edges = clock_edges(25, 0.01, period=T_OUT * (1 + 1e-4))
+    assert measure.spur_dbc(edges, F_OUT, F_REF) == pytest.approx(-46.02, abs=0.02)
+
+
+def test_spur_ignores_harmonics_and_drift():
+    def harmonic_and_drift(k):
+        return 3e-12 * np.cos(2 * np.pi * 2 * F_REF * k * T_OUT) + 1e-15 * k
+    edges = clock_edges(400, 0.01, extra=harmonic_and_drift)
+    assert measure.spur_dbc(edges, F_OUT, F_REF) == pytest.approx(-46.02, abs=0.02)
+
+
+def test_spur_survives_a_missing_edge():
+    edges = np.delete(clock_edges(400, 0.01), 137)
+    assert measure.spur_dbc(edges, F_OUT, F_REF) == pytest.approx(-46.02, abs=0.02)
+
+
+def test_spur_of_a_tone_elsewhere_is_low():
+    edges = clock_edges(1000, 0.01, f_ref=F_REF * 1.5)
+    assert measure.spur_dbc(edges, F_OUT, F_REF) < -90
+
+
+@pytest.mark.parametrize(
+    "edges, f_ref",
+    [
+        (clock_edges(8, 0.01), F_REF),
+        (clock_edges(100, 0.01), F_OUT / 2),
+        (np.repeat(clock_edges(100, 0.01), 2), F_REF),
+        ([], F_REF),
+    ],
+)
+def test_spur_refuses_bad_input(edges, f_ref):
+    with pytest.raises(ValueError):
+        measure.spur_dbc(edges, F_OUT, f_ref)
+
+
+# static phase error
+
+def out_edges(offset, jitter=None, cycles=200):
+    k = np.arange(cycles)
+    edges = 5e-9 + k * T_OUT + offset
+    if jitter is not None:
+        edges = edges + jitter * np.where(k % 2 == 0, 1.0, -1.0)
+    return edges
+
+
+REF = 5e-9 + np.arange(40) * 10 * T_OUT
+
+
+@pytest.mark.parametrize("offset", [100e-12, -300e-12, 0.9e-9])
+def test_static_phase_error_of_a_known_offset(offset):
+    assert measure.static_phase_error(REF, out_edges(offset), T_OUT) == pytest.approx(offset, abs=1e-15)
+
+
+def test_static_phase_error_straddling_the_wrap():
+    near_half = measure.static_phase_error(REF, out_edges(0.998e-9, jitter=5e-12), T_OUT)
+    assert near_half == pytest.approx(0.998e-9, abs=1e-15)
+    beyond_half = measure.static_phase_error(REF, out_edges(1.003e-9, jitter=5e-12), T_OUT)
+    assert beyond_half == pytest.approx(1.003e-9 - T_OUT, abs=1e-15)
+
+
+def test_static_phase_error_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.static_phase_error([], out_edges(0.0), T_OUT)
+    with pytest.raises(ValueError):
+        measure.static_phase_error(REF, out_edges(0.0), 0.0)
+
+
+# code steps
+
+IDEAL = np.arange(128) * T_OUT / 128
+
+
+def test_code_steps_of_an_ideal_selector():
+    steps, monotonic = measure.code_steps(IDEAL + 0.4e-9, T_OUT)
+    assert len(steps) == 128
+    assert steps == pytest.approx([T_OUT / 128] * 128, abs=1e-18)
+    assert monotonic == 128
+
+
+def test_code_steps_include_the_wrap_into_the_next_period():
+    delays = IDEAL.copy()
+    delays[127] += 5e-12
+    steps, monotonic = measure.code_steps(delays, T_OUT)
+    assert steps[126] == pytest.approx(T_OUT / 128 + 5e-12, abs=1e-18)
+    assert steps[127] == pytest.approx(T_OUT / 128 - 5e-12, abs=1e-18)
+    assert monotonic == 128
+
+
+def test_code_steps_catch_a_swapped_pair():
+    delays = IDEAL.copy()
+    delays[[40, 41]] = delays[[41, 40]]
+    steps, monotonic = measure.code_steps(delays, T_OUT)
+    assert steps[39] == pytest.approx(2 * T_OUT / 128, abs=1e-18)
+    assert steps[40] == pytest.approx(-T_OUT / 128, abs=1e-18)
+    assert monotonic == 127
+
+
+def test_code_steps_count_a_flat_step_as_not_monotonic():
+    delays = IDEAL.copy()
+    delays[50] = delays[49]
+    steps, monotonic = measure.code_steps(delays, T_OUT)
+    assert steps[49] == 0.0
+    assert monotonic == 127
+
+
+def test_code_steps_of_delays_measured_modulo_the_period():
+    steps, monotonic = measure.code_steps(np.mod(IDEAL + 1.5e-9, T_OUT), T_OUT)
+    assert steps == pytest.approx([T_OUT / 128] * 128, abs=1e-18)
+    assert monotonic == 128
+
+
+def test_code_steps_refuse_bad_input():
+    with pytest.raises(ValueError):
+        measure.code_steps(IDEAL[:127], T_OUT)
+    with pytest.raises(ValueError):
+        measure.code_steps(np.where(np.arange(128) == 3, np.nan, IDEAL), T_OUT)
+    with pytest.raises(ValueError):
+        measure.code_steps(IDEAL, -T_OUT)
+
+
+# minimum pulse
+
+def test_min_pulse_finds_a_short_high_time():
+    t, v = square([1e-9, 0.3e-9, 1e-9], [1e-9, 1e-9, 1e-9])
+    assert measure.min_pulse(t, v, 0.9) == pytest.approx(0.3e-9, abs=1e-14)
+
+
+def test_min_pulse_finds_a_short_low_time():
+    t, v = square([1e-9, 1e-9, 1e-9], [1e-9, 0.2e-9, 1e-9])
+    assert measure.min_pulse(t, v, 0.9) == pytest.approx(0.2e-9, abs=1e-14)
+
+
+def test_min_pulse_refuses_a_flat_signal():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        measure.min_pulse(t, np.full_like(t, 1.8), 0.9)
+
+
+# average power
+
+def test_average_power_weights_uneven_steps():
+    t = np.array([0.0, 1e-9, 1.1e-9, 1.2e-9, 5e-9, 10e-9])
+    i = np.array([1e-3, 1e-3, 9e-3, 1e-3, 1e-3, 1e-3])
+    # a 0.2 ns triangle of 8 mA peak on 1 mA
+    expected = 1.8 * (1e-3 + 8e-3 * 0.1e-9 / 10e-9)
+    assert measure.average_power(t, i, 1.8, 0.0, 10e-9) == pytest.approx(expected, rel=1e-12)
+    assert measure.average_power(t, i, 1.8, 0.0, 10e-9) < 1.8 * np.mean(i)
+
+
+def test_average_power_interpolates_the_window_edges():
+    t = np.array([0.0, 2e-9, 4e-9])
+    i = np.array([0.0, 2e-3, 4e-3])
+    assert measure.average_power(t, i, 1.8, 1e-9, 3e-9) == pytest.approx(1.8 * 2e-3, rel=1e-12)
+    assert measure.average_power(t, i, 1.8, 0.5e-9, 1.5e-9) == pytest.approx(1.8 * 1e-3, rel=1e-12)
+
+
+def test_average_power_with_a_supply_waveform():
+    t = np.array([0.0, 1e-9, 2e-9])
+    vdd = np.array([1.8, 1.8, 1.6])
+    i = np.full(3, 1e-3)
+    assert measure.average_power(t, i, vdd, 0.0, 2e-9) == pytest.approx(1e-3 * 1.75, rel=1e-12)
+
+
+def test_average_power_refuses_bad_input():
+    t = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(ValueError):
+        measure.average_power(t, np.full(3, -1e-3), 1.8, 0.0, 2e-9)
+    with pytest.raises(ValueError):
+        measure.average_power(t, np.full(3, 1e-3), 1.8, 0.0, 3e-9)
+    with pytest.raises(ValueError):
+        measure.average_power(t, np.full(3, 1e-3), 1.8, 1e-9, 1e-9)
+    with pytest.raises(ValueError):
+        measure.average_power(t, np.full(2, 1e-3), 1.8, 0.0, 1e-9)
