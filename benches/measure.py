@@ -201,3 +201,28 @@ def average_power(t, i, vdd, t0, t1):
     if mean < 0:
         raise ValueError(f"mean power {mean:.4g} W is negative; pass the current drawn from the supply")
     return float(mean)
+
+
+def edges_per_period(edges, bounds):
+    """Number of edges in each interval (bounds[k], bounds[k+1]]."""
+    edges = _edges(edges, "edges")
+    bounds = _edges(bounds, "bounds")
+    if bounds.size < 2:
+        raise ValueError("bounds need at least two times")
+    return [int(np.sum((edges > a) & (edges <= b))) for a, b in zip(bounds[:-1], bounds[1:])]
+
+
+def lock_verdict(errors, counts, ratio, hold, tolerance, max_offset):
+    """1 when the last `hold` phase errors stay within `tolerance` of their mean, that mean is
+    within `max_offset` of zero, and every one of the last `hold` reference periods holds exactly
+    `ratio` output edges; else 0."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < hold or len(counts) < hold or hold < 1:
+        raise ValueError(f"need at least {hold} errors and counts, got {errors.size} and {len(counts)}")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("phase errors hold non-finite values")
+    held = errors[-hold:]
+    mean = float(np.mean(held))
+    spread = float(np.max(np.abs(held - mean)))
+    right_count = all(count == ratio for count in list(counts)[-hold:])
+    return int(spread <= tolerance and abs(mean) <= max_offset and right_count)

@@ -322,3 +322,51 @@ def test_average_power_refuses_bad_input():
         measure.average_power(t, np.full(3, 1e-3), 1.8, 1e-9, 1e-9)
     with pytest.raises(ValueError):
         measure.average_power(t, np.full(2, 1e-3), 1.8, 0.0, 1e-9)
+
+
+# lock verdict
+
+def test_edges_per_period_counts_each_interval():
+    out = np.arange(0, 100e-9, 2e-9) + 0.5e-9
+    assert measure.edges_per_period(out, [0, 20e-9, 40e-9]) == [10, 10]
+    assert measure.edges_per_period(out, [0, 10e-9]) == [5]
+
+
+def test_edges_per_period_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.edges_per_period([], [0, 1e-9])
+    with pytest.raises(ValueError):
+        measure.edges_per_period([1e-9], [0])
+
+
+def _settled(offset, wobble, hold=20):
+    return offset + wobble * np.where(np.arange(hold) % 2, 1.0, -1.0)
+
+
+def test_lock_verdict_on_a_settled_loop():
+    errors = np.concatenate([np.linspace(1e-9, 0, 30), _settled(-30e-12, 5e-12)])
+    assert measure.lock_verdict(errors, [10] * 50, 10, 20, 15e-12, 200e-12) == 1
+
+
+def test_lock_verdict_refuses_a_wobble_a_drift_or_an_offset():
+    counts = [10] * 20
+    assert measure.lock_verdict(_settled(0, 20e-12), counts, 10, 20, 15e-12, 200e-12) == 0
+    assert measure.lock_verdict(np.linspace(-40e-12, 40e-12, 20), counts, 10, 20, 15e-12, 200e-12) == 0
+    assert measure.lock_verdict(_settled(300e-12, 1e-12), counts, 10, 20, 15e-12, 200e-12) == 0
+    assert measure.lock_verdict(_settled(-300e-12, 1e-12), counts, 10, 20, 15e-12, 200e-12) == 0
+
+
+def test_lock_verdict_refuses_a_wrong_count_anywhere_in_the_window():
+    errors = _settled(0, 1e-12)
+    for bad in (0, 19):
+        counts = [10] * 20
+        counts[bad] = 11
+        assert measure.lock_verdict(errors, counts, 10, 20, 15e-12, 200e-12) == 0
+    assert measure.lock_verdict(errors, [5] * 20, 10, 20, 15e-12, 200e-12) == 0
+
+
+def test_lock_verdict_refuses_short_or_garbled_input():
+    with pytest.raises(ValueError):
+        measure.lock_verdict(np.zeros(5), [10] * 5, 10, 20, 15e-12, 200e-12)
+    with pytest.raises(ValueError):
+        measure.lock_verdict(np.full(20, np.nan), [10] * 20, 10, 20, 15e-12, 200e-12)

@@ -1,0 +1,441 @@
+#!/usr/bin/env python3
+"""Selector bench: ring, phase buffers, live selector and code-0 replica at 500 MHz.
+
+One transient holds the whole test. The live selector powers up with every select line low, is
+reset, and once the ring has settled the Gray code is walked up through all 128 codes and the
+wrap, then down again. Each output edge is tagged with the code held by the select registers at
+that moment, so the step table comes from settled edges only.
+"""
+
+import argparse
+import concurrent.futures
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd().resolve()
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+import rawfile  # noqa: E402
+import spice  # noqa: E402
+
+F_TARGET = 500e6
+PERIOD = 1 / F_TARGET
+CODES = 128
+# The ring starts from uic in about 12 ns, and its period still moves by 3 % over the next 40 ns
+SETTLE = 60e-9
+# Rising select inputs are timed in output cycles: two a code going up, one going down. The
+# output period differs from the ring's by one step per code, and the margin covers the ring
+# frequency found without the selectors, so a code never loses its settled second edge.
+CYCLES_UP = 2
+CYCLES_DOWN = 1
+HOLD_MARGIN = 0.03
+WORKERS = 2
+PIN_LOAD = "20f"
+CLK_LOAD = "200f"
+SUPPLY_OHMS = "1"
+SOURCE_OHMS = "1k"
+EDGE = 100e-12
+RING_SURVEY = 30e-9
+RING_RUN = 80e-9
+SEARCH_RUNS = 8
+FREQ_TOLERANCE = 0.003
+# reset while the ring runs, checked over the rest of the settling time
+RESET_LOW = (20e-9, 25e-9)
+RESET_CHECK = 35e-9
+DEAD_CHECK = 10e-9
+# two synchroniser flops and the last rank: a code reaches the select lines 2 to 3 cycles late
+TAIL = 6 * PERIOD
+
+PHASES = " ".join(f"ph{k}" for k in range(16))
+VECTORS = ["v(ph0)", "v(clk_out)", "v(clk_replica)", "v(probecode)", "v(probehot)",
+           "i(vsel)", "i(vrep)"]
+
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+# Deck pieces
+
+def common_lines(corner, vctrl, band):
+    lines = [
+        "* selector bench",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f'.include "{ROOT / "analog" / "ring.spice"}"',
+        ".options klu rshunt=1e9",
+        f"vring vringsrc 0 {corner.vdd}",
+        f"rring vringsrc vddring {SUPPLY_OHMS}",
+        f"vctrl vctrl 0 {vctrl:.5f}",
+    ]
+    for bit in range(3):
+        level = corner.vdd if (band >> bit) & 1 else 0
+        lines.append(f"vband{bit} band{bit} 0 {level}")
+    lines.append(f"xring vctrl band0 band1 band2 {PHASES} vbp vbn vddring 0 ring")
+    lines += [f"cpin{k} ph{k} 0 {PIN_LOAD}" for k in range(16)]
+    return lines
+
+
+def ring_deck(corner, vctrl, band, name, tstop=RING_RUN):
+    lines = common_lines(corner, vctrl, band)
+    # stand-in for the two selectors' inputs, about 10 fF each
+    lines += [f"cselectors{k} ph{k} 0 20f" for k in range(16)]
+    lines += [".ic v(xring.node0)=0 v(xring.node8)={:.3f}".format(corner.vdd)]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2p {tstop:.5e} 0 20p uic",
+        f"wrdata {name}.txt v(ph0)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pwl(times_levels):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in times_levels) + ")"
+
+
+def step_source(name, node, first, changes, vdd):
+    """Source through a real resistance, with EDGE-long transitions at the given times."""
+    points = [(0.0, first * vdd)]
+    level = first
+    for time, new in changes:
+        if new == level:
+            continue
+        points += [(time, level * vdd), (time + EDGE, new * vdd)]
+        level = new
+    return [f"v{name} {name}src 0 {pwl(points)}", f"r{name} {name}src {node} {SOURCE_OHMS}"]
+
+
+def power_up_ic(instance, vdd):
+    """Every select register and synchroniser of a selector low, as after a bad power-up."""
+    flops = []
+    for k in range(16):
+        flops.append((f"xcoarse.leadsel{k}", f"xleadreg{k}"))
+        flops.append((f"xcoarse.lagsel{k}", f"xlagreg{k}"))
+    for f in range(8):
+        flops.append((f"fsel{f}", f"xfinereg{f}"))
+    for bit in range(7):
+        flops.append((f"xcoarse.meta{bit}", f"xsyncfirst{bit}"))
+        flops.append((f"xcoarse.gray{bit}", f"xsyncsecond{bit}"))
+    pairs = []
+    for node, flop in flops:
+        pairs.append(f"v({instance}.{node})=0")
+        pairs.append(f"v({instance}.xcoarse.{flop}.s3)={vdd}")
+
+    # From uic the idle bus, the clock chain and the reset drive would swing once and clock
+    # code 0 in, which hides the dead state. They start where the floating bus leaves them.
+    levels = {"leadbus": 0, "lead": 1, "leadbar": 0, "leadbuf": 1, "delayp1": 1, "delayn1": 0,
+              "delayp2": 1, "delayn2": 0, "dummy2": 0, "clkbar": 1, "clk": 0,
+              "lagbus": 0, "lag": 1, "lagload": 0, "rst": 0, "rstn": 1}
+    levels.update({f"{side}selbar{k}": 1 for side in ("lead", "lag") for k in range(16)})
+    pairs += [f"v({instance}.xcoarse.{node})={high * vdd}" for node, high in levels.items()]
+    return [".ic " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
+
+
+def code_probes(vdd):
+    """Behavioural probes, outside the circuit, reading the live selector's one-hot lines."""
+    interval = " + ".join(f"{k}*v(xsel.xcoarse.leadsel{k})" for k in range(1, 16))
+    tap = " + ".join(f"{f}*v(xsel.fsel{f})" for f in range(1, 8))
+    hot = " + ".join([f"v(xsel.xcoarse.leadsel{k})" for k in range(16)]
+                     + [f"v(xsel.xcoarse.lagsel{k})" for k in range(16)]
+                     + [f"v(xsel.fsel{f})" for f in range(8)])
+    return [
+        f"bcode probecode 0 v = ({interval})*8/{vdd} + ({tap})/{vdd}",
+        f"bhot probehot 0 v = ({hot})/{vdd}",
+    ]
+
+
+def schedule(up_count, total, ring_period):
+    """Start time of each code of the sweep and the end of the last one."""
+    up_hold = CYCLES_UP * ring_period * (1 + 1 / CODES / CYCLES_UP) * (1 + HOLD_MARGIN)
+    down_hold = CYCLES_DOWN * ring_period * (1 - 1 / CODES / CYCLES_DOWN) * (1 + HOLD_MARGIN)
+    starts = []
+    time = SETTLE
+    for index in range(total):
+        starts.append(time)
+        time += up_hold if index < up_count else down_hold
+    return starts, time
+
+
+def full_deck(corner, vctrl, band, codes, starts, tstop, name):
+    vdd = corner.vdd
+    lines = common_lines(corner, vctrl, band)
+    lines.insert(4, f'.include "{ROOT / "analog" / "selector.spice"}"')
+    lines += [
+        f"vsel vselsrc 0 {vdd}",
+        f"rsel vselsrc vddsel {SUPPLY_OHMS}",
+        f"vrep vrepsrc 0 {vdd}",
+        f"rrep vrepsrc vddrep {SUPPLY_OHMS}",
+        f"xsel {PHASES} g0 g1 g2 g3 g4 g5 g6 rst_n vbp vbn band0 band1 band2 clk_out vddsel 0 selector",
+        f"cclk clk_out 0 {CLK_LOAD}",
+        f"xrep {PHASES} vbp vbn band0 band1 band2 clk_replica vddrep 0 selector_replica",
+    ]
+
+    # Gray code from code 0, the power-up value of the inputs
+    for bit in range(7):
+        changes = [(start, (gray(code) >> bit) & 1) for start, code in zip(starts, codes)]
+        lines += step_source(f"g{bit}", f"g{bit}", 0, changes, vdd)
+    lines += step_source("rst", "rst_n", 1, [(RESET_LOW[0], 0), (RESET_LOW[1], 1)], vdd)
+
+    lines += code_probes(vdd)
+    lines.append(f".ic v(xring.node0)=0 v(xring.node8)={vdd}")
+    lines += power_up_ic("xsel", vdd)
+    lines.append(f".ic v(rst_n)={vdd}")
+
+    lines += [
+        ".save " + " ".join(VECTORS),
+        ".control",
+        "set num_threads=1",
+        f"tran 2p {tstop:.5e} 0 20p uic",
+        f"write {name}.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Ring frequency search
+
+def ring_frequency(corner, vctrl, band, name, tstop=RING_RUN):
+    spice.run(ring_deck(corner, vctrl, band, name, tstop), name, corner.dir)
+    wave = spice.read_wrdata(Path(corner.dir) / f"{name}.txt", ["v(ph0)"])
+    rises = measure.crossings(wave["time"], wave["v(ph0)"], corner.vdd / 2, "rise")
+    # the first cycles carry the start from uic
+    if rises.size < 5:
+        raise spice.BenchError(f"ring run {name}: {rises.size} rising edges, the ring did not run")
+    cycles = min(8, rises.size - 3)
+    return measure.frequency(wave["time"], wave["v(ph0)"], corner.vdd / 2, cycles=cycles)
+
+
+def find_operating_point(corner, pool):
+    mid = 0.5 * corner.vdd
+    survey = {band: pool.submit(ring_frequency, corner, mid, band, f"ring_band{band}", RING_SURVEY)
+              for band in range(8)}
+    frequencies = {band: job.result() for band, job in survey.items()}
+    band = min(frequencies, key=lambda b: abs(np.log(frequencies[b] / F_TARGET)))
+
+    # regula falsi on vctrl inside the calibration window, widened once if the band falls short
+    low, high = 0.3 * corner.vdd, 0.7 * corner.vdd
+    ends = pool.map(lambda v: ring_frequency(corner, v[0], band, v[1]), ((low, "ring_low"), (high, "ring_high")))
+    f_low, f_high = ends
+    if (f_low - F_TARGET) * (f_high - F_TARGET) > 0:
+        low, high = 0.15 * corner.vdd, 0.85 * corner.vdd
+        ends = pool.map(lambda v: ring_frequency(corner, v[0], band, v[1]),
+                        ((low, "ring_low_wide"), (high, "ring_high_wide")))
+        f_low, f_high = ends
+        if (f_low - F_TARGET) * (f_high - F_TARGET) > 0:
+            raise spice.BenchError(f"band {band} does not reach 500 MHz ({f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz)")
+
+    best = min(((low, f_low), (high, f_high)), key=lambda p: abs(p[1] - F_TARGET))
+    for run in range(SEARCH_RUNS):
+        if abs(best[1] / F_TARGET - 1) < FREQ_TOLERANCE:
+            break
+        guess = low + (F_TARGET - f_low) * (high - low) / (f_high - f_low)
+        guess = min(max(guess, low + 0.05 * (high - low)), high - 0.05 * (high - low))
+        f_guess = ring_frequency(corner, guess, band, f"ring_search{run}")
+        if (f_guess - F_TARGET) * (f_low - F_TARGET) > 0:
+            low, f_low = guess, f_guess
+        else:
+            high, f_high = guess, f_guess
+        if abs(f_guess - F_TARGET) < abs(best[1] - F_TARGET):
+            best = (guess, f_guess)
+    if abs(best[1] / F_TARGET - 1) >= FREQ_TOLERANCE:
+        raise spice.BenchError(f"vctrl search ended at {best[1] / 1e6:.2f} MHz")
+    return band, best[0], best[1]
+
+
+# Sweep
+
+def sweep_codes(count):
+    """Code 0 (held since reset), up to count - 1 and the wrap, then down through every code."""
+    if count == CODES:
+        up = list(range(CODES)) + [0]
+        down = list(range(CODES - 1, -1, -1))
+    else:
+        # short smoke sweep across the first coarse boundary and back
+        up = list(range(count)) + [0]
+        down = list(range(count - 1, -1, -1))
+        up, down = up[:-1], down[1:]
+    return up, down
+
+
+def settled_edges(wave, vdd, t_from):
+    """Rising clk_out edges after t_from, each with its code and its place in the ring cycle.
+
+    The place is the time from the preceding ph0 edge as a share of that ph0 cycle, so a slow
+    drift of the ring period does not show up as a step.
+    """
+    t = wave["time"]
+    out = measure.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
+    ref = measure.crossings(t, wave["v(ph0)"], vdd / 2, "rise")
+    out = out[out > max(t_from, ref[0])]
+    index = np.searchsorted(ref, out) - 1
+    # the last ph0 cycle of the run is taken as long as the one before
+    following = np.append(ref, 2 * ref[-1] - ref[-2])
+    phases = (out - ref[index]) / (following[index + 1] - ref[index])
+
+    # select lines are read a quarter period before each edge, while every phase in use is low
+    sample = out - PERIOD / 4
+    codes = np.interp(sample, t, wave["v(probecode)"])
+    hot = np.interp(sample, t, wave["v(probehot)"])
+    if np.any(np.abs(hot - 3) > 0.2):
+        bad = out[np.argmax(np.abs(hot - 3) > 0.2)]
+        raise spice.BenchError(f"select lines are not one-hot at {bad * 1e9:.2f} ns")
+    rounded = np.rint(codes)
+    if np.any(np.abs(codes - rounded) > 0.2):
+        raise spice.BenchError("select lines are between levels at an output edge")
+    return out, rounded.astype(int), phases
+
+
+def ring_period(wave, vdd, t_from):
+    ref = measure.crossings(wave["time"], wave["v(ph0)"], vdd / 2, "rise")
+    ref = ref[ref > t_from]
+    if ref.size < 3:
+        raise spice.BenchError("ph0 has too few edges for its period")
+    return (ref[-1] - ref[0]) / (ref.size - 1)
+
+
+def code_runs(codes, delays):
+    """(code, edge count, delay of the last edge) for each run of one code."""
+    runs = []
+    for code, delay in zip(codes, delays):
+        if runs and runs[-1][0] == code:
+            runs[-1][1] += 1
+            runs[-1][2] = delay
+        else:
+            runs.append([code, 1, delay])
+    return runs
+
+
+def check_walk(runs, expected, name):
+    seen = [code for code, _, _ in runs]
+    if seen != list(expected):
+        raise spice.BenchError(f"{name}: selector walked {seen[:12]}... instead of {list(expected)[:12]}...")
+
+
+def reset_start(wave, vdd):
+    """1 when clk_out, dead after power-up, runs at the ring frequency once reset is released."""
+    t = wave["time"]
+    if dead_before_reset(wave, vdd) > 0 or ring_edges_before_reset(wave, vdd) < 2:
+        return 0
+    keep = (t > RESET_CHECK) & (t < SETTLE)
+    rises = measure.crossings(t[keep], wave["v(clk_out)"][keep], vdd / 2, "rise")
+    if rises.size < 5:
+        return 0
+    f_out = measure.frequency(t[keep], wave["v(clk_out)"][keep], vdd / 2)
+    f_ring = measure.frequency(t[keep], wave["v(ph0)"][keep], vdd / 2)
+    return int(abs(f_out / f_ring - 1) < 0.01)
+
+
+def edges_before_reset(wave, vdd, vector):
+    t = wave["time"]
+    keep = (t > DEAD_CHECK) & (t < RESET_LOW[0])
+    return measure.crossings(t[keep], wave[vector][keep], vdd / 2, "rise").size
+
+
+def dead_before_reset(wave, vdd):
+    return edges_before_reset(wave, vdd, "v(clk_out)")
+
+
+def ring_edges_before_reset(wave, vdd):
+    return edges_before_reset(wave, vdd, "v(ph0)")
+
+
+def report(corner, wave, up_codes, down_codes, starts, band, vctrl, f_ring, full):
+    vdd = corner.vdd
+    t = wave["time"]
+    t_from = SETTLE + PERIOD / 2
+    period = ring_period(wave, vdd, t_from)
+    split = starts[len(up_codes)]
+
+    edges, codes, phases = settled_edges(wave, vdd, t_from)
+    runs = code_runs(codes, phases * period)
+    check_walk(runs, up_codes + down_codes, "sweep")
+    up_runs, down_runs = runs[:len(up_codes)], runs[len(up_codes):]
+    short = [code for code, count, _ in up_runs if count < CYCLES_UP]
+    if short:
+        raise spice.BenchError(f"up sweep: codes {short[:8]} have fewer than {CYCLES_UP} edges, so no settled edge")
+
+    keep = t > t_from
+    pulse = measure.min_pulse(t[keep], wave["v(clk_out)"][keep], vdd / 2)
+    window = (t_from, split)
+    power_selector = measure.average_power(t, -wave["i(vsel)"], vdd, *window)
+    power_replica = measure.average_power(t, -wave["i(vrep)"], vdd, *window)
+    ref = measure.crossings(t, wave["v(ph0)"], vdd / 2, "rise")
+    replica = measure.crossings(t, wave["v(clk_replica)"], vdd / 2, "rise")
+    replica = replica[(replica > t_from) & (replica > ref[0])]
+    replica_delay = np.mean(replica - ref[np.searchsorted(ref, replica) - 1])
+    code0 = up_runs[0][2]
+
+    spice.emit("reset_start_ok", reset_start(wave, vdd))
+    spice.emit("min_pulse_ps", pulse * 1e12)
+    spice.emit("ring_band", band)
+    spice.emit("ring_vctrl", vctrl)
+    spice.emit("ring_search_mhz", f_ring / 1e6)
+    spice.emit("ring_mhz", 1e-6 / period)
+    spice.emit("selector_power_mw", power_selector * 1e3)
+    spice.emit("replica_power_mw", power_replica * 1e3)
+    spice.emit("replica_delay_ps", replica_delay * 1e12)
+    spice.emit("replica_offset_ps", measure._wrap(code0 - replica_delay, period) * 1e12)
+    spice.emit("edges_up_min", min(count for _, count, _ in up_runs))
+    if not full:
+        return
+
+    up = np.array([delay for _, _, delay in up_runs[:CODES]])
+    steps, monotonic = measure.code_steps(up, period)
+    wrap_repeat = abs(measure._wrap(up_runs[CODES][2] - up[0], period))
+    # down edges come one cycle after a change, so they are first edges and only roughly settled
+    down = np.empty(CODES)
+    down[list(down_codes)] = [delay for _, _, delay in down_runs]
+    updown = np.max(np.abs(measure._wrap(down - up, period)))
+
+    spice.emit("monotonic_codes", monotonic)
+    spice.emit("step_min_ps", min(steps) * 1e12)
+    spice.emit("step_max_ps", max(steps) * 1e12)
+    spice.emit("step_deviation_ps", max(abs(step - period / CODES) for step in steps) * 1e12)
+    spice.emit("updown_max_diff_ps", updown * 1e12)
+    spice.emit("wrap_repeat_ps", wrap_repeat * 1e12)
+
+    table = Path(corner.dir) / "steps.txt"
+    table.write_text("code delay_up_ps step_ps delay_down_ps\n"
+                     + "".join(f"{code} {up[code] * 1e12:.3f} {steps[code] * 1e12:.3f} {down[code] * 1e12:.3f}\n"
+                               for code in range(CODES)))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--codes", type=int, default=CODES, help="short smoke sweep over the first codes")
+    arguments = parser.parse_args()
+    full = arguments.codes == CODES
+    corner = spice.Corner.from_env()
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        band, vctrl, f_ring = find_operating_point(corner, pool)
+
+    up_codes, down_codes = sweep_codes(arguments.codes)
+    sequence = up_codes + down_codes
+    starts, end = schedule(len(up_codes), len(sequence), 1 / f_ring)
+    starts.append(end)
+    name = "sweep"
+    spice.run(full_deck(corner, vctrl, band, sequence, starts[:-1], end + TAIL, name), name, corner.dir)
+    wave = rawfile.read_raw(Path(corner.dir) / f"{name}.raw", VECTORS)
+
+    spice.emit("clk_out_edges_before_reset", dead_before_reset(wave, corner.vdd))
+    report(corner, wave, up_codes, down_codes, starts, band, vctrl, f_ring, full)
+    spice.emit("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.BenchError, rawfile.RawError, ValueError) as error:
+        print(f"selector bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

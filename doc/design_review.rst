@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, against the specification and its limits
+alone, by working concrete cases through it. A second reading of the plan added five cases (S1 to
+S5). Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. Where the covering test belongs to a part that is not built yet, the row says
+so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Calibration counted at VDD/3, VDD/2 and 2VDD/3 while the range rows read other taps, so at
+       the slow corner with N = 12 a reachable target raised band_error. The binary search also
+       stops on the band below the target.
+     - serious
+     - Preset taps at 0.3, 0.5 and 0.7 VDD, and the ring bench reads band edges at exactly those
+       taps at the corner's own VDD. After the search the neighbour band is counted too.
+     - Ring bench rows ``range_low``, ``range_high``, ``band_overlap``. The calibration half
+       (neighbour count, band_error) waits for the logic and its bench, not built yet.
+   * - R2
+     - Select registers with a fixed delay switch while tap 7 is still high at the fast corner,
+       giving a runt of tens of ps.
+     - serious
+     - The last select rank is clocked by the leading output through two replica delay cells
+       biased like the ring, so its clock tracks 2T/16 over corners, and it uses TSPC registers.
+     - Selector bench ``no_runt`` (``min_pulse_ps``) at every corner. The runs at 400 and 600 MHz
+       are not part of CI and have not been run yet.
+   * - R3
+     - A binary decode behind the registers passes through other codes on 63 to 64 and picks
+       phases that are high.
+     - serious
+     - The code is decoded before the last rank, which holds one-hot lines that drive the mux
+       gates directly.
+     - Selector bench sweep up and down across every coarse boundary, 63 to 64 and 127 to 0
+       included (``monotonic``, ``no_runt``).
+   * - R4
+     - Trim counts of mixed lengths and a search that never counts band 0 trimmed the pump to a
+       third, so bandwidth and margin failed.
+     - serious
+     - Two fresh 256-cycle counts of the kept band, a 6-bit pump code (16 to 63) and fc centred at
+       2.7 MHz.
+     - Model bench bandwidth and phase-margin rows, not built yet. The loop bench applies the same
+       trim rule to the ring's measured Kvco.
+   * - R5
+     - A feedback clock that never starts leaves the sequencer waiting with busy high and no error.
+     - serious
+     - Every count has a time-out that raises an error. The ring bench starts from the operating
+       point with no kick.
+     - Ring bench (a ring that does not start fails its rows). The logic bench case with the
+       feedback stopped is not built yet.
+   * - R6
+     - The ring's noise share came to 16.2 ps in total at the slow corner.
+     - serious
+     - Ring noise of -95 dBc/Hz at 1 MHz, jitter taken at the lowest trimmed fc.
+     - Jitter bench at the slow corner, not built yet.
+   * - R7
+     - The step budget exceeded the 7.8 ps allowance and left out the leading-to-lagging offset.
+     - serious
+     - At most 7 ps on any step (2 ps nonlinearity, 1 ps ring spacing, 4 ps random), and the
+       lagging end falls where the next interval's tap 0 falls.
+     - Selector bench step rows at every corner and in the 8-sample mismatch run.
+   * - R8
+     - With b = 30 and the replica-bias pole the phase margin at the slow corner fell to 53 degrees.
+     - moderate
+     - b about 50 with the vctrl parasitics in C2, replica-bias pole above 100 MHz.
+     - Model bench phase-margin row, not built yet.
+   * - R9
+     - A 1 us transistor run does not settle and hold a 1 ns step, and a ring-fit error looks like
+       a frequency step.
+     - moderate
+     - The run lasts about 1.5 us from a vctrl found on the same clock core, and the starting
+       frequency error is printed.
+     - Loop bench at every corner, with its CPU time printed (``loop_cpu_s``).
+   * - R10
+     - Static phase error read at the PFD inputs has no meaning before a phase trim.
+     - moderate
+     - The divider is clocked through a code-0 replica of the output path, and refbuf's delay
+       matches the divider's clock-to-output.
+     - Loop bench ``static_phase_error`` (pin to clk_out at code 0), with the PFD-input offset
+       printed beside it.
+   * - S1
+     - The select registers are clocked by the clock that they select, so if every leading line
+       comes up low, clk_out stays dead and reset does not help.
+     - serious
+     - rst_n asynchronously forces the last rank and its synchronisers to the one-hot lines of
+       code 0. The replica path that clocks the divider has code 0 wired in and no registers.
+     - Selector bench ``select_reset_start``: a run that starts with every select line low, then
+       applies reset.
+   * - S2
+     - A band chosen at -40 C cannot hold its target at 125 C when the overlap is only 3 %.
+     - serious
+     - Each band tunes far wider than the band step, so that half the overlap exceeds one band's
+       drift over temperature.
+     - Ring bench ``band_temperature_hold``: the band chosen at one end of the temperature range
+       is checked at the other.
+   * - S3
+     - Keeping the band with the nearer mid count can reject a target that the other band reaches.
+     - moderate
+     - The calibration counts the nearer band's outer tap and keeps the other band unless the
+       target is passed by at least one count.
+     - Logic bench, not built yet. The rule is on the pending list with the logic.
+   * - S4
+     - The select timing bound left out the coarse mux delay, so a runt can appear at 600 MHz.
+     - serious
+     - The select change is judged against the phases at the mux inputs, with mux and clock
+       buffer delay included.
+     - Selector bench at 500 MHz in CI. Runs at 400 and 600 MHz are not built yet.
+   * - S5
+     - An even-stage differential ring has a latched DC state that the start from the operating
+       point never finds.
+     - serious
+     - Every stage carries two small series NMOS stacks that pull a node low only while both of
+       its outputs are high, which breaks the latched state and leaves normal edges almost alone.
+     - Ring bench ``ring_latched_start``: runs in the slowest and fastest band started from the
+       latched state.

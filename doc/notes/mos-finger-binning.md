@@ -1,0 +1,3 @@
+# Multi-finger devices pick the wrong model bin
+
+A pump leg written as one device with `nf=8` (w=4.8, l=1) stopped ngspice with "Dsub is negative" and "Vsat is not positive", and `nf=4` gave a current 16 % away from four single fingers. Without the `ngbehavior=hsa` setting, which the sign-off header does not give, ngspice picks the bin from the total width while the model is evaluated per finger. We now draw every device as a single finger and give ad, as, pd and ps the values of the folded layout. Where matching matters (the pump's current sources) each unit is its own instance.
