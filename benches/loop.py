@@ -41,9 +41,14 @@ MAX_OFFSET_S = 200e-12
 # Transistor run: started in lock with a small error, ten reference cycles
 KICK_S = 100e-12
 TRANSISTOR_CYCLES = 10
+HALF_OUT_S = 0.5 / 500e6
 READ_CYCLES = 5
 FORCE_S = 30e-9
 REFBUF_GUESS_S = 150e-12
+
+# Filter as drawn at typical, for the net charge of each cycle (C2 with the vctrl parasitics)
+FILTER_C1 = 36.4e-12
+FILTER_C2 = 0.67e-12
 
 PIN_LOAD = "20f"
 CLK_OUT_LOAD = "200f"
@@ -191,31 +196,34 @@ def transistor_deck(corner, codes, state):
         "* ring started mid-cycle from a ring-only run at the same band and vctrl",
         state,
         "",
-        ".save v(ref_in) v(xpll.refclk) v(fb) v(clk_out) v(xpll.clk_replica) v(vctrl) i(vsupply)",
+        ".save v(ref_in) v(xpll.refclk) v(fb) v(clk_out) v(xpll.clk_replica) v(vctrl) v(vc1) i(vsupply)",
         ".options method=trap",
         ".control",
         "set num_threads=1",
         "",
         "* two frequency readings on the whole deck correct the ring-only vctrl",
-        f"let kvco = {kvco:.6e}",
-        f"let v1 = {codes['vctrl']:.6f}",
+        "* Values pass between plots as shell variables, since each tran opens a new plot.",
+        f"set kvco = {kvco:.6e}",
+        f"set v1 = {codes['vctrl']:.6f}",
         "tran 10p 20n 0 40p uic",
         f"meas tran t1a when v(xpll.clk_replica)={half} td=8n rise=1",
         f"meas tran t1b when v(xpll.clk_replica)={half} td=8n rise=6",
         "let f1 = 5 / (t1b - t1a)",
-        f"let v2 = v1 + ({TARGET_HZ:.6e} - f1) / kvco",
-        "alter vforce = $&v2",
+        "set f1 = \"$&f1\"",
+        f"let v2 = $v1 + ({TARGET_HZ:.6e} - $f1) / $kvco",
+        "set v2 = \"$&v2\"",
+        "alter vforce = $v2",
         "tran 10p 20n 0 40p uic",
         f"meas tran t2a when v(xpll.clk_replica)={half} td=8n rise=1",
         f"meas tran t2b when v(xpll.clk_replica)={half} td=8n rise=6",
         "let f2 = 5 / (t2b - t2a)",
-        f"let v3 = v2 + ({TARGET_HZ:.6e} - f2) * (v2 - v1) / (f2 - f1)",
-        "if abs(v3 - v2) > 0.05",
-        f"  let v3 = v2 + ({TARGET_HZ:.6e} - f2) / kvco",
+        "set f2 = \"$&f2\"",
+        f"let v3 = $v2 + ({TARGET_HZ:.6e} - $f2) * ($v2 - $v1) / ($f2 - $f1)",
+        "if abs(v3 - $v2) > 0.05",
+        f"  let v3 = $v2 + ({TARGET_HZ:.6e} - $f2) / $kvco",
         "end",
-        "alter vforce = $&v3",
-        "echo tuning_done",
-        "print f1 f2 v1 v2 v3",
+        "set v3 = \"$&v3\"",
+        "alter vforce = $v3",
         "",
         "* preset held, pump off, until the feedback edges are known",
         f"stop when time > {FORCE_S:.4e}",
@@ -229,16 +237,21 @@ def transistor_deck(corner, codes, state):
         "let tdelay = tpad - 100e-12",
         "let ton = tfb - 10e-9",
         "let ton2 = ton + 100e-12",
-        f"let tend = tfb + {TRANSISTOR_CYCLES + 0.6} * {period:.6e}",
         f"alter @vref[pulse] = [ 0 {vdd} $&tdelay 200p 200p {period / 2 - 200e-12:.5e} {period:.5e} ]",
         f"alter @venable[pwl] = [ 0 0 $&ton 0 $&ton2 {vdd} ]",
         "alter rforce = 1e15",
         "alter rforce1 = 1e15",
         "delete all",
         "resume",
-        "print tlast tfb ton tend",
+        "echo \"loop_f1 = $f1\"",
+        "echo \"loop_f2 = $f2\"",
+        "echo \"loop_v1 = $v1\"",
+        "echo \"loop_v2 = $v2\"",
+        "echo \"loop_v3 = $v3\"",
+        "echo \"loop_tfb = $&tfb\"",
+        "echo \"loop_ton = $&ton\"",
         "set filetype=binary",
-        "write closedloop.raw v(ref_in) v(xpll.refclk) v(fb) v(clk_out) v(xpll.clk_replica) v(vctrl) i(vsupply)",
+        "write closedloop.raw v(ref_in) v(xpll.refclk) v(fb) v(clk_out) v(xpll.clk_replica) v(vctrl) v(vc1) i(vsupply)",
         ".endc",
         ".end",
     ])
@@ -263,9 +276,9 @@ def transistor_run(corner, codes, state):
     log = spice.run(transistor_deck(corner, codes, state), "closedloop", work)
     cpu = cpu_seconds() - started
     names = ["time", "v(ref_in)", "v(xpll.refclk)", "v(fb)", "v(clk_out)", "v(xpll.clk_replica)",
-             "v(vctrl)", "i(vsupply)"]
+             "v(vctrl)", "v(vc1)", "i(vsupply)"]
     wave = rawfile.read_raw(work / "closedloop.raw", names)
-    values = {name: printed(log, name) for name in ("f1", "f2", "v1", "v2", "v3", "ton", "tfb")}
+    values = {name: printed(log, "loop_" + name) for name in ("f1", "f2", "v1", "v2", "v3", "ton", "tfb")}
     return wave, values, cpu
 
 
@@ -301,12 +314,21 @@ def settling_deck(corner, codes, vctrl, frequency):
         f"xosc vctrl out fb vdd 0 osc_b f0={frequency:.6e} kvco={codes['kvco']:.6e} v0={vctrl:.6f}"
         f" ratio={RATIO}",
         "",
+        "* preset: vctrl and C1 held by the bench while the blocks power up",
+        f"vforce force 0 {vctrl:.6f}",
+        "rforce force vctrl 100",
+        "rforce1 force vc1 100",
         f".ic v(vctrl)={vctrl:.6f} v(vc1)={vctrl:.6f} v(xosc.phase)={start_phase:.6f}",
         ".save v(ref_in) v(refclk) v(fb) v(out) v(vctrl)",
         ".options method=trap",
         ".control",
         "set num_threads=1",
+        "stop when time > 6n",
         f"tran 10p {SETTLING_S:.4e} 0 40p uic",
+        "alter rforce = 1e15",
+        "alter rforce1 = 1e15",
+        "delete all",
+        "resume",
         "set filetype=binary",
         "write settling.raw v(ref_in) v(refclk) v(fb) v(out) v(vctrl)",
         ".endc",
@@ -323,6 +345,49 @@ def settling_run(corner, codes, vctrl, frequency):
     wave = rawfile.read_raw(work / "settling.raw",
                             ["time", "v(ref_in)", "v(refclk)", "v(fb)", "v(out)", "v(vctrl)"])
     return wave, cpu
+
+
+def transistor_figures(wave, enable, half, vdd):
+    """Count, correction, offsets, spur and power of the ten-cycle transistor run."""
+    time_s = wave["time"]
+    refclk = rises(wave, "v(xpll.refclk)", half, enable)
+    pad = rises(wave, "v(ref_in)", half, enable)
+    feedback = rises(wave, "v(fb)", half, enable - 5e-9)
+    output = rises(wave, "v(clk_out)", half, enable - 5e-9)
+    if len(refclk) < TRANSISTOR_CYCLES or len(pad) < TRANSISTOR_CYCLES:
+        raise spice.BenchError(f"transistor run: {len(refclk)} reference edges, {TRANSISTOR_CYCLES} needed")
+    refclk, pad = refclk[:TRANSISTOR_CYCLES], pad[:TRANSISTOR_CYCLES]
+    errors = measure.phase_errors(refclk, feedback)
+
+    # clk_out edges sit on the reference edges in lock, so each cycle is counted between
+    # boundaries half an output period after them
+    counts = measure.edges_per_period(output, refclk + HALF_OUT_S)
+    count_ok = int(all(count == RATIO for count in counts))
+
+    # net charge into the filter over each cycle, read where the pump is idle
+    idle = refclk - 2e-9
+    charge = FILTER_C1 * np.interp(idle, time_s, wave["v(vc1)"]) + FILTER_C2 * np.interp(idle, time_s, wave["v(vctrl)"])
+    gain, charge_at_zero = measure.charge_response(errors[:-1], np.diff(charge))
+    correction_ok = int(gain > 0)
+
+    out_from_pad = measure.phase_errors(pad, output)
+    path = measure.wrapped(out_from_pad - errors, 1 / TARGET_HZ)
+    path_offset = float(np.mean(path[-READ_CYCLES:]))
+
+    window_start = refclk[TRANSISTOR_CYCLES - READ_CYCLES - 1]
+    window_end = refclk[-1]
+    read_out = output[(output >= window_start) & (output <= window_end)]
+    return {
+        "errors": errors,
+        "count_ok": count_ok,
+        "gain": gain,
+        "charge_at_zero": charge_at_zero,
+        "correction_ok": correction_ok,
+        "balance_offset": -charge_at_zero / gain if gain > 0 else float("nan"),
+        "path_offset": path_offset,
+        "spur": measure.spur_dbc(read_out, TARGET_HZ, REF_HZ),
+        "power": measure.average_power(time_s, -wave["i(vsupply)"], vdd, window_start, window_end),
+    }
 
 
 def rises(wave, node, level, after=0.0):
@@ -346,55 +411,44 @@ def main():
     if len(before) < 3:
         raise spice.BenchError("transistor run: the replica output did not run before the loop closed")
     start_hz = (len(before) - 1) / (before[-1] - before[0])
-    refclk = rises(wave, "v(xpll.refclk)", half, enable)
-    pad = rises(wave, "v(ref_in)", half, enable)
-    feedback = rises(wave, "v(fb)", half, enable)
-    output = rises(wave, "v(clk_out)", half, enable)
-    if len(refclk) < TRANSISTOR_CYCLES or len(pad) < TRANSISTOR_CYCLES:
-        raise spice.BenchError(f"transistor run: {len(refclk)} reference edges, {TRANSISTOR_CYCLES} needed")
-    refclk, pad = refclk[:TRANSISTOR_CYCLES], pad[:TRANSISTOR_CYCLES]
-    errors_b = measure.phase_errors(refclk, feedback)
-    counts = measure.edges_per_period(output, refclk)
-    count_ok = int(all(count == RATIO for count in counts))
-    vctrl_t = wave["v(vctrl)"]
-    rise_first = np.interp(refclk[1], wave["time"], vctrl_t) - np.interp(refclk[0] - 1e-9, wave["time"], vctrl_t)
-    correction_ok = int(np.sign(rise_first) == np.sign(errors_b[0])
-                        and abs(errors_b[-1]) < abs(errors_b[0]))
-
-    # path offset: pad to clk_out against refclk to fb, over the read window
-    window = slice(TRANSISTOR_CYCLES - READ_CYCLES, TRANSISTOR_CYCLES)
-    out_offsets = [measure.static_phase_error([p], output, 1 / TARGET_HZ) for p in pad[window]]
-    path_offset = float(np.mean(np.array(out_offsets) - errors_b[window]))
-    window_start = refclk[TRANSISTOR_CYCLES - READ_CYCLES - 1]
-    window_end = refclk[-1]
-    read_out = output[(output >= window_start) & (output <= window_end)]
-    spur = measure.spur_dbc(read_out, TARGET_HZ, REF_HZ)
-    power = measure.average_power(wave["time"], -wave["i(vsupply)"], corner.vdd, window_start, window_end)
-
+    transistor = transistor_figures(wave, enable, half, corner.vdd)
     # settling run on the fitted oscillator, from a 1 ns error
     settle_wave, settling_cpu = settling_run(corner, codes, values["v3"], start_hz)
     refclk_a = rises(settle_wave, "v(refclk)", half)
     errors_a = measure.phase_errors(refclk_a, rises(settle_wave, "v(fb)", half))
-    counts_a = measure.edges_per_period(rises(settle_wave, "v(out)", half), refclk_a)
+    counts_a = measure.edges_per_period(rises(settle_wave, "v(out)", half), refclk_a + HALF_OUT_S)
     locked_a = measure.lock_verdict(errors_a, counts_a, RATIO, HOLD_CYCLES, HOLD_TOLERANCE_S, MAX_OFFSET_S)
     pfd_offset = float(np.mean(errors_a[-HOLD_CYCLES:]))
     settle = measure.settle_index(errors_a - pfd_offset, HOLD_TOLERANCE_S, HOLD_CYCLES)
-    static = pfd_offset + path_offset
+    t = transistor
+    locked = int(locked_a and t["count_ok"] and t["correction_ok"])
 
-    spice.emit("locked", int(locked_a and count_ok and correction_ok))
+    # Static phase error: the offset at the PFD where the transistor pump's net charge is zero,
+    # plus the path offset from the pin to clk_out against refclk to fb, both from the transistor run
+    static = t["balance_offset"] + t["path_offset"]
+    if not np.isfinite(static):
+        print("loop bench: the pump does not correct in the right sense, so no static phase error",
+              file=sys.stderr)
+
+    spice.emit("locked", locked)
     spice.emit("locked_settling_run", locked_a)
-    spice.emit("count_ok_transistor_run", count_ok)
-    spice.emit("correction_ok_transistor_run", correction_ok)
-    spice.emit("static_phase_error_ps", abs(static) * 1e12)
-    spice.emit("static_phase_error_signed_ps", static * 1e12)
-    spice.emit("path_offset_transistor_run_ps", path_offset * 1e12)
+    spice.emit("count_ok_transistor_run", t["count_ok"])
+    spice.emit("correction_ok_transistor_run", t["correction_ok"])
+    spice.emit("pump_gain_transistor_run_ua", t["gain"] * 1e6)
+    spice.emit("zero_error_charge_transistor_run_fc", t["charge_at_zero"] * 1e15)
+    if np.isfinite(static):
+        spice.emit("static_phase_error_ps", abs(static) * 1e12)
+        spice.emit("static_phase_error_signed_ps", static * 1e12)
+        spice.emit("balance_offset_transistor_run_ps", t["balance_offset"] * 1e12)
+    spice.emit("path_offset_transistor_run_ps", t["path_offset"] * 1e12)
     spice.emit("pfd_offset_settling_run_ps", pfd_offset * 1e12)
-    spice.emit("first_error_transistor_run_ps", errors_b[0] * 1e12)
-    spice.emit("last_error_transistor_run_ps", errors_b[-1] * 1e12)
+    spice.emit("first_error_transistor_run_ps", t["errors"][0] * 1e12)
+    spice.emit("last_error_transistor_run_ps", t["errors"][-1] * 1e12)
+    spice.emit("error_span_transistor_run_ps", np.ptp(t["errors"]) * 1e12)
     spice.emit("first_error_settling_run_ps", errors_a[0] * 1e12)
     spice.emit("settle_us", (refclk_a[settle] - refclk_a[0]) * 1e6 if settle is not None else -1)
-    spice.emit("spur_dbc", spur)
-    spice.emit("power_mw", power * 1e3)
+    spice.emit("spur_dbc", t["spur"])
+    spice.emit("power_mw", t["power"] * 1e3)
     spice.emit("start_freq_error_pct", (start_hz - TARGET_HZ) / TARGET_HZ * 100)
     spice.emit("band", codes["band"])
     spice.emit("pump_code", codes["code"])

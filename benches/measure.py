@@ -226,3 +226,26 @@ def lock_verdict(errors, counts, ratio, hold, tolerance, max_offset):
     spread = float(np.max(np.abs(held - mean)))
     right_count = all(count == ratio for count in list(counts)[-hold:])
     return int(spread <= tolerance and abs(mean) <= max_offset and right_count)
+
+
+def wrapped(x, period):
+    """x folded into (-period/2, period/2]."""
+    if period <= 0:
+        raise ValueError("period must be positive")
+    return _wrap(x, period)
+
+
+def charge_response(errors, charges):
+    """Least-squares line through the net charge of each reference cycle against that cycle's phase
+    error: returns (slope in A, charge at zero error in C). A pump that corrects in the right sense
+    has a positive slope (a late feedback edge gives net charge up)."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 3:
+        raise ValueError("need at least three errors and as many charges")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise ValueError("errors and charges must be finite")
+    if np.ptp(errors) == 0:
+        raise ValueError("errors do not vary, so the slope is undefined")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    return float(slope), float(intercept)

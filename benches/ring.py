@@ -257,6 +257,12 @@ def main():
         spice.emit(f"f07_b{b}_mhz", high / 1e6)
         spice.emit(f"kvco_b{b}_mhz_per_v", (high - low) / ((TAPS[-1] - TAPS[0]) * vdd) / 1e6)
 
+    with open(Path(corner.dir) / "tuning.csv", "w") as table_file:
+        table_file.write("band,vctrl_v,freq_mhz\n")
+        for b in range(BANDS):
+            for tap, frequency in zip(TAPS, windows[b]):
+                table_file.write(f"{b},{tap * vdd:.4f},{frequency / 1e6:.3f}\n")
+
     spice.emit("start_latched_ok", sum(second[case][0][0] is not None for case in latched))
 
     by_temp = {corner.temp: windows}

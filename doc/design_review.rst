@@ -76,9 +76,12 @@ so, and the part stands in ``signoff/pending``.
      - A 1 us transistor run does not settle and hold a 1 ns step, and a ring-fit error looks like
        a frequency step.
      - moderate
-     - The run lasts about 1.5 us from a vctrl found on the same clock core, and the starting
-       frequency error is printed.
-     - Loop bench at every corner, with its CPU time printed (``loop_cpu_s``).
+     - The transistor loop deck costs about 7 s of CPU per simulated ns, so the loop bench takes
+       the two runs that the specification allows. The settling run uses a phase-integrator
+       oscillator fitted at the corner to the whole transistor deck. The transistor run starts from
+       a vctrl corrected on the whole deck, and the starting frequency error is printed.
+     - Loop bench at every corner, with the CPU time of each run printed (``transistor_cpu_s``,
+       ``settling_cpu_s``).
    * - R10
      - Static phase error read at the PFD inputs has no meaning before a phase trim.
      - moderate

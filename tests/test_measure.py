@@ -370,3 +370,38 @@ def test_lock_verdict_refuses_short_or_garbled_input():
         measure.lock_verdict(np.zeros(5), [10] * 5, 10, 20, 15e-12, 200e-12)
     with pytest.raises(ValueError):
         measure.lock_verdict(np.full(20, np.nan), [10] * 20, 10, 20, 15e-12, 200e-12)
+
+
+# pump response and wrap
+
+def test_charge_response_recovers_gain_and_offset():
+    errors = np.array([300e-12, -100e-12, 50e-12, 600e-12, -250e-12])
+    charges = 40e-6 * errors - 8e-15
+    slope, offset = measure.charge_response(errors, charges)
+    assert slope == pytest.approx(40e-6, rel=1e-6)
+    assert offset == pytest.approx(-8e-15, rel=1e-6)
+
+
+def test_charge_response_sees_a_reversed_pump():
+    errors = np.array([-200e-12, 100e-12, 400e-12])
+    slope, _ = measure.charge_response(errors, -20e-6 * errors)
+    assert slope < 0
+    slope, _ = measure.charge_response(errors[::-1], (20e-6 * errors)[::-1])
+    assert slope > 0
+
+
+def test_charge_response_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.charge_response([1e-12, 2e-12], [1e-15, 2e-15])
+    with pytest.raises(ValueError):
+        measure.charge_response([1e-12, 1e-12, 1e-12], [1e-15, 2e-15, 3e-15])
+    with pytest.raises(ValueError):
+        measure.charge_response([1e-12, np.nan, 3e-12], [1e-15, 2e-15, 3e-15])
+
+
+def test_wrapped_folds_into_half_periods():
+    assert measure.wrapped(1.5e-9, 2e-9) == pytest.approx(-0.5e-9)
+    assert measure.wrapped(-1.5e-9, 2e-9) == pytest.approx(0.5e-9)
+    assert measure.wrapped(0.3e-9, 2e-9) == pytest.approx(0.3e-9)
+    with pytest.raises(ValueError):
+        measure.wrapped(1e-9, 0)
