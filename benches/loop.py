@@ -123,6 +123,37 @@ def ring_state(corner, band, vctrl):
     return "\n".join(lines)
 
 
+def pump_state(corner, codes, vctrl, prefix):
+    """.ic lines that start the pump's bias at its operating point. Its reference and decoupling
+    take microseconds to settle from zero, far longer than a run, while on silicon they settle
+    during calibration."""
+    work = Path(corner.dir) / "pump_state"
+    work.mkdir(parents=True, exist_ok=True)
+    deck = "\n".join([
+        "kauri-phase pump bias at its operating point",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f"vsupply vdd 0 {corner.vdd}",
+        f"vctrl vctrl 0 {vctrl:.5f}",
+        f"xpump 0 vdd 0 vdd {nets(codes['code'], 6)} vctrl vdd 0 chargepump",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "set filetype=binary",
+        "write pump.raw",
+        ".endc",
+        ".end",
+    ])
+    spice.run(deck, "pump", work)
+    lines = []
+    for name, values in rawfile.read_raw(work / "pump.raw").items():
+        if name.startswith("v(xpump.") and name.endswith(")"):
+            lines.append(f".ic v({prefix}{name[len('v(xpump.'):-1]})={values[-1]:.5f}")
+    if len(lines) < 10:
+        raise spice.BenchError(f"pump state: only {len(lines)} nodes read")
+    return "\n".join(lines)
+
+
 def choose_codes(corner):
     """Band, pump code and first vctrl, chosen the way calibration does."""
     vdd = corner.vdd
@@ -193,7 +224,8 @@ def transistor_deck(corner, codes, state):
         f"xpll ref_in rst_n pump_en 0 0 0 0 {sel0} {sel1} {nets(codes['band'], 3)}",
         f"+ {nets(codes['code'], 6)} {nets(0, 7)} clk_out {PHASES} vctrl vc1 fb vdd 0 pll",
         "",
-        "* ring started mid-cycle from a ring-only run at the same band and vctrl",
+        "* supply, ring and pump bias start at their operating levels",
+        f".ic v(vdd)={vdd}",
         state,
         "",
         ".save v(ref_in) v(xpll.refclk) v(fb) v(clk_out) v(xpll.clk_replica) v(vctrl) v(vc1) i(vsupply)",
@@ -284,7 +316,7 @@ def transistor_run(corner, codes, state):
 
 # settling run
 
-def settling_deck(corner, codes, vctrl, frequency):
+def settling_deck(corner, codes, vctrl, frequency, state):
     vdd = corner.vdd
     period = 1 / REF_HZ
     ref_at = 10e-9
@@ -318,7 +350,8 @@ def settling_deck(corner, codes, vctrl, frequency):
         f"vforce force 0 {vctrl:.6f}",
         "rforce force vctrl 100",
         "rforce1 force vc1 100",
-        f".ic v(vctrl)={vctrl:.6f} v(vc1)={vctrl:.6f} v(xosc.phase)={start_phase:.6f}",
+        f".ic v(vctrl)={vctrl:.6f} v(vc1)={vctrl:.6f} v(xosc.phase)={start_phase:.6f} v(vdd)={vdd}",
+        state,
         ".save v(ref_in) v(refclk) v(fb) v(out) v(vctrl)",
         ".options method=trap",
         ".control",
@@ -337,10 +370,11 @@ def settling_deck(corner, codes, vctrl, frequency):
 
 
 def settling_run(corner, codes, vctrl, frequency):
+    state = pump_state(corner, codes, vctrl, "xpump.")
     work = Path(corner.dir) / "settling"
     work.mkdir(parents=True, exist_ok=True)
     started = cpu_seconds()
-    spice.run(settling_deck(corner, codes, vctrl, frequency), "settling", work)
+    spice.run(settling_deck(corner, codes, vctrl, frequency, state), "settling", work)
     cpu = cpu_seconds() - started
     wave = rawfile.read_raw(work / "settling.raw",
                             ["time", "v(ref_in)", "v(refclk)", "v(fb)", "v(out)", "v(vctrl)"])
@@ -402,6 +436,7 @@ def main():
 
     codes = choose_codes(corner)
     state = ring_state(corner, codes["band"], codes["vctrl"])
+    state += "\n" + pump_state(corner, codes, codes["vctrl"], "xpll.xpump.")
 
     # transistor run: started in lock, pump on for ten reference cycles
     wave, values, transistor_cpu = transistor_run(corner, codes, state)
