@@ -439,6 +439,13 @@ def main():
     full = arguments.codes == CODES
     corner = spice.Corner.from_env()
 
+    # One run of this bench costs about 45 CPU minutes, so eight mismatch samples beside the
+    # corner runs overrun CI's time. Until the bench is cheaper a sample stops here and fails,
+    # and its rows stand on the pending list.
+    if corner.seed is not None:
+        raise spice.BenchError(f"mismatch sample {corner.seed} not run: the sweep does not fit "
+                               "CI's time eight times over")
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         band, vctrl, f_ring = find_operating_point(corner, pool)
 
