@@ -31,8 +31,8 @@ so, and the part stands in ``signoff/pending``.
      - serious
      - The last select rank is clocked by the leading output through two replica delay cells
        biased like the ring, so its clock tracks 2T/16 over corners, and it uses TSPC registers.
-     - Selector bench ``no_runt`` (``min_pulse_ps``) at every corner. The runs at 400 and 600 MHz
-       are not part of CI and have not been run yet.
+     - Selector bench ``no_runt`` (``min_pulse_ps``) at every corner. It holds at tt (926 ps) and
+       fails at slow (695 ps), so it is pending. The runs at 400 and 600 MHz have not been run.
    * - R3
      - A binary decode behind the registers passes through other codes on 63 to 64 and picks
        phases that are high.
@@ -66,7 +66,8 @@ so, and the part stands in ``signoff/pending``.
      - serious
      - At most 7 ps on any step (2 ps nonlinearity, 1 ps ring spacing, 4 ps random), and the
        lagging end falls where the next interval's tap 0 falls.
-     - Selector bench step rows at every corner and in the 8-sample mismatch run.
+     - Selector bench step rows at every corner. The 8-sample mismatch run is not run in CI yet,
+       because one selector run costs about 45 CPU minutes, and its rows are pending.
    * - R8
      - With b = 30 and the replica-bias pole the phase margin at the slow corner fell to 53 degrees.
      - moderate

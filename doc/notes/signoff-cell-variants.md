@@ -1,0 +1,7 @@
+# Replica variants were missing from the sign-off netlist
+
+`signoff` builds each listed cell from its file by taking the subcircuit named after the cell and
+the subcircuits that it instantiates. `coarsemux_fixed` and `outbuf_replica` sit in the same files
+as `coarsemux` and `outbuf` but are not instantiated by them, so they were left out, and every loop
+and selector run under `signoff` stopped at "unknown subckt". The configuration now names those two
+files as the cells' netlists, which `signoff` includes whole.
