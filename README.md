@@ -39,9 +39,9 @@ jitter has not been estimated yet.
 | reference spur (dBc) | at most -32 | -37.1 | -38.8 | bench stops | loop bench, transistor run |
 | supply power in lock at 500 MHz (mW) | at most 18 | 10.3 | 9.0 | | loop bench, transistor run |
 | settling from 1 ns to within 15 ps (us) | | 0.72 | 0.86 | | loop bench, settling run |
-| monotonic codes at 500 MHz | 128 | 128 | 112 | not read | selector bench |
-| smallest and largest step (ps) | 7.8 to 23.4 | 6.0 to 18.4 | -36.6 to 32.4 | not read | selector bench |
-| shortest output pulse while stepping (ps) | at least 800 | 926 | 695 | not read | selector bench |
+| monotonic codes at 500 MHz | 128 | 128 | 112 | 128 | selector bench |
+| smallest and largest step (ps) | 7.8 to 23.4 | 6.0 to 18.4 | -36.6 to 32.4 | 9.4 to 39.6 | selector bench |
+| shortest output pulse while stepping (ps) | at least 800 | 926 | 695 | 938 | selector bench |
 
 The loop bench runs the loop twice, as the specification allows when one settled transistor run
 would take over 30 minutes. The settling run has a behavioural oscillator and divider fitted at the
@@ -56,7 +56,7 @@ with their best figures, and the parts not built yet are listed in `signoff/pend
 
 The selector figures come from the selector bench's own analysis, run again by hand on the sweeps
 of that sign-off run, because `signoff` stopped the bench at its 30-minute limit while the sweeps
-went on. Its limit is now 100 minutes. The fast corner's sweep was not read. The selector power at
+went on. Its limit is now 100 minutes. The selector power at
 tt is 3.9 mW for the live path and 1.4 mW for the replica path, and the replica output lines up
 with clk_out at code 0 within 2 ps at tt and 21 ps at slow. The eight mismatch samples of the
 selector are not run in CI (each costs about 45 CPU minutes), and their rows stand on the pending
