@@ -172,6 +172,32 @@ def code_steps(delays, period, count=128):
     return [float(step) for step in steps], int(np.count_nonzero(steps > 0))
 
 
+def joined_steps(chunks, period):
+    """Delay steps over runs that each walk a stretch of consecutive codes.
+
+    Each run after the first starts at the code on which the one before ended, so every step is
+    read inside one run. Returns the steps in seconds, wrapped into (-T/2, T/2], and the delays
+    joined into one walk, each run shifted to meet the one before at the shared code.
+    """
+    if len(chunks) == 0:
+        raise ValueError("no runs to join")
+    if not period > 0:
+        raise ValueError("period must be positive")
+    steps, joined = [], []
+    for chunk in chunks:
+        chunk = np.asarray(chunk, dtype=float)
+        if chunk.ndim != 1 or chunk.size < 2:
+            raise ValueError("each run needs the delays of at least two codes")
+        if not np.all(np.isfinite(chunk)):
+            raise ValueError("delays hold non-finite values")
+        chunk_steps = _wrap(np.diff(chunk), period)
+        if not joined:
+            joined.append(float(chunk[0]))
+        joined += list(joined[-1] + np.cumsum(chunk_steps))
+        steps += [float(step) for step in chunk_steps]
+    return steps, np.array(joined)
+
+
 def min_pulse(t, v, level):
     times = crossings(t, v, level, "both")
     if times.size < 2:

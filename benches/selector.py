@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Selector bench: ring, phase buffers, live selector and code-0 replica at 500 MHz.
 
-One transient holds the whole test. The live selector powers up with every select line low, is
-reset, and once the ring has settled the Gray code is walked up through all 128 codes and the
-wrap, then down again. Each output edge is tagged with the code held by the select registers at
-that moment, so the step table comes from settled edges only.
+Three transients run side by side. In each the live selector powers up with every select line
+low and is reset. Once the ring has settled, two of them walk the Gray code up, from 0 to 64 and
+from 64 through the wrap, and the third, which also carries the replica, walks it down from the
+wrap. Each output edge is tagged with the code held by the select registers at that moment, so
+the step table comes from settled edges only.
 """
 
 import argparse
@@ -33,7 +34,7 @@ SETTLE = 60e-9
 CYCLES_UP = 2
 CYCLES_DOWN = 1
 HOLD_MARGIN = 0.03
-WORKERS = 2
+WORKERS = 3
 PIN_LOAD = "20f"
 CLK_LOAD = "200f"
 SUPPLY_OHMS = "1"
@@ -165,7 +166,7 @@ def schedule(up_count, total, ring_period):
     return starts, time
 
 
-def full_deck(corner, vctrl, band, codes, starts, tstop, name):
+def full_deck(corner, vctrl, band, codes, starts, tstop, name, replica):
     vdd = corner.vdd
     lines = common_lines(corner, vctrl, band)
     lines.insert(4, f'.include "{ROOT / "analog" / "selector.spice"}"')
@@ -176,13 +177,23 @@ def full_deck(corner, vctrl, band, codes, starts, tstop, name):
         f"rrep vrepsrc vddrep {SUPPLY_OHMS}",
         f"xsel {PHASES} g0 g1 g2 g3 g4 g5 g6 rst_n vbp vbn band0 band1 band2 clk_out vddsel 0 selector",
         f"cclk clk_out 0 {CLK_LOAD}",
-        f"xrep {PHASES} vbp vbn band0 band1 band2 clk_replica vddrep 0 selector_replica",
     ]
+    if replica:
+        lines += [
+            f"xrep {PHASES} vbp vbn band0 band1 band2 clk_replica vddrep 0 selector_replica",
+        ]
+    else:
+        # The replica's mux and string stay, so the phases carry their full load. Its fine mux
+        # and buffer only load the string, and are left out to save time.
+        lines += [
+            f"xrepmux {PHASES} replead replag rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 vddrep 0 coarsemux_fixed",
+            "xrepstring replead replag rtap0 rtap1 rtap2 rtap3 rtap4 rtap5 rtap6 rtap7 vddrep 0 interpolator",
+        ]
 
-    # Gray code from code 0, the power-up value of the inputs
+    # The Gray inputs hold the first code from the start, so the registers load it after reset.
     for bit in range(7):
         changes = [(start, (gray(code) >> bit) & 1) for start, code in zip(starts, codes)]
-        lines += step_source(f"g{bit}", f"g{bit}", 0, changes, vdd)
+        lines += step_source(f"g{bit}", f"g{bit}", (gray(codes[0]) >> bit) & 1, changes, vdd)
     lines += step_source("rst", "rst_n", 1, [(RESET_LOW[0], 0), (RESET_LOW[1], 1)], vdd)
 
     lines += code_probes(vdd)
@@ -190,8 +201,9 @@ def full_deck(corner, vctrl, band, codes, starts, tstop, name):
     lines += power_up_ic("xsel", vdd)
     lines.append(f".ic v(rst_n)={vdd}")
 
+    vectors = VECTORS if replica else [v for v in VECTORS if "rep" not in v]
     lines += [
-        ".save " + " ".join(VECTORS),
+        ".save " + " ".join(vectors),
         ".control",
         "set num_threads=1",
         f"tran 2p {tstop:.5e} 0 20p uic",
@@ -255,15 +267,19 @@ def find_operating_point(corner, pool):
 # Sweep
 
 def sweep_codes(count):
-    """Code 0 (held since reset), up to count - 1 and the wrap, then down through every code."""
+    """Up walks from code 0 and from code 64 through the wrap, and a down walk from code 0.
+
+    Each up walk ends on the code where the next begins, so every step is read inside one run.
+    The down walk holds code 0 after reset, then steps across the wrap and down to 0.
+    """
+    half = CODES // 2
     if count == CODES:
-        up = list(range(CODES)) + [0]
-        down = list(range(CODES - 1, -1, -1))
+        up = [list(range(half + 1)), list(range(half, CODES)) + [0]]
+        down = [0] + list(range(CODES - 1, -1, -1))
     else:
-        # short smoke sweep across the first coarse boundary and back
-        up = list(range(count)) + [0]
-        down = list(range(count - 1, -1, -1))
-        up, down = up[:-1], down[1:]
+        # short smoke sweep across the first coarse boundary each way
+        up = [list(range(count))]
+        down = [0] + [CODES - k for k in range(1, count)]
     return up, down
 
 
@@ -370,39 +386,60 @@ def ring_edges_before_reset(wave, vdd):
     return edges_before_reset(wave, vdd, "v(ph0)")
 
 
-def report(corner, wave, up_codes, down_codes, starts, band, vctrl, f_ring, full):
-    vdd = corner.vdd
-    t = wave["time"]
-    t_from = SETTLE + PERIOD / 2
-    period = ring_period(wave, vdd, t_from)
-    split = starts[len(up_codes)]
+def walk(corner, wave, t_from):
+    """Settled output edges of one run, as runs of (code, edge count, delay of the last edge)."""
+    period = ring_period(wave, corner.vdd, t_from)
+    _, edge_codes, phases = settled_edges(wave, corner.vdd, t_from)
+    return code_runs(edge_codes, phases * period), period
 
-    edges, codes, phases = settled_edges(wave, vdd, t_from)
-    runs = code_runs(codes, phases * period)
-    up_runs, down_runs = runs[:len(up_codes)], runs[len(up_codes):]
-    check_walk(up_runs, up_codes, "up sweep")
-    skipped = check_down(down_runs, down_codes)
+
+def report(corner, up_waves, down_wave, up_codes, down_codes, band, vctrl, f_ring, full):
+    vdd = corner.vdd
+    t_from = SETTLE + PERIOD / 2
+
+    up_runs = []
+    for index, (wave, codes) in enumerate(zip(up_waves, up_codes)):
+        runs, run_period = walk(corner, wave, t_from)
+        check_walk(runs, codes, f"up sweep {index + 1}")
+        up_runs.append(runs)
+        if index == 0:
+            period = run_period
+    down_runs, _ = walk(corner, down_wave, t_from)
+    if not down_runs or down_runs[0][0] != 0:
+        raise spice.BenchError("down sweep did not start at code 0")
+    skipped = check_down(down_runs[1:], down_codes[1:])
+
     # A Gray change that meets the synchroniser at its clock edge is taken a cycle late, and the
     # next code then gets one edge. Only a coarse step (tap 0) has a late first edge, so a single
     # edge is accepted after a fine step.
-    short = [code for code, count, _ in up_runs if count < CYCLES_UP]
+    short = [code for runs in up_runs for code, count, _ in runs if count < CYCLES_UP]
     coarse = [code for code in short if code % 8 == 0]
     if coarse:
         raise spice.BenchError(f"up sweep: coarse codes {coarse[:8]} have one edge, so no settled edge")
 
-    keep = t > t_from
-    pulse = measure.min_pulse(t[keep], wave["v(clk_out)"][keep], vdd / 2)
-    window = (t_from, split)
-    power_selector = measure.average_power(t, -wave["i(vsel)"], vdd, *window)
-    power_replica = measure.average_power(t, -wave["i(vrep)"], vdd, *window)
-    ref = measure.crossings(t, wave["v(ph0)"], vdd / 2, "rise")
-    replica = measure.crossings(t, wave["v(clk_replica)"], vdd / 2, "rise")
-    replica = replica[(replica > t_from) & (replica > ref[0])]
-    replica_delay = np.mean(replica - ref[np.searchsorted(ref, replica) - 1])
-    code0 = up_runs[0][2]
+    pulses = []
+    for wave in up_waves + [down_wave]:
+        t = wave["time"]
+        keep = t > t_from
+        pulses.append(measure.min_pulse(t[keep], wave["v(clk_out)"][keep], vdd / 2))
 
-    spice.emit("reset_start_ok", reset_start(wave, vdd))
-    spice.emit("min_pulse_ps", pulse * 1e12)
+    # power with the code held or stepping up, and the replica's over the whole down run
+    t = up_waves[0]["time"]
+    power_selector = measure.average_power(t, -up_waves[0]["i(vsel)"], vdd, t_from, t[-1])
+    t = down_wave["time"]
+    power_replica = measure.average_power(t, -down_wave["i(vrep)"], vdd, t_from, t[-1])
+    ref = measure.crossings(t, down_wave["v(ph0)"], vdd / 2, "rise")
+    replica = measure.crossings(t, down_wave["v(clk_replica)"], vdd / 2, "rise")
+    replica = replica[(replica > t_from) & (replica > ref[0])]
+    if replica.size < 3:
+        raise spice.BenchError("clk_replica has too few edges")
+    replica_delay = np.mean(replica - ref[np.searchsorted(ref, replica) - 1])
+    code0 = up_runs[0][0][2]
+
+    spice.emit("reset_start_ok", min(reset_start(wave, vdd) for wave in up_waves + [down_wave]))
+    spice.emit("min_pulse_ps", min(pulses) * 1e12)
+    spice.emit("min_pulse_up_ps", min(pulses[:-1]) * 1e12)
+    spice.emit("min_pulse_down_ps", pulses[-1] * 1e12)
     spice.emit("ring_band", band)
     spice.emit("ring_vctrl", vctrl)
     spice.emit("ring_search_mhz", f_ring / 1e6)
@@ -411,17 +448,18 @@ def report(corner, wave, up_codes, down_codes, starts, band, vctrl, f_ring, full
     spice.emit("replica_power_mw", power_replica * 1e3)
     spice.emit("replica_delay_ps", replica_delay * 1e12)
     spice.emit("replica_offset_ps", measure._wrap(code0 - replica_delay, period) * 1e12)
-    spice.emit("edges_up_min", min(count for _, count, _ in up_runs))
+    spice.emit("edges_up_min", min(count for runs in up_runs for _, count, _ in runs))
     spice.emit("up_codes_one_edge", len(short))
     spice.emit("down_codes_skipped", skipped)
     if not full:
         return
 
-    up = np.array([delay for _, _, delay in up_runs[:CODES]])
-    steps, monotonic = measure.code_steps(up, period)
-    wrap_repeat = abs(measure._wrap(up_runs[CODES][2] - up[0], period))
+    steps, joined = measure.joined_steps([[delay for _, _, delay in runs] for runs in up_runs], period)
+    if len(steps) != CODES:
+        raise spice.BenchError(f"up sweeps gave {len(steps)} steps")
+    wrap_repeat = abs(measure._wrap(joined[CODES] - joined[0], period))
 
-    spice.emit("monotonic_codes", monotonic)
+    spice.emit("monotonic_codes", sum(step > 0 for step in steps))
     spice.emit("step_min_ps", min(steps) * 1e12)
     spice.emit("step_max_ps", max(steps) * 1e12)
     spice.emit("step_deviation_ps", max(abs(step - period / CODES) for step in steps) * 1e12)
@@ -429,7 +467,14 @@ def report(corner, wave, up_codes, down_codes, starts, band, vctrl, f_ring, full
 
     table = Path(corner.dir) / "steps.txt"
     table.write_text("code delay_up_ps step_ps\n"
-                     + "".join(f"{code} {up[code] * 1e12:.3f} {steps[code] * 1e12:.3f}\n" for code in range(CODES)))
+                     + "".join(f"{code} {joined[code] * 1e12:.3f} {steps[code] * 1e12:.3f}\n" for code in range(CODES)))
+
+
+def sweep(corner, vctrl, band, f_ring, codes, up_count, name, replica):
+    starts, end = schedule(up_count, len(codes), 1 / f_ring)
+    spice.run(full_deck(corner, vctrl, band, codes, starts, end + TAIL, name, replica), name, corner.dir)
+    vectors = VECTORS if replica else [v for v in VECTORS if "rep" not in v]
+    return rawfile.read_raw(Path(corner.dir) / f"{name}.raw", ["time"] + vectors)
 
 
 def main():
@@ -439,26 +484,25 @@ def main():
     full = arguments.codes == CODES
     corner = spice.Corner.from_env()
 
-    # One run of this bench costs about 45 CPU minutes, so eight mismatch samples beside the
-    # corner runs overrun CI's time. Until the bench is cheaper a sample stops here and fails,
-    # and its rows stand on the pending list.
+    # Eight mismatch samples of this bench beside the corner runs overrun CI's time. Until the
+    # bench is cheaper a sample stops here and fails, and its rows stand on the pending list.
     if corner.seed is not None:
         raise spice.BenchError(f"mismatch sample {corner.seed} not run: the sweep does not fit "
                                "CI's time eight times over")
 
+    up_codes, down_codes = sweep_codes(arguments.codes)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         band, vctrl, f_ring = find_operating_point(corner, pool)
+        up_jobs = [pool.submit(sweep, corner, vctrl, band, f_ring, codes, len(codes), f"sweep_up{index + 1}", False)
+                   for index, codes in enumerate(up_codes)]
+        # the down walk holds code 0 for one up hold after reset, then steps once a cycle
+        down_job = pool.submit(sweep, corner, vctrl, band, f_ring, down_codes, 1, "sweep_down", True)
+        up_waves = [job.result() for job in up_jobs]
+        down_wave = down_job.result()
 
-    up_codes, down_codes = sweep_codes(arguments.codes)
-    sequence = up_codes + down_codes
-    starts, end = schedule(len(up_codes), len(sequence), 1 / f_ring)
-    starts.append(end)
-    name = "sweep"
-    spice.run(full_deck(corner, vctrl, band, sequence, starts[:-1], end + TAIL, name), name, corner.dir)
-    wave = rawfile.read_raw(Path(corner.dir) / f"{name}.raw", ["time"] + VECTORS)
-
-    spice.emit("clk_out_edges_before_reset", dead_before_reset(wave, corner.vdd))
-    report(corner, wave, up_codes, down_codes, starts, band, vctrl, f_ring, full)
+    waves = up_waves + [down_wave]
+    spice.emit("clk_out_edges_before_reset", max(dead_before_reset(wave, corner.vdd) for wave in waves))
+    report(corner, up_waves, down_wave, up_codes, down_codes, band, vctrl, f_ring, full)
     spice.emit("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
 
 

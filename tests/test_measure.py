@@ -260,6 +260,55 @@ def test_code_steps_of_delays_measured_modulo_the_period():
     assert monotonic == 128
 
 
+def ideal_runs(offset_second):
+    """Up walk 0..64 and 64..127, 0 as two runs, the second read against another ring edge."""
+    first = IDEAL[:65] + 0.4e-9
+    second = np.mod(np.append(IDEAL[64:], T_OUT) + 0.4e-9 + offset_second, T_OUT)
+    return first, second
+
+
+def test_joined_steps_of_an_ideal_selector_in_two_runs():
+    first, second = ideal_runs(0.7e-9)
+    steps, joined = measure.joined_steps([first, second], T_OUT)
+    assert len(steps) == 128
+    assert steps == pytest.approx([T_OUT / 128] * 128, abs=1e-18)
+    assert joined.size == 129
+    assert joined[128] - joined[0] == pytest.approx(T_OUT, abs=1e-18)
+
+
+def test_joined_steps_keep_each_step_inside_its_run():
+    first, second = ideal_runs(0.3e-9)
+    second[1] += 6e-12
+    steps, _ = measure.joined_steps([first, second], T_OUT)
+    assert steps[63] == pytest.approx(T_OUT / 128, abs=1e-18)
+    assert steps[64] == pytest.approx(T_OUT / 128 + 6e-12, abs=1e-18)
+    assert steps[65] == pytest.approx(T_OUT / 128 - 6e-12, abs=1e-18)
+
+
+def test_joined_steps_catch_a_swapped_pair_and_the_order_of_runs():
+    first, second = ideal_runs(0.0)
+    second[[6, 7]] = second[[7, 6]]
+    steps, _ = measure.joined_steps([first, second], T_OUT)
+    assert steps[69] == pytest.approx(2 * T_OUT / 128, abs=1e-18)
+    assert steps[70] == pytest.approx(-T_OUT / 128, abs=1e-18)
+    assert sum(step > 0 for step in steps) == 127
+    reversed_steps, _ = measure.joined_steps([second, first], T_OUT)
+    assert reversed_steps[5] == pytest.approx(2 * T_OUT / 128, abs=1e-18)
+    assert reversed_steps[64] == pytest.approx(T_OUT / 128, abs=1e-18)
+
+
+def test_joined_steps_refuse_garbled_runs():
+    first, second = ideal_runs(0.0)
+    with pytest.raises(ValueError):
+        measure.joined_steps([], T_OUT)
+    with pytest.raises(ValueError):
+        measure.joined_steps([first, second[:1]], T_OUT)
+    with pytest.raises(ValueError):
+        measure.joined_steps([first, np.append(second, np.nan)], T_OUT)
+    with pytest.raises(ValueError):
+        measure.joined_steps([first, second], 0.0)
+
+
 def test_code_steps_refuse_bad_input():
     with pytest.raises(ValueError):
         measure.code_steps(IDEAL[:127], T_OUT)

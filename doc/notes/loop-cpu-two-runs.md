@@ -11,3 +11,9 @@ preset, and it starts from a 1 ns error. The transistor run is the whole deck fo
 cycles, started in lock from a vctrl found on that deck, with a 100 ps error, and it shows the count
 of ten output edges a reference cycle and a correction of the right sign. Each figure of the loop
 bench names its run.
+
+The fast corner is about twice as slow again: its transistor run took about 18 s of CPU per
+simulated ns with the default sparse solver, so the whole loop bench needed well over an hour
+there alone, which does not fit CI beside the other benches. With `.options klu` the same deck ran
+a 6 ns test transient in 61 s against 128 s with the sparse solver (fast corner, both runs side by
+side), so the transistor run now uses KLU at every corner.
