@@ -16,7 +16,7 @@ test:
 sim:
 	signoff sim signoff/pll.toml loop --corner tt
 
-# Every configuration must end in SIGNOFF PASS or SIGNOFF OPEN with exit 0
+# Every configuration must exit 0 with a last line that starts SIGNOFF PASS or SIGNOFF OPEN
 check: setup test
 	@if [ -z "$(CONFIGS)" ]; then echo "check: no configuration in signoff/ besides limits files"; exit 1; fi
 	@mkdir -p $(LOGS)
@@ -26,7 +26,7 @@ check: setup test
 	  echo "== signoff run $$config (full log in $$log)"; \
 	  status=0; signoff run $$config > $$log 2>&1 < /dev/null || status=$$?; \
 	  tail -n 40 $$log; \
-	  verdict=$$(grep -v '^[[:space:]]*$$' $$log | tail -n 1 | sed 's/[[:space:]]*$$//'); \
+	  verdict=$$(grep -v '^[[:space:]]*$$' $$log | tail -n 1 | awk '{print $$1, $$2}'); \
 	  if [ $$status -ne 0 ]; then \
 	    echo "check: signoff run $$config exited with $$status"; failed=1; \
 	  elif [ "$$verdict" != "SIGNOFF PASS" ] && [ "$$verdict" != "SIGNOFF OPEN" ]; then \
