@@ -67,7 +67,7 @@ so, and the part stands in ``signoff/pending``.
      - At most 7 ps on any step (2 ps nonlinearity, 1 ps ring spacing, 4 ps random), and the
        lagging end falls where the next interval's tap 0 falls.
      - Selector bench step rows at every corner. The 8-sample mismatch run is not run in CI yet,
-       because one selector run costs about 45 CPU minutes, and its rows are pending.
+       because one selector run costs 46 to 67 CPU minutes, and its rows are pending.
    * - R8
      - With b = 30 and the replica-bias pole the phase margin at the slow corner fell to 53 degrees.
      - moderate

@@ -24,24 +24,25 @@ selector = coarsemux 16:2 ─► interpolator ─► finemux 8:1 ─► outbuf
 ## Results
 
 All figures below come from schematic netlists (no layout is extracted yet) and were printed by
-`signoff run signoff/pll.toml` on this machine, from the ring, loop and selector benches. Random
-jitter has not been estimated yet.
+`signoff run signoff/pll.toml` in a run of `.ci/run` on a clean clone on this machine, from the
+ring, loop and selector benches. Random jitter has not been estimated yet.
 
 | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| lowest band-edge frequency, 0.3 VDD tap (MHz) | at most 400 | 177.9 | 130.0 | 272.4 | ring bench |
-| highest band-edge frequency, 0.7 VDD tap (MHz) | at least 600 | 820.9 | 634 | 1108 | ring bench |
-| smallest overlap of adjacent bands (%) | at least 3 | 99.2 | 88.5 | 98.1 | ring bench |
+| lowest band-edge frequency, 0.3 VDD tap (MHz) | at most 400 | 177.9 | 130.0 | 272.3 | ring bench |
+| highest band-edge frequency, 0.7 VDD tap (MHz) | at least 600 | 820.9 | 634.1 | 1110.9 | ring bench |
+| smallest overlap of adjacent bands (%) | at least 3 | 99.2 | 88.5 | 98.7 | ring bench |
 | band hold from -40 C to 125 C (margin, %) | at least 0 | 17.7 | 5.7 | 6.6 | ring bench |
 | latched-state starts that oscillate | 2 | 2 | 2 | 2 | ring bench |
-| locked | 1 | 1 | 1 | bench stops | loop bench, both runs |
-| static phase error, pin to clk_out at code 0 (ps) | at most 150 | 92 | 145 | bench stops | loop bench, transistor run |
-| reference spur (dBc) | at most -32 | -37.1 | -38.8 | bench stops | loop bench, transistor run |
-| supply power in lock at 500 MHz (mW) | at most 18 | 10.3 | 9.0 | | loop bench, transistor run |
-| settling from 1 ns to within 15 ps (us) | | 0.72 | 0.86 | | loop bench, settling run |
+| locked | 1 | 1 | 1 | 1 | loop bench, both runs |
+| static phase error, pin to clk_out at code 0 (ps) | at most 150 | 94 | 149 | 61 | loop bench, transistor run |
+| reference spur (dBc) | at most -32 | -37.2 | -37.8 | -35.7 | loop bench, transistor run |
+| supply power in lock at 500 MHz (mW) | at most 18 | 10.3 | 9.0 | 12.4 | loop bench, transistor run |
+| settling from 1 ns to within 15 ps (us) | | 0.74 | 0.84 | 0.66 | loop bench, settling run |
 | monotonic codes at 500 MHz | 128 | 128 | 112 | 128 | selector bench |
-| smallest and largest step (ps) | 7.8 to 23.4 | 6.0 to 18.4 | -36.6 to 32.4 | 9.4 to 39.6 | selector bench |
-| shortest output pulse while stepping (ps) | at least 800 | 926 | 695 | 938 | selector bench |
+| smallest and largest step (ps) | 7.8 to 23.4 | 5.6 to 18.6 | -37.0 to 32.4 | 9.9 to 39.8 | selector bench |
+| shortest output pulse while stepping (ps) | at least 800 | 926 | 695 | 949 | selector bench |
+| clk_out starts after reset from all select lines low | 1 | 1 | 1 | 1 | selector bench |
 
 The loop bench runs the loop twice, as the specification allows when one settled transistor run
 would take over 30 minutes. The settling run has a behavioural oscillator and divider fitted at the
@@ -50,16 +51,17 @@ transistor run is the whole deck for ten reference cycles, started in lock with 
 shows ten output edges a reference cycle and a pump that corrects in the right sense. The static
 phase error adds the PFD offset at which the transistor pump's net charge is zero to the offset
 between the pin-to-clk_out and refclk-to-fb paths, both read from the transistor run. The trim
-picked band 2 and pump code 16 at tt, with a measured Kvco of 671 MHz/V. At the fast corner the
-loop bench stops in its first frequency reading on the whole deck, which has not been debugged yet. Rows that are not met,
-with their best figures, and the parts not built yet are listed in `signoff/pending`.
+picked band 2, 0 and 7 at tt, slow and fast, each with pump code 16, for a measured Kvco of 671,
+631 and 652 MHz/V. The static phase error at the slow corner meets its limit by only 1 ps. Rows
+that are not met, with their best figures, and the parts not built yet are listed in
+`signoff/pending`.
 
-The selector figures come from the selector bench's own analysis, run again by hand on the sweeps
-of that sign-off run, because `signoff` stopped the bench at its 30-minute limit while the sweeps
-went on. Its limit is now 100 minutes. The selector power at
-tt is 3.9 mW for the live path and 1.4 mW for the replica path, and the replica output lines up
-with clk_out at code 0 within 2 ps at tt and 21 ps at slow. The eight mismatch samples of the
-selector are not run in CI (each costs about 45 CPU minutes), and their rows stand on the pending
+The selector bench walks the code up in two runs (0 to 64, and 64 through the wrap) and down in a
+third, side by side, and every step is read inside one run. The selector power at tt is 4.0 mW for
+the live path and 1.4 mW for the replica path, and the replica output lines up with clk_out at code
+0 within 1.3 ps at tt, 21 ps at slow and 9 ps at fast. At the slow corner the shortest pulses (695
+ps) come on the coarse steps up, from 8k-1 to 8k. The eight mismatch samples of the selector are
+not run in CI (each sample would cost 46 to 67 CPU minutes), and their rows stand on the pending
 list.
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
