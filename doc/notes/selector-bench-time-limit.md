@@ -13,6 +13,7 @@ carries the whole replica. All three start with every select line low and are re
 second holds code 64 on its inputs, so it loads that code after the reset. Each run is about 330 ns
 long, against 850 ns for the single sweep. At tt a split into two runs took 37 minutes of wall time
 and 61 CPU minutes with a loop run beside it, against about 50 minutes of wall time for the single
-sweep, so the third run was added to bring the wall time down further. The eight mismatch samples
+sweep, so the third run was added to bring the wall time down further. With three runs the tt
+corner took 22 minutes of wall time and 59 CPU minutes, again with a loop run beside it. The eight mismatch samples
 still stop at once with an error, because eight more sweeps of about an hour of CPU each do not fit
 the time that CI has.
