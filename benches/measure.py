@@ -168,8 +168,8 @@ def code_steps(delays, period, count=128):
     if not period > 0:
         raise ValueError("period must be positive")
 
-    steps = _wrap(np.diff(np.append(delays, delays[0] + period)), period)
-    return [float(step) for step in steps], int(np.count_nonzero(steps > 0))
+    steps, _ = joined_steps([np.append(delays, delays[0] + period)], period)
+    return steps, sum(step > 0 for step in steps)
 
 
 def joined_steps(chunks, period):

@@ -56,6 +56,10 @@ VECTORS = ["v(ph0)", "v(clk_out)", "v(clk_replica)", "v(probecode)", "v(probehot
            "i(vsel)", "i(vrep)"]
 
 
+def saved_vectors(replica):
+    return VECTORS if replica else [vector for vector in VECTORS if "rep" not in vector]
+
+
 def gray(code):
     return code ^ (code >> 1)
 
@@ -201,9 +205,8 @@ def full_deck(corner, vctrl, band, codes, starts, tstop, name, replica):
     lines += power_up_ic("xsel", vdd)
     lines.append(f".ic v(rst_n)={vdd}")
 
-    vectors = VECTORS if replica else [v for v in VECTORS if "rep" not in v]
     lines += [
-        ".save " + " ".join(vectors),
+        ".save " + " ".join(saved_vectors(replica)),
         ".control",
         "set num_threads=1",
         f"tran 2p {tstop:.5e} 0 20p uic",
@@ -397,13 +400,11 @@ def report(corner, up_waves, down_wave, up_codes, down_codes, band, vctrl, f_rin
     vdd = corner.vdd
     t_from = SETTLE + PERIOD / 2
 
-    up_runs = []
-    for index, (wave, codes) in enumerate(zip(up_waves, up_codes)):
-        runs, run_period = walk(corner, wave, t_from)
+    walks = [walk(corner, wave, t_from) for wave in up_waves]
+    up_runs = [runs for runs, _ in walks]
+    period = walks[0][1]
+    for index, (runs, codes) in enumerate(zip(up_runs, up_codes)):
         check_walk(runs, codes, f"up sweep {index + 1}")
-        up_runs.append(runs)
-        if index == 0:
-            period = run_period
     down_runs, _ = walk(corner, down_wave, t_from)
     if not down_runs or down_runs[0][0] != 0:
         raise spice.BenchError("down sweep did not start at code 0")
@@ -473,8 +474,7 @@ def report(corner, up_waves, down_wave, up_codes, down_codes, band, vctrl, f_rin
 def sweep(corner, vctrl, band, f_ring, codes, up_count, name, replica):
     starts, end = schedule(up_count, len(codes), 1 / f_ring)
     spice.run(full_deck(corner, vctrl, band, codes, starts, end + TAIL, name, replica), name, corner.dir)
-    vectors = VECTORS if replica else [v for v in VECTORS if "rep" not in v]
-    return rawfile.read_raw(Path(corner.dir) / f"{name}.raw", ["time"] + vectors)
+    return rawfile.read_raw(Path(corner.dir) / f"{name}.raw", ["time"] + saved_vectors(replica))
 
 
 def main():
