@@ -26,6 +26,8 @@ check: setup test
 	  echo "== signoff run $$config (full log in $$log)"; \
 	  status=0; signoff run $$config > $$log 2>&1 < /dev/null || status=$$?; \
 	  tail -n 40 $$log; \
+	  echo "== CPU time of each bench run ($$config)"; \
+	  $(PYTHON) benches/cpu_report.py build/signoff/$$(basename $$config .toml)/spec || failed=1; \
 	  verdict=$$(grep -v '^[[:space:]]*$$' $$log | tail -n 1 | awk '{print $$1, $$2}'); \
 	  if [ $$status -ne 0 ]; then \
 	    echo "check: signoff run $$config exited with $$status"; failed=1; \
