@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGS := build/logs
 
 .NOTPARALLEL:
-.PHONY: setup test sim check plots
+.PHONY: setup test sim check plots rtl
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -39,3 +39,13 @@ check: setup test
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# Logic for sky130hd at tt; any Yosys warning other than ABC's notes fails the target
+rtl:
+	@mkdir -p build/rtl
+	yosys -q -c rtl/synth.tcl -l build/rtl/yosys.log
+	@if grep -v '^ABC:' build/rtl/yosys.log | grep -i 'warning:'; then \
+	  echo "rtl: Yosys printed warnings (build/rtl/yosys.log)"; exit 1; fi
+	@awk '/ cells$$/ {cells = $$1} /__df/ {flops += $$1} /Chip area/ {area = $$NF} \
+	  END {printf "rtl: %d cells, %d flip-flops, %.0f um2 (build/rtl/pll_ctrl.v)\n", cells, flops, area}' \
+	  build/rtl/cells.txt
