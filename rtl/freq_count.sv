@@ -13,7 +13,6 @@ module freq_count (
   input  logic        abort,
   input  logic        start,
   input  logic        long_window,
-  output logic        busy,
   output logic        done,
   output logic        timeout,
   output logic [11:0] count
@@ -69,7 +68,6 @@ module freq_count (
   assign window_last = long_r ? 9'd255 : 9'd63;
   assign timeout_last = long_r ? 9'd263 : 9'd71;
   assign ack_rise = ack_s2 && !ack_s3;
-  assign busy = (state != IDLE);
 
   always_ff @(posedge refclk or negedge rst_n)
     if (!rst_n) begin

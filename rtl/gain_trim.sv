@@ -36,7 +36,7 @@ module gain_trim #(
   logic             reaches;
   logic [WIDTH-1:0] divisor;
   logic [WIDTH-1:0] quotient;
-  logic [WIDTH:0]   remainder;
+  logic [WIDTH-1:0] remainder;
   logic [WIDTH:0]   shifted;
   logic [4:0]       steps;
 
@@ -117,10 +117,10 @@ module gain_trim #(
           end else begin
             steps <= steps + 5'd1;
             if (shifted >= {1'b0, divisor}) begin
-              remainder <= shifted - {1'b0, divisor};
+              remainder <= WIDTH'(shifted - {1'b0, divisor});
               quotient <= {quotient[WIDTH-2:0], 1'b1};
             end else begin
-              remainder <= shifted;
+              remainder <= WIDTH'(shifted);
               quotient <= {quotient[WIDTH-2:0], 1'b0};
             end
           end

@@ -60,7 +60,6 @@ module pll_ctrl #(
 
   logic        count_start;
   logic        count_long;
-  logic        count_busy;
   logic        count_done;
   logic        count_timeout;
   logic [11:0] count;
@@ -88,7 +87,8 @@ module pll_ctrl #(
     .clk(refclk), .rst_n(reset_n),
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .lock, .loss, .cal_done, .band_error, .trim_error, .timeout_error, .busy,
-    .band_in_use(band), .pump_in_use(icp), .phase_code, .walking, .c_mid, .c_outer, .step,
+    .band_in_use(band), .pump_in_use(icp), .phase_code, .walking,
+    .c_mid(c_mid[9:0]), .c_outer(c_outer[9:0]), .step,
     .ratio, .band_override, .pump_override, .band_value, .pump_value,
     .restart, .target_we, .target, .clear_loss
   );
@@ -122,7 +122,7 @@ module pll_ctrl #(
   freq_count counter (
     .refclk, .rst_n(reset_n), .arst_n(rst_n), .fb,
     .abort(restart), .start(count_start), .long_window(count_long),
-    .busy(count_busy), .done(count_done), .timeout(count_timeout), .count
+    .done(count_done), .timeout(count_timeout), .count
   );
 
   lock_detect detector (

@@ -24,8 +24,8 @@ module registers (
   input  logic [5:0]  pump_in_use,
   input  logic [6:0]  phase_code,
   input  logic        walking,
-  input  logic [11:0] c_mid,
-  input  logic [11:0] c_outer,
+  input  logic [9:0]  c_mid,
+  input  logic [9:0]  c_outer,
   input  logic [3:0]  step,
 
   output logic [1:0]  ratio,
