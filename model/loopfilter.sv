@@ -125,7 +125,8 @@ module loopfilter (
       return;
     dt = t - seg_t0;
     room = amps > 0.0 ? supply - vctrl_at(t) : vctrl_at(t);
-    steepest = (seg_b < 0.0 ? -seg_b : seg_b) + (seg_c < 0.0 ? -seg_c : seg_c) / seg_tau * $exp(-dt / seg_tau);
+    steepest = (seg_b < 0.0 ? -seg_b : seg_b)
+             + (seg_c < 0.0 ? -seg_c : seg_c) / seg_tau * $exp(-dt / seg_tau);
     rail_wake <= #((room > 1e-4 ? room / steepest : 0.0) * NS) rail_plan;
   endtask
 

@@ -187,7 +187,10 @@ module model_run;
     $display("timeout_error = %0d", status[5]);
     $display("c_mid = %0d", {high[5:4], mid_low});
     $display("c_outer = %0d", {high[7:6], outer_low});
-    $display("vctrl_lock_v = %.6f", vctrl_lock);
+    if (lock === 1'b1)
+      $display("vctrl_lock_v = %.6f", vctrl_lock);
+    else
+      $display("vctrl_lock_v = nan");
     $display("model_errors = %0d", model_errors);
   endtask
 
