@@ -75,6 +75,7 @@ list.
 | `make sim` | the typical closed loop (`signoff sim signoff/pll.toml loop --corner tt`), printing its figures |
 | `make check` | installs the Python packages, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make plots` | redraws the PNG plots in `doc/plots/` from the latest ring and loop runs at typical |
+| `make rtl` | synthesises the logic for sky130hd at tt into `build/rtl/` and prints its cell count |
 
 The project needs ngspice 45, Python 3.11 with the packages in `requirements.txt`, the SKY130A kit
 under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` runs the benches
@@ -87,10 +88,15 @@ stands in `signoff/pending`, the list of rows not met yet and of parts not built
 | folder | contents |
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit a leaf block, and the levels above (`ring`, `selector`, `pll`) |
+| `rtl/` | the control logic in SystemVerilog, with its synthesis script |
+| `model/` | real-number SystemVerilog models of the analog blocks, and the model bench's run top |
+| `tb/` | the logic's self-checking testbench, run by the logic bench |
 | `benches/` | bench scripts run by `signoff`, the behavioural loop deck and the measurement code |
 | `signoff/` | the sign-off configuration, the specification's limits (a copy that is never edited) and the pending list |
 | `tests/` | pytest tests of the measurement code and the interpolator generator; `tests/cases/` holds the inputs they write |
 | `doc/` | design review table, design notes and plots |
 
-The model, the logic, the jitter budget, the flow and the layout are not built yet. They stand in
-`signoff/pending` under keys without a colon.
+The logic and its bench are in place (`rtl/README.md`, `model/README.md`), and so are the
+real-number models, which the logic bench runs on the plan's design values. The model bench that
+fits them at each corner, the jitter budget, the flow and the layout are not built yet. They stand
+in `signoff/pending` under keys without a colon.
