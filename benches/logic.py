@@ -15,6 +15,7 @@ ROOT = Path.cwd().resolve()
 TESTBENCH = "tb/pll_tb.sv"
 TOP = "pll_tb"
 RUN_LIMIT_S = 300
+ICARUS_MAJOR = 13
 
 # Design values of the plan, not fitted to any simulation
 DESIGN = {
@@ -213,9 +214,21 @@ def run(command, workdir, what):
         )
     except subprocess.TimeoutExpired:
         raise BenchError(f"{what}: no result after {RUN_LIMIT_S} s") from None
+    except FileNotFoundError:
+        raise BenchError(f"{command[0]} is not on PATH") from None
     if done.returncode != 0:
         raise BenchError(f"{what} exited with {done.returncode}:\n{(done.stdout + done.stderr)[-3000:]}")
     return done.stdout + done.stderr
+
+
+def check_icarus(workdir):
+    """The model reads its parameter file with string functions that Icarus 12 lacks."""
+    text = run(["iverilog", "-V"], workdir, "iverilog -V")
+    match = re.search(r"Icarus Verilog version (\d+)\.", text)
+    if not match:
+        raise BenchError(f"iverilog -V printed no version: {text[:200]!r}")
+    if int(match.group(1)) < ICARUS_MAJOR:
+        raise BenchError(f"Icarus {match.group(1)} found on PATH, {ICARUS_MAJOR} or later needed")
 
 
 def main(argv=None):
@@ -234,6 +247,7 @@ def main(argv=None):
         paths[name] = workdir / f"{name}.params"
         write_parameters(paths[name], values)
 
+    check_icarus(workdir)
     image = workdir / "logic_tb.vvp"
     before = children_cpu()
     log = run(["iverilog", "-g2012", "-s", TOP, "-o", str(image)] + sources(), workdir, "iverilog")

@@ -29,14 +29,14 @@ package analog_params;
     while ($fgets(line, fd) > 0) begin
       number++;
       line = strip_comment(line);
-      if (blank(line))
-        continue;
-      fields = $sscanf(line, "%s %f %s", key, value, extra);
-      if (fields != 2)
-        $fatal(1, "model: %s line %0d is not 'name value': %s", path, number, line);
-      if (key == name) begin
-        hits++;
-        found = value;
+      if (!blank(line)) begin
+        fields = $sscanf(line, "%s %f %s", key, value, extra);
+        if (fields != 2)
+          $fatal(1, "model: %s line %0d is not 'name value': %s", path, number, line);
+        if (key == name) begin
+          hits++;
+          found = value;
+        end
       end
     end
     $fclose(fd);

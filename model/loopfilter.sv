@@ -121,13 +121,13 @@ module loopfilter (
     real room;
     real steepest;
     rail_plan++;
-    if (preset_on || amps == 0.0)
-      return;
-    dt = t - seg_t0;
-    room = amps > 0.0 ? supply - vctrl_at(t) : vctrl_at(t);
-    steepest = (seg_b < 0.0 ? -seg_b : seg_b)
-             + (seg_c < 0.0 ? -seg_c : seg_c) / seg_tau * $exp(-dt / seg_tau);
-    rail_wake <= #((room > 1e-4 ? room / steepest : 0.0) * NS) rail_plan;
+    if (!preset_on && amps != 0.0) begin
+      dt = t - seg_t0;
+      room = amps > 0.0 ? supply - vctrl_at(t) : vctrl_at(t);
+      steepest = (seg_b < 0.0 ? -seg_b : seg_b)
+               + (seg_c < 0.0 ? -seg_c : seg_c) / seg_tau * $exp(-dt / seg_tau);
+      rail_wake <= #((room > 1e-4 ? room / steepest : 0.0) * NS) rail_plan;
+    end
   endtask
 
   always @(rail_wake)

@@ -107,6 +107,7 @@ module model_run;
   // Reference pin: first rise at FIRST_REF_S, from cycle step_cycle on every edge step_s later
   int  step_cycle;
   real step_s;
+  int  cycle;
 
   initial begin
     if (!$value$plusargs("step_s=%f", step_s))
@@ -114,12 +115,14 @@ module model_run;
     if (!$value$plusargs("step_cycle=%d", step_cycle))
       step_cycle = 1 << 30;
     #(FIRST_REF_S * NS);
-    for (int k = 0; ; k++) begin
+    cycle = 0;
+    forever begin
       ref_in = 1'b1;
       #(ref_period_s / 2.0 * NS);
       ref_in = 1'b0;
       #(ref_period_s / 2.0 * NS);
-      if (k + 1 == step_cycle)
+      cycle++;
+      if (cycle == step_cycle)
         #(step_s * NS);
     end
   end

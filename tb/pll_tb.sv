@@ -476,8 +476,21 @@ module pll_tb;
   logic [7:0] old_reg[8];
   logic [7:0] new_reg[8];
   logic [7:0] value[8];
-  logic [3:0] bad_addr[5] = '{4'd0, 4'd2, 4'd2, 4'd1, 4'd3};
-  logic [7:0] bad_value[5] = '{8'h03, 8'd15, 8'd64, 8'd8, 8'd200};
+  logic [3:0] bad_addr[5];
+  logic [7:0] bad_value[5];
+
+  initial begin
+    bad_addr[0] = 4'd0;
+    bad_value[0] = 8'h03;
+    bad_addr[1] = 4'd2;
+    bad_value[1] = 8'd15;
+    bad_addr[2] = 4'd2;
+    bad_value[2] = 8'd64;
+    bad_addr[3] = 4'd1;
+    bad_value[3] = 8'd8;
+    bad_addr[4] = 4'd3;
+    bad_value[4] = 8'd200;
+  end
 
   task automatic illegal_writes();
     real waited;

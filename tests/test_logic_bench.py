@@ -160,3 +160,20 @@ def test_parameter_file_round_trip(tmp_path):
     read_back = {name: float(value) for name, value in (line.split() for line in lines)}
     assert read_back == pytest.approx(logic.parameter_sets()["nominal"], rel=1e-8)
     assert len(read_back) == 20 + 24
+
+
+# Icarus version
+
+@pytest.mark.parametrize("text, ok", [
+    ("Icarus Verilog version 13.0 (stable) (v13_0)\n", True),
+    ("Icarus Verilog version 14.1 (devel)\n", True),
+    ("Icarus Verilog version 12.0 (stable) ()\n", False),
+    ("iverilog: no version here\n", False),
+])
+def test_icarus_version(monkeypatch, tmp_path, text, ok):
+    monkeypatch.setattr(logic, "run", lambda command, workdir, what: text)
+    if ok:
+        logic.check_icarus(tmp_path)
+    else:
+        with pytest.raises(logic.BenchError):
+            logic.check_icarus(tmp_path)
