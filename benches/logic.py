@@ -26,6 +26,7 @@ DESIGN = {
     "path_delay_s": 600e-12,
     "pfd_reset_s": 200e-12,
     "pfd_offset_s": 20e-12,
+    "pfd_gain": 1.0,
     "pump_unit_a": 2.5e-6,
     "pump_mismatch": 0.03,
     "filter_r_ohm": 9e3,

@@ -1,4 +1,5 @@
-// Charge pump: up and down currents of code x unit, apart by the mismatch
+// Charge pump: up and down currents of code x unit, apart by the mismatch, and scaled by the PFD's
+// gain so that the net charge a cycle grows with the phase error as on transistors
 `timescale 1ns / 1fs
 
 module chargepump (
@@ -12,6 +13,7 @@ module chargepump (
   import analog_params::*;
 
   real unit_a;
+  real gain;
   real mismatch;
   real up_a;
   real dn_a;
@@ -20,14 +22,17 @@ module chargepump (
     errors = 0;
     current = 0.0;
     unit_a = param("pump_unit_a");
+    gain = param("pfd_gain");
+    if (gain <= 0.0)
+      $fatal(1, "model: pfd_gain must be positive");
     mismatch = param("pump_mismatch");
     #0.001 check_code();
   end
 
   // Current into vctrl; the code is read at each switch event
   always @(up or dn or icp or enable) begin
-    up_a = $isunknown(icp) ? 0.0 : icp * unit_a * (1.0 + mismatch / 2.0);
-    dn_a = $isunknown(icp) ? 0.0 : icp * unit_a * (1.0 - mismatch / 2.0);
+    up_a = $isunknown(icp) ? 0.0 : icp * unit_a * gain * (1.0 + mismatch / 2.0);
+    dn_a = $isunknown(icp) ? 0.0 : icp * unit_a * gain * (1.0 - mismatch / 2.0);
     current = (up === 1'b1 ? up_a : 0.0) - (dn === 1'b1 ? dn_a : 0.0);
   end
 

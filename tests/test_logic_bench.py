@@ -159,7 +159,7 @@ def test_parameter_file_round_trip(tmp_path):
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
     read_back = {name: float(value) for name, value in (line.split() for line in lines)}
     assert read_back == pytest.approx(logic.parameter_sets()["nominal"], rel=1e-8)
-    assert len(read_back) == 20 + 24
+    assert len(read_back) == 21 + 24
 
 
 # Icarus version
