@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGS := build/logs
 
 .NOTPARALLEL:
-.PHONY: setup test sim check plots rtl
+.PHONY: setup test sim sim-loop check plots rtl
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -13,7 +13,21 @@ setup:
 test:
 	$(PYTHON) -m pytest -q
 
+# The model bench at tt; signoff sim exits 0 on a missed row, so the rows are read from its output
 sim:
+	@mkdir -p $(LOGS)
+	@signoff sim signoff/pll.toml model --corner tt 2>&1 | tee $(LOGS)/sim.log; \
+	status=$${PIPESTATUS[0]}; \
+	echo "== model bench figures (build/signoff/pll.sim.model/spec/model/tt/command.log)"; \
+	grep -v '^ring_b' build/signoff/pll.sim.model/spec/model/tt/command.log 2>/dev/null; \
+	rows=$$(grep -c '^row ' $(LOGS)/sim.log); \
+	missed=$$(grep '^row ' $(LOGS)/sim.log | grep -vc '^row [A-Za-z0-9_]*, met '); \
+	if [ $$status -ne 0 ]; then echo "sim: signoff sim exited with $$status"; exit 1; fi; \
+	if [ $$rows -eq 0 ]; then echo "sim: signoff sim judged no row"; exit 1; fi; \
+	if [ $$missed -ne 0 ]; then echo "sim: $$missed of $$rows rows not met"; exit 1; fi; \
+	echo "sim: all $$rows rows met at tt"
+
+sim-loop:
 	signoff sim signoff/pll.toml loop --corner tt
 
 # Every configuration must exit 0 with a last line that starts SIGNOFF PASS or SIGNOFF OPEN

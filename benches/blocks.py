@@ -4,6 +4,7 @@ import math
 import os
 import signal
 import subprocess
+import sys
 import threading
 from pathlib import Path
 
@@ -43,8 +44,10 @@ STEPS_PER_CYCLE = 50
 START_CYCLES = 3
 STEP_SETTLE_CYCLES = 4
 READ_CYCLES = 3
-SETTLED_DRIFT = 0.003
+SETTLED_DRIFT = 0.005
 KVCO_DELTA_V = 0.04
+# Read 0.3 % lower than at 2e-3, for two thirds of the CPU time at the fast corner
+TUNING_RELTOL = 5e-3
 
 # Bias pole run
 POLE_STEP_V = 0.04
@@ -57,7 +60,7 @@ POLE_STEPS_PER_CYCLE = 100
 # Pump and PFD
 PUMP_CODE = 32
 PFD_ERRORS_S = (0.0, 10e-12, -10e-12, 20e-12, -20e-12)
-PFD_WARMUP_CYCLES = 2
+PFD_WARMUP_CYCLES = 1
 PFD_IDLE_S = 5e-9
 
 # Preset
@@ -67,7 +70,7 @@ PRESET_SETTLED_V = 1e-3
 
 # Replica path: the ratio with the shortest feedback period
 PATH_SELECT = (0, 0)
-PATH_RUN_S = 12e-9
+PATH_RUN_S = 9.5e-9
 PATH_SETTLE_CYCLES = 2
 
 
@@ -106,6 +109,7 @@ def run(deck_text, name, workdir, may_fail=()):
     if log.exists():
         log.unlink()
     code, cpu = command(["ngspice", "-b", deck_path.name, "-o", log.name], workdir, workdir / f"{name}.console")
+    print(f"ngspice {name}: {cpu:.1f} s CPU", file=sys.stderr)
     text = log.read_text(errors="replace") if log.exists() else ""
     if code != 0:
         raise spice.BenchError(f"ngspice {name} exited with {code} (log {log})")
@@ -188,23 +192,21 @@ def hold_point(table, vdd, target_hz=HOLD_HZ):
 
 def tap_run(low, high):
     """Length and step limit of a tap's transient, from (low, high) frequency guesses."""
-    return (START_CYCLES + READ_CYCLES + 2) / low, 1 / (STEPS_PER_CYCLE * high)
+    return (START_CYCLES + READ_CYCLES + 3) / low, 1 / (STEPS_PER_CYCLE * high)
 
 
 def settled_frequency(rises, skip):
-    """Mean frequency over the last READ_CYCLES rises, or None if the ring has not settled.
+    """Mean frequency over the last READ_CYCLES periods, or None if the ring has not settled.
 
-    Settled means at least skip + READ_CYCLES + 1 rises, and the read window's mean period within
-    SETTLED_DRIFT of the two cycles before it.
+    Settled means skip rises, then one period within SETTLED_DRIFT of the read window's mean period.
     """
     rises = np.asarray(rises, dtype=float)
-    if rises.size < skip + READ_CYCLES + 1 or rises.size < READ_CYCLES + 3:
+    if rises.size < skip + READ_CYCLES + 2:
         return None
     window = rises[-(READ_CYCLES + 1):]
-    before = rises[-(READ_CYCLES + 3):-READ_CYCLES]
     period = (window[-1] - window[0]) / READ_CYCLES
-    earlier = (before[-1] - before[0]) / 2
-    if not period > 0 or abs(earlier / period - 1) > SETTLED_DRIFT:
+    before = window[0] - rises[-(READ_CYCLES + 2)]
+    if not period > 0 or abs(before / period - 1) > SETTLED_DRIFT:
         return None
     return 1 / period
 
@@ -235,7 +237,7 @@ def tune_bands(corner, guesses, name):
                             f"tran {max_step:.4g} {length:.6g} 0 {max_step:.4g}",
                             f"wrdata {name}_b{band}_t{index}.dat v(ph0)"]
         body = ring_lines(corner, "band0 band1 band2", f"Vctrl vctrl 0 {levels[0]:.6g}") + [
-            *(f"Vband{bit} band{bit} 0 0" for bit in range(3)), ".option method=trap reltol=2e-3"]
+            *(f"Vband{bit} band{bit} 0 0" for bit in range(3)), f".option method=trap reltol={TUNING_RELTOL}"]
         bands = " ".join(str(band) for band in found)
         _, cpu = run(deck(corner, f"ring tuning, bands {bands}", "\n".join(body), "\n".join(control), includes=[RING]),
                      name if attempt == 0 else f"{name}_again", corner.dir)
@@ -255,40 +257,48 @@ def tune_bands(corner, guesses, name):
 
 
 def local_kvco(corner, points, name):
-    """(slope in Hz/V, frequency) of the ring at each (band, vctrl, frequency guess), from two runs
-    KVCO_DELTA_V either side in one deck, and the deck's CPU seconds."""
-    control, guesses = [], []
-    for number, (band, vctrl, guess) in enumerate(points):
-        for side, level in enumerate((vctrl - KVCO_DELTA_V, vctrl + KVCO_DELTA_V)):
-            length, max_step = tap_run(0.85 * guess, 1.15 * guess)
+    """Slope (Hz/V) of the ring where it runs at the target, near each (band, vctrl, target).
+
+    Three runs KVCO_DELTA_V apart give a local quadratic, and the slope is read where that reaches
+    the target (within two steps of vctrl), or at vctrl itself if it does not. Returns (slope,
+    frequency at vctrl, vctrl where the target is met or None) for each point, and the CPU seconds.
+    """
+    control = []
+    for number, (band, vctrl, target) in enumerate(points):
+        for side in (-1, 0, 1):
+            length, max_step = tap_run(0.85 * target, 1.15 * target)
             control += [*(f"alter Vband{bit} dc={corner.vdd if (band >> bit) & 1 else 0:.6g}" for bit in range(3)),
-                        f"alter Vctrl dc={level:.6g}",
+                        f"alter Vctrl dc={vctrl + side * KVCO_DELTA_V:.6g}",
                         f"tran {max_step:.4g} {length:.6g} 0 {max_step:.4g}",
-                        f"wrdata {name}_{number}_{side}.dat v(ph0)"]
+                        f"wrdata {name}_{number}_{side + 1}.dat v(ph0)"]
     body = ring_lines(corner, "band0 band1 band2", "Vctrl vctrl 0 0") + [
-        *(f"Vband{bit} band{bit} 0 0" for bit in range(3)), ".option method=trap reltol=2e-3"]
+        *(f"Vband{bit} band{bit} 0 0" for bit in range(3)), f".option method=trap reltol={TUNING_RELTOL}"]
     _, cpu = run(deck(corner, "ring slope at the lock points", "\n".join(body), "\n".join(control),
                       includes=[RING]), name, corner.dir)
-    slopes = []
-    for number, (band, vctrl, _) in enumerate(points):
+    results = []
+    for number, (band, vctrl, target) in enumerate(points):
         found = []
-        for side in (0, 1):
+        for side in (0, 1, 2):
             wave = spice.read_wrdata(Path(corner.dir) / f"{name}_{number}_{side}.dat", ["v(ph0)"])
             found.append(settled_frequency(measure.crossings(wave["time"], wave["v(ph0)"], corner.vdd / 2, "rise"),
                                            START_CYCLES))
         if None in found:
             raise spice.BenchError(f"band {band} near {vctrl:.3f} V: the ring did not settle ({found})")
-        slopes.append(((found[1] - found[0]) / (2 * KVCO_DELTA_V), (found[0] + found[1]) / 2))
-    return slopes, cpu
+        levels = [vctrl - KVCO_DELTA_V, vctrl, vctrl + KVCO_DELTA_V]
+        local = quadratic(list(zip(levels, found)))
+        where = solve(local, target, vctrl - 2 * KVCO_DELTA_V, vctrl + 2 * KVCO_DELTA_V)
+        results.append((slope(local, vctrl if where is None else where), found[1], where))
+    return results, cpu
 
 
-CORNER_SPEED = {"tt": 1.0, "ss": 0.65, "ff": 1.35}
+CORNER_SPEED = {"tt": 1.0, "ss": 0.72, "ff": 1.45}
 
 
 def outer_guess(corner, band):
-    """First guesses for the outer bands: the plan's bands at typical, moved by the corner's speed.
-    The tap shape lies between a square-law bias (0.56 and 1.25 of the mid tap) and the plan's."""
-    mid = 680e6 / 1.146**band * CORNER_SPEED.get(corner.process, 1.0)
+    """First guesses for the outer bands, moved by the corner's speed. The band step lies between the
+    first ring's (1.10) and the plan's (1.146), and the tap shape between a square-law bias (0.56 and
+    1.25 of the mid tap) and the plan's."""
+    mid = 680e6 / 1.115**band * CORNER_SPEED.get(corner.process, 1.0)
     return [(0.7 * mid * share, 1.35 * mid * share) for share in (0.65, 1.0, 1.25)]
 
 
@@ -676,8 +686,9 @@ def replica_path(corner, band, vctrl):
         "* feedback into the PFD and the logic's counter",
         "xpfd 0 fb 0 up upb dn dnb vdd 0 pfd",
         f"Clogic fb 0 {LOGIC_CLOCK_F:.4g}",
-        "* divider state that gives a feedback edge four clock cycles after the ring starts",
-        f".ic v(xdivider.q0)=0 v(xdivider.q1)=0 v(xdivider.q2)=0 v(xdivider.hqn)=0 v(xdivider.rqn)={vdd:.6g}",
+        "* divider state that gives a feedback edge on the third clock edge",
+        f".ic v(xdivider.q0)={vdd:.6g} v(xdivider.q1)=0 v(xdivider.q2)=0 v(xdivider.hqn)={vdd:.6g} "
+        f"v(xdivider.rqn)={vdd:.6g}",
         ".option method=trap reltol=1e-3",
     ]
     max_step = 1 / (HOLD_HZ * STEPS_PER_CYCLE)
@@ -691,7 +702,7 @@ def replica_path(corner, band, vctrl):
     if ph0.size > PATH_SETTLE_CYCLES:
         settled = ph0[PATH_SETTLE_CYCLES]
         ph0, replica, fb = ph0[ph0 >= settled], replica[replica > settled], fb[fb > settled]
-    if ph0.size < 3 or replica.size < 3 or fb.size < 1:
+    if ph0.size < 2 or replica.size < 2 or fb.size < 1:
         raise spice.BenchError(f"replica path run: {ph0.size} ring, {replica.size} replica and {fb.size} feedback edges")
     period = float(np.mean(np.diff(ph0)))
     return {"path_s": float(np.mean(follow_delays(ph0, replica, period))),

@@ -178,94 +178,61 @@ def emit(name, value):
         spice.emit(name, value)
 
 
-def main():
-    corner = spice.Corner.from_env()
-    started = time.monotonic()
-    workdir = Path(corner.dir)
-    runs = []
+def characterise(corner, pool, take):
+    """Every block at the corner, two decks at a time; the ring's tuning sizes its later runs."""
+    jobs = {
+        "image": pool.submit(compile_model, Path(corner.dir)),
+        "pump": pool.submit(blocks.pump_currents, corner),
+        "filter": pool.submit(blocks.loop_filter, corner),
+        "preset": pool.submit(blocks.preset, corner),
+        "refbuf_s": pool.submit(blocks.refbuf_delay, corner),
+        "pfd": pool.submit(blocks.pfd_pump, corner),
+    }
+    found = {"table": take(blocks.tuning_table(corner, pool))}
+    found["hold"] = blocks.hold_point(found["table"], corner.vdd)
+    jobs["pole"] = pool.submit(blocks.bias_pole, corner, *found["hold"])
+    jobs["path"] = pool.submit(blocks.replica_path, corner, *found["hold"])
+    found.update({name: take(job.result()) for name, job in jobs.items()})
 
-    def take(result):
-        value, cpu = result
-        runs.append(cpu)
-        return value
+    # PFD gain: net pump on-time a second of phase error, read from the net charge
+    found["pfd"]["gain"] = found["pfd"]["slope_a"] / (blocks.PUMP_CODE * found["pump"]["unit_a"])
+    return found
 
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        # blocks that need no ring figures, then the ring's tuning
-        image_job = pool.submit(compile_model, workdir)
-        pump_job = pool.submit(blocks.pump_currents, corner)
-        filter_job = pool.submit(blocks.loop_filter, corner)
-        preset_job = pool.submit(blocks.preset, corner)
-        refbuf_job = pool.submit(blocks.refbuf_delay, corner)
-        pfd_job = pool.submit(blocks.pfd_pump, corner)
-        table, longest = blocks.tuning_table(corner, pool)
-        runs.append(longest)
 
-        # at the band and vctrl that hold 500 MHz
-        band, vctrl = blocks.hold_point(table, corner.vdd)
-        pole_job = pool.submit(blocks.bias_pole, corner, band, vctrl)
-        path_job = pool.submit(blocks.replica_path, corner, band, vctrl)
-        image = take(image_job.result())
-        pump = take(pump_job.result())
-        filter_values = take(filter_job.result())
-        preset = take(preset_job.result())
-        refbuf_s = take(refbuf_job.result())
-        pfd = take(pfd_job.result())
-        # PFD gain: net pump on-time a second of phase error, from the net charge
-        pfd["gain"] = pfd["slope_a"] / (blocks.PUMP_CODE * pump["unit_a"])
-        pole = take(pole_job.result())
-        path = take(path_job.result())
-
-        values = parameters(corner, table, pole, pump, pfd, filter_values, preset, refbuf_s, path)
-        parameter_file = workdir / "model.params"
-        write_parameters(parameter_file, values, corner.name)
-        jobs = {ratio: pool.submit(coldstart, image, parameter_file, ratio, workdir) for ratio in RATIOS}
-        starts = {ratio: take(job.result()) for ratio, job in jobs.items()}
-
-        # the ring's own slope where each ratio locked, or where the kept band holds its target
-        levels = [tap * corner.vdd for tap in blocks.TAPS]
-        points = {}
-        for ratio, run in starts.items():
-            curve = blocks.quadratic(list(zip(levels, table[int(run["band"])])))
-            target = ratio * blocks.REF_HZ
-            if not (run["lock"] or run["trim_error"]):
-                continue
-            where = run["vctrl_lock_v"] if run["lock"] else blocks.solve(curve, target, levels[0], levels[-1])
-            if where is not None:
-                points[ratio] = (int(run["band"]), where, target, blocks.slope(curve, where))
-        order = list(points)
-        halves = [order[:2], order[2:]]
-        slope_jobs = [(half, pool.submit(blocks.local_kvco, corner, [points[r][:3] for r in half], f"kvco{half[0]}"))
-                      for half in halves if half]
-        ring_slope = {}
-        for half, job in slope_jobs:
-            ring_slope.update(zip(half, take(job.result())))
-
-    per_ratio = {}
+def lock_points(starts, table, vdd):
+    """(band, vctrl, target, slope of the fitted curve) where each ratio locked."""
+    levels = [tap * vdd for tap in blocks.TAPS]
+    points = {}
     for ratio, run in starts.items():
-        code = counted_code(run["c_mid"], run["c_outer"])
-        figures = {"fc_mhz": math.nan, "pm_deg": math.nan, "lock_time_us": run["lock_time_us"],
-                   "counted_code": math.nan if code is None else float(code),
-                   "fc_counted_mhz": math.nan, "pm_counted_deg": math.nan,
-                   "kvco_fit": math.nan, "kvco_ring": math.nan, "f_ring": math.nan}
-        if ratio in points:
-            figures["kvco_fit"] = points[ratio][3] / 1e6
-            figures["kvco_ring"] = ring_slope[ratio][0] / 1e6
-            figures["f_ring"] = ring_slope[ratio][1] / 1e6
-        if run["lock"] and ratio in ring_slope:
-            fc, pm = loop_figures(run["code"], ring_slope[ratio][0], ratio, pump["unit_a"], pfd["gain"],
-                                  filter_values, pole["pole_hz"])
-            figures["fc_mhz"], figures["pm_deg"] = fc / 1e6, pm
-        elif code is not None and ratio in ring_slope and run["trim_error"]:
-            # what the counted code would give, were it inside the pump's range
-            fc, pm = loop_figures(code, ring_slope[ratio][0], ratio, pump["unit_a"], pfd["gain"],
-                                  filter_values, pole["pole_hz"])
-            figures["fc_counted_mhz"], figures["pm_counted_deg"] = fc / 1e6, pm
-        per_ratio[ratio] = figures
-        state = "locked" if run["lock"] else "no lock"
-        flags = [name for name in ("band_error", "trim_error", "timeout_error") if run[name]]
-        print(f"ratio {ratio}: {state}{' (' + ', '.join(flags) + ')' if flags else ''}, band {int(run['band'])}, "
-              f"code {int(run['code'])}, counts {int(run['c_mid'])} and {int(run['c_outer'])}", file=sys.stderr)
+        if run["lock"]:
+            curve = blocks.quadratic(list(zip(levels, table[int(run["band"])])))
+            vctrl = run["vctrl_lock_v"]
+            points[ratio] = (int(run["band"]), vctrl, ratio * blocks.REF_HZ, blocks.slope(curve, vctrl))
+    return points
 
+
+def ratio_figures(ratio, run, point, ring, found):
+    """Figures of one ratio. The loop gain takes the ring's own slope where the model locked, since a
+    quadratic through the three taps can miss the local slope of a curved tuning characteristic."""
+    code = counted_code(run["c_mid"], run["c_outer"])
+    figures = {"fc_mhz": math.nan, "pm_deg": math.nan, "lock_time_us": run["lock_time_us"],
+               "counted_code": math.nan if code is None else float(code),
+               "kvco_fit": math.nan, "kvco_ring": math.nan, "f_ring": math.nan}
+    if point is None:
+        return figures
+    slope, frequency, reached = ring
+    figures.update(kvco_fit=point[3] / 1e6, kvco_ring=slope / 1e6, f_ring=frequency / 1e6)
+    if reached is None:
+        print(f"ratio {ratio}: the ring does not reach {point[2] / 1e6:.0f} MHz within "
+              f"{2 * blocks.KVCO_DELTA_V * 1e3:.0f} mV of the model's vctrl, so its slope is read there",
+              file=sys.stderr)
+    fc, figures["pm_deg"] = loop_figures(run["code"], slope, ratio, found["pump"]["unit_a"], found["pfd"]["gain"],
+                                         found["filter"], found["pole"]["pole_hz"])
+    figures["fc_mhz"] = fc / 1e6
+    return figures
+
+
+def print_figures(per_ratio, starts, found):
     for name, value in worst(per_ratio).items():
         emit(name, value)
     for ratio, figures in per_ratio.items():
@@ -275,21 +242,16 @@ def main():
         emit(f"fc_n{ratio}_mhz", figures["fc_mhz"])
         emit(f"pm_n{ratio}_deg", figures["pm_deg"])
         emit(f"lock_time_n{ratio}_us", figures["lock_time_us"])
-        emit(f"lock_n{ratio}", int(run["lock"]))
-        emit(f"band_error_n{ratio}", int(run["band_error"]))
-        emit(f"trim_error_n{ratio}", int(run["trim_error"]))
-        emit(f"timeout_error_n{ratio}", int(run["timeout_error"]))
-        emit(f"c_mid_n{ratio}", int(run["c_mid"]))
-        emit(f"c_outer_n{ratio}", int(run["c_outer"]))
+        for name in ("lock", "band_error", "trim_error", "timeout_error", "c_mid", "c_outer"):
+            emit(f"{name}_n{ratio}", int(run[name]))
         emit(f"counted_code_n{ratio}", figures["counted_code"])
         emit(f"kvco_fit_n{ratio}_mhz_per_v", figures["kvco_fit"])
         emit(f"kvco_ring_n{ratio}_mhz_per_v", figures["kvco_ring"])
         emit(f"f_ring_n{ratio}_mhz", figures["f_ring"])
-        if not run["lock"]:
-            emit(f"fc_counted_n{ratio}_mhz", figures["fc_counted_mhz"])
-            emit(f"pm_counted_n{ratio}_deg", figures["pm_counted_deg"])
 
     # fitted blocks
+    band, vctrl = found["hold"]
+    pole, pump, pfd, filter_values, preset, path = (found[name] for name in ("pole", "pump", "pfd", "filter", "preset", "path"))
     emit("hold_band", band)
     emit("hold_vctrl_v", vctrl)
     emit("ring_pole_mhz", pole["pole_hz"] / 1e6)
@@ -307,12 +269,51 @@ def main():
     for index, level in enumerate(preset["levels_v"]):
         emit(f"preset_v{index}_v", level)
     emit("preset_tau_ns", preset["tau_s"] * 1e9)
-    emit("refbuf_delay_ps", refbuf_s * 1e12)
+    emit("refbuf_delay_ps", found["refbuf_s"] * 1e12)
     emit("div_delay_ps", path["divider_s"] * 1e12)
     emit("path_delay_ps", path["path_s"] * 1e12)
-    for band_number, frequencies in table.items():
+    for band_number, frequencies in found["table"].items():
         for tap, frequency in zip(blocks.TAPS, frequencies):
             emit(f"ring_b{band_number}_v{round(tap * 100):02d}_mhz", frequency / 1e6)
+
+
+def main():
+    corner = spice.Corner.from_env()
+    started = time.monotonic()
+    runs = []
+
+    def take(result):
+        value, cpu = result
+        runs.append(cpu)
+        return value
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        found = characterise(corner, pool, take)
+        parameter_file = Path(corner.dir) / "model.params"
+        write_parameters(parameter_file, parameters(corner, found["table"], found["pole"], found["pump"], found["pfd"],
+                                                    found["filter"], found["preset"], found["refbuf_s"], found["path"]),
+                         corner.name)
+        jobs = {ratio: pool.submit(coldstart, found["image"], parameter_file, ratio, corner.dir) for ratio in RATIOS}
+        starts = {ratio: take(job.result()) for ratio, job in jobs.items()}
+
+        # the ring's own slope at the lock points, two ratios to a deck
+        points = lock_points(starts, found["table"], corner.vdd)
+        order = list(points)
+        decks = [order[:2], order[2:]]
+        slope_jobs = [(group, pool.submit(blocks.local_kvco, corner, [points[r][:3] for r in group], f"kvco{group[0]}"))
+                      for group in decks if group]
+        ring = {}
+        for group, job in slope_jobs:
+            ring.update(zip(group, take(job.result())))
+
+    per_ratio = {}
+    for ratio, run in starts.items():
+        per_ratio[ratio] = ratio_figures(ratio, run, points.get(ratio), ring.get(ratio), found)
+        state = "locked" if run["lock"] else "no lock"
+        flags = [name for name in ("band_error", "trim_error", "timeout_error") if run[name]]
+        print(f"ratio {ratio}: {state}{' (' + ', '.join(flags) + ')' if flags else ''}, band {int(run['band'])}, "
+              f"code {int(run['code'])}, counts {int(run['c_mid'])} and {int(run['c_outer'])}", file=sys.stderr)
+    print_figures(per_ratio, starts, found)
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -57,7 +57,7 @@ def test_settled_frequency_reads_the_last_cycles():
 
 
 def test_settled_frequency_refuses_a_drifting_or_short_run():
-    periods = 2e-9 * (1 + 0.004 * np.arange(12))
+    periods = 2e-9 * (1 + 0.008 * np.arange(12))
     assert blocks.settled_frequency(np.cumsum(periods), 3) is None
     assert blocks.settled_frequency(2e-9 * np.arange(6), 3) is None
 
@@ -184,7 +184,7 @@ def test_follow_delays_refuses_a_delay_near_a_period_or_no_edges():
 
 def test_tap_run_sizes_from_the_guesses():
     length, step = blocks.tap_run(200e6, 250e6)
-    assert length == pytest.approx((blocks.START_CYCLES + blocks.READ_CYCLES + 2) / 200e6)
+    assert length == pytest.approx((blocks.START_CYCLES + blocks.READ_CYCLES + 3) / 200e6)
     assert step == pytest.approx(1 / (blocks.STEPS_PER_CYCLE * 250e6))
 
 

@@ -72,7 +72,8 @@ list.
 
 | command | what it does |
 |---|---|
-| `make sim` | the typical closed loop (`signoff sim signoff/pll.toml loop --corner tt`), printing its figures |
+| `make sim` | the model bench at typical (`signoff sim signoff/pll.toml model --corner tt`): blocks on transistors, the fitted model's cold starts at ratios 8, 10 and 12 with the logic, and the loop's bandwidth, margin and lock time; it prints the figures and fails unless every row is met |
+| `make sim-loop` | the typical closed loop on transistors (`signoff sim signoff/pll.toml loop --corner tt`), printing its figures |
 | `make check` | installs the Python packages, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make plots` | redraws the PNG plots in `doc/plots/` from the latest ring and loop runs at typical |
 | `make rtl` | synthesises the logic for sky130hd at tt into `build/rtl/` and prints its cell count |
@@ -97,6 +98,6 @@ stands in `signoff/pending`, the list of rows not met yet and of parts not built
 | `doc/` | design review table, design notes and plots |
 
 The logic and its bench are in place (`rtl/README.md`, `model/README.md`), and so are the
-real-number models, which the logic bench runs on the plan's design values. The model bench that
-fits them at each corner, the jitter budget, the flow and the layout are not built yet. They stand
-in `signoff/pending` under keys without a colon.
+real-number models, which the logic bench runs on the plan's design values and the model bench fits
+to the blocks at each corner. The jitter budget, the flow and the layout are not built yet. They
+stand in `signoff/pending` under keys without a colon.

@@ -24,7 +24,7 @@ clk_out; the benches leave it off.
 |---|---|---|---|
 | reference receiver | `refbuf.sv` | refclk(t) = ref_in(t - refbuf_delay_s) | refbuf_delay_s, ref_hz |
 | PFD | `pfd.sv` | up rises at each refclk rise, dn at each fb rise, both fall pfd_reset_s after both are high; off while pump_en is low | pfd_reset_s, pfd_offset_s, pump_mismatch |
-| pump | `chargepump.sv` | I = icp Iunit ((1 + m/2) up - (1 - m/2) dn) | pump_unit_a, pump_mismatch |
+| pump | `chargepump.sv` | I = icp Iunit g ((1 + m/2) up - (1 - m/2) dn), g the PFD gain | pump_unit_a, pump_mismatch, pfd_gain |
 | preset | `preset.sv` | drives vctrl and vc1 to preset_v0, v1 or v2 (low, mid, high tap) with time constant preset_tau_s | preset_v0..2, preset_tau_s |
 | filter | `loopfilter.sv` | C2 dvctrl/dt = I - (vctrl - vc1)/R, C1 dvc1/dt = (vctrl - vc1)/R | filter_r_ohm, filter_c1_f, filter_c2_f, vdd |
 | ring | `ring.sv` | bias: dvb/dt = 2 pi fp (vctrl - vb); f = quadratic through the band's three points; phase = integral of f | ring_v0..2, ring_f_bB_vI, ring_pole_hz, path_delay_s |
@@ -38,6 +38,12 @@ over each segment between events, and the preset gives the same form with b = 0.
 follows that through its pole exactly, and the integral of the quadratic of the bias is summed in
 closed form, so the phase carries no step error. The pump has no headroom at the rails, so its
 current stops where vctrl would cross 0 V or vdd.
+
+The transistor PFD and pump do not turn a second of phase error into exactly a second of net pump
+current: the net charge a cycle grows by g Icp a second of error, with g = pfd_gain (0.97 to 0.98 at
+the corners, read from the charge, while the pulse widths alone give about 1.08). The pump model
+scales both currents by g, which gives the same net charge as scaling the width difference and leaves
+the balance point where it was.
 
 The PFD's pulse starts are skewed so that the pump's net charge a cycle is zero at a phase error
 (fb minus refclk) of pfd_offset_s. Mismatch alone would balance the charge where dn leads up by
@@ -92,3 +98,42 @@ in `+band` held until the edge that makes the first fb rise `+error0_s` after th
 
 Both exit with 1 on a failed assertion (after printing) and on a parameter error. A cold start of
 the design values takes about 0.7 s of CPU for 25 us, and the 40-cycle step run 0.3 s.
+
+## Fitting at a corner
+
+The model bench (`benches/model.py`, bench `model` in `signoff/pll.toml`) measures the blocks on
+transistors at the corner through signoff's header and netlist, writes `model.params` into its run
+folder, runs the cold start at ratios 8, 10 and 12, and works out each ratio's loop figures. Its
+decks sit in `benches/blocks.py`, one function a block, each returning numbers. Every block is
+loaded by its next stage, and clocks come through a source resistance with real edges.
+
+| parameters | deck | drive and loads |
+|---|---|---|
+| ring_v0..2, ring_f_bB_vI | ring alone, one transient a tap from its operating point, 2 cycles to settle, one to check and 2 read, at 50 steps a cycle | supply through 1 ohm, 60 fF on each phase (both selectors, the 20 fF pin, wire) |
+| ring_pole_hz | 40 mV step on vctrl (100 ps edge through 100 ohm) at the band and vctrl that hold 500 MHz, 100 steps a cycle | as above, plus the live selector's two select-clock delay cells and their four band banks on vbp and vbn |
+| pump_unit_a, pump_mismatch | DC at code 32, up or down on, vctrl held at 0.3, 0.5 and 0.7 VDD | |
+| pfd_reset_s, pfd_offset_s, pfd_gain | PFD and pump at code 32 into vctrl held at 0.5 VDD, phase errors of 0, 10 and 20 ps either way | reference and feedback through 100 ohm with 50 ps edges, 10 fF of logic clock pin on each |
+| filter_r_ohm, filter_c1_f, filter_c2_f | AC at 1 MHz into vctrl and into vc1 | idle pump, preset off, replica bias input |
+| preset_v0..2, preset_tau_s | each tap onto the filter from the neighbouring tap's level, 2 us | |
+| refbuf_delay_s | pin through 50 ohm with its 1 pF, 200 ps edges | PFD reference input, 10 fF of logic clock pin |
+| path_delay_s, div_delay_s | ring, replica selector and divider at the 500 MHz point for 9.5 ns | 46 fF on each phase (the live selector, pin and wire), fb into the PFD and 10 fF |
+
+Each ring run starts with stage 0 held apart while the operating point is found. From rest the ring
+took several nanoseconds to start and its bias crept up by 0.3 % over 40 ns, while from this start it
+settles within 0.05 % in three cycles. The pole comes from a least-squares fit of f0 t + df (t - tau (1 - exp(-t/tau)))
+to the edges of all 16 phases after the step, with one offset a phase, so it carries the whole lag
+of the bias (its phase deficit at long times) rather than only its first nanosecond.
+
+For each ratio the loop gain takes Icp = code x pump_unit_a x pfd_gain, R, C1 and C2 as measured,
+the half-period sampling delay and the bias pole, and for Kvco the ring's own slope where the model
+locked: three runs 40 mV apart on transistors, read where they reach N x 50 MHz. The quadratic
+through the taps can miss that slope by far on a curved characteristic. The ring of the first loop
+tunes in an S (about 175 MHz/V near 0.3 VDD, 960 MHz/V at mid window and 160 MHz/V near 0.7 VDD in
+band 2 at tt), so the quadratic's slope (`kvco_fit_nN_mhz_per_v`, printed beside `kvco_ring_nN_mhz_per_v`)
+is up to 40 % low. `model/loop_gain.py` then gives the unity-gain frequency and the phase margin.
+
+A ratio that does not lock has no bandwidth, margin or lock time, so its figures and the four row
+figures are printed as `nan`, which signoff reads as not measured, a failed row. `counted_code_nN`
+is round(1418 / |c_outer - c_mid|) before the trim's range check. A failed simulation, a missing line of a cold start or a failed model assertion stops the bench with an
+error. The bench takes about 4 to 4.5 CPU minutes a corner on two workers, 2.5 to 3 minutes of wall
+time.
