@@ -13,7 +13,7 @@ setup:
 test:
 	$(PYTHON) -m pytest -q
 
-# The model bench at tt; signoff sim exits 0 on a missed row, so the rows are read from its output
+# The model bench at tt, passed only when signoff sim exits 0 and prints every row as met
 sim:
 	@mkdir -p $(LOGS)
 	@signoff sim signoff/pll.toml model --corner tt 2>&1 | tee $(LOGS)/sim.log; \
@@ -22,9 +22,9 @@ sim:
 	grep -v '^ring_b' build/signoff/pll.sim.model/spec/model/tt/command.log 2>/dev/null; \
 	rows=$$(grep -c '^row ' $(LOGS)/sim.log); \
 	missed=$$(grep '^row ' $(LOGS)/sim.log | grep -vc '^row [A-Za-z0-9_]*, met '); \
-	if [ $$status -ne 0 ]; then echo "sim: signoff sim exited with $$status"; exit 1; fi; \
 	if [ $$rows -eq 0 ]; then echo "sim: signoff sim judged no row"; exit 1; fi; \
 	if [ $$missed -ne 0 ]; then echo "sim: $$missed of $$rows rows not met"; exit 1; fi; \
+	if [ $$status -ne 0 ]; then echo "sim: signoff sim exited with $$status"; exit 1; fi; \
 	echo "sim: all $$rows rows met at tt"
 
 sim-loop:

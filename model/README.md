@@ -40,8 +40,8 @@ closed form, so the phase carries no step error. The pump has no headroom at the
 current stops where vctrl would cross 0 V or vdd.
 
 The transistor PFD and pump do not turn a second of phase error into exactly a second of net pump
-current: the net charge a cycle grows by g Icp a second of error, with g = pfd_gain (0.97 to 0.98 at
-the corners, read from the charge, while the pulse widths alone give about 1.08). The pump model
+current: the net charge a cycle grows by g Icp a second of error, with g = pfd_gain (0.96 to 1.00 at
+the corners, read from the charge, while the pulse widths alone give 1.06 to 1.13). The pump model
 scales both currents by g, which gives the same net charge as scaling the width difference and leaves
 the balance point where it was.
 
@@ -109,7 +109,7 @@ loaded by its next stage, and clocks come through a source resistance with real 
 
 | parameters | deck | drive and loads |
 |---|---|---|
-| ring_v0..2, ring_f_bB_vI | ring alone, one transient a tap from its operating point, 2 cycles to settle, one to check and 2 read, at 50 steps a cycle | supply through 1 ohm, 60 fF on each phase (both selectors, the 20 fF pin, wire) |
+| ring_v0..2, ring_f_bB_vI | ring alone, one transient a tap from its operating point, 3 cycles to settle, one to check and 3 read, at 50 steps a cycle | supply through 1 ohm, 60 fF on each phase (both selectors, the 20 fF pin, wire) |
 | ring_pole_hz | 40 mV step on vctrl (100 ps edge through 100 ohm) at the band and vctrl that hold 500 MHz, 100 steps a cycle | as above, plus the live selector's two select-clock delay cells and their four band banks on vbp and vbn |
 | pump_unit_a, pump_mismatch | DC at code 32, up or down on, vctrl held at 0.3, 0.5 and 0.7 VDD | |
 | pfd_reset_s, pfd_offset_s, pfd_gain | PFD and pump at code 32 into vctrl held at 0.5 VDD, phase errors of 0, 10 and 20 ps either way | reference and feedback through 100 ohm with 50 ps edges, 10 fF of logic clock pin on each |
@@ -130,10 +130,10 @@ locked: three runs 40 mV apart on transistors, read where they reach N x 50 MHz.
 through the taps can miss that slope by far on a curved characteristic. The ring of the first loop
 tunes in an S (about 175 MHz/V near 0.3 VDD, 960 MHz/V at mid window and 160 MHz/V near 0.7 VDD in
 band 2 at tt), so the quadratic's slope (`kvco_fit_nN_mhz_per_v`, printed beside `kvco_ring_nN_mhz_per_v`)
-is up to 40 % low. `model/loop_gain.py` then gives the unity-gain frequency and the phase margin.
+is up to 38 % low. `model/loop_gain.py` then gives the unity-gain frequency and the phase margin.
 
 A ratio that does not lock has no bandwidth, margin or lock time, so its figures and the four row
 figures are printed as `nan`, which signoff reads as not measured, a failed row. `counted_code_nN`
 is round(1418 / |c_outer - c_mid|) before the trim's range check. A failed simulation, a missing line of a cold start or a failed model assertion stops the bench with an
-error. The bench takes about 4 to 4.5 CPU minutes a corner on two workers, 2.5 to 3 minutes of wall
-time.
+error. The bench took 160 to 270 CPU seconds a corner on two workers, about 2 minutes of wall time, of
+which the ring's tuning is about half.
