@@ -256,6 +256,7 @@ def print_figures(per_ratio, starts, found):
     emit("hold_vctrl_v", vctrl)
     emit("ring_pole_mhz", pole["pole_hz"] / 1e6)
     emit("step_kvco_mhz_per_v", pole["kvco_hz_per_v"] / 1e6)
+    emit("pole_fit_rms_ps", pole["rms_s"] * 1e12)
     emit("pump_unit_ua", pump["unit_a"] * 1e6)
     emit("pump_mismatch_pct", pump["mismatch"] * 100)
     emit("pump_mismatch_max_pct", pump["mismatch_max"] * 100)

@@ -195,3 +195,40 @@ def test_inner_guess_follows_the_period_between_the_outer_bands():
     period = 1 / 1000e6 + (1 / 250e6 - 1 / 1000e6) * 3 / 7
     low, high = blocks.inner_guess(outer, 3)[1]
     assert low == pytest.approx(0.95 / period) and high == pytest.approx(1.08 / period)
+
+
+# running a deck with its own CPU time
+
+RC_DECK = """rc step
+V1 in 0 PULSE(0 1 1n 1p 1p 20n 40n)
+R1 in out 1k
+C1 out 0 1p
+.control
+set num_threads=1
+tran 5p 10n
+meas tran vfinal FIND v(out) AT=9n
+{extra}
+.endc
+.end
+"""
+
+
+def test_run_gives_the_log_and_a_cpu_time(tmp_path):
+    log, cpu = blocks.run(RC_DECK.format(extra=""), "rc", tmp_path)
+    assert spice.read_measures(log, ["vfinal"])["vfinal"] == pytest.approx(1 - np.exp(-8), abs=0.01)
+    assert 0 < cpu < 60
+
+
+@pytest.mark.parametrize("deck", [
+    RC_DECK.format(extra="wrdata bad.dat v(nowhere)"),
+    RC_DECK.format(extra="").replace("C1 out 0 1p", "C1 out 0 1p\n.include /nonexistent/models.spice"),
+    RC_DECK.format(extra="").replace("set num_threads=1\n", ""),
+])
+def test_run_fails_on_an_error_a_bad_exit_or_a_missing_thread_setting(tmp_path, deck):
+    with pytest.raises(spice.BenchError):
+        blocks.run(deck, "rc", tmp_path)
+
+
+def test_command_reports_a_missing_program(tmp_path):
+    with pytest.raises(spice.BenchError):
+        blocks.command(["no-such-program-here"], tmp_path, tmp_path / "out.log")

@@ -128,3 +128,34 @@ def test_parameters_give_every_name_the_model_reads(tmp_path):
 def test_write_parameters_refuses_a_value_that_is_not_finite(tmp_path):
     with pytest.raises(spice.BenchError):
         model.write_parameters(tmp_path / "model.params", {"filter_r_ohm": float("nan")}, "tt")
+
+
+# figures of one ratio
+
+FOUND = {"pump": {"unit_a": 2.5e-6}, "pfd": {"gain": 1.0}, "filter": PLAN_FILTER, "pole": {"pole_hz": 150e6}}
+
+
+def test_lock_points_only_where_the_loop_locked():
+    table = {band: (300e6, 500e6, 600e6) for band in range(8)}
+    locked = model.parse_coldstart(text("coldstart_locked.log"))
+    stopped = model.parse_coldstart(text("coldstart_trim_error.log"))
+    points = model.lock_points({8: locked, 10: stopped}, table, 1.8)
+    assert list(points) == [8]
+    band, vctrl, target, fit_slope = points[8]
+    assert (band, target) == (5, 400e6)
+    assert vctrl == pytest.approx(0.906992)
+    assert fit_slope > 0
+
+
+def test_ratio_figures_of_a_locked_and_a_stopped_run():
+    locked = model.parse_coldstart(text("coldstart_locked.log"))
+    figures = model.ratio_figures(8, locked, (5, 0.907, 400e6, 400e6), (250e6, 401e6, 0.905), FOUND)
+    expected, margin = model.loop_figures(19, 250e6, 8, 2.5e-6, 1.0, PLAN_FILTER, 150e6)
+    assert figures["fc_mhz"] == pytest.approx(expected / 1e6)
+    assert figures["pm_deg"] == pytest.approx(margin)
+    assert (figures["kvco_fit"], figures["kvco_ring"], figures["counted_code"]) == (400, 250, 19)
+
+    stopped = model.parse_coldstart(text("coldstart_trim_error.log"))
+    figures = model.ratio_figures(10, stopped, None, None, FOUND)
+    assert math.isnan(figures["fc_mhz"]) and math.isnan(figures["pm_deg"]) and math.isnan(figures["lock_time_us"])
+    assert figures["counted_code"] == 12

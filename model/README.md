@@ -119,7 +119,7 @@ loaded by its next stage, and clocks come through a source resistance with real 
 | path_delay_s, div_delay_s | ring, replica selector and divider at the 500 MHz point for 9.5 ns | 46 fF on each phase (the live selector, pin and wire), fb into the PFD and 10 fF |
 
 Each ring run starts with stage 0 held apart while the operating point is found. From rest the ring
-took several nanoseconds to start and its bias crept up by 0.3 % over 40 ns, while from this start it
+took several nanoseconds to start and then crept up by about 0.4 % over 40 ns, while from this start it
 settles within 0.05 % in three cycles. The pole comes from a least-squares fit of f0 t + df (t - tau (1 - exp(-t/tau)))
 to the edges of all 16 phases after the step, with one offset a phase, so it carries the whole lag
 of the bias (its phase deficit at long times) rather than only its first nanosecond.
