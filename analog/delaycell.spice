@@ -8,26 +8,21 @@ Xhead top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.3 ad=18.6 as=18.6 pd=129 
 Xfoot bot vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.6 ps=64.6
 
 * main inverters
-* 8/0.15 and 4/0.15: minimum length for speed, p twice n for balanced edges
-Xmainpn outn inp top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-Xmainnn outn inp bot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmainpp outp inn top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-Xmainnp outp inn bot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 12/0.15 and 6/0.15: minimum length for speed, p twice n; wide against the fixed phase-buffer and bank loads
+Xmainpn outn inp top vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+Xmainnn outn inp bot vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+Xmainpp outp inn top vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+Xmainnp outp inn bot vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * cross-coupled latch
-* 3/0.15 and 1.5/0.15: about a third of the main inverter, holds the halves opposite
-Xlatchpn outn outp top vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlatchnn outn outp bot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xlatchpp outp outn top vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlatchnp outp outn bot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* latch breakers
-* 2.5/0.15 stacks: pull a node low only while both halves are high, which breaks the state with
-* both nodes of every stage equal. 2 um was too weak at the slow corner.
-Xbreakpa outp outn breakp vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbreakpb breakp outp bot vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbreakna outn outp breakn vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbreaknb breakn outn bot vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 2/0.15 p from the head: a sixth of the main p, small so it costs little speed
+Xlatchpn outn outp top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xlatchpp outp outn top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 3/0.15 n straight to ground, not through the foot. With both nodes of a stage high it sinks more
+* than the head delivers, pulls both nodes into the latch's gain region and the ring leaves the
+* latched state. Returned to the foot it was current-limited and the ring stayed latched.
+Xlatchnn outn outp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xlatchnp outp outn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * wire estimates
 Cwire_outp outp vss 3f
