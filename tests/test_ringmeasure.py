@@ -219,3 +219,10 @@ def test_pole_fit_refuses_garbled_edges():
         ringmeasure.pole_fit([good[0][::-1]] + good[1:], 20e-9)
     with pytest.raises(ValueError):
         ringmeasure.pole_fit([], 20e-9)
+
+
+def test_band_for_and_hold_bands_do_not_depend_on_the_order_of_the_bands():
+    reverse = dict(reversed(list(WINDOWS.items())))
+    for target in (400e6, 500e6, 600e6):
+        assert ringmeasure.band_for(target, reverse) == ringmeasure.band_for(target, WINDOWS)
+    assert ringmeasure.hold_bands(reverse, (400e6, 600e6), 4, 0.1) == ringmeasure.hold_bands(WINDOWS, (400e6, 600e6), 4, 0.1)
