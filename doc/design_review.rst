@@ -23,8 +23,8 @@ so, and the part stands in ``signoff/pending``.
      - serious
      - Preset taps at 0.3, 0.5 and 0.7 VDD, and the ring bench reads band edges at exactly those
        taps at the corner's own VDD. After the search the neighbour band is counted too.
-     - Ring bench rows ``range_low``, ``range_high``, ``band_overlap``. The calibration half
-       (neighbour count, band_error) waits for the logic and its bench, not built yet.
+     - Ring bench rows ``range_low``, ``range_high``, ``band_overlap``. Logic bench cases
+       ``neighbour_rule`` and ``unreachable`` (band_error with the loop left open).
    * - R2
      - Select registers with a fixed delay switch while tap 7 is still high at the fast corner,
        giving a runt of tens of ps.
@@ -47,15 +47,15 @@ so, and the part stands in ``signoff/pending``.
      - serious
      - Two fresh 256-cycle counts of the kept band, a 6-bit pump code (16 to 63) and fc centred at
        2.7 MHz.
-     - Model bench bandwidth and phase-margin rows, not built yet. The loop bench applies the same
-       trim rule to the ring's measured Kvco.
+     - Model bench rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` at every corner,
+       with the codes that the logic chose at ratios 8, 10 and 12. Logic bench case ``trim_range``.
    * - R5
      - A feedback clock that never starts leaves the sequencer waiting with busy high and no error.
      - serious
      - Every count has a time-out that raises an error. The ring bench starts from the operating
        point with no kick.
-     - Ring bench (a ring that does not start fails its rows). The logic bench case with the
-       feedback stopped is not built yet.
+     - Ring bench (a ring that does not start fails its rows). Logic bench case ``fb_dead``
+       (time-out error, no hang).
    * - R6
      - The ring's noise share came to 16.2 ps in total at the slow corner.
      - serious
@@ -72,7 +72,7 @@ so, and the part stands in ``signoff/pending``.
      - With b = 30 and the replica-bias pole the phase margin at the slow corner fell to 53 degrees.
      - moderate
      - b about 50 with the vctrl parasitics in C2, replica-bias pole above 100 MHz.
-     - Model bench phase-margin row, not built yet.
+     - Model bench ``phase_margin`` at every corner, with the pole that the ring bench measures.
    * - R9
      - A 1 us transistor run does not settle and hold a 1 ns step, and a ring-fit error looks like
        a frequency step.
@@ -110,7 +110,8 @@ so, and the part stands in ``signoff/pending``.
      - moderate
      - The calibration counts the nearer band's outer tap and keeps the other band unless the
        target is passed by at least one count.
-     - Logic bench, not built yet. The rule is on the pending list with the logic.
+     - Logic bench case ``neighbour_rule``, and the planted fault ``neighbour_outer_tap`` that
+       the logic bench catches.
    * - S4
      - The select timing bound left out the coarse mux delay, so a runt can appear at 600 MHz.
      - serious
