@@ -36,6 +36,10 @@ REF_PERIOD_S = 20e-9
 LOCK_CLOCK_HZ = 500e6
 LOCK_SEL = (0, 1)
 PUMP_CODE = 40
+# Chain run: warm-up cycles, then feedback offsets at the PFD, at the lowest code in use
+CHAIN_CODE = 16
+CHAIN_WARM_CYCLES = 3
+CHAIN_OFFSETS_S = (30e-12, -30e-12, 100e-12, -100e-12)
 WINDOW = (0.3, 0.5, 0.7)
 PFD_OFFSETS_S = (0.0, 20e-12, -20e-12, 100e-12, -100e-12)
 
@@ -128,14 +132,21 @@ def divider_ratio(corner):
     spice.emit("div_startup_periods", startup)
 
 
-# Delays and supply currents with every block loaded by its next stage
+# Delays, PFD balance, pump gain and supply currents with every block loaded by its next stage
 
 def chain(corner):
     vdd = corner.vdd
     sel1, sel0 = LOCK_SEL
     pad_delay = 2e-9
-    # With the divider's start state fixed, this delay puts fb on the reference edge at the PFD
+    # With the divider's start state fixed, this delay puts fb near the reference edge at the PFD
     clock_delay = pad_delay + PAD_EDGE_S / 2 + 12e-9
+    offsets = [0.0] * CHAIN_WARM_CYCLES + list(CHAIN_OFFSETS_S)
+    # a later feedback edge is an earlier reference edge here, since the divider's clock runs free
+    pad_edges = [pad_delay + k * REF_PERIOD_S - offset for k, offset in enumerate(offsets)]
+    points = ["0 0"]
+    for edge in pad_edges:
+        points += [f"{edge:.6g} 0", f"{edge + PAD_EDGE_S:.6g} {vdd:.4g}",
+                   f"{edge + REF_PERIOD_S / 2:.6g} {vdd:.4g}", f"{edge + REF_PERIOD_S / 2 + PAD_EDGE_S:.6g} 0"]
     body = "\n".join([
         f"Vrb vdd_rb 0 {vdd:.4g}",
         f"Vdiv vdd_div 0 {vdd:.4g}",
@@ -143,32 +154,37 @@ def chain(corner):
         f"Vcp vdd_cp 0 {vdd:.4g}",
         f"Vpre vdd_pre 0 {vdd:.4g}",
         f"Ven en 0 {vdd:.4g}",
-        f"Vpad pad_src 0 pulse(0 {vdd:.4g} {pad_delay:.4g} {PAD_EDGE_S:.4g} {PAD_EDGE_S:.4g} "
-        f"{REF_PERIOD_S / 2 - PAD_EDGE_S:.4g} {REF_PERIOD_S:.4g})",
+        f"Vpad pad_src 0 pwl({' '.join(points)})",
         f"Rpad pad_src pad {PAD_SOURCE_OHM}",
         f"Cpin pad 0 {PAD_PIN_F:.4g}",
         clock("clk", "clk", LOCK_CLOCK_HZ, vdd, delay=clock_delay),
         "Xrefbuf pad ref vdd_rb 0 refbuf",
         f"Xdivider clk {level(vdd, sel0)} {level(vdd, sel1)} fb vdd_div 0 divider",
         "Xpfd ref fb en up upb dn dnb vdd_pfd 0 pfd",
-        f"Xpump up upb dn dnb {pump_code(PUMP_CODE, vdd)} vctrl vdd_cp 0 chargepump",
-        "Xfilter vctrl vc1 0 loopfilter",
+        f"Xpump up upb dn dnb {pump_code(CHAIN_CODE, vdd)} vctrl vdd_cp 0 chargepump",
+        # vctrl and C1 held at mid-rail, so the pump's charge is read as the source's current
+        f"Vctl vctrl 0 {vdd / 2:.4g}",
+        f"Vc1 vc1 0 {vdd / 2:.4g}",
         "Xpreset 0 0 0 0 vctrl vc1 vdd_pre 0 preset",
-        # logic clock pin and its wire on the reference
+        # logic clock pins and their wire on the reference and the feedback
         "Clogic ref 0 10f",
-        f".ic v(vctrl)={vdd / 2:.4g} v(vc1)={vdd / 2:.4g}",
+        "Clogicfb fb 0 10f",
         # divider start state fixed, so that the feedback edge lands on the reference edge
         f".ic v(xdivider.q0)=0 v(xdivider.q1)=0 v(xdivider.q2)=0 v(xdivider.hqn)=0 v(xdivider.rqn)={vdd:.4g}",
     ])
-    t0, t1 = 3 * REF_PERIOD_S, 5 * REF_PERIOD_S
+    t0, t1 = REF_PERIOD_S, CHAIN_WARM_CYCLES * REF_PERIOD_S
     supplies = ["vrb", "vdiv", "vpfd", "vcp", "vpre"]
+    stop = pad_delay + len(offsets) * REF_PERIOD_S
+    measures = [f"meas tran q{k} integ i(vctl) from={edge - 3e-9:.6g} to={edge + REF_PERIOD_S - 3e-9:.6g}"
+                for k, edge in enumerate(pad_edges)]
     control = "\n".join([
-        f"tran 10p {t1 + 1e-9:.4g}",
-        "wrdata chain.txt v(pad) v(ref) v(clk) v(fb) v(up) v(dn) v(vctrl) "
+        f"tran 10p {stop:.4g}",
+        *measures,
+        "wrdata chain.txt v(pad) v(ref) v(clk) v(fb) v(up) v(dn) "
         + " ".join(f"i({s})" for s in supplies),
     ])
-    spice.run(deck(corner, "front-end chain", body, control), "chain", corner.dir)
-    names = ["pad", "ref", "clk", "fb", "up", "dn", "vctrl"] + [f"i({s})" for s in supplies]
+    log = spice.run(deck(corner, "front-end chain", body, control), "chain", corner.dir)
+    names = ["pad", "ref", "clk", "fb", "up", "dn"] + [f"i({s})" for s in supplies]
     wave = spice.read_wrdata(Path(corner.dir) / "chain.txt", names)
     t = wave["time"]
 
@@ -181,14 +197,25 @@ def chain(corner):
         raise spice.BenchError("no settled reference or feedback edges in the chain run")
     refbuf_ps = 1e12 * float(np.mean(refbuf_delays))
     divider_ps = 1e12 * float(np.mean(divider_delays))
-    at_pfd = [edge - ref[np.argmin(np.abs(ref - edge))] for edge in fb]
-    offset_ps = 1e12 * float(np.mean(at_pfd))
-    spice.emit("chain_pfd_offset_ps", offset_ps)
-    if abs(offset_ps) > 1000:
-        raise spice.BenchError(f"feedback sits {offset_ps:.0f} ps from the reference, so the run is not in lock")
     spice.emit("refbuf_delay_ps", refbuf_ps)
     spice.emit("div_delay_ps", divider_ps)
     spice.emit("delay_mismatch_ps", divider_ps - refbuf_ps)
+
+    # net charge of each cycle against the phase error at the PFD inputs
+    ref_cycles = ref[ref > pad_delay][:len(offsets)]
+    if ref_cycles.size < len(offsets):
+        raise spice.BenchError(f"chain run: {ref_cycles.size} reference edges, {len(offsets)} needed")
+    errors = measure.phase_errors(ref_cycles, fb)
+    if np.max(np.abs(errors)) > 1e-9:
+        raise spice.BenchError(f"feedback sits {1e12 * np.max(np.abs(errors)):.0f} ps from the reference, so the run is not in lock")
+    charges = np.array([spice.read_measures(log, [f"q{k}"])[f"q{k}"] for k in range(len(offsets))])
+    gain, at_zero = measure.charge_response(errors[CHAIN_WARM_CYCLES:], charges[CHAIN_WARM_CYCLES:])
+    if gain <= 0:
+        raise spice.BenchError(f"pump charge falls with the phase error (slope {gain:.3g} A)")
+    spice.emit("chain_pfd_offset_ps", 1e12 * float(np.mean(errors[:CHAIN_WARM_CYCLES])))
+    spice.emit("pfd_balance_ps", -1e12 * at_zero / gain)
+    spice.emit("pump_gain_ua", 1e6 * gain)
+    spice.emit("pump_gain_unit_ua", 1e6 * gain / CHAIN_CODE)
 
     total = 0.0
     for block, source in zip(("refbuf", "divider", "pfd", "chargepump", "preset"), supplies):
@@ -416,19 +443,32 @@ def preset(corner):
     spice.emit("preset_leak_na", 1e9 * (abs(values["ileak"]) + abs(values["ileak1"])))
 
 
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def main():
+    runs = []
+
+    def timed(step, *args):
+        started = children_cpu()
+        result = step(*args)
+        runs.append(children_cpu() - started)
+        return result
+
     try:
         corner = spice.Corner.from_env()
-        divider_ratio(corner)
-        chain(corner)
-        qnet = pfd_gain(corner)
-        pump_dc(corner, qnet)
-        preset(corner)
+        timed(divider_ratio, corner)
+        timed(chain, corner)
+        qnet = timed(pfd_gain, corner)
+        timed(pump_dc, corner, qnet)
+        timed(preset, corner)
     except (spice.BenchError, ValueError) as error:
         print(f"frontend: {error}", file=sys.stderr)
         return 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.emit("cpu_s", used.ru_utime + used.ru_stime)
+    spice.emit("longest_run_cpu_s", max(runs))
+    spice.emit("cpu_s", children_cpu())
     return 0
 
 

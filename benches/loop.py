@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: codes from the ring's tuning, then the two runs of the loop."""
+"""Closed-loop bench: codes from ring runs, then the settling run and the transistor run of the loop."""
 
 import concurrent.futures
-import math
 import resource
 import sys
 import time
@@ -19,17 +18,16 @@ import spice  # noqa: E402
 
 TARGET_HZ = 500e6
 REF_HZ = 50e6
+REF_PERIOD_S = 1 / REF_HZ
 RATIO = 10
 DIVIDER_SELECT = (1, 0)        # sel0, sel1 for a ratio of 10
 BANDS = 8
-WORKERS = 4
+WORKERS = 2
 
-# Gain trim: code = round(TRIM_K * RATIO / Kvco), the rule of the logic's trim
-FC_TARGET_HZ = 2.7e6
-FILTER_R = 9e3
-FILTER_B = 50.0
-PUMP_UNIT_A = 2.5e-6
-TRIM_K = 2 * math.pi * (FILTER_B + 1) * FC_TARGET_HZ / (FILTER_R * FILTER_B * PUMP_UNIT_A)
+# Gain trim, the rule of the logic: code = round(TRIM_K / dcount) from two 256-cycle counts
+TRIM_K = 1418
+TRIM_CYCLES = 256
+CODE_MIN, CODE_MAX = 16, 63
 
 # Settling run: 1 ns start error, settled and held
 SETTLING_ERROR_S = 1e-9
@@ -38,18 +36,21 @@ HOLD_CYCLES = 20
 HOLD_TOLERANCE_S = 15e-12
 MAX_OFFSET_S = 200e-12
 
-# Transistor run: started in lock with a small error, ten reference cycles
-KICK_S = 100e-12
-TRANSISTOR_CYCLES = 10
-HALF_OUT_S = 0.5 / 500e6
-READ_CYCLES = 5
-FORCE_S = 30e-9
-REFBUF_GUESS_S = 150e-12
+# Transistor run: three frequency readings with vctrl held, then started in lock, LOCK_CYCLES
+# reference cycles with no step and STEP_CYCLES after the reference edges move by STEP_S
+LOCK_CYCLES = 4
+STEP_CYCLES = 5
+STEP_S = 200e-12
+READINGS = ((4e-9, 13e-9, 3), (4e-9, 27.1e-9, RATIO))   # settle, length, periods
+HOLD_V3_S = 4e-9
+FIRST_EDGE_AFTER_S = 2.5e-9
+PROBE_EDGE_S = 4e-9
+RUN_LIMIT_S = 300e-9
+MAX_STEP = "40p"
+IDLE_BEFORE_S = 2e-9
+HALF_OUT_S = 0.5 / TARGET_HZ
 
-# Filter as drawn at typical, for the net charge of each cycle (C2 with the vctrl parasitics)
-FILTER_C1 = 36.4e-12
-FILTER_C2 = 0.67e-12
-
+PAD_EDGE_S = 200e-12
 PIN_LOAD = "20f"
 CLK_OUT_LOAD = "200f"
 RING_PHASE_LOAD = "60f"         # selectors' inputs and wire, for the ring-only tuning runs
@@ -60,8 +61,43 @@ def nets(value, width):
     return " ".join("vdd" if (value >> index) & 1 else "0" for index in range(width))
 
 
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def timed_run(deck, name, workdir):
+    """spice.run in this process, with the CPU time of that one ngspice run."""
+    started = children_cpu()
+    log = spice.run(deck, name, workdir)
+    return log, children_cpu() - started
+
+
+def pooled_run(args):
+    # Runs in a worker process, so the CPU delta belongs to this ngspice run alone
+    return timed_run(*args)
+
+
+class Runs:
+    """CPU time of every ngspice run of the bench."""
+
+    def __init__(self):
+        self.times = {}
+
+    def run(self, deck, name, workdir):
+        log, cpu = timed_run(deck, name, workdir)
+        self.times[str(Path(workdir) / name)] = cpu
+        return log
+
+    def run_many(self, jobs):
+        with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
+            results = list(pool.map(pooled_run, jobs))
+        for (deck, name, workdir), (log, cpu) in zip(jobs, results):
+            self.times[str(Path(workdir) / name)] = cpu
+        return [log for log, _ in results]
+
+    def longest(self):
+        return max(self.times.values()) if self.times else 0.0
 
 
 # ring-only tuning
@@ -89,83 +125,49 @@ def ring_deck(corner, band, vctrl, keep_all=False):
     ])
 
 
-def ring_frequency(corner, band, vctrl):
-    work = Path(corner.dir) / f"ring_b{band}_{vctrl:.4f}"
+def ring_job(corner, band, vctrl, keep_all=False):
+    tag = "state" if keep_all else f"{vctrl:.4f}"
+    work = Path(corner.dir) / f"ring_b{band}_{tag}"
     work.mkdir(parents=True, exist_ok=True)
-    spice.run(ring_deck(corner, band, vctrl), "ring", work)
-    wave = rawfile.read_raw(work / "ring.raw", ["time", "v(ph0)"])
+    return ring_deck(corner, band, vctrl, keep_all), "ring", str(work)
+
+
+def ring_frequency(work, level):
+    wave = rawfile.read_raw(Path(work) / "ring.raw", ["time", "v(ph0)"])
     keep = wave["time"] > 20e-9
-    return measure.frequency(wave["time"][keep], wave["v(ph0)"][keep], corner.vdd / 2)
+    return measure.frequency(wave["time"][keep], wave["v(ph0)"][keep], level)
 
 
-def ring_state(corner, band, vctrl):
+def ring_state(work):
     """.ic lines that start the loop's ring mid-cycle, from a settled ring-only run."""
-    work = Path(corner.dir) / f"ring_state_b{band}"
-    work.mkdir(parents=True, exist_ok=True)
-    spice.run(ring_deck(corner, band, vctrl, keep_all=True), "ring", work)
-    vectors = rawfile.read_raw(work / "ring.raw")
+    vectors = rawfile.read_raw(Path(work) / "ring.raw")
     lines = []
     for name, values in vectors.items():
         if not (name.startswith("v(") and name.endswith(")")):
             continue
         node = name[2:-1]
-        if node.startswith("xring."):
-            target = "xpll.xcore." + node
-        elif node in ("vbp", "vbn"):
-            target = "xpll.xcore." + node
-        elif node.startswith("ph"):
-            target = node
-        else:
-            continue
-        lines.append(f".ic v({target})={values[-1]:.5f}")
+        if node.startswith("xring.") or node in ("vbp", "vbn"):
+            lines.append(f".ic v(xpll.xcore.{node})={values[-1]:.5f}")
     if len(lines) < 50:
         raise spice.BenchError(f"ring state: only {len(lines)} nodes read")
     return "\n".join(lines)
 
 
-def pump_state(corner, codes, vctrl, prefix):
-    """.ic lines that start the pump's bias at its operating point. Its reference and decoupling
-    take microseconds to settle from zero, far longer than a run, while on silicon they settle
-    during calibration."""
-    work = Path(corner.dir) / "pump_state"
-    work.mkdir(parents=True, exist_ok=True)
-    deck = "\n".join([
-        "kauri-phase pump bias at its operating point",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f"vsupply vdd 0 {corner.vdd}",
-        f"vctrl vctrl 0 {vctrl:.5f}",
-        f"xpump 0 vdd 0 vdd {nets(codes['code'], 6)} vctrl vdd 0 chargepump",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "set filetype=binary",
-        "write pump.raw",
-        ".endc",
-        ".end",
-    ])
-    spice.run(deck, "pump", work)
-    lines = []
-    for name, values in rawfile.read_raw(work / "pump.raw").items():
-        if name.startswith("v(xpump.") and name.endswith(")"):
-            lines.append(f".ic v({prefix}{name[len('v(xpump.'):-1]})={values[-1]:.5f}")
-    if len(lines) < 10:
-        raise spice.BenchError(f"pump state: only {len(lines)} nodes read")
-    return "\n".join(lines)
-
-
-def choose_codes(corner):
+def choose_codes(corner, runs):
     """Band, pump code and first vctrl, chosen the way calibration does."""
     vdd = corner.vdd
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        mids = list(pool.map(lambda band: ring_frequency(corner, band, 0.5 * vdd), range(BANDS)))
-        order = sorted(range(BANDS), key=lambda band: abs(mids[band] - TARGET_HZ))
-        for band in order[:2]:
-            low, high = pool.map(lambda v: ring_frequency(corner, band, v), (0.3 * vdd, 0.7 * vdd))
-            if low <= TARGET_HZ <= high:
-                break
-        else:
-            raise spice.BenchError(f"no band holds {TARGET_HZ / 1e6:.0f} MHz, mid taps {mids}")
+    jobs = [ring_job(corner, band, 0.5 * vdd) for band in range(BANDS)]
+    runs.run_many(jobs)
+    mids = [ring_frequency(work, vdd / 2) for _, _, work in jobs]
+    order = sorted(range(BANDS), key=lambda band: abs(mids[band] - TARGET_HZ))
+    for band in order[:2]:
+        outer_jobs = [ring_job(corner, band, fraction * vdd) for fraction in (0.3, 0.7)]
+        runs.run_many(outer_jobs)
+        low, high = (ring_frequency(work, vdd / 2) for _, _, work in outer_jobs)
+        if low <= TARGET_HZ <= high:
+            break
+    else:
+        raise spice.BenchError(f"no band holds {TARGET_HZ / 1e6:.0f} MHz, mid taps {mids}")
 
     mid = mids[band]
     if TARGET_HZ >= mid:
@@ -173,20 +175,186 @@ def choose_codes(corner):
     else:
         outer, outer_v = low, 0.3 * vdd
     kvco = abs(outer - mid) / (0.2 * vdd)
-    code = min(max(int(round(TRIM_K * RATIO / kvco)), 16), 63)
+    rule_code, dcount = measure.trim_code(mid, outer, RATIO, REF_HZ, TRIM_K, TRIM_CYCLES)
+    trim_error = int(not CODE_MIN <= rule_code <= CODE_MAX)
+    code = min(max(rule_code, CODE_MIN), CODE_MAX)
     vctrl = 0.5 * vdd + (TARGET_HZ - mid) * (outer_v - 0.5 * vdd) / (outer - mid)
-    return {"band": band, "code": code, "kvco": kvco, "vctrl": vctrl,
-            "mids": mids, "low": low, "high": high}
+    return {"band": band, "code": code, "rule_code": rule_code, "trim_error": trim_error,
+            "dcount": dcount, "kvco": kvco, "vctrl": vctrl, "mids": mids, "low": low, "high": high}
+
+
+# front end at its operating point
+
+def frontend_state(corner, runs, code, vctrl):
+    """.ic lines for refbuf, PFD, pump and preset at their idle operating point (pump off, reference
+    low), and the loop filter as drawn at the corner. With uic alone the PFD outputs start at 0 V,
+    which turns the up switches on at time 0 and leaves the pump's source nodes charged, so they
+    bleed into vctrl for hundreds of ns. On silicon that settles during calibration."""
+    work = Path(corner.dir) / "frontend_state"
+    work.mkdir(parents=True, exist_ok=True)
+    deck = "\n".join([
+        "kauri-phase front end at its idle operating point",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f"vsupply vdd 0 {corner.vdd}",
+        f"vforce vctrl 0 {vctrl:.5f}",
+        f"vforce1 vc1 0 {vctrl:.5f}",
+        "vpad ref_in 0 0",
+        "vfb fb 0 0",
+        "xrefbuf ref_in refclk vdd 0 refbuf",
+        "xpfd refclk fb 0 up upb dn dnb vdd 0 pfd",
+        f"xpump up upb dn dnb {nets(code, 6)} vctrl vdd 0 chargepump",
+        "xfilter vctrl vc1 0 loopfilter",
+        "xpreset 0 0 0 0 vctrl vc1 vdd 0 preset",
+        "* filter as drawn, and the vctrl parasitics of the pump and preset, at 1 MHz",
+        f"vr fr 0 dc {vctrl:.5f} ac 1",
+        f"vr1 fc1 0 dc {vctrl:.5f} ac 0",
+        "xfiltercopy fr fc1 0 loopfilter",
+        f"vp pr 0 dc {vctrl:.5f} ac 1",
+        f"xpumpcopy 0 vdd 0 vdd {nets(code, 6)} pr vdd 0 chargepump",
+        "xpresetcopy 0 0 0 0 pr prc1 vdd 0 preset",
+        f"vpc1 prc1 0 {vctrl:.5f}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "set filetype=binary",
+        "write state.raw",
+        "ac lin 1 1e6 1e6",
+        "let c2 = imag(-i(vr)) / (2 * pi * 1e6)",
+        "let cpar = imag(-i(vp)) / (2 * pi * 1e6)",
+        "print c2 cpar",
+        "alter vr ac=0",
+        "alter vr1 ac=1",
+        "ac lin 1 1e6 1e6",
+        "let c1 = imag(-i(vr1)) / (2 * pi * 1e6)",
+        "print c1",
+        ".endc",
+        ".end",
+    ])
+    log = runs.run(deck, "state", work)
+    values = spice.read_measures(log, ["c1", "c2", "cpar"])
+    levels = {}
+    for name, level in rawfile.read_raw(work / "state.raw").items():
+        if not (name.startswith("v(") and name.endswith(")")):
+            continue
+        node = name[2:-1]
+        if node.split(".")[0] in ("xrefbuf", "xpfd", "xpump", "xpreset") or node in ("refclk", "up", "upb", "dn", "dnb"):
+            levels[node] = float(level[-1])
+    if len(levels) < 50:
+        raise spice.BenchError(f"front-end state: only {len(levels)} nodes read")
+    # The flop copy's output node is dynamic while the reference is low, so the operating point
+    # leaves it undecided. Held high, the first reference edge gives a rising refclk.
+    levels["xrefbuf.qn"] = corner.vdd
+    filter_caps = {"c1": values["c1"], "c2": values["c2"] + values["cpar"]}
+    if not (20e-12 < filter_caps["c1"] < 60e-12 and 0.2e-12 < filter_caps["c2"] < 2e-12):
+        raise spice.BenchError(f"filter reads C1 {filter_caps['c1']:.3g} F and C2 {filter_caps['c2']:.3g} F")
+    return levels, filter_caps
+
+
+def ic_lines(levels, prefix):
+    return "\n".join(f".ic v({prefix}{node})={level:.5f}" for node, level in levels.items())
 
 
 # transistor run
 
 def transistor_deck(corner, codes, state):
     vdd = corner.vdd
-    sel0, sel1 = ("vdd" if bit else "0" for bit in DIVIDER_SELECT)
-    period = 1 / REF_HZ
     half = vdd / 2
-    kvco = codes["kvco"]
+    sel0, sel1 = ("vdd" if bit else "0" for bit in DIVIDER_SELECT)
+    v1 = codes["vctrl"]
+    probe = PROBE_EDGE_S
+    control = [
+        ".control",
+        "set num_threads=1",
+        f"let kvco = {codes['kvco']:.6e}",
+        f"let target = {TARGET_HZ:.6e}",
+        f"let v1 = {v1:.6f}",
+    ]
+
+    # Two readings of the replica's frequency with vctrl held, and a secant to the target. The
+    # divider's switching reaches the ring through the supply and moves each period by a few ps in
+    # a pattern of RATIO periods, so the second reading, which the secant leans on, covers RATIO
+    # periods.
+    (settle1, length1, periods1), (settle2, length2, periods2) = READINGS
+    release = length1 + length2 + HOLD_V3_S
+    control += [
+        f"stop when time > {length1:.4e}",
+        f"tran 10p {RUN_LIMIT_S:.4e} 0 {MAX_STEP} uic",
+        f"meas tran ra1 when v(xpll.clk_replica)={half} td={settle1:.4e} rise=1",
+        f"meas tran rb1 when v(xpll.clk_replica)={half} td={settle1:.4e} rise={periods1 + 1}",
+        f"meas tran tprobe when v(xpll.refclk)={half} rise=1",
+        f"let f1 = {periods1} / (rb1 - ra1)",
+        "let v2 = v1 + (target - f1) / kvco",
+        "alter vforce = $&v2",
+        "delete all",
+        f"stop when time > {length1 + length2:.4e}",
+        "resume",
+        f"meas tran ra2 when v(xpll.clk_replica)={half} td={length1 + settle2:.4e} rise=1",
+        f"meas tran rb2 when v(xpll.clk_replica)={half} td={length1 + settle2:.4e} rise={periods2 + 1}",
+        f"let f2 = {periods2} / (rb2 - ra2)",
+        "let slope = (f2 - f1) / (v2 - v1)",
+        "if slope < 0.3 * kvco",
+        "  let slope = kvco",
+        "end",
+        "let v3 = v2 + (target - f2) / slope",
+        "alter vforce = $&v3",
+        "delete all",
+        f"stop when time > {release:.4e}",
+        "resume",
+    ]
+
+    # Reference edges from the next feedback edge on, placed so that refclk meets fb there. That
+    # edge comes RATIO replica periods after the one that gave the last fb edge, and the periods
+    # still to come run at the target. Times are rounded to 1 ps, which ngspice's number
+    # substitution keeps exactly.
+    cycles = LOCK_CYCLES + STEP_CYCLES
+    control += [
+        f"meas tran tfb when v(fb)={half} rise=last",
+        "let tsearch = tfb - 1e-9",
+        f"meas tran tsource when v(xpll.clk_replica)={half} td=$&tsearch rise=1",
+        f"meas tran tlast when v(xpll.clk_replica)={half} rise=last",
+        "let turns = floor((tlast - tsource) * target + 0.5)",
+        f"let tfirst = tlast + ({RATIO} - turns) / target + (tfb - tsource)",
+        f"while tfirst < {release + FIRST_EDGE_AFTER_S:.4e}",
+        f"  let tfirst = tfirst + {REF_PERIOD_S:.6e}",
+        "end",
+        f"let tdelay = tprobe - {probe:.4e}",
+        "let tedge0 = floor((tfirst - tdelay) * 1e12 + 0.5) * 1e-12",
+        f"let ton = {release + 0.5e-9:.4e}",
+        f"let ton2 = ton + 100e-12",
+        f"let tend = tfirst + {(cycles - 1) * REF_PERIOD_S + 3e-9:.4e}",
+        f"set pts = ( 0 0 {probe:.4e} 0 {probe + PAD_EDGE_S:.4e} {vdd} {probe + 5e-9:.4e} {vdd} "
+        f"{probe + 5e-9 + PAD_EDGE_S:.4e} 0 )",
+        "let k = 0",
+        f"while k < {cycles}",
+        f"  let ta = tedge0 + k * {REF_PERIOD_S:.6e}",
+        f"  if k >= {LOCK_CYCLES}",
+        f"    let ta = ta + {STEP_S:.4e}",
+        "  end",
+        f"  let tb = ta + {PAD_EDGE_S:.4e}",
+        f"  let tc = ta + {REF_PERIOD_S / 2:.4e}",
+        f"  let td = tc + {PAD_EDGE_S:.4e}",
+        f"  set pts = ( $pts $&ta 0 $&tb {vdd} $&tc {vdd} $&td 0 )",
+        "  let k = k + 1",
+        "end",
+        "alter @vref[pwl] = [ $pts ]",
+        f"alter @venable[pwl] = [ 0 0 $&ton 0 $&ton2 {vdd} ]",
+        "alter rforce = 1e15",
+        "alter rforce1 = 1e15",
+        "delete all",
+        "stop when time > $&tend",
+        "resume",
+    ]
+    for name in ("f1", "f2", "v1", "v2", "v3", "slope", "tlast", "tfirst", "ton", "tdelay", "tedge0"):
+        control.append(f'echo "loop_{name} = $&{name}"')
+    control += [
+        "set filetype=binary",
+        "write closedloop.raw v(ref_in) v(xpll.refclk) v(fb) v(clk_out) v(xpll.clk_replica) v(vctrl) "
+        "v(vc1) i(vsupply)",
+        ".endc",
+        ".end",
+    ]
+
     return "\n".join([
         "kauri-phase closed loop on transistors",
         f".include {corner.header}",
@@ -199,8 +367,10 @@ def transistor_deck(corner, codes, state):
         f"vsupply supply 0 {vdd}",
         "rsupply supply vdd 1",
         "",
-        "* reference through 50 ohm into the 1 pF pin, placed once the feedback edges are known",
-        f"vref refsource 0 pulse(0 {vdd} 1 200p 200p {period / 2 - 200e-12:.5e} {period:.5e})",
+        "* reference through 50 ohm into the 1 pF pin: one edge for the refbuf delay, then the",
+        "* edge list placed once the feedback edges are known",
+        f"vref refsource 0 pwl(0 0 {probe:.4e} 0 {probe + PAD_EDGE_S:.4e} {vdd} {probe + 5e-9:.4e} {vdd} "
+        f"{probe + 5e-9 + PAD_EDGE_S:.4e} 0)",
         "rref refsource ref_in 50",
         "cref ref_in 0 1p",
         "",
@@ -209,13 +379,13 @@ def transistor_deck(corner, codes, state):
         "rreset reset_source rst_n 1k",
         "",
         "* pump enable, the sequencer's close step",
-        f"venable enable_source 0 pwl(0 0 1 0)",
+        "venable enable_source 0 pwl(0 0 1 0)",
         "renable enable_source pump_en 1k",
         "",
-        "* preset: vctrl and C1 held by the bench until the loop closes",
-        f"vforce force 0 {codes['vctrl']:.5f}",
+        "* vctrl and C1 held by the bench until the loop closes",
+        f"vforce force 0 {v1:.6f}",
         "rforce force vctrl 100",
-        "rforce1 force vc1 100",
+        "rforce1 force vc1 10",
         "",
         "* pin loads",
         *[f"cpin{k} ph{k} 0 {PIN_LOAD}" for k in range(16)],
@@ -224,74 +394,19 @@ def transistor_deck(corner, codes, state):
         f"xpll ref_in rst_n pump_en 0 0 0 0 {sel0} {sel1} {nets(codes['band'], 3)}",
         f"+ {nets(codes['code'], 6)} {nets(0, 7)} clk_out {PHASES} vctrl vc1 fb vdd 0 pll",
         "",
-        "* supply, ring and pump bias start at their operating levels",
-        f".ic v(vdd)={vdd}",
+        "* supply, filter, ring and front end start at their operating levels",
+        f".ic v(vdd)={vdd} v(vctrl)={v1:.6f} v(vc1)={v1:.6f}",
         state,
         "",
         ".save v(ref_in) v(xpll.refclk) v(fb) v(clk_out) v(xpll.clk_replica) v(vctrl) v(vc1) i(vsupply)",
         "* KLU takes half the time of the default solver on this deck",
         ".options method=trap klu",
-        ".control",
-        "set num_threads=1",
-        "",
-        "* two frequency readings on the whole deck correct the ring-only vctrl",
-        "* Values pass between plots as shell variables, since each tran opens a new plot.",
-        f"set kvco = {kvco:.6e}",
-        f"set v1 = {codes['vctrl']:.6f}",
-        "tran 10p 24n 0 40p uic",
-        f"meas tran t1a when v(xpll.clk_replica)={half} td=8n rise=1",
-        f"meas tran t1b when v(xpll.clk_replica)={half} td=8n rise=5",
-        "let f1 = 4 / (t1b - t1a)",
-        "set f1 = \"$&f1\"",
-        f"let v2 = $v1 + ({TARGET_HZ:.6e} - $f1) / $kvco",
-        "set v2 = \"$&v2\"",
-        "alter vforce = $v2",
-        "tran 10p 24n 0 40p uic",
-        f"meas tran t2a when v(xpll.clk_replica)={half} td=8n rise=1",
-        f"meas tran t2b when v(xpll.clk_replica)={half} td=8n rise=5",
-        "let f2 = 4 / (t2b - t2a)",
-        "set f2 = \"$&f2\"",
-        f"let v3 = $v2 + ({TARGET_HZ:.6e} - $f2) * ($v2 - $v1) / ($f2 - $f1)",
-        "if abs(v3 - $v2) > 0.05",
-        f"  let v3 = $v2 + ({TARGET_HZ:.6e} - $f2) / $kvco",
-        "end",
-        "set v3 = \"$&v3\"",
-        "alter vforce = $v3",
-        "",
-        "* preset held, pump off, until the feedback edges are known",
-        f"stop when time > {FORCE_S:.4e}",
-        f"tran 10p {FORCE_S + 245e-9:.4e} 0 40p uic",
-        f"meas tran tlast when v(fb)={half} rise=last",
-        f"let tfb = tlast + {RATIO / TARGET_HZ:.6e}",
-        f"if tfb - 10e-9 < {FORCE_S + 1e-9:.4e}",
-        f"  let tfb = tfb + {RATIO / TARGET_HZ:.6e}",
-        "end",
-        f"let tpad = tfb - {KICK_S:.4e} - {REFBUF_GUESS_S:.4e}",
-        "let tdelay = tpad - 100e-12",
-        "let ton = tfb - 10e-9",
-        "let ton2 = ton + 100e-12",
-        f"alter @vref[pulse] = [ 0 {vdd} $&tdelay 200p 200p {period / 2 - 200e-12:.5e} {period:.5e} ]",
-        f"alter @venable[pwl] = [ 0 0 $&ton 0 $&ton2 {vdd} ]",
-        "alter rforce = 1e15",
-        "alter rforce1 = 1e15",
-        "delete all",
-        "resume",
-        "echo \"loop_f1 = $f1\"",
-        "echo \"loop_f2 = $f2\"",
-        "echo \"loop_v1 = $v1\"",
-        "echo \"loop_v2 = $v2\"",
-        "echo \"loop_v3 = $v3\"",
-        "echo \"loop_tfb = $&tfb\"",
-        "echo \"loop_ton = $&ton\"",
-        "set filetype=binary",
-        "write closedloop.raw v(ref_in) v(xpll.refclk) v(fb) v(clk_out) v(xpll.clk_replica) v(vctrl) v(vc1) i(vsupply)",
-        ".endc",
-        ".end",
+        *control,
     ])
 
 
 def printed(log, name):
-    """Value of `name = value` as ngspice's print writes it, last occurrence."""
+    """Value of `name = value` as ngspice's echo writes it, last occurrence."""
     value = None
     for line in log.splitlines():
         fields = line.split()
@@ -302,25 +417,94 @@ def printed(log, name):
     return value
 
 
-def transistor_run(corner, codes, state):
-    work = Path(corner.dir) / "transistor"
-    work.mkdir(parents=True, exist_ok=True)
-    started = cpu_seconds()
-    log = spice.run(transistor_deck(corner, codes, state), "closedloop", work)
-    cpu = cpu_seconds() - started
+def read_transistor_run(work, log):
     names = ["time", "v(ref_in)", "v(xpll.refclk)", "v(fb)", "v(clk_out)", "v(xpll.clk_replica)",
              "v(vctrl)", "v(vc1)", "i(vsupply)"]
-    wave = rawfile.read_raw(work / "closedloop.raw", names)
-    values = {name: printed(log, "loop_" + name) for name in ("f1", "f2", "v1", "v2", "v3", "ton", "tfb")}
-    return wave, values, cpu
+    wave = rawfile.read_raw(Path(work) / "closedloop.raw", names)
+    values = {name: printed(log, "loop_" + name)
+              for name in ("f1", "f2", "v1", "v2", "v3", "slope", "tlast", "tfirst", "ton", "tdelay", "tedge0")}
+    return wave, values
+
+
+def rises(wave, node, level, after=0.0):
+    edges = measure.crossings(wave["time"], wave[node], level, "rise")
+    return edges[edges > after]
+
+
+def transistor_figures(wave, values, caps, vdd, workdir):
+    """Count, correction, offsets, spur and power of the transistor run, and its per-cycle file."""
+    half = vdd / 2
+    time_s = wave["time"]
+    cycles = LOCK_CYCLES + STEP_CYCLES
+    after = values["ton"]
+    refclk = rises(wave, "v(xpll.refclk)", half, after)
+    pad = rises(wave, "v(ref_in)", half, after - 1e-9)
+    feedback = rises(wave, "v(fb)", half, after - 5e-9)
+    output = rises(wave, "v(clk_out)", half, after - 5e-9)
+    if len(refclk) < cycles or len(pad) < cycles:
+        raise spice.BenchError(f"transistor run: {len(refclk)} reference edges, {cycles} needed")
+    refclk, pad = refclk[:cycles], pad[:cycles]
+    errors = measure.phase_errors(refclk, feedback)
+    lock = slice(0, LOCK_CYCLES)
+
+    # clk_out edges sit on the reference edges in lock, so each cycle is counted between
+    # boundaries half an output period after them
+    bounds = refclk + HALF_OUT_S
+    per_cycle = measure.edges_per_period(output, bounds)
+    count_ok = int(all(count == RATIO for count in per_cycle))
+
+    # net charge into the filter over each cycle, read where the pump is idle
+    idle = refclk - IDLE_BEFORE_S
+    vctrl_idle = np.interp(idle, time_s, wave["v(vctrl)"])
+    vc1_idle = np.interp(idle, time_s, wave["v(vc1)"])
+    charge = caps["c1"] * vc1_idle + caps["c2"] * vctrl_idle
+    charges = np.diff(charge)
+    gain, charge_at_zero = measure.charge_response(errors[:-1], charges)
+    balance = -charge_at_zero / gain if gain > 0 else float("nan")
+
+    # the step moves the reference edges, so the error jumps by -STEP_S and must come back
+    correction_ok = int(gain > 0 and measure.step_recovers(errors, LOCK_CYCLES, STEP_S))
+
+    out_from_pad = measure.phase_errors(pad, output)
+    path = measure.wrapped(out_from_pad - errors, 1 / TARGET_HZ)
+    window_start, window_end = refclk[0], refclk[LOCK_CYCLES]
+    read_out = output[(output >= window_start) & (output <= window_end)]
+
+    step_applied = np.arange(cycles) >= LOCK_CYCLES
+    table = np.column_stack([np.arange(cycles), pad, refclk, errors, out_from_pad, vctrl_idle, vc1_idle,
+                             np.append(charges, np.nan), step_applied.astype(float)])
+    np.savetxt(Path(workdir) / "loop_cycles.txt", table, fmt="%.9e",
+               header="transistor run, one line a reference cycle: cycle pad_rise_s refclk_rise_s "
+                      "fb_minus_refclk_s clk_out_minus_pad_s vctrl_idle_v vc1_idle_v charge_c step_applied")
+    return {
+        "errors": errors,
+        "count_ok": count_ok,
+        "gain": gain,
+        "charge_at_zero": charge_at_zero,
+        "correction_ok": correction_ok,
+        "balance": balance,
+        "path_offset": float(np.mean(path[lock])),
+        "pin_to_clk_out": float(np.mean(out_from_pad[lock])),
+        "settled_error": float(np.mean(errors[lock])),
+        "step": float((pad[LOCK_CYCLES] - pad[LOCK_CYCLES - 1]) - REF_PERIOD_S),
+        # the first feedback edge was predicted for the target frequency from the last replica
+        # edge before the release, so its error is the drift of the ring at the starting vctrl
+        "start_error": -errors[0] / (values["tfirst"] - values["tlast"]),
+        "vctrl_start": float(vctrl_idle[0]),
+        "vc1_start": float(vc1_idle[0]),
+        "spur": measure.spur_dbc(read_out, TARGET_HZ, REF_HZ),
+        "power": measure.average_power(time_s, -wave["i(vsupply)"], vdd, window_start, window_end),
+    }
 
 
 # settling run
 
-def settling_deck(corner, codes, vctrl, frequency, state):
+def settling_deck(corner, codes, vctrl, frequency, kvco, state):
     vdd = corner.vdd
-    period = 1 / REF_HZ
-    ref_at = 10e-9
+    period = REF_PERIOD_S
+    # early enough that the divided output starts low, since the flop stage in front of the PFD
+    # needs a whole high pulse
+    ref_at = 8e-9
     # The feedback edge lands on phase/ratio crossing a whole number
     start_phase = -(ref_at + SETTLING_ERROR_S) * frequency
     sel = nets(codes["code"], 6)
@@ -344,124 +528,83 @@ def settling_deck(corner, codes, vctrl, frequency, state):
         f"xpump up upb dn dnb {sel} vctrl vdd 0 chargepump",
         "xfilter vctrl vc1 0 loopfilter",
         "xpreset 0 0 0 0 vctrl vc1 vdd 0 preset",
-        f"xosc vctrl out fb vdd 0 osc_b f0={frequency:.6e} kvco={codes['kvco']:.6e} v0={vctrl:.6f}"
+        f"xosc vctrl out fbideal vdd 0 osc_b f0={frequency:.6e} kvco={kvco:.6e} v0={vctrl:.6f}"
         f" ratio={RATIO}",
+        "* The divider ends in the same receiver and flop stage as refbuf, so refbuf stands in for them",
+        "xfbstage fbideal fb vdd 0 refbuf",
         "",
-        "* preset: vctrl and C1 held by the bench while the blocks power up",
+        "* vctrl and C1 held by the bench while the blocks power up",
         f"vforce force 0 {vctrl:.6f}",
         "rforce force vctrl 100",
-        "rforce1 force vc1 100",
+        "rforce1 force vc1 10",
         f".ic v(vctrl)={vctrl:.6f} v(vc1)={vctrl:.6f} v(xosc.phase)={start_phase:.6f} v(vdd)={vdd}",
+        f".ic v(xfbstage.qn)={vdd}",
         state,
-        ".save v(ref_in) v(refclk) v(fb) v(out) v(vctrl)",
+        ".save v(ref_in) v(refclk) v(fb) v(xosc.phase) v(vctrl)",
         ".options method=trap",
         ".control",
         "set num_threads=1",
         "stop when time > 6n",
-        f"tran 10p {SETTLING_S:.4e} 0 40p uic",
+        f"tran 10p {SETTLING_S:.4e} 0 {MAX_STEP} uic",
         "alter rforce = 1e15",
         "alter rforce1 = 1e15",
         "delete all",
         "resume",
         "set filetype=binary",
-        "write settling.raw v(ref_in) v(refclk) v(fb) v(out) v(vctrl)",
+        "write settling.raw v(ref_in) v(refclk) v(fb) v(xosc.phase) v(vctrl)",
         ".endc",
         ".end",
     ])
-
-
-def settling_run(corner, codes, vctrl, frequency):
-    state = pump_state(corner, codes, vctrl, "xpump.")
-    work = Path(corner.dir) / "settling"
-    work.mkdir(parents=True, exist_ok=True)
-    started = cpu_seconds()
-    spice.run(settling_deck(corner, codes, vctrl, frequency, state), "settling", work)
-    cpu = cpu_seconds() - started
-    wave = rawfile.read_raw(work / "settling.raw",
-                            ["time", "v(ref_in)", "v(refclk)", "v(fb)", "v(out)", "v(vctrl)"])
-    return wave, cpu
-
-
-def transistor_figures(wave, enable, half, vdd):
-    """Count, correction, offsets, spur and power of the ten-cycle transistor run."""
-    time_s = wave["time"]
-    refclk = rises(wave, "v(xpll.refclk)", half, enable)
-    pad = rises(wave, "v(ref_in)", half, enable)
-    feedback = rises(wave, "v(fb)", half, enable - 5e-9)
-    output = rises(wave, "v(clk_out)", half, enable - 5e-9)
-    if len(refclk) < TRANSISTOR_CYCLES or len(pad) < TRANSISTOR_CYCLES:
-        raise spice.BenchError(f"transistor run: {len(refclk)} reference edges, {TRANSISTOR_CYCLES} needed")
-    refclk, pad = refclk[:TRANSISTOR_CYCLES], pad[:TRANSISTOR_CYCLES]
-    errors = measure.phase_errors(refclk, feedback)
-
-    # clk_out edges sit on the reference edges in lock, so each cycle is counted between
-    # boundaries half an output period after them
-    counts = measure.edges_per_period(output, refclk + HALF_OUT_S)
-    count_ok = int(all(count == RATIO for count in counts))
-
-    # net charge into the filter over each cycle, read where the pump is idle
-    idle = refclk - 2e-9
-    charge = FILTER_C1 * np.interp(idle, time_s, wave["v(vc1)"]) + FILTER_C2 * np.interp(idle, time_s, wave["v(vctrl)"])
-    gain, charge_at_zero = measure.charge_response(errors[:-1], np.diff(charge))
-    correction_ok = int(gain > 0)
-
-    out_from_pad = measure.phase_errors(pad, output)
-    path = measure.wrapped(out_from_pad - errors, 1 / TARGET_HZ)
-    path_offset = float(np.mean(path[-READ_CYCLES:]))
-
-    window_start = refclk[TRANSISTOR_CYCLES - READ_CYCLES - 1]
-    window_end = refclk[-1]
-    read_out = output[(output >= window_start) & (output <= window_end)]
-    return {
-        "errors": errors,
-        "count_ok": count_ok,
-        "gain": gain,
-        "charge_at_zero": charge_at_zero,
-        "correction_ok": correction_ok,
-        "balance_offset": -charge_at_zero / gain if gain > 0 else float("nan"),
-        "path_offset": path_offset,
-        "spur": measure.spur_dbc(read_out, TARGET_HZ, REF_HZ),
-        "power": measure.average_power(time_s, -wave["i(vsupply)"], vdd, window_start, window_end),
-    }
-
-
-def rises(wave, node, level, after=0.0):
-    edges = measure.crossings(wave["time"], wave[node], level, "rise")
-    return edges[edges > after]
 
 
 def main():
     corner = spice.Corner.from_env()
     wall = time.time()
     half = corner.vdd / 2
+    runs = Runs()
 
-    codes = choose_codes(corner)
-    state = ring_state(corner, codes["band"], codes["vctrl"])
-    state += "\n" + pump_state(corner, codes, codes["vctrl"], "xpll.xpump.")
+    codes = choose_codes(corner, runs)
+    if codes["trim_error"]:
+        print(f"loop bench: the trim rule gives code {codes['rule_code']} (dcount {codes['dcount']}), "
+              f"outside {CODE_MIN} to {CODE_MAX}, so calibration would stop with trim_error; the runs "
+              f"below use code {codes['code']}, as the pump override would", file=sys.stderr)
+    state_job = ring_job(corner, codes["band"], codes["vctrl"], keep_all=True)
+    runs.run(*state_job)
+    levels, caps = frontend_state(corner, runs, codes["code"], codes["vctrl"])
 
-    # transistor run: started in lock, pump on for ten reference cycles
-    wave, values, transistor_cpu = transistor_run(corner, codes, state)
-    enable = values["ton"]
-    replica = rises(wave, "v(xpll.clk_replica)", half)
-    before = replica[(replica > FORCE_S - 12e-9) & (replica < FORCE_S)]
-    if len(before) < 3:
-        raise spice.BenchError("transistor run: the replica output did not run before the loop closed")
-    start_hz = (len(before) - 1) / (before[-1] - before[0])
-    transistor = transistor_figures(wave, enable, half, corner.vdd)
-    # settling run on the fitted oscillator, from a 1 ns error
-    settle_wave, settling_cpu = settling_run(corner, codes, values["v3"], start_hz)
+    # The two runs side by side: the whole deck, which finds its own vctrl and then starts in lock
+    # with a step after LOCK_CYCLES, and the settling run, whose oscillator is fitted to the ring
+    # runs and starts at the ring-only vctrl, where that fit gives the target, from a 1 ns error.
+    transistor_work = Path(corner.dir) / "transistor"
+    settling_work = Path(corner.dir) / "settling"
+    for work in (transistor_work, settling_work):
+        work.mkdir(parents=True, exist_ok=True)
+    transistor_state = ring_state(state_job[2]) + "\n" + ic_lines(levels, "xpll.")
+    jobs = [
+        (transistor_deck(corner, codes, transistor_state), "closedloop", str(transistor_work)),
+        (settling_deck(corner, codes, codes["vctrl"], TARGET_HZ, codes["kvco"], ic_lines(levels, "")),
+         "settling", str(settling_work)),
+    ]
+    transistor_log, _ = runs.run_many(jobs)
+    transistor_cpu = runs.times[str(transistor_work / "closedloop")]
+    settling_cpu = runs.times[str(settling_work / "settling")]
+
+    wave, values = read_transistor_run(transistor_work, transistor_log)
+    t = transistor_figures(wave, values, caps, corner.vdd, corner.dir)
+    settle_wave = rawfile.read_raw(settling_work / "settling.raw",
+                                   ["time", "v(ref_in)", "v(refclk)", "v(fb)", "v(xosc.phase)", "v(vctrl)"])
     refclk_a = rises(settle_wave, "v(refclk)", half)
     errors_a = measure.phase_errors(refclk_a, rises(settle_wave, "v(fb)", half))
-    counts_a = measure.edges_per_period(rises(settle_wave, "v(out)", half), refclk_a + HALF_OUT_S)
+    bounds_a = refclk_a[refclk_a + HALF_OUT_S < settle_wave["time"][-1]] + HALF_OUT_S
+    counts_a = measure.whole_turns(settle_wave["time"], settle_wave["v(xosc.phase)"], bounds_a)
     locked_a = measure.lock_verdict(errors_a, counts_a, RATIO, HOLD_CYCLES, HOLD_TOLERANCE_S, MAX_OFFSET_S)
     pfd_offset = float(np.mean(errors_a[-HOLD_CYCLES:]))
     settle = measure.settle_index(errors_a - pfd_offset, HOLD_TOLERANCE_S, HOLD_CYCLES)
-    t = transistor
-    locked = int(locked_a and t["count_ok"] and t["correction_ok"])
+    locked = int(locked_a and t["count_ok"] and t["correction_ok"] and not codes["trim_error"])
 
     # Static phase error: the offset at the PFD where the transistor pump's net charge is zero,
     # plus the path offset from the pin to clk_out against refclk to fb, both from the transistor run
-    static = t["balance_offset"] + t["path_offset"]
+    static = t["balance"] + t["path_offset"]
     if not np.isfinite(static):
         print("loop bench: the pump does not correct in the right sense, so no static phase error",
               file=sys.stderr)
@@ -470,31 +613,47 @@ def main():
     spice.emit("locked_settling_run", locked_a)
     spice.emit("count_ok_transistor_run", t["count_ok"])
     spice.emit("correction_ok_transistor_run", t["correction_ok"])
+    spice.emit("trim_error", codes["trim_error"])
+    spice.emit("trim_rule_code", codes["rule_code"])
+    spice.emit("trim_dcount", codes["dcount"])
     spice.emit("pump_gain_transistor_run_ua", t["gain"] * 1e6)
+    spice.emit("pump_gain_per_unit_ua", t["gain"] * 1e6 / codes["code"])
     spice.emit("zero_error_charge_transistor_run_fc", t["charge_at_zero"] * 1e15)
     if np.isfinite(static):
         spice.emit("static_phase_error_ps", abs(static) * 1e12)
         spice.emit("static_phase_error_signed_ps", static * 1e12)
-        spice.emit("balance_offset_transistor_run_ps", t["balance_offset"] * 1e12)
+        spice.emit("balance_offset_transistor_run_ps", t["balance"] * 1e12)
     spice.emit("path_offset_transistor_run_ps", t["path_offset"] * 1e12)
+    spice.emit("pin_to_clk_out_in_lock_ps", t["pin_to_clk_out"] * 1e12)
+    spice.emit("settled_error_transistor_run_ps", t["settled_error"] * 1e12)
     spice.emit("pfd_offset_settling_run_ps", pfd_offset * 1e12)
     spice.emit("first_error_transistor_run_ps", t["errors"][0] * 1e12)
+    spice.emit("step_ps", t["step"] * 1e12)
+    spice.emit("step_cycle", LOCK_CYCLES)
+    spice.emit("step_error_transistor_run_ps", t["errors"][LOCK_CYCLES] * 1e12)
     spice.emit("last_error_transistor_run_ps", t["errors"][-1] * 1e12)
-    spice.emit("error_span_transistor_run_ps", np.ptp(t["errors"]) * 1e12)
+    spice.emit("vctrl_start_v", t["vctrl_start"])
+    spice.emit("vc1_start_v", t["vc1_start"])
     spice.emit("first_error_settling_run_ps", errors_a[0] * 1e12)
     spice.emit("settle_us", (refclk_a[settle] - refclk_a[0]) * 1e6 if settle is not None else -1)
     spice.emit("spur_dbc", t["spur"])
     spice.emit("power_mw", t["power"] * 1e3)
-    spice.emit("start_freq_error_pct", (start_hz - TARGET_HZ) / TARGET_HZ * 100)
+    spice.emit("start_freq_error_pct", t["start_error"] * 100)
+    spice.emit("ring_only_freq_error_pct", (values["f1"] - TARGET_HZ) / TARGET_HZ * 100)
+    spice.emit("refbuf_delay_ps", (values["tdelay"] - PAD_EDGE_S / 2) * 1e12)
     spice.emit("band", codes["band"])
     spice.emit("pump_code", codes["code"])
     spice.emit("kvco_mhz_per_v", codes["kvco"] / 1e6)
+    spice.emit("kvco_whole_deck_mhz_per_v", values["slope"] / 1e6)
+    spice.emit("filter_c1_pf", caps["c1"] * 1e12)
+    spice.emit("filter_c2_pf", caps["c2"] * 1e12)
     spice.emit("vctrl_ring_only_v", codes["vctrl"])
-    spice.emit("vctrl_start_v", values["v3"])
+    spice.emit("vctrl_start_run_v", values["v3"])
     spice.emit("transistor_cpu_s", transistor_cpu)
     spice.emit("settling_cpu_s", settling_cpu)
-    spice.emit("bench_cpu_s", cpu_seconds())
-    spice.emit("bench_wall_s", time.time() - wall)
+    spice.emit("longest_run_cpu_s", runs.longest())
+    spice.emit("cpu_s", children_cpu() + resource.getrusage(resource.RUSAGE_SELF).ru_utime)
+    spice.emit("wall_s", time.time() - wall)
 
     trace = np.column_stack([refclk_a[:len(errors_a)], errors_a,
                              np.interp(refclk_a[:len(errors_a)], settle_wave["time"], settle_wave["v(vctrl)"])])

@@ -275,3 +275,52 @@ def charge_response(errors, charges):
         raise ValueError("errors do not vary, so the slope is undefined")
     slope, intercept = np.polyfit(errors, charges, 1)
     return float(slope), float(intercept)
+
+
+def window_count(frequency, ratio, f_ref, cycles):
+    """Whole feedback edges (the output divided by ratio) that a counter sees in `cycles` reference
+    periods, as the logic's frequency counter counts them."""
+    if not (frequency > 0 and ratio > 0 and f_ref > 0 and cycles > 0):
+        raise ValueError("frequency, ratio, f_ref and cycles must be positive")
+    return math.floor(frequency * cycles / (ratio * f_ref))
+
+
+def trim_code(f_mid, f_outer, ratio, f_ref, constant, cycles):
+    """Pump code by the calibration rule, round(constant / dcount), where dcount is the difference
+    of the two windowed counts at the mid and outer taps. Returns (code, dcount); a dcount of 0
+    gives code 0, which no range holds."""
+    dcount = abs(window_count(f_outer, ratio, f_ref, cycles) - window_count(f_mid, ratio, f_ref, cycles))
+    if dcount == 0:
+        return 0, 0
+    return int(math.floor(constant / dcount + 0.5)), dcount
+
+
+def whole_turns(t, phase, bounds):
+    """Whole turns of a phase (in cycles) between successive bounds: the output edges of a phase
+    integrator whose edges fall where the phase crosses a whole number."""
+    t, phase = _waveform(t, phase)
+    bounds = _edges(bounds, "bounds")
+    if bounds.size < 2:
+        raise ValueError("bounds need at least two times")
+    if bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise ValueError("bounds lie outside the waveform")
+    turns = np.floor(np.interp(bounds, t, phase))
+    return [int(count) for count in np.diff(turns)]
+
+
+def step_recovers(errors, step_cycle, step):
+    """1 when a reference step applied from cycle `step_cycle` on (edges `step` later) first moves
+    the phase error (feedback minus reference) by about -step, and the error is back within half of
+    that jump of its mean before the step by the last cycle; else 0."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be a 1-D list of finite values")
+    if not (1 <= step_cycle < errors.size - 1):
+        raise ValueError("the step needs cycles before it and at least two from it on")
+    if step == 0:
+        raise ValueError("the step must not be zero")
+    before = float(np.mean(errors[:step_cycle]))
+    jump = errors[step_cycle] - before
+    left = errors[-1] - before
+    right_way = np.sign(jump) == -np.sign(step) and abs(jump) > 0.5 * abs(step)
+    return int(bool(right_way and abs(left) < 0.5 * abs(jump)))

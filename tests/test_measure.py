@@ -454,3 +454,73 @@ def test_wrapped_folds_into_half_periods():
     assert measure.wrapped(0.3e-9, 2e-9) == pytest.approx(0.3e-9)
     with pytest.raises(ValueError):
         measure.wrapped(1e-9, 0)
+
+
+# calibration counts and the trim rule
+
+def test_window_count_at_the_target_is_the_window():
+    assert measure.window_count(500e6, 10, 50e6, 256) == 256
+    assert measure.window_count(499.9e6, 10, 50e6, 256) == 255
+    assert measure.window_count(400e6, 8, 50e6, 64) == 64
+
+
+@pytest.mark.parametrize("args", [(0.0, 10, 50e6, 256), (500e6, 0, 50e6, 256), (500e6, 10, -1.0, 256),
+                                  (500e6, 10, 50e6, 0)])
+def test_window_count_refuses_a_non_positive_input(args):
+    with pytest.raises(ValueError):
+        measure.window_count(*args)
+
+
+def test_trim_code_by_the_rule():
+    # 250 MHz/V over 0.36 V at 500 MHz and a ratio of 10: 90 MHz, a count step of 46
+    assert measure.trim_code(500e6, 590e6, 10, 50e6, 1418, 256) == (31, 46)
+    # the outer tap below the mid tap gives the same code
+    assert measure.trim_code(590e6, 500e6, 10, 50e6, 1418, 256) == (31, 46)
+    # twice the slope halves the code
+    assert measure.trim_code(500e6, 680e6, 10, 50e6, 1418, 256) == (15, 92)
+
+
+def test_trim_code_of_a_flat_band_is_zero():
+    assert measure.trim_code(500e6, 500.01e6, 10, 50e6, 1418, 256) == (0, 0)
+
+
+# phase-integrator turns
+
+def test_whole_turns_count_crossings_of_whole_numbers():
+    t = np.linspace(0.0, 100e-9, 1001)
+    phase = -0.5 + 500e6 * t
+    bounds = np.array([1e-9, 21e-9, 41e-9, 61e-9])
+    assert measure.whole_turns(t, phase, bounds) == [10, 10, 10]
+    assert measure.whole_turns(t, 2 * phase, bounds) == [20, 20, 20]
+
+
+def test_whole_turns_refuse_bounds_outside_the_waveform():
+    t = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        measure.whole_turns(t, t * 1e9, [1e-9, 12e-9])
+    with pytest.raises(ValueError):
+        measure.whole_turns(t, t * 1e9, [3e-9, 2e-9])
+
+
+# recovery from a reference step
+
+def test_step_recovery_in_the_right_sense():
+    errors = [5e-12, 4e-12, 6e-12, -195e-12, -120e-12, -60e-12, -20e-12]
+    assert measure.step_recovers(errors, 3, 200e-12) == 1
+    # an earlier reference moves the error the other way
+    assert measure.step_recovers([-e for e in errors], 3, -200e-12) == 1
+
+
+def test_step_recovery_fails_on_a_wrong_jump_or_a_growing_error():
+    errors = [5e-12, 4e-12, 6e-12, -195e-12, -120e-12, -60e-12, -20e-12]
+    assert measure.step_recovers(errors, 3, -200e-12) == 0
+    assert measure.step_recovers(errors[:4] + [-250e-12, -300e-12, -350e-12], 3, 200e-12) == 0
+    # half way back is not enough
+    assert measure.step_recovers(errors[:4] + [-150e-12, -120e-12, -110e-12], 3, 200e-12) == 0
+
+
+@pytest.mark.parametrize("errors, cycle, step", [([0.0, 0.0, 0.0], 0, 1e-10), ([0.0, 0.0, 0.0], 2, 1e-10),
+                                                 ([0.0, np.nan, 0.0, 0.0], 1, 1e-10), ([0.0, 0.0, 0.0, 0.0], 1, 0.0)])
+def test_step_recovery_refuses_garbled_input(errors, cycle, step):
+    with pytest.raises(ValueError):
+        measure.step_recovers(errors, cycle, step)
