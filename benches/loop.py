@@ -41,7 +41,7 @@ MAX_OFFSET_S = 200e-12
 LOCK_CYCLES = 4
 STEP_CYCLES = 5
 STEP_S = 200e-12
-READINGS = ((4e-9, 13e-9, 3), (4e-9, 27.1e-9, RATIO))   # settle, length, periods
+READINGS = ((12e-9, 36.1e-9, RATIO), (4e-9, 27.1e-9, RATIO))   # settle, length, periods
 HOLD_V3_S = 4e-9
 FIRST_EDGE_AFTER_S = 2.5e-9
 PROBE_EDGE_S = 4e-9
@@ -273,8 +273,8 @@ def transistor_deck(corner, codes, state):
 
     # Two readings of the replica's frequency with vctrl held, and a secant to the target. The
     # divider's switching reaches the ring through the supply and moves each period by a few ps in
-    # a pattern of RATIO periods, so the second reading, which the secant leans on, covers RATIO
-    # periods.
+    # a pattern of RATIO periods, so each reading covers RATIO periods. The first waits 12 ns for
+    # the selectors' bias loads to settle from their start.
     (settle1, length1, periods1), (settle2, length2, periods2) = READINGS
     release = length1 + length2 + HOLD_V3_S
     control += [
@@ -320,7 +320,12 @@ def transistor_deck(corner, codes, state):
         "end",
         f"let tdelay = tprobe - {probe:.4e}",
         "let tedge0 = floor((tfirst - tdelay) * 1e12 + 0.5) * 1e-12",
-        f"let ton = {release + 0.5e-9:.4e}",
+        "* the PFD is enabled after the feedback edge before the first compared one, or that edge",
+        "* would hold dn on until the first reference edge",
+        f"let ton = tfirst - {REF_PERIOD_S / 2:.4e}",
+        f"if ton < {release + 0.5e-9:.4e}",
+        f"  let ton = {release + 0.5e-9:.4e}",
+        "end",
         f"let ton2 = ton + 100e-12",
         f"let tend = tfirst + {(cycles - 1) * REF_PERIOD_S + 3e-9:.4e}",
         f"set pts = ( 0 0 {probe:.4e} 0 {probe + PAD_EDGE_S:.4e} {vdd} {probe + 5e-9:.4e} {vdd} "

@@ -45,16 +45,18 @@ ring, loop and selector benches. Random jitter has not been estimated yet.
 | clk_out starts after reset from all select lines low | 1 | 1 | 1 | 1 | selector bench |
 
 The loop bench runs the loop twice, as the specification allows when one settled transistor run
-would take over 30 minutes. The settling run has a behavioural oscillator and divider fitted at the
-corner around the transistor refbuf, PFD, pump and filter, and starts from a 1 ns phase error. The
-transistor run is the whole deck for ten reference cycles, started in lock with a small error, and
-shows ten output edges a reference cycle and a pump that corrects in the right sense. The static
-phase error adds the PFD offset at which the transistor pump's net charge is zero to the offset
-between the pin-to-clk_out and refclk-to-fb paths, both read from the transistor run. The trim
-picked band 2, 0 and 7 at tt, slow and fast, each with pump code 16, for a measured Kvco of 671,
-631 and 652 MHz/V. The static phase error at the slow corner meets its limit by only 1 ps. Rows
-that are not met, with their best figures, and the parts not built yet are listed in
-`signoff/pending`.
+would take over 30 minutes. The settling run has a behavioural oscillator and divider, fitted to the
+ring runs at the corner, around the transistor refbuf, PFD, pump, filter and preset, and starts from
+a 1 ns phase error. The transistor run is the whole deck. It finds the vctrl for 500 MHz on that
+deck, starts in lock, runs four reference cycles with no step (spur, power and the path offset are
+read there), and then five more after the reference edges move 200 ps later, which shows ten output
+edges a reference cycle and a pump that corrects in the right sense. Its cycle-by-cycle phase
+errors go to `loop_cycles.txt` in the run folder. The static phase error adds the PFD offset at
+which the transistor pump's net charge is zero to the offset between the pin-to-clk_out and
+refclk-to-fb paths, both read from the transistor run. The pump code comes from the logic's trim
+rule, and a code outside 16 to 63 is reported as `trim_error` with `locked` at 0, while both runs
+go on at the nearest code. Rows that are not met, with their best figures, and the parts not built
+yet are listed in `signoff/pending`.
 
 The selector bench walks the code up in two runs (0 to 64, and 64 through the wrap) and down in a
 third, side by side, and every step is read inside one run. The selector power at tt is 4.0 mW for

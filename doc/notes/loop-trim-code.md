@@ -1,0 +1,14 @@
+# Trim rule puts the present ring outside the code range
+
+The loop bench chooses its band and pump code the way calibration does, and its first version
+clamped the code into 16 to 63 without a word. It now applies the logic's rule exactly: two
+256-cycle counts of feedback edges, at the mid tap and at the outer tap on the target's side, and
+code = round(1418 / dcount). A code outside 16 to 63 is a trim error, which stops calibration with
+the loop open.
+
+With the present ring the rule gives code 12 at tt (band 2, 671 MHz/V between the mid and upper
+taps, dcount 123). The bench prints `trim_error = 1` and the rule's code, still runs both loop runs
+at code 16, as the pump override register would set it, so that the other loop figures are read,
+and prints `locked = 0`, since the IP would not close its loop by itself. The ring now being
+redesigned for about 250 MHz/V puts the code near 31 (dcount 46) with the same pump unit. Until it
+lands, the two lock rows stand on the pending list.
