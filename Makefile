@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGS := build/logs
 
 .NOTPARALLEL:
-.PHONY: setup test sim check plots
+.PHONY: setup test sim sim-loop check plots rtl
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -13,7 +13,21 @@ setup:
 test:
 	$(PYTHON) -m pytest -q
 
+# The model bench at tt, passed only when signoff sim exits 0 and prints every row as met
 sim:
+	@mkdir -p $(LOGS)
+	@signoff sim signoff/pll.toml model --corner tt 2>&1 | tee $(LOGS)/sim.log; \
+	status=$${PIPESTATUS[0]}; \
+	echo "== model bench figures (build/signoff/pll.sim.model/spec/model/tt/command.log)"; \
+	grep -v '^ring_b' build/signoff/pll.sim.model/spec/model/tt/command.log 2>/dev/null; \
+	rows=$$(grep -c '^row ' $(LOGS)/sim.log); \
+	missed=$$(grep '^row ' $(LOGS)/sim.log | grep -vc '^row [A-Za-z0-9_]*, met '); \
+	if [ $$rows -eq 0 ]; then echo "sim: signoff sim judged no row"; exit 1; fi; \
+	if [ $$missed -ne 0 ]; then echo "sim: $$missed of $$rows rows not met"; exit 1; fi; \
+	if [ $$status -ne 0 ]; then echo "sim: signoff sim exited with $$status"; exit 1; fi; \
+	echo "sim: all $$rows rows met at tt"
+
+sim-loop:
 	signoff sim signoff/pll.toml loop --corner tt
 
 # Every configuration must exit 0 with a last line that starts SIGNOFF PASS or SIGNOFF OPEN
@@ -26,6 +40,8 @@ check: setup test
 	  echo "== signoff run $$config (full log in $$log)"; \
 	  status=0; signoff run $$config > $$log 2>&1 < /dev/null || status=$$?; \
 	  tail -n 40 $$log; \
+	  echo "== CPU time of each bench run ($$config)"; \
+	  $(PYTHON) benches/cpu_report.py build/signoff/$$(basename $$config .toml)/spec || failed=1; \
 	  verdict=$$(grep -v '^[[:space:]]*$$' $$log | tail -n 1 | awk '{print $$1, $$2}'); \
 	  if [ $$status -ne 0 ]; then \
 	    echo "check: signoff run $$config exited with $$status"; failed=1; \
@@ -39,3 +55,13 @@ check: setup test
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# Logic for sky130hd at tt; any Yosys warning other than ABC's notes fails the target
+rtl:
+	@mkdir -p build/rtl
+	yosys -q -c rtl/synth.tcl -l build/rtl/yosys.log
+	@if grep -v '^ABC:' build/rtl/yosys.log | grep -i 'warning:'; then \
+	  echo "rtl: Yosys printed warnings (build/rtl/yosys.log)"; exit 1; fi
+	@awk '/ cells$$/ {cells = $$1} /__df/ {flops += $$1} /Chip area/ {area = $$NF} \
+	  END {printf "rtl: %d cells, %d flip-flops, %.0f um2 (build/rtl/pll_ctrl.v)\n", cells, flops, area}' \
+	  build/rtl/cells.txt
