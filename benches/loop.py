@@ -2,6 +2,9 @@
 """Closed-loop bench: codes from ring runs, then the settling run and the transistor run of the loop."""
 
 import concurrent.futures
+import dataclasses
+import math
+import re
 import resource
 import sys
 import time
@@ -12,7 +15,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import blocks  # noqa: E402
 import measure  # noqa: E402
+import model as model_bench  # noqa: E402
 import rawfile  # noqa: E402
 import spice  # noqa: E402
 
@@ -55,6 +60,11 @@ PIN_LOAD = "20f"
 CLK_OUT_LOAD = "200f"
 RING_PHASE_LOAD = "60f"         # selectors' inputs and wire, for the ring-only tuning runs
 PHASES = " ".join(f"ph{k}" for k in range(16))
+
+# Model step run
+MODEL_WORKERS = 2
+MODEL_LIMIT_S = 120
+_STEP_LINE = re.compile(r"^\s*(error|vctrl)_(\d+)\s*=\s*(\S+)\s*$")
 
 
 def nets(value, width):
@@ -132,12 +142,6 @@ def ring_job(corner, band, vctrl, keep_all=False):
     return ring_deck(corner, band, vctrl, keep_all), "ring", str(work)
 
 
-def ring_frequency(work, level):
-    wave = rawfile.read_raw(Path(work) / "ring.raw", ["time", "v(ph0)"])
-    keep = wave["time"] > 20e-9
-    return measure.frequency(wave["time"][keep], wave["v(ph0)"][keep], level)
-
-
 def ring_state(work):
     """.ic lines that start the loop's ring mid-cycle, from a settled ring-only run."""
     vectors = rawfile.read_raw(Path(work) / "ring.raw")
@@ -153,34 +157,110 @@ def ring_state(work):
     return "\n".join(lines)
 
 
-def choose_codes(corner, runs):
-    """Band, pump code and first vctrl, chosen the way calibration does."""
+def choose_codes(corner, table):
+    """Band, pump code and first vctrl from the model bench's tuning table, chosen the way
+    calibration does."""
     vdd = corner.vdd
-    jobs = [ring_job(corner, band, 0.5 * vdd) for band in range(BANDS)]
-    runs.run_many(jobs)
-    mids = [ring_frequency(work, vdd / 2) for _, _, work in jobs]
+    mids = [table[band][1] for band in range(BANDS)]
     order = sorted(range(BANDS), key=lambda band: abs(mids[band] - TARGET_HZ))
     for band in order[:2]:
-        outer_jobs = [ring_job(corner, band, fraction * vdd) for fraction in (0.3, 0.7)]
-        runs.run_many(outer_jobs)
-        low, high = (ring_frequency(work, vdd / 2) for _, _, work in outer_jobs)
+        low, mid, high = table[band]
         if low <= TARGET_HZ <= high:
             break
     else:
         raise spice.BenchError(f"no band holds {TARGET_HZ / 1e6:.0f} MHz, mid taps {mids}")
 
-    mid = mids[band]
-    if TARGET_HZ >= mid:
-        outer, outer_v = high, 0.7 * vdd
-    else:
-        outer, outer_v = low, 0.3 * vdd
+    outer = high if TARGET_HZ >= mid else low
     kvco = abs(outer - mid) / (0.2 * vdd)
     rule_code, dcount = measure.trim_code(mid, outer, RATIO, REF_HZ, TRIM_K, TRIM_CYCLES)
     trim_error = int(not CODE_MIN <= rule_code <= CODE_MAX)
     code = min(max(rule_code, CODE_MIN), CODE_MAX)
-    vctrl = 0.5 * vdd + (TARGET_HZ - mid) * (outer_v - 0.5 * vdd) / (outer - mid)
+    levels = [tap * vdd for tap in blocks.TAPS]
+    vctrl = blocks.solve(blocks.quadratic(list(zip(levels, table[band]))), TARGET_HZ, levels[0], levels[-1])
+    if vctrl is None:
+        raise spice.BenchError(f"band {band} curve does not reach {TARGET_HZ / 1e6:.0f} MHz")
     return {"band": band, "code": code, "rule_code": rule_code, "trim_error": trim_error,
             "dcount": dcount, "kvco": kvco, "vctrl": vctrl, "mids": mids, "low": low, "high": high}
+
+
+# model fitted at the corner, and its step run
+
+def fit_model(corner):
+    """The model bench's block runs at the corner, in their own folder, and the parameter file.
+    Returns the blocks found, the parameter file, the compiled run and each run's CPU seconds."""
+    work = Path(corner.dir) / "model"
+    work.mkdir(parents=True, exist_ok=True)
+    model_corner = dataclasses.replace(corner, dir=str(work))
+    cpus = []
+
+    def take(result):
+        value, cpu = result
+        cpus.append(cpu)
+        return value
+
+    with concurrent.futures.ThreadPoolExecutor(MODEL_WORKERS) as pool:
+        found = model_bench.characterise(model_corner, pool, take)
+    parameter_file = work / "model.params"
+    values = model_bench.parameters(model_corner, found["table"], found["pole"], found["pump"], found["pfd"],
+                                    found["filter"], found["preset"], found["refbuf_s"], found["path"])
+    model_bench.write_parameters(parameter_file, values, corner.name)
+    return found, values, parameter_file, cpus
+
+
+def parse_step(text, cycles):
+    """Per-cycle phase errors (s) and vctrl (V) of the model's step run. Every cycle must be printed
+    exactly once with a finite number, and the model must report no failed assertion."""
+    found = {"error": {}, "vctrl": {}}
+    failures = None
+    for line in text.splitlines():
+        fields = line.split("=")
+        if len(fields) == 2 and fields[0].strip() == "model_errors":
+            failures = fields[1].strip()
+            continue
+        match = _STEP_LINE.match(line)
+        if not match:
+            continue
+        kind, index = match.group(1), int(match.group(2))
+        try:
+            value = float(match.group(3))
+        except ValueError:
+            raise spice.BenchError(f"model step run printed {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise spice.BenchError(f"model step run printed {line.strip()!r}")
+        if index in found[kind]:
+            raise spice.BenchError(f"model step run printed {kind}_{index} twice")
+        found[kind][index] = value
+    if failures != "0":
+        raise spice.BenchError(f"model step run: model_errors = {failures}")
+    for kind, values in found.items():
+        if sorted(values) != list(range(cycles)):
+            raise spice.BenchError(f"model step run printed {kind} for cycles {sorted(values)}, "
+                                   f"0 to {cycles - 1} needed")
+    return (np.array([found["error"][k] for k in range(cycles)]),
+            np.array([found["vctrl"][k] for k in range(cycles)]))
+
+
+def model_step(image, parameter_file, codes, start, cycles, workdir):
+    """The model's loop from the transistor run's starting state, with the same reference step at
+    the same cycle. Returns per-cycle errors and vctrl, and the CPU seconds."""
+    output = Path(workdir) / "model_step.log"
+    args = ["vvp", "-n", str(image), f"+params={parameter_file}", "+mode=step", f"+ratio={RATIO}",
+            f"+band={codes['band']}", f"+code={codes['code']}", f"+vctrl={start['vctrl']:.6f}",
+            f"+vc1={start['vc1']:.6f}", f"+error0_s={start['error']:.6e}", f"+step_s={STEP_S:.6e}",
+            f"+step_cycle={LOCK_CYCLES}", f"+cycles={cycles}"]
+    code, cpu = blocks.command(args, workdir, output, MODEL_LIMIT_S)
+    text = output.read_text(errors="replace")
+    if code != 0:
+        raise spice.BenchError(f"model step run exited with {code}:\n{text[-2000:]}")
+    errors, vctrl = parse_step(text, cycles)
+    return errors, vctrl, cpu
+
+
+def model_frequency(values, band, vctrl):
+    """The model's ring frequency at vctrl: the quadratic through its band's three points."""
+    points = [(values[f"ring_v{index}"], values[f"ring_f_b{band}_v{index}"]) for index in range(3)]
+    c0, c1, c2 = blocks.quadratic(points)
+    return c0 + c1 * vctrl + c2 * vctrl * vctrl
 
 
 # front end at its operating point
@@ -568,7 +648,12 @@ def main():
     half = corner.vdd / 2
     runs = Runs()
 
-    codes = choose_codes(corner, runs)
+    # The model bench's block runs give the tuning table that calibration's choice reads, and the
+    # model's parameters for the step comparison
+    fit_started = children_cpu()
+    found, model_values, parameter_file, model_cpus = fit_model(corner)
+    fit_cpu = children_cpu() - fit_started
+    codes = choose_codes(corner, found["table"])
     if codes["trim_error"]:
         print(f"loop bench: the trim rule gives code {codes['rule_code']} (dcount {codes['dcount']}), "
               f"outside {CODE_MIN} to {CODE_MAX}, so calibration would stop with trim_error; the runs "
@@ -596,6 +681,18 @@ def main():
 
     wave, values = read_transistor_run(transistor_work, transistor_log)
     t = transistor_figures(wave, values, caps, corner.vdd, corner.dir)
+
+    # The model from the transistor run's first cycle, with the same step at the same cycle
+    cycles = LOCK_CYCLES + STEP_CYCLES
+    start = {"vctrl": t["vctrl_start"], "vc1": t["vc1_start"], "error": float(t["errors"][0])}
+    model_errors, model_vctrl, step_cpu = model_step(found["image"], parameter_file, codes, start, cycles,
+                                                     Path(corner.dir) / "model")
+    model_error = measure.step_response_error(t["errors"], model_errors, STEP_S)
+    start_frequency = TARGET_HZ * (1 + t["start_error"])
+    model_start_error = model_frequency(model_values, codes["band"], t["vctrl_start"]) / start_frequency - 1
+    np.savetxt(Path(corner.dir) / "model_step.txt",
+               np.column_stack([np.arange(cycles), t["errors"], model_errors, model_vctrl]), fmt="%.6e",
+               header="cycle transistor_error_s model_error_s model_vctrl_v")
     settle_wave = rawfile.read_raw(settling_work / "settling.raw",
                                    ["time", "v(ref_in)", "v(refclk)", "v(fb)", "v(xosc.phase)", "v(vctrl)"])
     refclk_a = rises(settle_wave, "v(refclk)", half)
@@ -656,8 +753,15 @@ def main():
     spice.emit("vctrl_start_run_v", values["v3"])
     spice.emit("transistor_cpu_s", transistor_cpu)
     spice.emit("settling_cpu_s", settling_cpu)
-    spice.emit("longest_run_cpu_s", runs.longest())
-    spice.emit("cpu_s", children_cpu() + resource.getrusage(resource.RUSAGE_SELF).ru_utime)
+    spice.emit("model_error_pct", model_error)
+    spice.emit("model_start_freq_error_pct", model_start_error * 100)
+    spice.emit("model_step_error_ps", model_errors[LOCK_CYCLES] * 1e12)
+    spice.emit("model_last_error_ps", model_errors[-1] * 1e12)
+    spice.emit("model_fit_cpu_s", fit_cpu)
+    spice.emit("model_step_cpu_s", step_cpu)
+    spice.emit("longest_run_cpu_s", max(runs.longest(), *model_cpus, step_cpu))
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    spice.emit("cpu_s", children_cpu() + own.ru_utime + own.ru_stime)
     spice.emit("wall_s", time.time() - wall)
 
     trace = np.column_stack([refclk_a[:len(errors_a)], errors_a,

@@ -324,3 +324,16 @@ def step_recovers(errors, step_cycle, step):
     left = errors[-1] - before
     right_way = np.sign(jump) == -np.sign(step) and abs(jump) > 0.5 * abs(step)
     return int(bool(right_way and abs(left) < 0.5 * abs(jump)))
+
+
+def step_response_error(reference, candidate, step):
+    """Largest per-cycle difference of two phase-step responses, in percent of the step."""
+    reference = np.asarray(reference, dtype=float)
+    candidate = np.asarray(candidate, dtype=float)
+    if reference.ndim != 1 or reference.shape != candidate.shape or reference.size < 2:
+        raise ValueError("responses must be 1-D lists of one length, two or more")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(candidate))):
+        raise ValueError("responses must be finite")
+    if not (math.isfinite(step) and step != 0):
+        raise ValueError("the step must be finite and not zero")
+    return float(np.max(np.abs(candidate - reference)) / abs(step) * 100)

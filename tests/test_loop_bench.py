@@ -1,0 +1,124 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def text(name):
+    return (CASES / name).read_text()
+
+
+# model step output
+
+def test_parse_a_step_run():
+    errors, vctrl = loop.parse_step(text("model_step.log"), 9)
+    assert errors[0] == pytest.approx(-12e-12)
+    assert errors[4] == pytest.approx(273.021e-12)
+    assert errors[-1] == pytest.approx(423.884e-12)
+    assert vctrl[0] == pytest.approx(0.948422)
+    assert vctrl[-1] == pytest.approx(0.956644)
+
+
+def test_parse_a_step_run_asks_for_every_cycle():
+    with pytest.raises(spice.BenchError, match="0 to 9"):
+        loop.parse_step(text("model_step.log"), 10)
+
+
+@pytest.mark.parametrize("case", ["model_step_missing.log", "model_step_garbled.log",
+                                  "model_step_assertion.log"])
+def test_parse_a_step_run_refuses_bad_output(case):
+    with pytest.raises(spice.BenchError):
+        loop.parse_step(text(case), 9)
+
+
+def test_parse_a_step_run_refuses_a_repeated_or_endless_line():
+    with pytest.raises(spice.BenchError, match="twice"):
+        loop.parse_step(text("model_step.log") + "error_2 = 1e-12\n", 9)
+    with pytest.raises(spice.BenchError):
+        loop.parse_step(text("model_step.log").replace("error_5 = 3.592320e-10", "error_5 = nan"), 9)
+    with pytest.raises(spice.BenchError, match="model_errors"):
+        loop.parse_step(text("model_step.log").replace("model_errors = 0\n", ""), 9)
+
+
+# comparison of the step responses
+
+def test_step_response_error_of_a_known_difference():
+    transistor = np.array([-10, -12, -11, -10, -210, -150, -100, -60, -40]) * 1e-12
+    model = transistor + np.array([0, 2, -3, 1, 5, -30, 12, 4, 0]) * 1e-12
+    assert measure.step_response_error(transistor, model, 200e-12) == pytest.approx(15.0)
+    assert measure.step_response_error(transistor, model, -100e-12) == pytest.approx(30.0)
+
+
+def test_step_response_error_in_both_orders_and_at_either_end():
+    transistor = np.zeros(6)
+    early = np.array([0, 40, 0, 0, 0, 10]) * 1e-12
+    late = early[::-1].copy()
+    for model in (early, late):
+        assert measure.step_response_error(transistor, model, 200e-12) == pytest.approx(20.0)
+        assert measure.step_response_error(model, transistor, 200e-12) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("reference, candidate, step", [
+    ([0.0, 1e-12], [0.0], 200e-12),
+    ([0.0], [0.0], 200e-12),
+    ([0.0, float("nan")], [0.0, 0.0], 200e-12),
+    ([0.0, 1e-12], [0.0, 1e-12], 0.0),
+    ([[0.0, 1e-12]], [[0.0, 1e-12]], 200e-12),
+])
+def test_step_response_error_refuses_bad_input(reference, candidate, step):
+    with pytest.raises(ValueError):
+        measure.step_response_error(reference, candidate, step)
+
+
+# model ring and calibration's choice
+
+def test_model_frequency_follows_the_band_quadratic():
+    values = {"ring_v0": 0.5, "ring_v1": 0.9, "ring_v2": 1.3}
+    for band in range(8):
+        for index, frequency in enumerate((400e6, 500e6, 560e6)):
+            values[f"ring_f_b{band}_v{index}"] = frequency * (1 - 0.1 * band)
+    assert loop.model_frequency(values, 0, 0.9) == pytest.approx(500e6)
+    assert loop.model_frequency(values, 2, 1.3) == pytest.approx(448e6)
+    # f = 500 + 200 (v - 0.9) - 125 (v - 0.9)^2 MHz through the three points
+    assert loop.model_frequency(values, 0, 1.1) == pytest.approx(535e6)
+
+
+class FakeCorner:
+    vdd = 1.8
+
+
+def table(scale):
+    """Bands 10 % apart; band 1 runs at 509.1 MHz mid tap and 454.5 MHz low tap."""
+    return {band: tuple(f * scale / 1.1**band for f in (500e6, 560e6, 650e6)) for band in range(8)}
+
+
+def test_choose_codes_takes_the_nearest_band_and_the_rule_code():
+    codes = loop.choose_codes(FakeCorner(), table(1.0))
+    assert codes["band"] == 1
+    # counts of 260 and 232 in 256 cycles, 1418 / 28 = 50.6
+    assert codes["dcount"] == 28
+    assert codes["rule_code"] == 51
+    assert codes["trim_error"] == 0
+    assert 0.54 < codes["vctrl"] < 0.9
+
+
+def test_choose_codes_flags_a_code_out_of_range():
+    steep = {band: (f[0] - 150e6, f[1], f[2] + 150e6) for band, f in table(1.0).items()}
+    codes = loop.choose_codes(FakeCorner(), steep)
+    assert codes["rule_code"] < 16
+    assert codes["trim_error"] == 1
+    assert codes["code"] == 16
+
+
+def test_choose_codes_refuses_a_table_that_misses_the_target():
+    with pytest.raises(spice.BenchError):
+        loop.choose_codes(FakeCorner(), table(3.0))
