@@ -12,3 +12,9 @@ at code 16, as the pump override register would set it, so that the other loop f
 and prints `locked = 0`, since the IP would not close its loop by itself. The ring now being
 redesigned for about 250 MHz/V puts the code near 31 (dcount 46) with the same pump unit. Until it
 lands, the two lock rows stand on the pending list.
+
+With the ring on its replica bias the bench reads band 2 at tt between 484.5 MHz (mid tap) and
+579.3 MHz (upper tap), 263 MHz/V, so dcount is 48 and the rule gives code 30. Calibration then
+closes the loop by itself and `locked` comes from the rule with no override. The bench now takes its
+band and tap frequencies from the model bench's tuning runs at the same corner, so the loop bench
+and the model read one table.
