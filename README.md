@@ -25,7 +25,8 @@ selector = coarsemux 16:2 ─► interpolator ─► finemux 8:1 ─► outbuf
 
 All figures below come from schematic netlists (no layout is extracted yet) and were printed by
 `signoff run signoff/pll.toml` in a run of `.ci/run` on a clean clone on this machine, from the
-ring, loop and selector benches. Random jitter has not been estimated yet.
+ring and selector benches. The loop bench's figures, from the ring on its replica bias, follow in
+their own table. Random jitter has not been estimated yet.
 
 | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -34,29 +35,46 @@ ring, loop and selector benches. Random jitter has not been estimated yet.
 | smallest overlap of adjacent bands (%) | at least 3 | 99.2 | 88.5 | 98.7 | ring bench |
 | band hold from -40 C to 125 C (margin, %) | at least 0 | 17.7 | 5.7 | 6.6 | ring bench |
 | latched-state starts that oscillate | 2 | 2 | 2 | 2 | ring bench |
-| locked | 1 | 1 | 1 | 1 | loop bench, both runs |
-| static phase error, pin to clk_out at code 0 (ps) | at most 150 | 94 | 149 | 61 | loop bench, transistor run |
-| reference spur (dBc) | at most -32 | -37.2 | -37.8 | -35.7 | loop bench, transistor run |
-| supply power in lock at 500 MHz (mW) | at most 18 | 10.3 | 9.0 | 12.4 | loop bench, transistor run |
-| settling from 1 ns to within 15 ps (us) | | 0.74 | 0.84 | 0.66 | loop bench, settling run |
 | monotonic codes at 500 MHz | 128 | 128 | 112 | 128 | selector bench |
 | smallest and largest step (ps) | 7.8 to 23.4 | 5.6 to 18.6 | -37.0 to 32.4 | 9.9 to 39.8 | selector bench |
 | shortest output pulse while stepping (ps) | at least 800 | 926 | 695 | 949 | selector bench |
 | clk_out starts after reset from all select lines low | 1 | 1 | 1 | 1 | selector bench |
 
 The loop bench runs the loop twice, as the specification allows when one settled transistor run
-would take over 30 minutes. The settling run has a behavioural oscillator and divider, fitted to the
-ring runs at the corner, around the transistor refbuf, PFD, pump, filter and preset, and starts from
-a 1 ns phase error. The transistor run is the whole deck. It finds the vctrl for 500 MHz on that
-deck, starts in lock, runs four reference cycles with no step (spur, power and the path offset are
-read there), and then five more after the reference edges move 200 ps later, which shows ten output
-edges a reference cycle and a pump that corrects in the right sense. Its cycle-by-cycle phase
-errors go to `loop_cycles.txt` in the run folder. The static phase error adds the PFD offset at
-which the transistor pump's net charge is zero to the offset between the pin-to-clk_out and
-refclk-to-fb paths, both read from the transistor run. The pump code comes from the logic's trim
-rule, and a code outside 16 to 63 is reported as `trim_error` with `locked` at 0, while both runs
-go on at the nearest code. Rows that are not met, with their best figures, and the parts not built
-yet are listed in `signoff/pending`.
+would take over 30 minutes. It first runs the model bench's block runs at the corner, which give
+the band tuning table and the real-number model's parameter file. Band and pump code come from that
+table by the logic's rules, and a code outside 16 to 63 is reported as `trim_error` with `locked` at
+0. The settling run has a behavioural oscillator and divider, fitted to the ring runs, around the
+transistor refbuf, PFD, pump, filter and preset, and starts from a 1 ns phase error. The transistor
+run is the whole deck. It finds the vctrl for 500 MHz on that deck, starts in lock, runs four
+reference cycles with no step (spur, power and the path offset are read there), and then five more
+after the reference edges move 200 ps later, which shows ten output edges a reference cycle and a
+pump that corrects in the right sense. The static phase error adds the PFD offset at which the
+transistor pump's net charge is zero to the offset between the pin-to-clk_out and refclk-to-fb
+paths, both read from the transistor run.
+
+The model is then run in step mode from the transistor run's first cycle (band, code, vctrl, C1 and
+the first phase error) with the same step at the same cycle, and `model_error_pct` is the largest
+per-cycle difference of the two phase errors as a share of the step. The per-cycle errors of both go
+to `loop_cycles.txt` and `model_step.txt` in the run folder.
+
+| loop bench figure | limit | tt | slow | fast |
+|---|---|---|---|---|
+| locked (both runs, code by the trim rule) | 1 | 1 | 1 | 1 |
+| band, pump code | | 2, 30 | 0, 32 | 5, 24 |
+| static phase error, pin to clk_out at code 0 (ps) | at most 150 | 0.5 | 7.2 | 17.1 |
+| reference spur, over the cycles before the step (dBc) | at most -32 | -45.9 | -44.0 | -46.2 |
+| supply power in lock at 500 MHz (mW) | at most 18 (tt) | 11.6 | 9.7 | 13.8 |
+| settling from 1 ns to within 15 ps (us) | | 0.80 | 0.74 | 0.60 |
+| model against transistors, step response (%) | at most 20 | 16.7 | 155.6 | 45.1 |
+| model ring against the whole deck at the start (%) | | +0.10 | +0.70 | -0.20 |
+| CPU time of the bench (min) | | 21.8 | 16.3 | 42.6 |
+
+These figures come from `signoff sim signoff/pll.toml loop` at each corner. The model's ring is the
+quadratic through its band's three taps, which misses the ring by up to 0.7 % between the taps, so
+the model starts off its lock frequency at slow and fast and `model_error_pct` is not met there.
+Rows that are not met, with their best figures, and the parts not built yet are listed in
+`signoff/pending`.
 
 The selector bench walks the code up in two runs (0 to 64, and 64 through the wrap) and down in a
 third, side by side, and every step is read inside one run. The selector power at tt is 4.0 mW for

@@ -9,9 +9,11 @@ frequency. The bench itself still starts the model at the transistor run's vctrl
 |---|---|---|---|---|
 | tt | -1.8 | 17.4 | -39.4 | -18.7 |
 | slow | -13.4 | 35.8 | -106.5 | -34.9 |
+| fast | +3.4 | 6.6 | -11.5 | -17.0 |
 
 The model then holds its phase before the step and recovers by 68 ps (tt) and 60 ps (slow) in the
-first cycle after it, against 59 ps and 52 ps in the transistor run. The transistor run
-drifts about -9 ps a cycle at slow before the step, and its vctrl settles 0.3 mV (slow) to 1 mV (tt)
-above C1 after the bench lets go of both, which the model does not show. That drift, and not the
-loop gain, makes most of the remaining difference at slow. The row is not met this way either.
+first cycle after it, against 59 ps and 52 ps in the transistor run. The transistor run drifts about
+-9 ps a cycle at slow before the step, and its vctrl settles 0.3 mV (slow) to 1 mV (tt) above C1
+after the bench lets go of both, which the model does not show. That drift, and not the loop gain,
+makes most of the remaining difference at slow. The row would be met this way at tt and fast but not
+at slow.

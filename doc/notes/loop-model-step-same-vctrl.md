@@ -11,11 +11,13 @@ phase errors, as a share of the step.
 |---|---|---|---|
 | tt | 16.7 | +0.096 | cycle 3, -39.8 ps against -6.5 ps |
 | slow | 155.6 | +0.70 | cycle 4, -548 ps against -246 ps |
+| fast | 45.1 | -0.20 | cycle 6, +11.6 ps against -76.5 ps |
 
 At slow the model's ring runs 0.7 % fast at the transistor run's vctrl (0.669 V in band 0), so the
 model's feedback edge moves about 140 ps earlier in the first cycle and the model spends the whole
-run pulling in that frequency error. The step is lost in it. At tt the same offset is 0.1 %, which
-costs about 20 ps a cycle and leaves the row met with little to spare.
+run pulling in that frequency error. The step is lost in it. At fast the model runs 0.2 % slow and drifts
+the other way, and at tt the offset is 0.1 %, which costs about 20 ps a cycle and leaves the row
+met with little to spare.
 
 The model's ring is the quadratic through the three tap frequencies of its band, as calibration
 counts them. At slow that curve gives 500 MHz at 0.655 V, while the ring runs at 500 MHz at 0.669 V,
