@@ -22,3 +22,9 @@ What was tried:
 - The settling run with a 100 ps step limit instead of 40 ps took 73 s instead of about 195 s at
   slow, but it settled in 1.06 us instead of 0.74 us and its first errors moved by 11 to 35 ps, so
   the limit stays at 40 ps.
+- The fast transistor deck with reltol 2e-3 instead of the default, run by hand, took 1983 s
+  against 2059 s, only 4 % less, while the static phase error moved from 17.1 to 5.1 ps, the spur
+  from -46.2 to -42.4 dBc and the start frequency error from 0.03 to 0.13 %. The default stays.
+
+The bench stays over its budget at fast. The next thing to try is a profile of the fast deck's time
+steps, to find which nodes hold the step down where tt does not.
