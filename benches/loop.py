@@ -183,6 +183,39 @@ def choose_codes(corner, table):
             "dcount": dcount, "kvco": kvco, "vctrl": vctrl, "mids": mids, "low": low, "high": high}
 
 
+def logic_codes(corner, table, codes, chosen):
+    """Band and pump code that the logic chose in the model's cold start, with the first vctrl from
+    that band's curve. Where the cold start did not lock, the table's choice stands and locked must
+    read 0."""
+    if not chosen["lock"]:
+        flags = [name for name in ("band_error", "trim_error", "timeout_error") if chosen[name]]
+        print(f"loop bench: the model's cold start at ratio {RATIO} did not lock ({', '.join(flags) or 'no flag'}); "
+              f"the runs below use band {codes['band']} and code {codes['code']} from the tuning table",
+              file=sys.stderr)
+        return {**codes, "logic_lock": 0}
+    band, code = int(chosen["band"]), int(chosen["code"])
+    if (band, code) != (codes["band"], codes["rule_code"]):
+        print(f"loop bench: the logic chose band {band} and code {code}, the tuning table band {codes['band']} "
+              f"and code {codes['rule_code']}", file=sys.stderr)
+    levels = [tap * corner.vdd for tap in blocks.TAPS]
+    low, mid, high = table[band]
+    vctrl = blocks.solve(blocks.quadratic(list(zip(levels, table[band]))), TARGET_HZ, levels[0], levels[-1])
+    if vctrl is None:
+        raise spice.BenchError(f"band {band} curve does not reach {TARGET_HZ / 1e6:.0f} MHz")
+    outer = high if TARGET_HZ >= mid else low
+    return {**codes, "band": band, "code": code, "rule_code": code, "trim_error": 0, "logic_lock": 1,
+            "kvco": abs(outer - mid) / (0.2 * corner.vdd), "vctrl": vctrl, "low": low, "high": high}
+
+
+def local_parameters(values, band, pairs):
+    """The model's parameters with the band's curve near the operating point measured closely."""
+    local = dict(values, ring_local_band=band)
+    for index, (level, frequency) in enumerate(pairs):
+        local[f"ring_local_v{index}"] = level
+        local[f"ring_local_f{index}"] = frequency
+    return local
+
+
 # model fitted at the corner, and its step run
 
 def fit_model(corner):
@@ -257,8 +290,12 @@ def model_step(image, parameter_file, codes, start, cycles, workdir):
 
 
 def model_frequency(values, band, vctrl):
-    """The model's ring frequency at vctrl: the quadratic through its band's three points."""
-    points = [(values[f"ring_v{index}"], values[f"ring_f_b{band}_v{index}"]) for index in range(3)]
+    """The model's ring frequency at vctrl: the quadratic through the band's local points where the
+    parameters give them, otherwise through its three taps."""
+    if values.get("ring_local_band") == band:
+        points = [(values[f"ring_local_v{index}"], values[f"ring_local_f{index}"]) for index in range(3)]
+    else:
+        points = [(values[f"ring_v{index}"], values[f"ring_f_b{band}_v{index}"]) for index in range(3)]
     c0, c1, c2 = blocks.quadratic(points)
     return c0 + c1 * vctrl + c2 * vctrl * vctrl
 
@@ -654,6 +691,8 @@ def main():
     found, model_values, parameter_file, model_cpus = fit_model(corner)
     fit_cpu = children_cpu() - fit_started
     codes = choose_codes(corner, found["table"])
+    chosen, coldstart_cpu = model_bench.coldstart(found["image"], parameter_file, RATIO, Path(corner.dir) / "model")
+    codes = logic_codes(corner, found["table"], codes, chosen)
     if codes["trim_error"]:
         print(f"loop bench: the trim rule gives code {codes['rule_code']} (dcount {codes['dcount']}), "
               f"outside {CODE_MIN} to {CODE_MAX}, so calibration would stop with trim_error; the runs "
@@ -675,7 +714,11 @@ def main():
         (settling_deck(corner, codes, codes["vctrl"], TARGET_HZ, codes["kvco"], ic_lines(levels, "")),
          "settling", str(settling_work)),
     ]
-    transistor_log, _ = runs.run_many(jobs)
+    # the ring alone, closely around the first vctrl, for the model's curve there
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        local_job = pool.submit(blocks.local_points, corner, [(codes["band"], codes["vctrl"], TARGET_HZ)], "local")
+        transistor_log, _ = runs.run_many(jobs)
+        (local_pairs,), local_cpu = local_job.result()
     transistor_cpu = runs.times[str(transistor_work / "closedloop")]
     settling_cpu = runs.times[str(settling_work / "settling")]
 
@@ -685,7 +728,10 @@ def main():
     # The model from the transistor run's first cycle, with the same step at the same cycle
     cycles = LOCK_CYCLES + STEP_CYCLES
     start = {"vctrl": t["vctrl_start"], "vc1": t["vc1_start"], "error": float(t["errors"][0])}
-    model_errors, model_vctrl, step_cpu = model_step(found["image"], parameter_file, codes, start, cycles,
+    model_values = local_parameters(model_values, codes["band"], local_pairs)
+    local_file = Path(corner.dir) / "model" / "model_local.params"
+    model_bench.write_parameters(local_file, model_values, corner.name)
+    model_errors, model_vctrl, step_cpu = model_step(found["image"], local_file, codes, start, cycles,
                                                      Path(corner.dir) / "model")
     model_error = measure.step_response_error(t["errors"], model_errors, STEP_S)
     start_frequency = TARGET_HZ * (1 + t["start_error"])
@@ -702,7 +748,7 @@ def main():
     locked_a = measure.lock_verdict(errors_a, counts_a, RATIO, HOLD_CYCLES, HOLD_TOLERANCE_S, MAX_OFFSET_S)
     pfd_offset = float(np.mean(errors_a[-HOLD_CYCLES:]))
     settle = measure.settle_index(errors_a - pfd_offset, HOLD_TOLERANCE_S, HOLD_CYCLES)
-    locked = int(locked_a and t["count_ok"] and t["correction_ok"] and not codes["trim_error"])
+    locked = int(locked_a and t["count_ok"] and t["correction_ok"] and codes["logic_lock"] and not codes["trim_error"])
 
     # Static phase error: the offset at the PFD where the transistor pump's net charge is zero,
     # plus the path offset from the pin to clk_out against refclk to fb, both from the transistor run
@@ -757,9 +803,11 @@ def main():
     spice.emit("model_start_freq_error_pct", model_start_error * 100)
     spice.emit("model_step_error_ps", model_errors[LOCK_CYCLES] * 1e12)
     spice.emit("model_last_error_ps", model_errors[-1] * 1e12)
+    spice.emit("model_local_freq_mhz", local_pairs[1][1] / 1e6)
+    spice.emit("model_local_cpu_s", local_cpu)
     spice.emit("model_fit_cpu_s", fit_cpu)
     spice.emit("model_step_cpu_s", step_cpu)
-    spice.emit("longest_run_cpu_s", max(runs.longest(), *model_cpus, step_cpu))
+    spice.emit("longest_run_cpu_s", max(runs.longest(), *model_cpus, step_cpu, coldstart_cpu, local_cpu))
     own = resource.getrusage(resource.RUSAGE_SELF)
     spice.emit("cpu_s", children_cpu() + own.ru_utime + own.ru_stime)
     spice.emit("wall_s", time.time() - wall)

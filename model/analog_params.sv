@@ -48,6 +48,30 @@ package analog_params;
     return found;
   endfunction
 
+  // True when the parameter file names this parameter (once or more)
+  function automatic bit has_param(input string name);
+    string path;
+    string line;
+    string key;
+    real value;
+    int fd;
+    bit hit;
+
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "model: no parameter file (+params=PATH)");
+    fd = $fopen(path, "r");
+    if (fd == 0)
+      $fatal(1, "model: cannot open parameter file %s", path);
+    hit = 0;
+    while ($fgets(line, fd) > 0) begin
+      line = strip_comment(line);
+      if (!blank(line) && $sscanf(line, "%s %f", key, value) == 2 && key == name)
+        hit = 1;
+    end
+    $fclose(fd);
+    return hit;
+  endfunction
+
   function automatic string strip_comment(input string line);
     for (int i = 0; i < line.len(); i++)
       if (line[i] == "#")

@@ -97,6 +97,26 @@ module ring (
       poly[b][1] = (f[1] - f[0]) / (x1 - x0) - poly[b][2] * (x0 + x1);
       poly[b][0] = f[0] - poly[b][1] * x0 - poly[b][2] * x0 * x0;
     end
+
+    // A bench that has measured one band closely near its operating point replaces that band's
+    // curve by the quadratic through those three points, since the taps' curve can miss the
+    // frequency there by a few tenths of a percent, which a run started in lock turns into drift.
+    if (has_param("ring_local_band")) begin
+      int b;
+      b = $rtoi(param("ring_local_band"));
+      if (b < 0 || b > 7)
+        $fatal(1, "model: ring_local_band %0d is not a band", b);
+      x0 = param("ring_local_v0");
+      x1 = param("ring_local_v1");
+      x2 = param("ring_local_v2");
+      if (!(x0 < x1 && x1 < x2))
+        $fatal(1, "model: ring_local_v0..2 must rise");
+      for (int i = 0; i < 3; i++)
+        f[i] = param($sformatf("ring_local_f%0d", i));
+      poly[b][2] = ((f[2] - f[1]) / (x2 - x1) - (f[1] - f[0]) / (x1 - x0)) / (x2 - x0);
+      poly[b][1] = (f[1] - f[0]) / (x1 - x0) - poly[b][2] * (x0 + x1);
+      poly[b][0] = f[0] - poly[b][1] * x0 - poly[b][2] * x0 * x0;
+    end
     #0.001 check_band();
 
     // The ring runs from time zero unless a bench has asked for a later start

@@ -122,3 +122,40 @@ def test_choose_codes_flags_a_code_out_of_range():
 def test_choose_codes_refuses_a_table_that_misses_the_target():
     with pytest.raises(spice.BenchError):
         loop.choose_codes(FakeCorner(), table(3.0))
+
+
+def test_model_frequency_takes_the_local_points_of_their_band():
+    values = {"ring_v0": 0.5, "ring_v1": 0.9, "ring_v2": 1.3}
+    for band in range(8):
+        for index, frequency in enumerate((400e6, 500e6, 560e6)):
+            values[f"ring_f_b{band}_v{index}"] = frequency
+    local = loop.local_parameters(values, 3, [(0.86, 490e6), (0.9, 502e6), (0.94, 512e6)])
+    assert loop.model_frequency(local, 3, 0.9) == pytest.approx(502e6)
+    assert loop.model_frequency(local, 3, 0.86) == pytest.approx(490e6)
+    assert loop.model_frequency(local, 2, 0.9) == pytest.approx(500e6)
+    assert "ring_local_band" not in values
+
+
+class ColdCorner:
+    vdd = 1.8
+
+
+def test_logic_codes_take_the_cold_start_band_and_code():
+    tables = table(1.0)
+    codes = loop.choose_codes(ColdCorner, tables)
+    chosen = {"lock": 1, "band": 2, "code": 41, "band_error": 0, "trim_error": 0, "timeout_error": 0}
+    picked = loop.logic_codes(ColdCorner, tables, codes, chosen)
+    assert (picked["band"], picked["code"], picked["logic_lock"], picked["trim_error"]) == (2, 41, 1, 0)
+    low, mid, high = tables[2]
+    assert loop.model_frequency({**{f"ring_v{i}": tap * 1.8 for i, tap in enumerate(loop.blocks.TAPS)},
+                                 **{f"ring_f_b2_v{i}": f for i, f in enumerate(tables[2])}}, 2,
+                                picked["vctrl"]) == pytest.approx(500e6)
+
+
+def test_logic_codes_without_lock_keep_the_table_and_clear_lock():
+    tables = table(1.0)
+    codes = loop.choose_codes(ColdCorner, tables)
+    chosen = {"lock": 0, "band": 0, "code": 0, "band_error": 0, "trim_error": 1, "timeout_error": 0}
+    picked = loop.logic_codes(ColdCorner, tables, codes, chosen)
+    assert picked["logic_lock"] == 0
+    assert (picked["band"], picked["code"]) == (codes["band"], codes["code"])

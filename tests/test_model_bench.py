@@ -116,7 +116,10 @@ def test_parameters_give_every_name_the_model_reads(tmp_path):
         {"r_ohm": 9e3, "c1_f": 36e-12, "c2_f": 0.7e-12}, {"levels_v": (0.54, 0.9, 1.26), "tau_s": 150e-9},
         130e-12, {"path_s": 1e-9, "divider_s": 190e-12})
     ring_names = {f"ring_f_b{b}_v{i}" for b in range(8) for i in range(3)}
-    assert read - {name for name in values} == set()
+    # the band's local points are optional, read only where a bench writes ring_local_band
+    optional = {name for name in read if name.startswith("ring_local_")}
+    assert optional and 'has_param("ring_local_band")' in (ROOT / "model" / "ring.sv").read_text()
+    assert read - optional - {name for name in values} == set()
     assert ring_names <= set(values)
 
     path = tmp_path / "model.params"
