@@ -1,232 +1,134 @@
-* coarsemux: 16:2 phase select with its Gray synchronisers and one-hot select registers
+* coarsemux: 16:2 phase select with its Gray synchronisers, select ranks and select clocks
 .subckt coarsemux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + g0 g1 g2 g3 g4 g5 g6 rst_n vbp vbn band0 band1 band2 lead lag
 + fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 vdd vss
 
-* last-rank clock: the leading output delayed by two replica ring stages
-* The select registers must switch while every phase in use is low. Two ring stages put the
-* clock edge about 2T/16 after the leading phase falls at any corner and band.
-xclkfirst lead leadbar vdd vss coarsemux_inv1
-xclksecond leadbar leadbuf vdd vss coarsemux_inv1
-xlagload lag lagload vdd vss coarsemux_inv1
-xdelayfirst leadbuf leadbar delayp1 delayn1 vbp vbn vdd vss delaycell
-xdelaysecond delayp1 delayn1 delayp2 delayn2 vbp vbn vdd vss delaycell
-xbankp1 delayp1 band0 band1 band2 vdd vss bandbank
-xbankn1 delayn1 band0 band1 band2 vdd vss bandbank
-xbankp2 delayp2 band0 band1 band2 vdd vss bandbank
-xbankn2 delayn2 band0 band1 band2 vdd vss bandbank
-xclkrecv delayn2 clkbar vdd vss coarsemux_inv1
-xclkdummy delayp2 dummy2 vdd vss coarsemux_inv1
-xclkdrive clkbar clk vdd vss coarsemux_clkdrive
-
+* Select clocks: the coarse clock from the phase two intervals ahead of the leading phase, on a
+* fast pick of its own, and the fine clock from the lagging output. Lead carries a copy of the
+* fine clock input, so both mux outputs see the same load.
+xclockpick ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
++ member0 member1 member2 member3 group0 group1 group2 group3 clockphase vdd vss coarsemux_clockpick
+xclock clockphase lag vbp vbn band0 band1 band2 clkc clkf vdd vss selectclock
+xleadload lead leadload vdd vss coarsemux_inv1
 
 * reset drive
 xrstbar rst_n rst vdd vss coarsemux_inv2
 xrstbuf rst rstn vdd vss coarsemux_inv2
 
-* synchronisers, two flops a Gray bit, reset to code 0
-xsyncfirst0 g0 clk rst rstn meta0 vdd vss coarsemux_flop0
-xsyncsecond0 meta0 clk rst rstn gray0 vdd vss coarsemux_flop0
-xsyncfirst1 g1 clk rst rstn meta1 vdd vss coarsemux_flop0
-xsyncsecond1 meta1 clk rst rstn gray1 vdd vss coarsemux_flop0
-xsyncfirst2 g2 clk rst rstn meta2 vdd vss coarsemux_flop0
-xsyncsecond2 meta2 clk rst rstn gray2 vdd vss coarsemux_flop0
-xsyncfirst3 g3 clk rst rstn meta3 vdd vss coarsemux_flop0
-xsyncsecond3 meta3 clk rst rstn gray3 vdd vss coarsemux_flop0
-xsyncfirst4 g4 clk rst rstn meta4 vdd vss coarsemux_flop0
-xsyncsecond4 meta4 clk rst rstn gray4 vdd vss coarsemux_flop0
-xsyncfirst5 g5 clk rst rstn meta5 vdd vss coarsemux_flop0
-xsyncsecond5 meta5 clk rst rstn gray5 vdd vss coarsemux_flop0
-xsyncfirst6 g6 clk rst rstn meta6 vdd vss coarsemux_flop0
-xsyncsecond6 meta6 clk rst rstn gray6 vdd vss coarsemux_flop0
+* Both synchroniser flops run on the fine clock, the later of the two, so the second flop is
+* the staging register that both ranks read in the next output cycle. They need no reset,
+* since the ranks behind them take code 0 on reset and then the staged input code.
+xsyncfirst0 g0 clkf meta0 vdd vss coarsemux_flop
+xsyncsecond0 meta0 clkf gray0 vdd vss coarsemux_flop
+xsyncfirst1 g1 clkf meta1 vdd vss coarsemux_flop
+xsyncsecond1 meta1 clkf gray1 vdd vss coarsemux_flop
+xsyncfirst2 g2 clkf meta2 vdd vss coarsemux_flop
+xsyncsecond2 meta2 clkf gray2 vdd vss coarsemux_flop
+xsyncfirst3 g3 clkf meta3 vdd vss coarsemux_flop
+xsyncsecond3 meta3 clkf gray3 vdd vss coarsemux_flop
+xsyncfirst4 g4 clkf meta4 vdd vss coarsemux_flop
+xsyncsecond4 meta4 clkf gray4 vdd vss coarsemux_flop
+xsyncfirst5 g5 clkf meta5 vdd vss coarsemux_flop
+xsyncsecond5 meta5 clkf gray5 vdd vss coarsemux_flop
+xsyncfirst6 g6 clkf meta6 vdd vss coarsemux_flop
+xsyncsecond6 meta6 clkf gray6 vdd vss coarsemux_flop
 
-* Gray literals
-xgraybar0 gray0 graybar0 vdd vss coarsemux_inv1
-xgraybar1 gray1 graybar1 vdd vss coarsemux_inv1
-xgraybar2 gray2 graybar2 vdd vss coarsemux_inv1
-xgraybar3 gray3 graybar3 vdd vss coarsemux_inv1
-xgraybar4 gray4 graybar4 vdd vss coarsemux_inv1
-xgraybar5 gray5 graybar5 vdd vss coarsemux_inv1
-xgraybar6 gray6 graybar6 vdd vss coarsemux_inv1
+* binary bit 2 of the code, the top bit of the tap's own Gray code
+xgray2bar gray2 gray2bar vdd vss coarsemux_inv1
+xparitylow gray3 gray3bar gray4 gray4bar parlow parlowbar vdd vss coarsemux_xor
+xparityhigh gray5 gray5bar gray6 gray6bar parhigh parhighbar vdd vss coarsemux_xor
+xparity parlow parlowbar parhigh parhighbar parity paritybar vdd vss coarsemux_xor
+xfinetop gray2 gray2bar parity paritybar fgray2 fgray2bar vdd vss coarsemux_xor
 
-* interval parity (binary bit 3) folded into the fine Gray bit
-xparitylow gray3 gray4 parlow vdd vss coarsemux_xor
-xparityhigh gray5 gray6 parhigh vdd vss coarsemux_xor
-xparity parlow parhigh parity vdd vss coarsemux_xor
-xfinetop gray2 parity fgray2 vdd vss coarsemux_xor
-xfinetopbar fgray2 fgraybar2 vdd vss coarsemux_inv1
+* member and group decode of the staged code, ahead of the coarse rank
+xgray3bar gray3 gray3bar vdd vss coarsemux_inv1
+xgray4bar gray4 gray4bar vdd vss coarsemux_inv1
+xgray5bar gray5 gray5bar vdd vss coarsemux_inv1
+xgray6bar gray6 gray6bar vdd vss coarsemux_inv1
+xdecmember0 gray4bar gray3bar memberhotbar0 vdd vss coarsemux_nand2
+xdecmember1 gray4bar gray3 memberhotbar1 vdd vss coarsemux_nand2
+xdecmemberbuf1 memberhotbar1 memberhot1 vdd vss coarsemux_inv1
+xdecmember2 gray4 gray3 memberhotbar2 vdd vss coarsemux_nand2
+xdecmemberbuf2 memberhotbar2 memberhot2 vdd vss coarsemux_inv1
+xdecmember3 gray4 gray3bar memberhotbar3 vdd vss coarsemux_nand2
+xdecmemberbuf3 memberhotbar3 memberhot3 vdd vss coarsemux_inv1
+xdecgroup0 gray6bar gray5bar grouphotbar0 vdd vss coarsemux_nand2
+xdecgroup1 gray6bar gray5 grouphotbar1 vdd vss coarsemux_nand2
+xdecgroupbuf1 grouphotbar1 grouphot1 vdd vss coarsemux_inv1
+xdecgroup2 gray6 gray5 grouphotbar2 vdd vss coarsemux_nand2
+xdecgroupbuf2 grouphotbar2 grouphot2 vdd vss coarsemux_inv1
+xdecgroup3 gray6 gray5bar grouphotbar3 vdd vss coarsemux_nand2
+xdecgroupbuf3 grouphotbar3 grouphot3 vdd vss coarsemux_inv1
 
-* interval decode, one line a ring interval, ahead of the last rank
-xdecint0 graybar6 graybar5 graybar4 graybar3 intbar0 vdd vss coarsemux_nand4
-xdecintbuf0 intbar0 int0 vdd vss coarsemux_inv1
-xdecint1 graybar6 graybar5 graybar4 gray3 intbar1 vdd vss coarsemux_nand4
-xdecintbuf1 intbar1 int1 vdd vss coarsemux_inv1
-xdecint2 graybar6 graybar5 gray4 gray3 intbar2 vdd vss coarsemux_nand4
-xdecintbuf2 intbar2 int2 vdd vss coarsemux_inv1
-xdecint3 graybar6 graybar5 gray4 graybar3 intbar3 vdd vss coarsemux_nand4
-xdecintbuf3 intbar3 int3 vdd vss coarsemux_inv1
-xdecint4 graybar6 gray5 gray4 graybar3 intbar4 vdd vss coarsemux_nand4
-xdecintbuf4 intbar4 int4 vdd vss coarsemux_inv1
-xdecint5 graybar6 gray5 gray4 gray3 intbar5 vdd vss coarsemux_nand4
-xdecintbuf5 intbar5 int5 vdd vss coarsemux_inv1
-xdecint6 graybar6 gray5 graybar4 gray3 intbar6 vdd vss coarsemux_nand4
-xdecintbuf6 intbar6 int6 vdd vss coarsemux_inv1
-xdecint7 graybar6 gray5 graybar4 graybar3 intbar7 vdd vss coarsemux_nand4
-xdecintbuf7 intbar7 int7 vdd vss coarsemux_inv1
-xdecint8 gray6 gray5 graybar4 graybar3 intbar8 vdd vss coarsemux_nand4
-xdecintbuf8 intbar8 int8 vdd vss coarsemux_inv1
-xdecint9 gray6 gray5 graybar4 gray3 intbar9 vdd vss coarsemux_nand4
-xdecintbuf9 intbar9 int9 vdd vss coarsemux_inv1
-xdecint10 gray6 gray5 gray4 gray3 intbar10 vdd vss coarsemux_nand4
-xdecintbuf10 intbar10 int10 vdd vss coarsemux_inv1
-xdecint11 gray6 gray5 gray4 graybar3 intbar11 vdd vss coarsemux_nand4
-xdecintbuf11 intbar11 int11 vdd vss coarsemux_inv1
-xdecint12 gray6 graybar5 gray4 graybar3 intbar12 vdd vss coarsemux_nand4
-xdecintbuf12 intbar12 int12 vdd vss coarsemux_inv1
-xdecint13 gray6 graybar5 gray4 gray3 intbar13 vdd vss coarsemux_nand4
-xdecintbuf13 intbar13 int13 vdd vss coarsemux_inv1
-xdecint14 gray6 graybar5 graybar4 gray3 intbar14 vdd vss coarsemux_nand4
-xdecintbuf14 intbar14 int14 vdd vss coarsemux_inv1
-xdecint15 gray6 graybar5 graybar4 graybar3 intbar15 vdd vss coarsemux_nand4
-xdecintbuf15 intbar15 int15 vdd vss coarsemux_inv1
+* Coarse rank: one flop a member line and a group line, each driving its tri-state enables
+* directly, so the lines move one flop delay after the coarse clock. The flops of member 0 and
+* group 0 hold the complement, so that every flop resets to 0 and code 0 comes out.
+xmemberreg0 memberhotbar0 clkc rst rstn memberbar0 vdd vss coarsemux_flopsel
+xmemberreg1 memberhot1 clkc rst rstn member1 vdd vss coarsemux_flopsel
+xmemberreg2 memberhot2 clkc rst rstn member2 vdd vss coarsemux_flopsel
+xmemberreg3 memberhot3 clkc rst rstn member3 vdd vss coarsemux_flopsel
+xgroupreg0 grouphotbar0 clkc rst rstn groupbar0 vdd vss coarsemux_flopsel
+xgroupreg1 grouphot1 clkc rst rstn group1 vdd vss coarsemux_flopsel
+xgroupreg2 grouphot2 clkc rst rstn group2 vdd vss coarsemux_flopsel
+xgroupreg3 grouphot3 clkc rst rstn group3 vdd vss coarsemux_flopsel
+xmemberbar0 memberbar0 member0 vdd vss coarsemux_selbar
+xmemberbar1 member1 memberbar1 vdd vss coarsemux_selbar
+xmemberbar2 member2 memberbar2 vdd vss coarsemux_selbar
+xmemberbar3 member3 memberbar3 vdd vss coarsemux_selbar
+xgroupbar0 groupbar0 group0 vdd vss coarsemux_selbar
+xgroupbar1 group1 groupbar1 vdd vss coarsemux_selbar
+xgroupbar2 group2 groupbar2 vdd vss coarsemux_selbar
+xgroupbar3 group3 groupbar3 vdd vss coarsemux_selbar
 
-* fine decode
-xdectap0 fgraybar2 graybar1 graybar0 finebar0 vdd vss coarsemux_nand3
-xdectapbuf0 finebar0 fine0 vdd vss coarsemux_inv1
-xdectap1 fgraybar2 graybar1 gray0 finebar1 vdd vss coarsemux_nand3
-xdectapbuf1 finebar1 fine1 vdd vss coarsemux_inv1
-xdectap2 fgraybar2 gray1 gray0 finebar2 vdd vss coarsemux_nand3
-xdectapbuf2 finebar2 fine2 vdd vss coarsemux_inv1
-xdectap3 fgraybar2 gray1 graybar0 finebar3 vdd vss coarsemux_nand3
-xdectapbuf3 finebar3 fine3 vdd vss coarsemux_inv1
-xdectap4 fgray2 gray1 graybar0 finebar4 vdd vss coarsemux_nand3
-xdectapbuf4 finebar4 fine4 vdd vss coarsemux_inv1
-xdectap5 fgray2 gray1 gray0 finebar5 vdd vss coarsemux_nand3
-xdectapbuf5 finebar5 fine5 vdd vss coarsemux_inv1
-xdectap6 fgray2 graybar1 gray0 finebar6 vdd vss coarsemux_nand3
-xdectapbuf6 finebar6 fine6 vdd vss coarsemux_inv1
-xdectap7 fgray2 graybar1 graybar0 finebar7 vdd vss coarsemux_nand3
-xdectapbuf7 finebar7 fine7 vdd vss coarsemux_inv1
+* Fine rank: the tap in Gray, decoded behind the rank. One flop changes a step, so the
+* decode moves from one tap line to the next without passing any other.
+xfinereg2 fgray2 clkf rst rstn fg2 vdd vss coarsemux_flop0
+xfinereg1 gray1 clkf rst rstn fg1 vdd vss coarsemux_flop0
+xfinereg0 gray0 clkf rst rstn fg0 vdd vss coarsemux_flop0
+xfg0bar fg0 fg0bar vdd vss coarsemux_inv1
+xfg1bar fg1 fg1bar vdd vss coarsemux_inv1
+xfg2bar fg2 fg2bar vdd vss coarsemux_inv1
 
-* last rank: leading, lagging and fine lines, code 0 on reset
-xleadreg0 int0 clk rst rstn leadsel0 vdd vss coarsemux_flop1
-xleadreg1 int1 clk rst rstn leadsel1 vdd vss coarsemux_flop0
-xleadreg2 int2 clk rst rstn leadsel2 vdd vss coarsemux_flop0
-xleadreg3 int3 clk rst rstn leadsel3 vdd vss coarsemux_flop0
-xleadreg4 int4 clk rst rstn leadsel4 vdd vss coarsemux_flop0
-xleadreg5 int5 clk rst rstn leadsel5 vdd vss coarsemux_flop0
-xleadreg6 int6 clk rst rstn leadsel6 vdd vss coarsemux_flop0
-xleadreg7 int7 clk rst rstn leadsel7 vdd vss coarsemux_flop0
-xleadreg8 int8 clk rst rstn leadsel8 vdd vss coarsemux_flop0
-xleadreg9 int9 clk rst rstn leadsel9 vdd vss coarsemux_flop0
-xleadreg10 int10 clk rst rstn leadsel10 vdd vss coarsemux_flop0
-xleadreg11 int11 clk rst rstn leadsel11 vdd vss coarsemux_flop0
-xleadreg12 int12 clk rst rstn leadsel12 vdd vss coarsemux_flop0
-xleadreg13 int13 clk rst rstn leadsel13 vdd vss coarsemux_flop0
-xleadreg14 int14 clk rst rstn leadsel14 vdd vss coarsemux_flop0
-xleadreg15 int15 clk rst rstn leadsel15 vdd vss coarsemux_flop0
-xlagreg0 int15 clk rst rstn lagsel0 vdd vss coarsemux_flop0
-xlagreg1 int0 clk rst rstn lagsel1 vdd vss coarsemux_flop1
-xlagreg2 int1 clk rst rstn lagsel2 vdd vss coarsemux_flop0
-xlagreg3 int2 clk rst rstn lagsel3 vdd vss coarsemux_flop0
-xlagreg4 int3 clk rst rstn lagsel4 vdd vss coarsemux_flop0
-xlagreg5 int4 clk rst rstn lagsel5 vdd vss coarsemux_flop0
-xlagreg6 int5 clk rst rstn lagsel6 vdd vss coarsemux_flop0
-xlagreg7 int6 clk rst rstn lagsel7 vdd vss coarsemux_flop0
-xlagreg8 int7 clk rst rstn lagsel8 vdd vss coarsemux_flop0
-xlagreg9 int8 clk rst rstn lagsel9 vdd vss coarsemux_flop0
-xlagreg10 int9 clk rst rstn lagsel10 vdd vss coarsemux_flop0
-xlagreg11 int10 clk rst rstn lagsel11 vdd vss coarsemux_flop0
-xlagreg12 int11 clk rst rstn lagsel12 vdd vss coarsemux_flop0
-xlagreg13 int12 clk rst rstn lagsel13 vdd vss coarsemux_flop0
-xlagreg14 int13 clk rst rstn lagsel14 vdd vss coarsemux_flop0
-xlagreg15 int14 clk rst rstn lagsel15 vdd vss coarsemux_flop0
-xfinereg0 fine0 clk rst rstn fsel0 vdd vss coarsemux_flop1
-xfinereg1 fine1 clk rst rstn fsel1 vdd vss coarsemux_flop0
-xfinereg2 fine2 clk rst rstn fsel2 vdd vss coarsemux_flop0
-xfinereg3 fine3 clk rst rstn fsel3 vdd vss coarsemux_flop0
-xfinereg4 fine4 clk rst rstn fsel4 vdd vss coarsemux_flop0
-xfinereg5 fine5 clk rst rstn fsel5 vdd vss coarsemux_flop0
-xfinereg6 fine6 clk rst rstn fsel6 vdd vss coarsemux_flop0
-xfinereg7 fine7 clk rst rstn fsel7 vdd vss coarsemux_flop0
+* tap lines
+xdectap0 fg2bar fg1bar fg0bar finebar0 vdd vss coarsemux_nand3
+xdectapbuf0 finebar0 fsel0 vdd vss coarsemux_inv2
+xdectap1 fg2bar fg1bar fg0 finebar1 vdd vss coarsemux_nand3
+xdectapbuf1 finebar1 fsel1 vdd vss coarsemux_inv2
+xdectap2 fg2bar fg1 fg0 finebar2 vdd vss coarsemux_nand3
+xdectapbuf2 finebar2 fsel2 vdd vss coarsemux_inv2
+xdectap3 fg2bar fg1 fg0bar finebar3 vdd vss coarsemux_nand3
+xdectapbuf3 finebar3 fsel3 vdd vss coarsemux_inv2
+xdectap4 fg2 fg1 fg0bar finebar4 vdd vss coarsemux_nand3
+xdectapbuf4 finebar4 fsel4 vdd vss coarsemux_inv2
+xdectap5 fg2 fg1 fg0 finebar5 vdd vss coarsemux_nand3
+xdectapbuf5 finebar5 fsel5 vdd vss coarsemux_inv2
+xdectap6 fg2 fg1bar fg0 finebar6 vdd vss coarsemux_nand3
+xdectapbuf6 finebar6 fsel6 vdd vss coarsemux_inv2
+xdectap7 fg2 fg1bar fg0bar finebar7 vdd vss coarsemux_nand3
+xdectapbuf7 finebar7 fsel7 vdd vss coarsemux_inv2
 
-* enable complements
-xleadselbar0 leadsel0 leadselbar0 vdd vss coarsemux_inv1
-xleadselbar1 leadsel1 leadselbar1 vdd vss coarsemux_inv1
-xleadselbar2 leadsel2 leadselbar2 vdd vss coarsemux_inv1
-xleadselbar3 leadsel3 leadselbar3 vdd vss coarsemux_inv1
-xleadselbar4 leadsel4 leadselbar4 vdd vss coarsemux_inv1
-xleadselbar5 leadsel5 leadselbar5 vdd vss coarsemux_inv1
-xleadselbar6 leadsel6 leadselbar6 vdd vss coarsemux_inv1
-xleadselbar7 leadsel7 leadselbar7 vdd vss coarsemux_inv1
-xleadselbar8 leadsel8 leadselbar8 vdd vss coarsemux_inv1
-xleadselbar9 leadsel9 leadselbar9 vdd vss coarsemux_inv1
-xleadselbar10 leadsel10 leadselbar10 vdd vss coarsemux_inv1
-xleadselbar11 leadsel11 leadselbar11 vdd vss coarsemux_inv1
-xleadselbar12 leadsel12 leadselbar12 vdd vss coarsemux_inv1
-xleadselbar13 leadsel13 leadselbar13 vdd vss coarsemux_inv1
-xleadselbar14 leadsel14 leadselbar14 vdd vss coarsemux_inv1
-xleadselbar15 leadsel15 leadselbar15 vdd vss coarsemux_inv1
-xlagselbar0 lagsel0 lagselbar0 vdd vss coarsemux_inv1
-xlagselbar1 lagsel1 lagselbar1 vdd vss coarsemux_inv1
-xlagselbar2 lagsel2 lagselbar2 vdd vss coarsemux_inv1
-xlagselbar3 lagsel3 lagselbar3 vdd vss coarsemux_inv1
-xlagselbar4 lagsel4 lagselbar4 vdd vss coarsemux_inv1
-xlagselbar5 lagsel5 lagselbar5 vdd vss coarsemux_inv1
-xlagselbar6 lagsel6 lagselbar6 vdd vss coarsemux_inv1
-xlagselbar7 lagsel7 lagselbar7 vdd vss coarsemux_inv1
-xlagselbar8 lagsel8 lagselbar8 vdd vss coarsemux_inv1
-xlagselbar9 lagsel9 lagselbar9 vdd vss coarsemux_inv1
-xlagselbar10 lagsel10 lagselbar10 vdd vss coarsemux_inv1
-xlagselbar11 lagsel11 lagselbar11 vdd vss coarsemux_inv1
-xlagselbar12 lagsel12 lagselbar12 vdd vss coarsemux_inv1
-xlagselbar13 lagsel13 lagselbar13 vdd vss coarsemux_inv1
-xlagselbar14 lagsel14 lagselbar14 vdd vss coarsemux_inv1
-xlagselbar15 lagsel15 lagselbar15 vdd vss coarsemux_inv1
-
-* phase muxes
-xleadpick0 ph0 leadsel0 leadselbar0 leadbus vdd vss coarsemux_tristate
-xleadpick1 ph1 leadsel1 leadselbar1 leadbus vdd vss coarsemux_tristate
-xleadpick2 ph2 leadsel2 leadselbar2 leadbus vdd vss coarsemux_tristate
-xleadpick3 ph3 leadsel3 leadselbar3 leadbus vdd vss coarsemux_tristate
-xleadpick4 ph4 leadsel4 leadselbar4 leadbus vdd vss coarsemux_tristate
-xleadpick5 ph5 leadsel5 leadselbar5 leadbus vdd vss coarsemux_tristate
-xleadpick6 ph6 leadsel6 leadselbar6 leadbus vdd vss coarsemux_tristate
-xleadpick7 ph7 leadsel7 leadselbar7 leadbus vdd vss coarsemux_tristate
-xleadpick8 ph8 leadsel8 leadselbar8 leadbus vdd vss coarsemux_tristate
-xleadpick9 ph9 leadsel9 leadselbar9 leadbus vdd vss coarsemux_tristate
-xleadpick10 ph10 leadsel10 leadselbar10 leadbus vdd vss coarsemux_tristate
-xleadpick11 ph11 leadsel11 leadselbar11 leadbus vdd vss coarsemux_tristate
-xleadpick12 ph12 leadsel12 leadselbar12 leadbus vdd vss coarsemux_tristate
-xleadpick13 ph13 leadsel13 leadselbar13 leadbus vdd vss coarsemux_tristate
-xleadpick14 ph14 leadsel14 leadselbar14 leadbus vdd vss coarsemux_tristate
-xleadpick15 ph15 leadsel15 leadselbar15 leadbus vdd vss coarsemux_tristate
-xlagpick0 ph0 lagsel0 lagselbar0 lagbus vdd vss coarsemux_tristate
-xlagpick1 ph1 lagsel1 lagselbar1 lagbus vdd vss coarsemux_tristate
-xlagpick2 ph2 lagsel2 lagselbar2 lagbus vdd vss coarsemux_tristate
-xlagpick3 ph3 lagsel3 lagselbar3 lagbus vdd vss coarsemux_tristate
-xlagpick4 ph4 lagsel4 lagselbar4 lagbus vdd vss coarsemux_tristate
-xlagpick5 ph5 lagsel5 lagselbar5 lagbus vdd vss coarsemux_tristate
-xlagpick6 ph6 lagsel6 lagselbar6 lagbus vdd vss coarsemux_tristate
-xlagpick7 ph7 lagsel7 lagselbar7 lagbus vdd vss coarsemux_tristate
-xlagpick8 ph8 lagsel8 lagselbar8 lagbus vdd vss coarsemux_tristate
-xlagpick9 ph9 lagsel9 lagselbar9 lagbus vdd vss coarsemux_tristate
-xlagpick10 ph10 lagsel10 lagselbar10 lagbus vdd vss coarsemux_tristate
-xlagpick11 ph11 lagsel11 lagselbar11 lagbus vdd vss coarsemux_tristate
-xlagpick12 ph12 lagsel12 lagselbar12 lagbus vdd vss coarsemux_tristate
-xlagpick13 ph13 lagsel13 lagselbar13 lagbus vdd vss coarsemux_tristate
-xlagpick14 ph14 lagsel14 lagselbar14 lagbus vdd vss coarsemux_tristate
-xlagpick15 ph15 lagsel15 lagselbar15 lagbus vdd vss coarsemux_tristate
-xleaddrive leadbus lead vdd vss coarsemux_inv2
-xlagdrive lagbus lag vdd vss coarsemux_inv2
+xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 member0 member1 member2 member3 memberbar0 memberbar1 memberbar2 memberbar3
++ group0 group1 group2 group3 groupbar0 groupbar1 groupbar2 groupbar3 lead lag vdd vss coarsemux_pick
 
 * wire estimates
-Cwire_lead lead vss 5f
-Cwire_lag lag vss 5f
-Cwire_lagload lagload vss 1f
-Cwire_leadbus leadbus vss 10f
-Cwire_lagbus lagbus vss 10f
-Cwire_clk clk vss 30f
+Cwire_clkc clkc vss 10f
+Cwire_clkf clkf vss 25f
+Cwire_member0 member0 vss 12f
+Cwire_memberbar0 memberbar0 vss 12f
+Cwire_member1 member1 vss 12f
+Cwire_memberbar1 memberbar1 vss 12f
+Cwire_member2 member2 vss 12f
+Cwire_memberbar2 memberbar2 vss 12f
+Cwire_member3 member3 vss 12f
+Cwire_memberbar3 memberbar3 vss 12f
+Cwire_group0 group0 vss 6f
+Cwire_groupbar0 groupbar0 vss 6f
+Cwire_group1 group1 vss 6f
+Cwire_groupbar1 groupbar1 vss 6f
+Cwire_group2 group2 vss 6f
+Cwire_groupbar2 groupbar2 vss 6f
+Cwire_group3 group3 vss 6f
+Cwire_groupbar3 groupbar3 vss 6f
 Cwire_fsel0 fsel0 vss 8f
 Cwire_fsel1 fsel1 vss 8f
 Cwire_fsel2 fsel2 vss 8f
@@ -236,6 +138,193 @@ Cwire_fsel5 fsel5 vss 8f
 Cwire_fsel6 fsel6 vss 8f
 Cwire_fsel7 fsel7 vss 8f
 .ends coarsemux
+
+* Leading and lagging muxes, two levels of four. Slot k of the leading mux takes phase k and
+* slot k of the lagging mux phase k+1. Within a group the member order runs back and forth
+* (0 1 2 3, then 3 2 1 0), so every code step changes either the member or the group, never both.
+.subckt coarsemux_pick ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
++ member0 member1 member2 member3 memberbar0 memberbar1 memberbar2 memberbar3
++ group0 group1 group2 group3 groupbar0 groupbar1 groupbar2 groupbar3 lead lag vdd vss
+* leading phase, first level onto one local bus a group
+xleadpick0 ph0 member0 memberbar0 leadlocal0 vdd vss coarsemux_tristate
+xleadpick1 ph1 member1 memberbar1 leadlocal0 vdd vss coarsemux_tristate
+xleadpick2 ph2 member2 memberbar2 leadlocal0 vdd vss coarsemux_tristate
+xleadpick3 ph3 member3 memberbar3 leadlocal0 vdd vss coarsemux_tristate
+xleadpick4 ph4 member3 memberbar3 leadlocal1 vdd vss coarsemux_tristate
+xleadpick5 ph5 member2 memberbar2 leadlocal1 vdd vss coarsemux_tristate
+xleadpick6 ph6 member1 memberbar1 leadlocal1 vdd vss coarsemux_tristate
+xleadpick7 ph7 member0 memberbar0 leadlocal1 vdd vss coarsemux_tristate
+xleadpick8 ph8 member0 memberbar0 leadlocal2 vdd vss coarsemux_tristate
+xleadpick9 ph9 member1 memberbar1 leadlocal2 vdd vss coarsemux_tristate
+xleadpick10 ph10 member2 memberbar2 leadlocal2 vdd vss coarsemux_tristate
+xleadpick11 ph11 member3 memberbar3 leadlocal2 vdd vss coarsemux_tristate
+xleadpick12 ph12 member3 memberbar3 leadlocal3 vdd vss coarsemux_tristate
+xleadpick13 ph13 member2 memberbar2 leadlocal3 vdd vss coarsemux_tristate
+xleadpick14 ph14 member1 memberbar1 leadlocal3 vdd vss coarsemux_tristate
+xleadpick15 ph15 member0 memberbar0 leadlocal3 vdd vss coarsemux_tristate
+* leading phase, second level
+xleadgroup0 leadlocal0 group0 groupbar0 leadbus vdd vss coarsemux_tristate2
+xleadgroup1 leadlocal1 group1 groupbar1 leadbus vdd vss coarsemux_tristate2
+xleadgroup2 leadlocal2 group2 groupbar2 leadbus vdd vss coarsemux_tristate2
+xleadgroup3 leadlocal3 group3 groupbar3 leadbus vdd vss coarsemux_tristate2
+xleaddrive leadbus lead vdd vss coarsemux_busdrive
+* laging phase, first level onto one local bus a group
+xlagpick0 ph1 member0 memberbar0 laglocal0 vdd vss coarsemux_tristate
+xlagpick1 ph2 member1 memberbar1 laglocal0 vdd vss coarsemux_tristate
+xlagpick2 ph3 member2 memberbar2 laglocal0 vdd vss coarsemux_tristate
+xlagpick3 ph4 member3 memberbar3 laglocal0 vdd vss coarsemux_tristate
+xlagpick4 ph5 member3 memberbar3 laglocal1 vdd vss coarsemux_tristate
+xlagpick5 ph6 member2 memberbar2 laglocal1 vdd vss coarsemux_tristate
+xlagpick6 ph7 member1 memberbar1 laglocal1 vdd vss coarsemux_tristate
+xlagpick7 ph8 member0 memberbar0 laglocal1 vdd vss coarsemux_tristate
+xlagpick8 ph9 member0 memberbar0 laglocal2 vdd vss coarsemux_tristate
+xlagpick9 ph10 member1 memberbar1 laglocal2 vdd vss coarsemux_tristate
+xlagpick10 ph11 member2 memberbar2 laglocal2 vdd vss coarsemux_tristate
+xlagpick11 ph12 member3 memberbar3 laglocal2 vdd vss coarsemux_tristate
+xlagpick12 ph13 member3 memberbar3 laglocal3 vdd vss coarsemux_tristate
+xlagpick13 ph14 member2 memberbar2 laglocal3 vdd vss coarsemux_tristate
+xlagpick14 ph15 member1 memberbar1 laglocal3 vdd vss coarsemux_tristate
+xlagpick15 ph0 member0 memberbar0 laglocal3 vdd vss coarsemux_tristate
+* laging phase, second level
+xlaggroup0 laglocal0 group0 groupbar0 lagbus vdd vss coarsemux_tristate2
+xlaggroup1 laglocal1 group1 groupbar1 lagbus vdd vss coarsemux_tristate2
+xlaggroup2 laglocal2 group2 groupbar2 lagbus vdd vss coarsemux_tristate2
+xlaggroup3 laglocal3 group3 groupbar3 lagbus vdd vss coarsemux_tristate2
+xlagdrive lagbus lag vdd vss coarsemux_busdrive
+
+* wire estimates
+Cwire_leadlocal0 leadlocal0 vss 3f
+Cwire_leadlocal1 leadlocal1 vss 3f
+Cwire_leadlocal2 leadlocal2 vss 3f
+Cwire_leadlocal3 leadlocal3 vss 3f
+Cwire_leadbus leadbus vss 4f
+Cwire_lead lead vss 5f
+Cwire_laglocal0 laglocal0 vss 3f
+Cwire_laglocal1 laglocal1 vss 3f
+Cwire_laglocal2 laglocal2 vss 3f
+Cwire_laglocal3 laglocal3 vss 3f
+Cwire_lagbus lagbus vss 4f
+Cwire_lag lag vss 5f
+.ends coarsemux_pick
+
+* Select clocks: replica ring stages, biased and banded as the ring, so both clocks keep their
+* place in the ring interval at every corner and frequency. The coarse clock rises two stages
+* after the clock phase (two intervals ahead of the leading phase) falls, the fine clock one
+* stage after the lagging output falls, which follows the string's own fall.
+.subckt selectclock clockphase lag vbp vbn band0 band1 band2 clkc clkf vdd vss
+
+* complementary drive of the first stage of each chain
+xcpbar clockphase cpbar vdd vss coarsemux_inv2
+xcpbuf cpbar cpbuf vdd vss coarsemux_inv2
+xlagbar lag lagbar vdd vss coarsemux_inv1
+xlagbuf lagbar lagbuf vdd vss coarsemux_inv2
+
+* replica stages, each node loaded as a ring node (next stage, band bank, phase buffer input)
+xstage1 cpbar cpbuf c1p c1n vbp vbn vdd vss delaycell
+xstage2 c1p c1n c2p c2n vbp vbn vdd vss delaycell
+xstage3 lagbuf lagbar f1p f1n vbp vbn vdd vss delaycell
+xbankc1p c1p band0 band1 band2 vdd vss bandbank
+xbankc1n c1n band0 band1 band2 vdd vss bandbank
+xbankc2p c2p band0 band1 band2 vdd vss bandbank
+xbankc2n c2n band0 band1 band2 vdd vss bandbank
+xbankf1p f1p band0 band1 band2 vdd vss bandbank
+xbankf1n f1n band0 band1 band2 vdd vss bandbank
+xrecvc1p c1p dummyc1p vdd vss selectclock_recv
+xrecvc1n c1n dummyc1n vdd vss selectclock_recv
+xrecvc2p c2p clkcbar vdd vss selectclock_recv
+xrecvc2n c2n dummyc2 vdd vss selectclock_recv
+xrecvf1p f1p clkfbar vdd vss selectclock_recv
+xrecvf1n f1n dummyf1 vdd vss selectclock_recv
+
+* clock drivers
+xdrivec clkcbar clkc vdd vss selectclock_drive
+xdrivef clkfbar clkf vdd vss selectclock_drive
+
+* wire estimates
+Cwire_c1p c1p vss 3f
+Cwire_c1n c1n vss 3f
+Cwire_c2p c2p vss 3f
+Cwire_c2n c2n vss 3f
+Cwire_f1p f1p vss 3f
+Cwire_f1n f1n vss 3f
+.ends selectclock
+
+* Clock pick: phase k-2 while interval k is selected. Its timing sets only where the coarse clock
+* falls in the interval, so it is built for speed from gates rather than matched tri-states.
+.subckt coarsemux_clockpick ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
++ member0 member1 member2 member3 group0 group1 group2 group3 out vdd vss
+xslot0 ph14 member0 slot0 vdd vss coarsemux_nand2fast
+xslot1 ph15 member1 slot1 vdd vss coarsemux_nand2fast
+xslot2 ph0 member2 slot2 vdd vss coarsemux_nand2fast
+xslot3 ph1 member3 slot3 vdd vss coarsemux_nand2fast
+xslot4 ph2 member3 slot4 vdd vss coarsemux_nand2fast
+xslot5 ph3 member2 slot5 vdd vss coarsemux_nand2fast
+xslot6 ph4 member1 slot6 vdd vss coarsemux_nand2fast
+xslot7 ph5 member0 slot7 vdd vss coarsemux_nand2fast
+xslot8 ph6 member0 slot8 vdd vss coarsemux_nand2fast
+xslot9 ph7 member1 slot9 vdd vss coarsemux_nand2fast
+xslot10 ph8 member2 slot10 vdd vss coarsemux_nand2fast
+xslot11 ph9 member3 slot11 vdd vss coarsemux_nand2fast
+xslot12 ph10 member3 slot12 vdd vss coarsemux_nand2fast
+xslot13 ph11 member2 slot13 vdd vss coarsemux_nand2fast
+xslot14 ph12 member1 slot14 vdd vss coarsemux_nand2fast
+xslot15 ph13 member0 slot15 vdd vss coarsemux_nand2fast
+xgroup0 slot0 slot1 slot2 slot3 anygroup0 vdd vss coarsemux_nand4fast
+xgroup1 slot4 slot5 slot6 slot7 anygroup1 vdd vss coarsemux_nand4fast
+xgroup2 slot8 slot9 slot10 slot11 anygroup2 vdd vss coarsemux_nand4fast
+xgroup3 slot12 slot13 slot14 slot15 anygroup3 vdd vss coarsemux_nand4fast
+xgate0 anygroup0 group0 gated0 vdd vss coarsemux_nand2fast
+xgate1 anygroup1 group1 gated1 vdd vss coarsemux_nand2fast
+xgate2 anygroup2 group2 gated2 vdd vss coarsemux_nand2fast
+xgate3 anygroup3 group3 gated3 vdd vss coarsemux_nand2fast
+xjoin gated0 gated1 gated2 gated3 out vdd vss coarsemux_nand4fast
+
+* wire estimates
+Cwire_out out vss 5f
+.ends coarsemux_clockpick
+
+.subckt coarsemux_nand2fast a b out vdd vss
+* 2/0.15: one pull-up of two
+Xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2/0.15: one pull-up of two
+Xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2/0.15: two in series
+Xna out a mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2/0.15: two in series
+Xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+.subckt coarsemux_nand4fast a b c d out vdd vss
+* 2/0.15: one pull-up of four
+Xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2/0.15: one pull-up of four
+Xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2/0.15: one pull-up of four
+Xpc out c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2/0.15: one pull-up of four
+Xpd out d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4/0.15: four in series
+Xna out a mid1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/0.15: four in series
+Xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/0.15: four in series
+Xnc mid2 c mid3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/0.15: four in series
+Xnd mid3 d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
+
+.subckt selectclock_recv in out vdd vss
+* 2/0.15 and 1/0.15: the ring's phase buffer input, so each replica node is loaded as a ring node
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+.subckt selectclock_drive in out vdd vss
+* 8/0.15: twice n for balanced edges
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 4/0.15: up to 17 flops and the spine, about 140 fF, in a 50 ps edge
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
 
 * gates
 
@@ -249,15 +338,15 @@ Xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 .subckt coarsemux_inv2 in out vdd vss
 * 4/0.15: twice n for balanced edges
 Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2/0.15: drives a mux output or a reset spine
+* 2/0.15: drives a clock, the tap lines or a reset spine
 Xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
-.subckt coarsemux_clkdrive in out vdd vss
-* 16/0.15: twice n for balanced edges
-Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 8/0.15: 54 flops and the spine, about 300 fF, in a 40 ps edge
-Xn out in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.subckt coarsemux_busdrive in out vdd vss
+* 6/0.15: twice n for balanced edges
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 3/0.15: drives a pre-buffer input and a select clock input, wide for matching
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 
 .subckt coarsemux_nand3 a b c out vdd vss
@@ -275,31 +364,16 @@ Xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 Xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends
 
-.subckt coarsemux_nand4 a b c d out vdd vss
-* 1/0.15: one pull-up of four
-Xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: one pull-up of four
-Xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: one pull-up of four
-Xpc out c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: one pull-up of four
-Xpd out d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2/0.15: four in series
-Xna out a mid1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: four in series
-Xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: four in series
-Xnc mid2 c mid3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: four in series
-Xnd mid3 d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends
-
-.subckt coarsemux_xor a b out vdd vss
-* four NAND2 of one size
-xboth a b both vdd vss coarsemux_nand2
-xleft a both left vdd vss coarsemux_nand2
-xright b both right vdd vss coarsemux_nand2
-xjoin left right out vdd vss coarsemux_nand2
+* XOR from both polarities of its inputs: a pass-gate pair picks b or its complement, and two
+* inverters restore the level. Static decode only, so the pass gates need no speed.
+.subckt coarsemux_xor a abar b bbar out outbar vdd vss
+* 1/0.15 pairs: pass b while a is low, the complement of b while a is high
+Xpassbn pick abar b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpassbp pick a b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpasscn pick a bbar vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpasscp pick abar bbar vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrestore pick outbar vdd vss coarsemux_inv1
+xout outbar out vdd vss coarsemux_inv1
 .ends
 
 .subckt coarsemux_nand2 a b out vdd vss
@@ -314,14 +388,55 @@ Xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 .ends
 
 .subckt coarsemux_tristate in en enbar out vdd vss
-* 4/0.15: twice n, data next to the rail so idle phases stay off the bus
-Xpin top in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 6/0.15: twice n, data next to the rail so idle phases stay off the bus
+Xpin top in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 6/0.15: series enable, same size as the data device
+Xpen out enbar top vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 3/0.15: series enable, same size as the data device
+Xnen out en bot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3/0.15: wide for matching, since its delay sets part of each coarse step
+Xnin bot in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends
+
+.subckt coarsemux_tristate2 in en enbar out vdd vss
+* 8/0.15: twice n, data next to the rail
+Xpin top in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8/0.15: series enable, same size as the data device
+Xpen out enbar top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 4/0.15: series enable, same size as the data device
-Xpen out enbar top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2/0.15: series enable, same size as the data device
-Xnen out en bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: drives the shared bus (16 drains) in about 60 ps
-Xnin bot in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnen out en bot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/0.15: wide for matching, since the lead and lag paths differ in this stage at every code
+Xnin bot in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
+
+* TSPC flop without reset, for the synchronisers
+.subckt coarsemux_flop d clk q vdd vss
+* stage 1, transparent while clk is low
+* 1/0.15: series pair, minimum practical
+Xpd p1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/0.15: series pair, minimum practical
+Xpclk1 x clk p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.5/0.15: single pull-down
+Xnd x d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* stage 2, precharged while clk is low
+* 1/0.15: precharge in half a period
+Xpclk2 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/0.15: series pair, fast evaluate
+Xnx y x n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/0.15: series pair, fast evaluate
+Xnclk2 n2 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stage 3
+* 1/0.15: pull-up of the output stage
+Xpy s3 y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/0.15: series pair of the output stage
+Xnclk3 s3 clk n3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/0.15: series pair of the output stage
+Xny n3 y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* static output
+* 2/0.15: drives the next flop or the decode
+Xpq q s3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1/0.15: drives the next flop or the decode
+Xnq q s3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
 * TSPC flop, q follows d at the rising clock, asynchronous reset to 0
@@ -352,14 +467,14 @@ Xncut n4 rstn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 * 0.5/0.15: reset pull-up, no fight since the pull-down is cut
 Xpreset s3 rstn vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * static output
-* 2/0.15: drives the enable inverter and one enable gate
+* 2/0.15: drives the literal inverter and the decode or the next flop
 Xpq q s3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1/0.15: drives the enable inverter and one enable gate
+* 1/0.15: drives the literal inverter and the decode or the next flop
 Xnq q s3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-* TSPC flop, asynchronous reset to 1
-.subckt coarsemux_flop1 d clk rst rstn q vdd vss
+* TSPC flop of the coarse rank, reset to 0: a wider output stage drives eight enable gates
+.subckt coarsemux_flopsel d clk rst rstn q vdd vss
 * stage 1, transparent while clk is low
 * 1/0.15: series pair, minimum practical
 Xpd p1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -368,77 +483,50 @@ Xpclk1 x clk p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * 0.5/0.15: single pull-down
 Xnd x d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * stage 2, precharged while clk is low
-* 1/0.15: precharge in half a period
-Xpclk2 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: series pair, fast evaluate
-Xnx y x n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: series pair, fast evaluate
-Xnclk2 n2 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stage 3, forced low by reset so q starts at 1
-* 1.5/0.15: in series with the reset cut
-Xpy s3 y p4 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 1.5/0.15: opens the pull-up during reset
-Xpcut p4 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 1/0.15: series pair of the output stage
-Xnclk3 s3 clk n3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: series pair of the output stage
-Xny n3 y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.5/0.15: reset pull-down, no fight since the pull-up is cut
-Xnreset s3 rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 1.5/0.15: precharge in half a period
+Xpclk2 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 1.5/0.15: series pair, fast evaluate
+Xnx y x n2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 1.5/0.15: series pair, fast evaluate
+Xnclk2 n2 clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* stage 3, forced high by reset so q starts at 0
+* 2/0.15: pull-up of the output stage
+Xpy s3 y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 3/0.15: three in series with the reset cut, fast into the wide output stage
+Xnclk3 s3 clk n3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3/0.15: three in series with the reset cut
+Xny n3 y n4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3/0.15: opens the pull-down during reset
+Xncut n4 rstn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 0.5/0.15: reset pull-up, no fight since the pull-down is cut
+Xpreset s3 rstn vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * static output
-* 2/0.15: drives the enable inverter and one enable gate
-Xpq q s3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1/0.15: drives the enable inverter and one enable gate
-Xnq q s3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 6/0.15: eight enable gates, the other line's driver and the wire
+Xpq q s3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 3/0.15: eight enable gates, the other line's driver and the wire
+Xnq q s3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends
+
+.subckt coarsemux_selbar in out vdd vss
+* 8/0.15: twice n for balanced edges
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 4/0.15: eight enable gates of one type, up to 80 fF, in a 40 ps edge
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
 * Coarse mux of the replica path, code 0 wired in
-* The replica only clocks the divider, so it needs no select registers. Every phase still sees
-* the same tri-state gates and each bus the same drains as in the live mux, which keeps the phase
-* loading and the lead and lag delays equal to the live path at code 0.
+* The replica only clocks the divider, so it needs no select ranks. Its mux is the live one with
+* member 0 and group 0 tied on, so every phase sees the same gates and the lead and lag paths
+* the same delays as the live path at code 0.
 .subckt coarsemux_fixed ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + lead lag fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 vdd vss
 
-* lead and lag loads of the live clock path
-xclkfirst lead leadbar vdd vss coarsemux_inv1
-xclksecond leadbar leadbuf vdd vss coarsemux_inv1
+* loads of the live select clock inputs
+xleadload lead leadload vdd vss coarsemux_inv1
 xlagload lag lagload vdd vss coarsemux_inv1
 
-* phase muxes, phase 0 leading and phase 1 lagging
-xleadpick0 ph0 vdd vss leadbus vdd vss coarsemux_tristate
-xleadpick1 ph1 vss vdd leadbus vdd vss coarsemux_tristate
-xleadpick2 ph2 vss vdd leadbus vdd vss coarsemux_tristate
-xleadpick3 ph3 vss vdd leadbus vdd vss coarsemux_tristate
-xleadpick4 ph4 vss vdd leadbus vdd vss coarsemux_tristate
-xleadpick5 ph5 vss vdd leadbus vdd vss coarsemux_tristate
-xleadpick6 ph6 vss vdd leadbus vdd vss coarsemux_tristate
-xleadpick7 ph7 vss vdd leadbus vdd vss coarsemux_tristate
-xleadpick8 ph8 vss vdd leadbus vdd vss coarsemux_tristate
-xleadpick9 ph9 vss vdd leadbus vdd vss coarsemux_tristate
-xleadpick10 ph10 vss vdd leadbus vdd vss coarsemux_tristate
-xleadpick11 ph11 vss vdd leadbus vdd vss coarsemux_tristate
-xleadpick12 ph12 vss vdd leadbus vdd vss coarsemux_tristate
-xleadpick13 ph13 vss vdd leadbus vdd vss coarsemux_tristate
-xleadpick14 ph14 vss vdd leadbus vdd vss coarsemux_tristate
-xleadpick15 ph15 vss vdd leadbus vdd vss coarsemux_tristate
-xlagpick0 ph0 vss vdd lagbus vdd vss coarsemux_tristate
-xlagpick1 ph1 vdd vss lagbus vdd vss coarsemux_tristate
-xlagpick2 ph2 vss vdd lagbus vdd vss coarsemux_tristate
-xlagpick3 ph3 vss vdd lagbus vdd vss coarsemux_tristate
-xlagpick4 ph4 vss vdd lagbus vdd vss coarsemux_tristate
-xlagpick5 ph5 vss vdd lagbus vdd vss coarsemux_tristate
-xlagpick6 ph6 vss vdd lagbus vdd vss coarsemux_tristate
-xlagpick7 ph7 vss vdd lagbus vdd vss coarsemux_tristate
-xlagpick8 ph8 vss vdd lagbus vdd vss coarsemux_tristate
-xlagpick9 ph9 vss vdd lagbus vdd vss coarsemux_tristate
-xlagpick10 ph10 vss vdd lagbus vdd vss coarsemux_tristate
-xlagpick11 ph11 vss vdd lagbus vdd vss coarsemux_tristate
-xlagpick12 ph12 vss vdd lagbus vdd vss coarsemux_tristate
-xlagpick13 ph13 vss vdd lagbus vdd vss coarsemux_tristate
-xlagpick14 ph14 vss vdd lagbus vdd vss coarsemux_tristate
-xlagpick15 ph15 vss vdd lagbus vdd vss coarsemux_tristate
-xleaddrive leadbus lead vdd vss coarsemux_inv2
-xlagdrive lagbus lag vdd vss coarsemux_inv2
+xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdd vss vss vss vss vdd vdd vdd
++ vdd vss vss vss vss vdd vdd vdd lead lag vdd vss coarsemux_pick
 
 * tap 0 selected, tie cells on the fine lines
 xfinetie0 vss fsel0 vdd vss coarsemux_inv1
@@ -449,11 +537,4 @@ xfinetie4 vdd fsel4 vdd vss coarsemux_inv1
 xfinetie5 vdd fsel5 vdd vss coarsemux_inv1
 xfinetie6 vdd fsel6 vdd vss coarsemux_inv1
 xfinetie7 vdd fsel7 vdd vss coarsemux_inv1
-
-* wire estimates
-Cwire_lead lead vss 5f
-Cwire_lag lag vss 5f
-Cwire_lagload lagload vss 1f
-Cwire_leadbus leadbus vss 10f
-Cwire_lagbus lagbus vss 10f
 .ends coarsemux_fixed
