@@ -43,10 +43,10 @@ Cwire_out out vss 3f
 
 * Every receiver sees the same load whichever tap is selected, so the taps' loads do not move with the code.
 .subckt finemux_receiver in out vdd vss
-* 4/0.15: twice n, threshold near mid-rail
-Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2/0.15: threshold sigma about 7 mV, near 2.6 ps at the 2.6 V/ns tap slope
-Xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 6/0.25: twice n, threshold near mid-rail
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 3/0.25: 2.5 times the first receiver's area, about 1 ps of delay sigma at a 5.7 V/ns tap slope
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 
 .subckt finemux_inv in out vdd vss

@@ -1,6 +1,9 @@
 import importlib.util
+import math
+import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,33 +19,35 @@ def load_generator():
 gen = load_generator()
 
 
-# Worked by hand: I_buffer 1 mA, C_load 10 fF, C1 20 fF, a = 5 V/ns, step 15.625 ps.
-# V = 78.125 mV, I_C1 = 100 uA, I_load = 50 uA, so I_R1 = 850 uA and I_R8 = 500 uA.
+# Worked by hand: C_load 10 fF, C1 20 fF, a = 5 V/ns, step 15.625 ps, I_R8 = 2 I_load.
+# V = 78.125 mV, I_load = 50 uA, I_C1 = 100 uA, I_R8 = 100 uA, so I_buffer = 600 uA,
+# I_R1 = 450 uA, R1 = 173.6 ohm, R8 = 781.25 ohm and C2 = 700 uA / a = 140 fF.
 def test_string_values_hand_case():
-    values = gen.string_values(1e-3, 10e-15, 20e-15, 5e9, step=15.625e-12)
+    values = gen.string_values(10e-15, 20e-15, 5e9, 2.0, step=15.625e-12)
     assert values["voltage"] == pytest.approx(78.125e-3, rel=1e-9)
-    assert values["currents"][0] == pytest.approx(850e-6, rel=1e-9)
-    assert values["currents"][7] == pytest.approx(500e-6, rel=1e-9)
-    assert values["resistors"][0] == pytest.approx(91.912, rel=1e-4)
-    assert values["resistors"][3] == pytest.approx(78.125e-3 / 700e-6, rel=1e-6)
-    assert values["resistors"][7] == pytest.approx(156.25, rel=1e-6)
-    assert values["c2"] == pytest.approx(300e-15, rel=1e-9)
+    assert values["i_buffer"] == pytest.approx(600e-6, rel=1e-9)
+    assert values["currents"][0] == pytest.approx(450e-6, rel=1e-9)
+    assert values["currents"][7] == pytest.approx(100e-6, rel=1e-9)
+    assert values["resistors"][0] == pytest.approx(173.611, rel=1e-4)
+    assert values["resistors"][7] == pytest.approx(781.25, rel=1e-6)
+    assert values["c2"] == pytest.approx(140e-15, rel=1e-9)
 
 
 def test_resistors_grow_along_the_string():
-    values = gen.string_values(1e-3, 10e-15, 20e-15, 5e9, step=15.625e-12)
+    values = gen.string_values(10e-15, 20e-15, 5e9, 2.0, step=15.625e-12)
     assert all(b > a for a, b in zip(values["resistors"], values["resistors"][1:]))
 
 
-def test_string_that_cannot_carry_eight_loads_is_refused():
+def test_string_with_no_current_into_the_lagging_end_is_refused():
     with pytest.raises(ValueError):
-        gen.string_values(100e-6, 10e-15, 20e-15, 5e9, step=15.625e-12)
+        gen.string_values(10e-15, 20e-15, 5e9, 0.0)
 
 
-def test_parallel_units_give_the_resistance():
-    count, length = gen.resistor_units(156.25)
-    assert length >= gen.RES_LENGTH_MIN
-    assert gen.unit_resistance(length) / count == pytest.approx(156.25, rel=2e-3)
+@pytest.mark.parametrize("resistance", [80.0, 300.0, 1500.0])
+def test_parallel_units_give_the_resistance(resistance):
+    count, length = gen.resistor_units(resistance)
+    assert length >= gen.RES_LENGTH_MIN - 1e-3
+    assert gen.unit_resistance(length) / count == pytest.approx(resistance, rel=2e-3)
 
 
 def test_written_file_says_it_is_generated(tmp_path):
@@ -56,5 +61,43 @@ def test_written_file_says_it_is_generated(tmp_path):
 
 def test_committed_netlist_matches_the_generator():
     committed = (ROOT / "analog" / "interpolator.spice").read_text()
-    values = gen.string_values(gen.I_BUFFER, gen.C_LOAD, gen.C1, gen.SLOPE)
-    assert committed == gen.netlist(values)
+    assert committed == gen.netlist(gen.fitted_values())
+
+
+def test_dummy_loads_match_the_fine_mux_receiver():
+    text = (ROOT / "analog" / "finemux.spice").read_text()
+    body = text[text.index(".subckt finemux_receiver"):]
+    body = body[:body.index(".ends")]
+    sizes = {kind: (float(w), float(l)) for kind, w, l in
+             re.findall(r"sky130_fd_pr__([np])fet_01v8 w=([\d.]+) l=([\d.]+)", body)}
+    wn, wp, length = gen.RECEIVER
+    assert sizes == {"n": (wn, length), "p": (wp, length)}
+
+
+def test_refit_solves_a_linear_case():
+    rng = np.random.default_rng(3)
+    jacobian = np.eye(9) * 20 + rng.normal(0, 1, (9, 9))
+    change = np.array([0.05, -0.03, 0.02, 0.0, -0.04, 0.01, 0.03, -0.02, 0.0])
+    residuals = -jacobian @ change
+    weights = np.full(8, 1 / 8)
+    factors, trim = gen.refit([1.0] * 8, 0.0, jacobian, residuals, weights, damping=1e-6)
+    taken = np.log(factors)
+    assert np.allclose(jacobian[:, :8] @ taken + jacobian[:, 8] * trim, -residuals, atol=0.3)
+
+
+def test_refit_limits_each_step():
+    jacobian = np.eye(9) * 1e-3
+    residuals = np.ones(9) * -10
+    factors, trim = gen.refit([1.0] * 8, 0.0, jacobian, residuals, np.zeros(8), damping=1e-9)
+    assert max(abs(math.log(f)) for f in factors) <= 0.4 + 1e-12
+    assert abs(trim) <= 0.4 + 1e-12
+
+
+@pytest.mark.parametrize("jacobian, residuals", [
+    (np.eye(8), np.zeros(9)),
+    (np.eye(9), np.zeros(8)),
+    (np.eye(9), np.full(9, np.nan)),
+])
+def test_refit_refuses_garbled_input(jacobian, residuals):
+    with pytest.raises(ValueError):
+        gen.refit([1.0] * 8, 0.0, jacobian, residuals, np.zeros(8))
