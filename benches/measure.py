@@ -275,3 +275,29 @@ def charge_response(errors, charges):
         raise ValueError("errors do not vary, so the slope is undefined")
     slope, intercept = np.polyfit(errors, charges, 1)
     return float(slope), float(intercept)
+
+
+def edge_moves(edges, period):
+    """Move of each edge against the one before it, less one period (s).
+
+    Over a walk of one code an output cycle, each move is that code's step.
+    """
+    edges = _edges(edges, "edges")
+    if edges.size < 2:
+        raise ValueError("need at least two edges for a move")
+    if not period > 0:
+        raise ValueError("period must be positive")
+    moves = np.diff(edges) - period
+    if np.any(np.abs(moves) >= period / 2):
+        raise ValueError("an edge moved by half a period or more, so an edge is missing or extra")
+    return [float(move) for move in moves]
+
+
+def worst_edge_move(moves):
+    """Largest move in either direction (s), for a bound on how far any edge jumps."""
+    moves = np.asarray(moves, dtype=float)
+    if moves.ndim != 1 or moves.size == 0:
+        raise ValueError("moves must be a non-empty 1-D list")
+    if not np.all(np.isfinite(moves)):
+        raise ValueError("moves hold non-finite values")
+    return float(np.max(np.abs(moves)))

@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
-"""Selector bench: ring, phase buffers, live selector and code-0 replica at 500 MHz.
+"""Selector bench: ring, phase buffers, live selector and the replica's phase load at 500 MHz.
 
-Three transients run side by side. In each the live selector powers up with every select line
-low and is reset. Once the ring has settled, two of them walk the Gray code up, from 0 to 64 and
-from 64 through the wrap, and the third, which also carries the replica, walks it down from the
-wrap. Each output edge is tagged with the code held by the select registers at that moment, so
-the step table comes from settled edges only.
+The ring is tuned in short ring-only runs and then settled once with the selectors' phase loads,
+and every later run starts from that settled state. At a corner the live selector powers up with
+its select lines low, is reset, and walks the Gray code up through every code and the wrap and
+then down again, one code an output cycle. A mismatch sample needs only the steps, so it walks
+up once on the phase path alone (coarse mux pick, string, fine mux, output buffer), with the
+select lines driven where the select ranks would drive them. SELECTOR_FULL=1 runs the earlier
+three-run sweep instead (benches/selector_full.py).
 """
 
 import argparse
-import concurrent.futures
+import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -23,58 +26,114 @@ import measure  # noqa: E402
 import rawfile  # noqa: E402
 import spice  # noqa: E402
 
-F_TARGET = 500e6
-PERIOD = 1 / F_TARGET
 CODES = 128
-# The ring starts from uic in about 12 ns, and its period still moves by 3 % over the next 40 ns
-SETTLE = 60e-9
-# Each code is held for a number of output cycles, two going up and one going down. The output
-# period differs from the ring's by one step per code, and the margin covers the ring frequency
-# found without the selectors, so no code of the up sweep loses its settled second edge.
-CYCLES_UP = 2
-CYCLES_DOWN = 1
-HOLD_MARGIN = 0.03
-WORKERS = 3
 PIN_LOAD = "20f"
 CLK_LOAD = "200f"
 SUPPLY_OHMS = "1"
 SOURCE_OHMS = "1k"
+SELECT_OHMS = "2k"
 EDGE = 100e-12
-RING_SURVEY = 30e-9
-RING_RUN = 80e-9
-SEARCH_RUNS = 8
-FREQ_TOLERANCE = 0.003
-# reset while the ring runs, checked over the rest of the settling time
-RESET_LOW = (20e-9, 25e-9)
-RESET_CHECK = 35e-9
-DEAD_CHECK = 10e-9
-# two synchroniser flops and the last rank: a code reaches the select lines 2 to 3 cycles late
-TAIL = 6 * PERIOD
+
+# Ring tuning: band survey at mid control, then regula falsi on vctrl, each run from the last
+# run's state so that the bias needs only a few ns to settle
+SURVEY_RUN = 30e-9
+SEARCH_RUN = 16e-9
+SETTLE_RUN = 24e-9
+SEARCH_RUNS = 6
+FREQ_TOLERANCE = 0.002
+
+# Corner run: reset while the ring runs, then the walks
+RESET_LOW = (2e-9, 4e-9)
+RESET_CHECK = (5e-9, 11.5e-9)
+WALK_START = 12e-9
+HOLD_CYCLES = 4
+# A Gray change goes in 14 intervals after the selected leading phase falls, well away from the
+# fine clock that samples it (4.6 to 8.6 intervals after that fall over corners and frequency).
+GRAY_PLACE = 14
+# Codes reach the select lines three output cycles after the Gray inputs change.
+LATENCY = 3
+# Sample run: coarse lines move 4.5 intervals after the leading phase falls, tap lines 10
+# intervals after, as the select ranks place them.
+COARSE_PLACE = 4.5
+FINE_PLACE = 10
 
 PHASES = " ".join(f"ph{k}" for k in range(16))
-VECTORS = ["v(ph0)", "v(clk_out)", "v(clk_replica)", "v(probecode)", "v(probehot)",
-           "i(vsel)", "i(vrep)"]
-
-
-def saved_vectors(replica):
-    return VECTORS if replica else [vector for vector in VECTORS if "rep" not in vector]
 
 
 def gray(code):
     return code ^ (code >> 1)
 
 
+def member_of(interval):
+    group, place = divmod(interval, 4)
+    return place if group % 2 == 0 else 3 - place
+
+
+class Runs:
+    """ngspice runs of this bench, one at a time, with the CPU time of each."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.cpu = []
+
+    def run(self, deck, name):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spice.run(deck, name, self.corner.dir)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu.append(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
+
+    def longest(self):
+        return max(self.cpu) if self.cpu else 0.0
+
+
 # Deck pieces
 
-def common_lines(corner, vctrl, band):
+def tristate_data_pair():
+    """Widths and lengths of the data devices of the coarse mux's first-level tri-state."""
+    text = (ROOT / "analog" / "coarsemux.spice").read_text()
+    start = text.index(".subckt coarsemux_tristate ")
+    body = text[start:text.index(".ends", start)]
+    sizes = {}
+    for name in ("Xpin", "Xnin"):
+        match = re.search(rf"^{name} .* w=([\d.]+) l=([\d.]+)", body, re.MULTILINE)
+        if not match:
+            raise spice.BenchError(f"coarsemux_tristate has no {name}")
+        sizes[name] = (float(match.group(1)), float(match.group(2)))
+    return sizes
+
+
+def phase_load_subckt():
+    """The replica path's load on each phase: the data pair of its two first-level tri-states.
+
+    Disabled tri-states hold their inner node at the data device's rail, so each gate sees its
+    channel tied to that rail, as here.
+    """
+    sizes = tristate_data_pair()
+    wp, lp = sizes["Xpin"]
+    wn, ln = sizes["Xnin"]
+    lines = [f".subckt selector_phaseload {PHASES} vdd vss"]
+    for k in range(16):
+        for side in ("lead", "lag"):
+            lines.append(f"Xp{side}{k} vdd ph{k} vdd vdd sky130_fd_pr__pfet_01v8 w={wp:g} l={lp:g} "
+                         f"ad={0.29 * wp:.4g} as={0.29 * wp:.4g} pd={2 * (wp + 0.29):.4g} ps={2 * (wp + 0.29):.4g}")
+            lines.append(f"Xn{side}{k} vss ph{k} vss vss sky130_fd_pr__nfet_01v8 w={wn:g} l={ln:g} "
+                         f"ad={0.29 * wn:.4g} as={0.29 * wn:.4g} pd={2 * (wn + 0.29):.4g} ps={2 * (wn + 0.29):.4g}")
+    lines.append(".ends selector_phaseload")
+    return lines
+
+
+def ring_lines(corner, vctrl, band):
     lines = [
         "* selector bench",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         f'.include "{ROOT / "analog" / "ring.spice"}"',
+        f'.include "{ROOT / "analog" / "selector.spice"}"',
         ".options klu rshunt=1e9",
         f"vring vringsrc 0 {corner.vdd}",
         f"rring vringsrc vddring {SUPPLY_OHMS}",
+        f"vsel vselsrc 0 {corner.vdd}",
+        f"rsel vselsrc vddsel {SUPPLY_OHMS}",
         f"vctrl vctrl 0 {vctrl:.5f}",
     ]
     for bit in range(3):
@@ -82,131 +141,19 @@ def common_lines(corner, vctrl, band):
         lines.append(f"vband{bit} band{bit} 0 {level}")
     lines.append(f"xring vctrl band0 band1 band2 {PHASES} vbp vbn vddring 0 ring")
     lines += [f"cpin{k} ph{k} 0 {PIN_LOAD}" for k in range(16)]
+    lines += phase_load_subckt()
+    lines.append(f"xreplicaload {PHASES} vddsel 0 selector_phaseload")
     return lines
 
 
-def ring_deck(corner, vctrl, band, name, tstop=RING_RUN):
-    lines = common_lines(corner, vctrl, band)
-    # stand-in for the two selectors' inputs, about 10 fF each
-    lines += [f"cselectors{k} ph{k} 0 20f" for k in range(16)]
-    lines += [".ic v(xring.node0)=0 v(xring.node8)={:.3f}".format(corner.vdd)]
+def tuning_deck(corner, vctrl, band, name, tstop, state):
+    """Ring with both selectors' phase loads (the live one's through its own pick block)."""
+    lines = ring_lines(corner, vctrl, band)
+    lines.append(f"xliveload {PHASES} vddsel 0 selector_phaseload")
+    # The first run kicks the ring and presets the bias reference, which settles in tens of ns.
+    lines += state or [f".ic v(xring.node0)=0 v(xring.node8)={corner.vdd:.3f} v(xring.xbias.vref)={corner.vdd / 2:.4f}"]
+    lines += [f".ic v(vddring)={corner.vdd} v(vddsel)={corner.vdd}"]
     lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 2p {tstop:.5e} 0 20p uic",
-        f"wrdata {name}.txt v(ph0)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def pwl(times_levels):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in times_levels) + ")"
-
-
-def step_source(name, node, first, changes, vdd):
-    """Source through a real resistance, with EDGE-long transitions at the given times."""
-    points = [(0.0, first * vdd)]
-    level = first
-    for time, new in changes:
-        if new == level:
-            continue
-        points += [(time, level * vdd), (time + EDGE, new * vdd)]
-        level = new
-    return [f"v{name} {name}src 0 {pwl(points)}", f"r{name} {name}src {node} {SOURCE_OHMS}"]
-
-
-def power_up_ic(instance, vdd):
-    """Every select register and synchroniser of a selector low, as after a bad power-up."""
-    flops = []
-    for k in range(16):
-        flops.append((f"xcoarse.leadsel{k}", f"xleadreg{k}"))
-        flops.append((f"xcoarse.lagsel{k}", f"xlagreg{k}"))
-    for f in range(8):
-        flops.append((f"fsel{f}", f"xfinereg{f}"))
-    for bit in range(7):
-        flops.append((f"xcoarse.meta{bit}", f"xsyncfirst{bit}"))
-        flops.append((f"xcoarse.gray{bit}", f"xsyncsecond{bit}"))
-    pairs = []
-    for node, flop in flops:
-        pairs.append(f"v({instance}.{node})=0")
-        pairs.append(f"v({instance}.xcoarse.{flop}.s3)={vdd}")
-
-    # From uic the idle bus, the clock chain and the reset drive would swing once and clock
-    # code 0 in, which hides the dead state. They start where the floating bus leaves them.
-    levels = {"leadbus": 0, "lead": 1, "leadbar": 0, "leadbuf": 1, "delayp1": 1, "delayn1": 0,
-              "delayp2": 1, "delayn2": 0, "dummy2": 0, "clkbar": 1, "clk": 0,
-              "lagbus": 0, "lag": 1, "lagload": 0, "rst": 0, "rstn": 1}
-    levels.update({f"{side}selbar{k}": 1 for side in ("lead", "lag") for k in range(16)})
-    pairs += [f"v({instance}.xcoarse.{node})={high * vdd}" for node, high in levels.items()]
-    return [".ic " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
-
-
-def code_probes(vdd):
-    """Behavioural probes, outside the circuit, reading the live selector's one-hot lines."""
-    interval = " + ".join(f"{k}*v(xsel.xcoarse.leadsel{k})" for k in range(1, 16))
-    tap = " + ".join(f"{f}*v(xsel.fsel{f})" for f in range(1, 8))
-    hot = " + ".join([f"v(xsel.xcoarse.leadsel{k})" for k in range(16)]
-                     + [f"v(xsel.xcoarse.lagsel{k})" for k in range(16)]
-                     + [f"v(xsel.fsel{f})" for f in range(8)])
-    return [
-        f"bcode probecode 0 v = ({interval})*8/{vdd} + ({tap})/{vdd}",
-        f"bhot probehot 0 v = ({hot})/{vdd}",
-    ]
-
-
-def schedule(up_count, total, ring_period):
-    """Start time of each code of the sweep and the end of the last one."""
-    up_hold = CYCLES_UP * ring_period * (1 + 1 / CODES / CYCLES_UP) * (1 + HOLD_MARGIN)
-    down_hold = CYCLES_DOWN * ring_period * (1 - 1 / CODES / CYCLES_DOWN) * (1 + HOLD_MARGIN)
-    starts = []
-    time = SETTLE
-    for index in range(total):
-        starts.append(time)
-        time += up_hold if index < up_count else down_hold
-    return starts, time
-
-
-def full_deck(corner, vctrl, band, codes, starts, tstop, name, replica):
-    vdd = corner.vdd
-    lines = common_lines(corner, vctrl, band)
-    lines.insert(4, f'.include "{ROOT / "analog" / "selector.spice"}"')
-    lines += [
-        f"vsel vselsrc 0 {vdd}",
-        f"rsel vselsrc vddsel {SUPPLY_OHMS}",
-        f"vrep vrepsrc 0 {vdd}",
-        f"rrep vrepsrc vddrep {SUPPLY_OHMS}",
-        f"xsel {PHASES} g0 g1 g2 g3 g4 g5 g6 rst_n vbp vbn band0 band1 band2 clk_out vddsel 0 selector",
-        f"cclk clk_out 0 {CLK_LOAD}",
-    ]
-    if replica:
-        lines += [
-            f"xrep {PHASES} vbp vbn band0 band1 band2 clk_replica vddrep 0 selector_replica",
-        ]
-    else:
-        # The replica's mux and string stay, so the phases carry their full load. Its fine mux
-        # and buffer only load the string, and are left out to save time.
-        lines += [
-            f"xrepmux {PHASES} replead replag rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 vddrep 0 coarsemux_fixed",
-            "xrepstring replead replag rtap0 rtap1 rtap2 rtap3 rtap4 rtap5 rtap6 rtap7 vddrep 0 interpolator",
-        ]
-
-    # The Gray inputs hold the first code from the start, so the registers load it after reset.
-    for bit in range(7):
-        changes = [(start, (gray(code) >> bit) & 1) for start, code in zip(starts, codes)]
-        lines += step_source(f"g{bit}", f"g{bit}", (gray(codes[0]) >> bit) & 1, changes, vdd)
-    lines += step_source("rst", "rst_n", 1, [(RESET_LOW[0], 0), (RESET_LOW[1], 1)], vdd)
-
-    lines += code_probes(vdd)
-    lines.append(f".ic v(xring.node0)=0 v(xring.node8)={vdd}")
-    lines += power_up_ic("xsel", vdd)
-    lines.append(f".ic v(rst_n)={vdd}")
-
-    lines += [
-        ".save " + " ".join(saved_vectors(replica)),
         ".control",
         "set num_threads=1",
         f"tran 2p {tstop:.5e} 0 20p uic",
@@ -217,293 +164,434 @@ def full_deck(corner, vctrl, band, codes, starts, tstop, name, replica):
     return "\n".join(lines) + "\n"
 
 
-# Ring frequency search
-
-def ring_frequency(corner, vctrl, band, name, tstop=RING_RUN):
-    spice.run(ring_deck(corner, vctrl, band, name, tstop), name, corner.dir)
-    wave = spice.read_wrdata(Path(corner.dir) / f"{name}.txt", ["v(ph0)"])
-    rises = measure.crossings(wave["time"], wave["v(ph0)"], corner.vdd / 2, "rise")
-    # the first cycles carry the start from uic
-    if rises.size < 5:
-        raise spice.BenchError(f"ring run {name}: {rises.size} rising edges, the ring did not run")
-    cycles = min(8, rises.size - 3)
-    return measure.frequency(wave["time"], wave["v(ph0)"], corner.vdd / 2, cycles=cycles)
+def pwl(times_levels):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in times_levels) + ")"
 
 
-def find_operating_point(corner, pool):
-    mid = 0.5 * corner.vdd
-    survey = {band: pool.submit(ring_frequency, corner, mid, band, f"ring_band{band}", RING_SURVEY)
-              for band in range(8)}
-    frequencies = {band: job.result() for band, job in survey.items()}
-    band = min(frequencies, key=lambda b: abs(np.log(frequencies[b] / F_TARGET)))
-
-    # regula falsi on vctrl inside the calibration window, widened once if the band falls short
-    low, high = 0.3 * corner.vdd, 0.7 * corner.vdd
-    ends = pool.map(lambda v: ring_frequency(corner, v[0], band, v[1]), ((low, "ring_low"), (high, "ring_high")))
-    f_low, f_high = ends
-    if (f_low - F_TARGET) * (f_high - F_TARGET) > 0:
-        low, high = 0.15 * corner.vdd, 0.85 * corner.vdd
-        ends = pool.map(lambda v: ring_frequency(corner, v[0], band, v[1]),
-                        ((low, "ring_low_wide"), (high, "ring_high_wide")))
-        f_low, f_high = ends
-        if (f_low - F_TARGET) * (f_high - F_TARGET) > 0:
-            raise spice.BenchError(f"band {band} does not reach 500 MHz ({f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz)")
-
-    best = min(((low, f_low), (high, f_high)), key=lambda p: abs(p[1] - F_TARGET))
-    for run in range(SEARCH_RUNS):
-        if abs(best[1] / F_TARGET - 1) < FREQ_TOLERANCE:
-            break
-        guess = low + (F_TARGET - f_low) * (high - low) / (f_high - f_low)
-        guess = min(max(guess, low + 0.05 * (high - low)), high - 0.05 * (high - low))
-        f_guess = ring_frequency(corner, guess, band, f"ring_search{run}")
-        if (f_guess - F_TARGET) * (f_low - F_TARGET) > 0:
-            low, f_low = guess, f_guess
-        else:
-            high, f_high = guess, f_guess
-        if abs(f_guess - F_TARGET) < abs(best[1] - F_TARGET):
-            best = (guess, f_guess)
-    if abs(best[1] / F_TARGET - 1) >= FREQ_TOLERANCE:
-        raise spice.BenchError(f"vctrl search ended at {best[1] / 1e6:.2f} MHz")
-    return band, best[0], best[1]
+def step_source(name, node, first, changes, vdd, ohms=SOURCE_OHMS):
+    """Source through a real resistance, with EDGE-long transitions at the given times."""
+    points = [(0.0, first * vdd)]
+    level = first
+    for time, new in changes:
+        if new == level:
+            continue
+        points += [(time, level * vdd), (time + EDGE, new * vdd)]
+        level = new
+    return [f"v{name} {name}src 0 {pwl(points)}", f"r{name} {name}src {node} {ohms}"]
 
 
-# Sweep
-
-def sweep_codes(count):
-    """Up walks from code 0 and from code 64 through the wrap, and a down walk from code 0.
-
-    Each up walk ends on the code where the next begins, so every step is read inside one run.
-    The down walk holds code 0 after reset, then steps across the wrap and down to 0.
-    """
-    half = CODES // 2
-    if count == CODES:
-        up = [list(range(half + 1)), list(range(half, CODES)) + [0]]
-        down = [0] + list(range(CODES - 1, -1, -1))
-    else:
-        # short smoke sweep across the first coarse boundary each way
-        up = [list(range(count))]
-        down = [0] + [CODES - k for k in range(1, count)]
-    return up, down
-
-
-def settled_edges(wave, vdd, t_from):
-    """Rising clk_out edges after t_from, each with its code and its place in the ring cycle.
-
-    The place is the time from the preceding ph0 edge as a share of that ph0 cycle, so a slow
-    drift of the ring period does not show up as a step.
-    """
-    t = wave["time"]
-    out = measure.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
-    ref = measure.crossings(t, wave["v(ph0)"], vdd / 2, "rise")
-    out = out[out > max(t_from, ref[0])]
-    index = np.searchsorted(ref, out) - 1
-    # the last ph0 cycle of the run is taken as long as the one before
-    following = np.append(ref, 2 * ref[-1] - ref[-2])
-    phases = (out - ref[index]) / (following[index + 1] - ref[index])
-
-    # select lines are read a quarter period before each edge, while every phase in use is low
-    sample = out - PERIOD / 4
-    codes = np.interp(sample, t, wave["v(probecode)"])
-    hot = np.interp(sample, t, wave["v(probehot)"])
-    if np.any(np.abs(hot - 3) > 0.2):
-        bad = out[np.argmax(np.abs(hot - 3) > 0.2)]
-        raise spice.BenchError(f"select lines are not one-hot at {bad * 1e9:.2f} ns")
-    # the probe weights the lines by up to 127, so a few mV of supply droop read as tenths
-    rounded = np.rint(codes)
-    if np.any(np.abs(codes - rounded) > 0.2 + 0.004 * rounded):
-        raise spice.BenchError("select lines are between levels at an output edge")
-    return out, rounded.astype(int), phases
+def power_up_ic(instance, vdd):
+    """Every rank, synchroniser and decoded select line low, as after a bad power-up."""
+    pairs = []
+    flops = [(f"xcoarse.{kind}{m}", f"x{kind}reg{m}") for kind in ("member", "group") for m in range(1, 4)]
+    flops += [(f"xcoarse.fg{bit}", f"xfinereg{bit}") for bit in range(3)]
+    for bit in range(7):
+        flops.append((f"xcoarse.meta{bit}", f"xsyncfirst{bit}"))
+        flops.append((f"xcoarse.gray{bit}", f"xsyncsecond{bit}"))
+    for node, flop in flops:
+        pairs.append(f"v({instance}.{node})=0")
+        pairs.append(f"v({instance}.xcoarse.{flop}.s3)={vdd}")
+    # the flops of member 0 and group 0 hold the complement line, high when the line is low
+    for kind in ("member", "group"):
+        pairs += [f"v({instance}.xcoarse.{kind}bar0)={vdd}", f"v({instance}.xcoarse.x{kind}reg0.s3)=0",
+                  f"v({instance}.xcoarse.{kind}0)=0"]
+    pairs += [f"v({instance}.fsel{f})=0" for f in range(8)]
+    pairs += [f"v({instance}.xcoarse.rst)=0", f"v({instance}.xcoarse.rstn)={vdd}"]
+    return [".ic " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
 
 
-def ring_period(wave, vdd, t_from):
-    ref = measure.crossings(wave["time"], wave["v(ph0)"], vdd / 2, "rise")
-    ref = ref[ref > t_from]
-    if ref.size < 3:
-        raise spice.BenchError("ph0 has too few edges for its period")
-    return (ref[-1] - ref[0]) / (ref.size - 1)
+RANK_NODES = ([f"v(xsel.xcoarse.{kind}{m})" for kind in ("member", "group") for m in range(4)]
+              + [f"v(xsel.xcoarse.fg{bit})" for bit in range(3)])
 
 
-def code_runs(codes, delays):
-    """(code, edge count, delay of the last edge) for each run of one code."""
-    runs = []
-    for code, delay in zip(codes, delays):
-        if runs and runs[-1][0] == code:
-            runs[-1][1] += 1
-            runs[-1][2] = delay
-        else:
-            runs.append([code, 1, delay])
-    return runs
+def hot_probe(vdd):
+    """Behavioural probe, outside the circuit: how many decoded select lines are high."""
+    hot = " + ".join([f"v(xsel.xcoarse.member{m})" for m in range(4)]
+                     + [f"v(xsel.xcoarse.group{g})" for g in range(4)]
+                     + [f"v(xsel.fsel{f})" for f in range(8)])
+    return f"bhot probehot 0 v = ({hot})/{vdd}"
 
 
-def check_walk(runs, expected, name):
-    seen = [code for code, _, _ in runs]
-    if seen != list(expected):
-        raise spice.BenchError(f"{name}: selector walked {seen[:12]}... instead of {list(expected)[:12]}...")
-
-
-def check_down(runs, expected):
-    """Codes of the one-cycle down sweep that never reached an output edge.
-
-    At one cycle a code, a code can be overtaken by the next before an output edge reads it, so
-    the down walk need only keep its order and visit every ring interval.
-    """
-    seen = [code for code, _, _ in runs]
-    position = 0
-    for code in seen:
-        if code not in expected[position:]:
-            raise spice.BenchError(f"down sweep: code {code} out of order in {seen[:16]}...")
-        position = expected.index(code, position) + 1
-    if not seen or seen[-1] != expected[-1]:
-        raise spice.BenchError("down sweep did not reach its last code")
-    missing = sorted({code // 8 for code in expected} - {code // 8 for code in seen})
-    if missing:
-        raise spice.BenchError(f"down sweep skipped ring intervals {missing}")
-    return len(expected) - len(seen)
-
-
-def reset_start(wave, vdd):
-    """1 when clk_out, dead after power-up, runs at the ring frequency once reset is released."""
-    t = wave["time"]
-    if dead_before_reset(wave, vdd) > 0 or ring_edges_before_reset(wave, vdd) < 2:
-        return 0
-    keep = (t > RESET_CHECK) & (t < SETTLE)
-    rises = measure.crossings(t[keep], wave["v(clk_out)"][keep], vdd / 2, "rise")
-    if rises.size < 5:
-        return 0
-    f_out = measure.frequency(t[keep], wave["v(clk_out)"][keep], vdd / 2)
-    f_ring = measure.frequency(t[keep], wave["v(ph0)"][keep], vdd / 2)
-    return int(abs(f_out / f_ring - 1) < 0.01)
-
-
-def edges_before_reset(wave, vdd, vector):
-    t = wave["time"]
-    keep = (t > DEAD_CHECK) & (t < RESET_LOW[0])
-    return measure.crossings(t[keep], wave[vector][keep], vdd / 2, "rise").size
-
-
-def dead_before_reset(wave, vdd):
-    return edges_before_reset(wave, vdd, "v(clk_out)")
-
-
-def ring_edges_before_reset(wave, vdd):
-    return edges_before_reset(wave, vdd, "v(ph0)")
-
-
-def walk(corner, wave, t_from):
-    """Settled output edges of one run, as runs of (code, edge count, delay of the last edge)."""
-    period = ring_period(wave, corner.vdd, t_from)
-    _, edge_codes, phases = settled_edges(wave, corner.vdd, t_from)
-    return code_runs(edge_codes, phases * period), period
-
-
-def report(corner, up_waves, down_wave, up_codes, down_codes, band, vctrl, f_ring, full):
+def corner_deck(corner, vctrl, band, state, changes, tstop, name):
     vdd = corner.vdd
-    t_from = SETTLE + PERIOD / 2
-
-    walks = [walk(corner, wave, t_from) for wave in up_waves]
-    up_runs = [runs for runs, _ in walks]
-    period = walks[0][1]
-    for index, (runs, codes) in enumerate(zip(up_runs, up_codes)):
-        check_walk(runs, codes, f"up sweep {index + 1}")
-    down_runs, _ = walk(corner, down_wave, t_from)
-    if not down_runs or down_runs[0][0] != 0:
-        raise spice.BenchError("down sweep did not start at code 0")
-    skipped = check_down(down_runs[1:], down_codes[1:])
-
-    # A Gray change that meets the synchroniser at its clock edge is taken a cycle late, and the
-    # next code then gets one edge. Only a coarse step (tap 0) has a late first edge, so a single
-    # edge is accepted after a fine step.
-    short = [code for runs in up_runs for code, count, _ in runs if count < CYCLES_UP]
-    coarse = [code for code in short if code % 8 == 0]
-    if coarse:
-        raise spice.BenchError(f"up sweep: coarse codes {coarse[:8]} have one edge, so no settled edge")
-
-    pulses = []
-    for wave in up_waves + [down_wave]:
-        t = wave["time"]
-        keep = t > t_from
-        pulses.append(measure.min_pulse(t[keep], wave["v(clk_out)"][keep], vdd / 2))
-
-    # power with the code held or stepping up, and the replica's over the whole down run
-    t = up_waves[0]["time"]
-    power_selector = measure.average_power(t, -up_waves[0]["i(vsel)"], vdd, t_from, t[-1])
-    t = down_wave["time"]
-    power_replica = measure.average_power(t, -down_wave["i(vrep)"], vdd, t_from, t[-1])
-    ref = measure.crossings(t, down_wave["v(ph0)"], vdd / 2, "rise")
-    replica = measure.crossings(t, down_wave["v(clk_replica)"], vdd / 2, "rise")
-    replica = replica[(replica > t_from) & (replica > ref[0])]
-    if replica.size < 3:
-        raise spice.BenchError("clk_replica has too few edges")
-    replica_delay = np.mean(replica - ref[np.searchsorted(ref, replica) - 1])
-    code0 = up_runs[0][0][2]
-
-    spice.emit("reset_start_ok", min(reset_start(wave, vdd) for wave in up_waves + [down_wave]))
-    spice.emit("min_pulse_ps", min(pulses) * 1e12)
-    spice.emit("min_pulse_up_ps", min(pulses[:-1]) * 1e12)
-    spice.emit("min_pulse_down_ps", pulses[-1] * 1e12)
-    spice.emit("ring_band", band)
-    spice.emit("ring_vctrl", vctrl)
-    spice.emit("ring_search_mhz", f_ring / 1e6)
-    spice.emit("ring_mhz", 1e-6 / period)
-    spice.emit("selector_power_mw", power_selector * 1e3)
-    spice.emit("replica_power_mw", power_replica * 1e3)
-    spice.emit("replica_delay_ps", replica_delay * 1e12)
-    spice.emit("replica_offset_ps", measure._wrap(code0 - replica_delay, period) * 1e12)
-    spice.emit("edges_up_min", min(count for runs in up_runs for _, count, _ in runs))
-    spice.emit("up_codes_one_edge", len(short))
-    spice.emit("down_codes_skipped", skipped)
-    if not full:
-        return
-
-    steps, joined = measure.joined_steps([[delay for _, _, delay in runs] for runs in up_runs], period)
-    if len(steps) != CODES:
-        raise spice.BenchError(f"up sweeps gave {len(steps)} steps")
-    wrap_repeat = abs(measure._wrap(joined[CODES] - joined[0], period))
-
-    spice.emit("monotonic_codes", sum(step > 0 for step in steps))
-    spice.emit("step_min_ps", min(steps) * 1e12)
-    spice.emit("step_max_ps", max(steps) * 1e12)
-    spice.emit("step_deviation_ps", max(abs(step - period / CODES) for step in steps) * 1e12)
-    spice.emit("wrap_repeat_ps", wrap_repeat * 1e12)
-
-    table = Path(corner.dir) / "steps.txt"
-    table.write_text("code delay_up_ps step_ps\n"
-                     + "".join(f"{code} {joined[code] * 1e12:.3f} {steps[code] * 1e12:.3f}\n" for code in range(CODES)))
+    lines = ring_lines(corner, vctrl, band)
+    lines += [
+        f"xsel {PHASES} g0 g1 g2 g3 g4 g5 g6 rst_n vbp vbn band0 band1 band2 clk_out vddsel 0 selector",
+        f"cclk clk_out 0 {CLK_LOAD}",
+    ]
+    for bit in range(7):
+        bit_changes = [(time, (gray(code) >> bit) & 1) for time, code in changes]
+        lines += step_source(f"g{bit}", f"g{bit}", 0, bit_changes, vdd)
+    lines += step_source("rst", "rst_n", 1, [(RESET_LOW[0], 0), (RESET_LOW[1], 1)], vdd)
+    lines.append(hot_probe(vdd))
+    lines += state
+    lines += power_up_ic("xsel", vdd)
+    lines.append(f".ic v(rst_n)={vdd} v(vddring)={vdd} v(vddsel)={vdd}")
+    lines += [
+        ".save v(ph0) v(clk_out) v(probehot) i(vsel) " + " ".join(RANK_NODES),
+        ".control",
+        "set num_threads=1",
+        f"tran 2p {tstop:.5e} 0 20p uic",
+        f"write {name}.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
 
-def sweep(corner, vctrl, band, f_ring, codes, up_count, name, replica):
-    starts, end = schedule(up_count, len(codes), 1 / f_ring)
-    spice.run(full_deck(corner, vctrl, band, codes, starts, end + TAIL, name, replica), name, corner.dir)
-    return rawfile.read_raw(Path(corner.dir) / f"{name}.raw", ["time"] + saved_vectors(replica))
+def select_line_sources(lines_changes, vdd):
+    """PWL sources through SELECT_OHMS for each select line: {node: (first level, changes)}."""
+    out = []
+    for index, (node, (first, changes)) in enumerate(sorted(lines_changes.items())):
+        out += step_source(f"sel{index}", node, first, changes, vdd, SELECT_OHMS)
+    return out
+
+
+def path_deck(corner, vctrl, band, state, coarse_changes, fine_changes, tstop, name):
+    """Ring and the live phase path alone, its select lines driven from sources."""
+    vdd = corner.vdd
+    lines = ring_lines(corner, vctrl, band)
+    members = " ".join(f"member{m}" for m in range(4)) + " " + " ".join(f"memberbar{m}" for m in range(4))
+    groups = " ".join(f"group{g}" for g in range(4)) + " " + " ".join(f"groupbar{g}" for g in range(4))
+    lines += [
+        f"xpick {PHASES} {members} {groups} lead lag vddsel 0 coarsemux_pick",
+        "* the select clock input on lead and its copy on lag, as in the coarse mux",
+        "xleadload lead leadload vddsel 0 coarsemux_inv1",
+        "xlagload lag lagload vddsel 0 coarsemux_inv1",
+        "xstring lead lag tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vddsel 0 interpolator",
+        "xfine tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 fineout vddsel 0 finemux",
+        "xout fineout clk_out vddsel 0 outbuf",
+        f"cclk clk_out 0 {CLK_LOAD}",
+    ]
+    select = {}
+    for m in range(4):
+        select[f"member{m}"] = (int(m == 0), [(t, int(member_of(k) == m)) for t, k in coarse_changes])
+        select[f"memberbar{m}"] = (int(m != 0), [(t, int(member_of(k) != m)) for t, k in coarse_changes])
+        select[f"group{m}"] = (int(m == 0), [(t, int(k // 4 == m)) for t, k in coarse_changes])
+        select[f"groupbar{m}"] = (int(m != 0), [(t, int(k // 4 != m)) for t, k in coarse_changes])
+    for f in range(8):
+        select[f"fsel{f}"] = (int(f == 0), [(t, int(tap == f)) for t, tap in fine_changes])
+    lines += select_line_sources(select, vdd)
+    lines += state
+    lines.append(f".ic v(vddring)={vdd} v(vddsel)={vdd}")
+    lines += [
+        ".save v(ph0) v(clk_out)",
+        ".control",
+        "set num_threads=1",
+        f"tran 2p {tstop:.5e} 0 20p uic",
+        f"write {name}.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Ring tuning
+
+def ring_state(vectors, vdd):
+    """.ic lines for every ring node, the phases and the bias lines at the end of a run."""
+    lines = []
+    for name, values in vectors.items():
+        if not (name.startswith("v(") and name.endswith(")")):
+            continue
+        node = name[2:-1]
+        if node.startswith("xring.") or node in ("vbp", "vbn") or re.fullmatch(r"ph\d+", node):
+            lines.append(f"v({node})={values[-1]:.5f}")
+    if len(lines) < 50:
+        raise spice.BenchError(f"ring state: only {len(lines)} nodes read")
+    return [".ic " + " ".join(lines[i:i + 6]) for i in range(0, len(lines), 6)]
+
+
+def ring_reading(wave, vdd):
+    """Frequency over the last cycles of a run, leaving the first for the bias to settle."""
+    rises = measure.crossings(wave["time"], wave["v(ph0)"], vdd / 2, "rise")
+    if rises.size < 4:
+        raise spice.BenchError(f"ring ran {rises.size} cycles, fewer than 4")
+    return measure.frequency(wave["time"], wave["v(ph0)"], vdd / 2, cycles=min(8, rises.size - 2))
+
+
+def tune(corner, runs, vctrl, band, name, tstop, state=None):
+    runs.run(tuning_deck(corner, vctrl, band, name, tstop, state), name)
+    wave = rawfile.read_raw(Path(corner.dir) / f"{name}.raw")
+    return ring_reading(wave, corner.vdd), ring_state(wave, corner.vdd), wave
+
+
+def find_operating_point(corner, runs, target):
+    """Band and vctrl that put the loaded ring within FREQ_TOLERANCE of the target.
+
+    Each run starts from the state the last one left, so the slow bias nodes (the replica
+    bias reference, the off band capacitors) keep settling from run to run.
+    """
+    vdd = corner.vdd
+    mid = 0.5 * vdd
+    survey = {}
+    state = None
+    band = 3
+    # a higher band carries more capacitance and runs slower
+    for _ in range(4):
+        survey[band], state, _ = tune(corner, runs, mid, band, f"ring_band{band}", SURVEY_RUN, state)
+        nearer = band + (1 if survey[band] > target else -1)
+        if abs(np.log(survey[band] / target)) < 0.05 or not 0 <= nearer <= 7 or nearer in survey:
+            break
+        band = nearer
+    order = sorted(survey, key=lambda b: abs(np.log(survey[b] / target)))
+
+    for band in order[:2]:
+        low, high = 0.3 * vdd, 0.7 * vdd
+        f_low, state, _ = tune(corner, runs, low, band, f"ring_b{band}_low", SEARCH_RUN, state)
+        f_high, state, _ = tune(corner, runs, high, band, f"ring_b{band}_high", SEARCH_RUN, state)
+        if (f_low - target) * (f_high - target) <= 0:
+            break
+    else:
+        raise spice.BenchError(f"bands {order[:2]} do not reach {target / 1e6:.0f} MHz inside the window")
+
+    # regula falsi on vctrl inside the calibration window
+    points = [(low, f_low), (high, f_high)]
+    best = min(points, key=lambda p: abs(p[1] - target))
+    for run in range(SEARCH_RUNS):
+        below = max((p for p in points if p[1] <= target), key=lambda p: p[1])
+        above = min((p for p in points if p[1] > target), key=lambda p: p[1])
+        guess = below[0] + (target - below[1]) * (above[0] - below[0]) / (above[1] - below[1])
+        f_guess, state, _ = tune(corner, runs, guess, band, f"ring_search{run}", SEARCH_RUN, state)
+        points.append((guess, f_guess))
+        if abs(f_guess - target) < abs(best[1] - target):
+            best = (guess, f_guess)
+        if abs(f_guess / target - 1) < FREQ_TOLERANCE:
+            break
+    if abs(best[1] / target - 1) >= FREQ_TOLERANCE:
+        raise spice.BenchError(f"vctrl search ended at {best[1] / 1e6:.2f} MHz")
+    return band, best[0], state
+
+
+def settle(corner, runs, target, band, vctrl, state):
+    """The loaded ring settled at its operating point: state, period and a ph0 falling edge."""
+    frequency, state, wave = tune(corner, runs, vctrl, band, "ring_settle", SETTLE_RUN, state)
+    t = wave["time"]
+    falls = measure.crossings(t, wave["v(ph0)"], corner.vdd / 2, "fall")
+    period = 1 / frequency
+    # the next run starts at this run's end, so its first fall comes one period after the last
+    first_fall = falls[-1] + period - t[-1]
+    return state, period, first_fall, frequency
+
+
+# Walks
+
+def walk_units(up_only):
+    """Unwrapped code of each output cycle: 0 to 128 up, a hold, then back down to 0."""
+    up = list(range(CODES + 1))
+    if up_only:
+        return up
+    return up + [CODES] * HOLD_CYCLES + list(range(CODES - 1, -1, -1))
+
+
+def gray_changes(units, walk_fall, period):
+    """Time and code of each Gray input change, placed against the selected leading phase."""
+    interval = period / 16
+    changes = []
+    for n in range(1, len(units)):
+        if units[n] == units[n - 1]:
+            continue
+        selected = units[max(n - 1 - LATENCY, 0)]
+        time = walk_fall + (n - 1) * period + (selected // 8 + GRAY_PLACE) * interval
+        changes.append((time, units[n] % CODES))
+    return changes
+
+
+def select_changes(units, walk_fall, period):
+    """Coarse (interval) and fine (tap) line changes of the phase path, one code a cycle."""
+    interval = period / 16
+    coarse, fine = [], []
+    for n in range(1, len(units)):
+        before = units[n - 1]
+        fall = walk_fall + (n - 1) * period + (before // 8) * interval
+        code = units[n] % CODES
+        coarse.append((fall + COARSE_PLACE * interval, code // 8))
+        fine.append((fall + FINE_PLACE * interval, code % 8))
+    return coarse, fine
+
+
+def output_edges(wave, vdd, t_from, t_to):
+    t = wave["time"]
+    rises = measure.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
+    return rises[(rises > t_from) & (rises < t_to)]
+
+
+def local_period(wave, vdd, t_from, t_to):
+    t = wave["time"]
+    keep = (t > t_from) & (t < t_to)
+    return 1 / measure.frequency(t[keep], wave["v(ph0)"][keep], vdd / 2)
+
+
+def rank_codes(wave, vdd, edges, period):
+    """Code held by the select ranks a little before each output edge."""
+    sample = edges - period / 8
+    bits = {}
+    for node in RANK_NODES:
+        levels = np.interp(sample, wave["time"], wave[node]) / vdd
+        if np.any((levels > 0.25) & (levels < 0.75)):
+            raise spice.BenchError(f"{node} is between levels at an output edge")
+        bits[node] = (levels > 0.5).astype(int)
+    hot = np.interp(sample, wave["time"], wave["v(probehot)"])
+    if np.any(np.abs(hot - 3) > 0.2):
+        bad = edges[np.argmax(np.abs(hot - 3) > 0.2)]
+        raise spice.BenchError(f"select lines are not one-hot at {bad * 1e9:.2f} ns")
+    codes = []
+    for index in range(edges.size):
+        members = [m for m in range(4) if bits[f"v(xsel.xcoarse.member{m})"][index]]
+        groups = [g for g in range(4) if bits[f"v(xsel.xcoarse.group{g})"][index]]
+        if len(members) != 1 or len(groups) != 1:
+            raise spice.BenchError(f"coarse rank not one-hot at {edges[index] * 1e9:.2f} ns")
+        group, member = groups[0], members[0]
+        interval = 4 * group + (member if group % 2 == 0 else 3 - member)
+        tap_gray = sum(bits[f"v(xsel.xcoarse.fg{bit})"][index] << bit for bit in range(3))
+        codes.append(8 * interval + gray_to_binary(tap_gray))
+    return np.array(codes)
+
+
+def gray_to_binary(value):
+    result = 0
+    while value:
+        result ^= value
+        value >>= 1
+    return result
+
+
+# Runs
+
+def corner_run(corner, runs, band, vctrl, state, period, first_fall):
+    vdd = corner.vdd
+    units = walk_units(up_only=False)
+    walk_fall = aligned_fall(first_fall, period)
+    changes = gray_changes(units, walk_fall, period)
+    tstop = walk_fall + (len(units) + LATENCY + 1) * period
+    runs.run(corner_deck(corner, vctrl, band, state, changes, tstop, "walk"), "walk")
+    wave = rawfile.read_raw(Path(corner.dir) / "walk.raw",
+                            ["time", "v(ph0)", "v(clk_out)", "v(probehot)", "i(vsel)"] + RANK_NODES)
+    t = wave["time"]
+
+    # reset start: clk_out at the ring frequency and code 0 held once rst_n is released
+    keep = (t > RESET_CHECK[0]) & (t < RESET_CHECK[1])
+    rises = measure.crossings(t[keep], wave["v(clk_out)"][keep], vdd / 2, "rise")
+    reset_ok = 0
+    before = measure.crossings(t[t < RESET_LOW[0]], wave["v(clk_out)"][t < RESET_LOW[0]], vdd / 2, "rise").size
+    if rises.size >= 3:
+        f_out = measure.frequency(t[keep], wave["v(clk_out)"][keep], vdd / 2)
+        f_ring = measure.frequency(t[keep], wave["v(ph0)"][keep], vdd / 2)
+        held = rank_codes(wave, vdd, rises, period)
+        reset_ok = int(abs(f_out / f_ring - 1) < 0.01 and np.all(held == 0))
+
+    # every output edge from the end of the reset check, tagged with the code the ranks hold
+    edges = output_edges(wave, vdd, RESET_CHECK[1], t[-1] - period / 2)
+    codes = rank_codes(wave, vdd, edges, period)
+    ring = local_period(wave, vdd, RESET_CHECK[1], t[-1])
+    moves = measure.edge_moves(edges, ring)
+
+    groups = code_groups(codes)
+    expected = dedupe([u % CODES for u in units])
+    seen = [code for code, _ in groups]
+    if seen != expected:
+        raise spice.BenchError(f"walk read codes {seen[:12]}... against {expected[:12]}...")
+    # up walk: from the last edge of code 0 to the first edge of each later code, through the wrap
+    steps = []
+    for (_, before), (_, after) in zip(groups[:CODES], groups[1:CODES + 1]):
+        steps.append(edges[after[0]] - edges[before[-1]] - ring * (after[0] - before[-1]))
+    keep = t > RESET_CHECK[1]
+    return {
+        "steps": np.array(steps),
+        "edge_move_max": measure.worst_edge_move(moves),
+        "min_pulse": measure.min_pulse(t[keep], wave["v(clk_out)"][keep], vdd / 2),
+        "reset_ok": reset_ok,
+        "edges_before_reset": before,
+        "power": measure.average_power(t, -wave["i(vsel)"], vdd, RESET_CHECK[1], t[-1]),
+        "ring": ring,
+    }
+
+
+def aligned_fall(first_fall, period):
+    """First ph0 fall at or after WALK_START."""
+    return first_fall + np.ceil((WALK_START - first_fall) / period) * period
+
+
+def code_groups(codes):
+    """Runs of one code: [(code, [edge indices])]."""
+    groups = []
+    for index, code in enumerate(codes):
+        if groups and groups[-1][0] == code:
+            groups[-1][1].append(index)
+        else:
+            groups.append((int(code), [index]))
+    return groups
+
+
+def dedupe(sequence):
+    return [code for code, _ in code_groups(sequence)]
+
+
+def path_run(corner, runs, band, vctrl, state, period, first_fall):
+    units = walk_units(up_only=True)
+    walk_fall = aligned_fall(first_fall, period)
+    coarse, fine = select_changes(units, walk_fall, period)
+    # code 0's edge follows the rise of ph0 before the first change
+    t_from = walk_fall - period / 2
+    tstop = walk_fall + (len(units) + 1) * period
+    runs.run(path_deck(corner, vctrl, band, state, coarse, fine, tstop, "path"), "path")
+    wave = rawfile.read_raw(Path(corner.dir) / "path.raw", ["time", "v(ph0)", "v(clk_out)"])
+    edges = output_edges(wave, corner.vdd, t_from, tstop)
+    ring = local_period(wave, corner.vdd, t_from, tstop)
+    # the first edge reads code 0 and each later edge the next code, one a cycle
+    edges = edges[:len(units)]
+    if edges.size != len(units):
+        raise spice.BenchError(f"phase path gave {edges.size} output edges for {len(units)} codes")
+    return {"steps": np.array(measure.edge_moves(edges, ring)), "ring": ring}
+
+
+def emit_steps(steps):
+    spice.emit("monotonic_codes", int(np.sum(steps > 0)))
+    spice.emit("step_min_ps", float(np.min(steps)) * 1e12)
+    spice.emit("step_max_ps", float(np.max(steps)) * 1e12)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--codes", type=int, default=CODES, help="short smoke sweep over the first codes")
+    parser.add_argument("--full", action="store_true", help="the earlier three-run sweep (benches/selector_full.py)")
+    parser.add_argument("--path", action="store_true", help="the phase-path walk of a sample, without a seed")
     arguments = parser.parse_args()
-    full = arguments.codes == CODES
+    if arguments.full or os.environ.get("SELECTOR_FULL"):
+        import selector_full
+        selector_full.main([])
+        return
+
     corner = spice.Corner.from_env()
+    target = float(os.environ.get("SELECTOR_MHZ", "500")) * 1e6
+    runs = Runs(corner)
+    band, vctrl, state = find_operating_point(corner, runs, target)
+    state, period, first_fall, frequency = settle(corner, runs, target, band, vctrl, state)
+    spice.emit("tuning_cpu_s", sum(runs.cpu))
+    spice.emit("ring_band", band)
+    spice.emit("ring_vctrl", vctrl)
+    spice.emit("ring_mhz", frequency / 1e6)
 
-    # Eight mismatch samples of this bench beside the corner runs overrun CI's time. Until the
-    # bench is cheaper a sample stops here and fails, and its rows stand on the pending list.
-    if corner.seed is not None:
-        raise spice.BenchError(f"mismatch sample {corner.seed} not run: the sweep does not fit "
-                               "CI's time eight times over")
+    if corner.seed is not None or arguments.path:
+        # a sample prints the step figures alone; the corner runs carry the rest
+        result = path_run(corner, runs, band, vctrl, state, period, first_fall)
+        emit_steps(result["steps"])
+    else:
+        result = corner_run(corner, runs, band, vctrl, state, period, first_fall)
+        emit_steps(result["steps"])
+        spice.emit("edge_move_max_ps", result["edge_move_max"] * 1e12)
+        spice.emit("min_pulse_ps", result["min_pulse"] * 1e12)
+        spice.emit("reset_start_ok", result["reset_ok"])
+        spice.emit("clk_out_edges_before_reset", result["edges_before_reset"])
+        spice.emit("selector_power_mw", result["power"] * 1e3)
+    steps = result["steps"]
+    spice.emit("step_deviation_ps", float(np.max(np.abs(steps - period / CODES))) * 1e12)
+    table = Path(corner.dir) / "steps.txt"
+    table.write_text("code step_ps\n" + "".join(f"{(k + 1) % CODES} {s * 1e12:.3f}\n" for k, s in enumerate(steps)))
 
-    up_codes, down_codes = sweep_codes(arguments.codes)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        band, vctrl, f_ring = find_operating_point(corner, pool)
-        up_jobs = [pool.submit(sweep, corner, vctrl, band, f_ring, codes, len(codes), f"sweep_up{index + 1}", False)
-                   for index, codes in enumerate(up_codes)]
-        # the down walk holds code 0 for one up hold after reset, then steps once a cycle
-        down_job = pool.submit(sweep, corner, vctrl, band, f_ring, down_codes, 1, "sweep_down", True)
-        up_waves = [job.result() for job in up_jobs]
-        down_wave = down_job.result()
-
-    waves = up_waves + [down_wave]
-    spice.emit("clk_out_edges_before_reset", max(dead_before_reset(wave, corner.vdd) for wave in waves))
-    report(corner, up_waves, down_wave, up_codes, down_codes, band, vctrl, f_ring, full)
-    spice.emit("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.emit("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
+    spice.emit("longest_run_cpu_s", runs.longest())
 
 
 if __name__ == "__main__":

@@ -454,3 +454,46 @@ def test_wrapped_folds_into_half_periods():
     assert measure.wrapped(0.3e-9, 2e-9) == pytest.approx(0.3e-9)
     with pytest.raises(ValueError):
         measure.wrapped(1e-9, 0)
+
+
+# edge moves
+
+def test_edge_moves_are_steps_of_a_walk():
+    period = 2e-9
+    step = period / 128
+    edges = 1e-9 + np.arange(6) * period + np.array([0, 1, 2, 3, 2, 2]) * step
+    moves = measure.edge_moves(edges, period)
+    assert moves == pytest.approx([step, step, step, -step, 0.0], abs=1e-16)
+
+
+def test_edge_moves_refuse_a_missing_edge():
+    edges = np.array([0.0, 2e-9, 6e-9])
+    with pytest.raises(ValueError):
+        measure.edge_moves(edges, 2e-9)
+
+
+@pytest.mark.parametrize("edges, period", [
+    ([1e-9], 2e-9),
+    ([2e-9, 1e-9], 2e-9),
+    ([0.0, np.nan], 2e-9),
+    ([0.0, 2e-9], 0.0),
+])
+def test_edge_moves_refuse_garbled_input(edges, period):
+    with pytest.raises(ValueError):
+        measure.edge_moves(edges, period)
+
+
+@pytest.mark.parametrize("moves", [[15e-12, -40e-12, 20e-12], [20e-12, 15e-12, -40e-12]])
+def test_worst_edge_move_takes_either_direction_in_either_order(moves):
+    assert measure.worst_edge_move(moves) == pytest.approx(40e-12)
+
+
+def test_worst_edge_move_of_forward_moves():
+    assert measure.worst_edge_move([16e-12, 109e-12, 15e-12]) == pytest.approx(109e-12)
+    assert measure.worst_edge_move([109e-12, 16e-12]) == pytest.approx(109e-12)
+
+
+@pytest.mark.parametrize("moves", [[], [1e-12, np.inf], [[1e-12, 2e-12]]])
+def test_worst_edge_move_refuses_garbled_input(moves):
+    with pytest.raises(ValueError):
+        measure.worst_edge_move(moves)
