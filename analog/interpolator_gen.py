@@ -205,14 +205,20 @@ def refit(factors, c2_trim_ff, jacobian, residuals, weights, damping=0.3, limit=
     return new_factors, c2_trim_ff + change[8]
 
 
-def fit_deck(header, text, vdd, name_prefix=""):
+def fit_deck(header, text, vdd, tap, name_prefix=""):
     """Three phases through phase buffers and two coarse-mux pick blocks (intervals 0 and 1),
-    each into a string and a fine mux, so the steps of interval 0 and its boundary are read."""
+    each into a string, a fine mux and an output buffer into the clk_out load. Interval 0
+    selects the tap under test and interval 1 tap 0, which gives the boundary step.
+
+    The taps are read at the output rather than at the receivers, because an idle tap's
+    receiver still switches next to the bus and moves the selected tap's edge by a few tenths
+    of a picosecond, more for the later taps.
+    """
     period = PERIOD
     interval = period / 16
     edge = 120e-12
     lines = ["* interpolator fit", f'.include "{header}"']
-    for name in ("coarsemux", "finemux", "phasebuf", "delaycell", "bandbank"):
+    for name in ("coarsemux", "finemux", "outbuf", "phasebuf", "delaycell", "bandbank"):
         lines.append(f'.include "{HERE / (name + ".spice")}"')
     lines += [text, f"vdd vdd 0 {vdd}"]
     for phase in range(3):
@@ -225,48 +231,56 @@ def fit_deck(header, text, vdd, name_prefix=""):
         lines.append(f"xpb{phase} n{phase} ph{phase} vdd 0 phasebuf")
         lines.append(f"cpin{phase} ph{phase} 0 20f")
     group = ["vdd", "0", "0", "0", "0", "vdd", "vdd", "vdd"]
-    for index in range(2):
+    for index, selected in ((0, tap), (1, 0)):
         member = ["vdd" if m == index else "0" for m in range(4)] + ["0" if m == index else "vdd" for m in range(4)]
         phases = " ".join(f"ph{k}" if k < 3 else "0" for k in range(16))
         taps = " ".join(f"t{index}_{k}" for k in range(8))
+        fine = " ".join("vdd" if k == selected else "0" for k in range(8))
         lines += [
             f"xmux{index} {phases} {' '.join(member)} {' '.join(group)} lead{index} lag{index} vdd 0 coarsemux_pick",
             f"xleadload{index} lead{index} leadload{index} vdd 0 coarsemux_inv1",
             f"xlagload{index} lag{index} lagload{index} vdd 0 coarsemux_inv1",
             f"xs{index} lead{index} lag{index} {taps} vdd 0 interpolator",
-            f"xf{index} {taps} vdd 0 0 0 0 0 0 0 fo{index} vdd 0 finemux",
-            f"cfo{index} fo{index} 0 5f",
+            f"xf{index} {taps} {fine} fo{index} vdd 0 finemux",
+            f"xo{index} fo{index} clk{index} vdd 0 outbuf",
+            f"cclk{index} clk{index} 0 200f",
         ]
-    vectors = [f"v(xf{s}.tapbar{k})" for s in range(2) for k in range(8)] + ["v(xs0.end)", "v(t1_0)"]
+    vectors = ["v(clk0)", "v(clk1)", "v(xs0.end)", "v(t1_0)"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {0.3e-9 + 3 * period:.4e} 0 5p", f"wrdata {name_prefix}fit.txt {' '.join(vectors)}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors
 
 
-def simulate_steps(header, vdd, values, workdir, name):
+def simulate_steps(header, vdd, values, workdir, name, pool=None):
     """Steps of interval 0 and its boundary, and the lagging end's offset, all in ps."""
     sys.path.insert(0, str(HERE.parent / "benches"))
     import measure
     import spice
     import numpy as np
 
-    deck, vectors = fit_deck(header, netlist(values), vdd, name + "_")
-    spice.run(deck, name, workdir)
-    wave = spice.read_wrdata(Path(workdir) / f"{name}_fit.txt", vectors)
-    t = wave["time"]
-    keep = t > 0.3e-9 + 2 * PERIOD - 0.2e-9
+    text = netlist(values)
 
-    def first(vector, edge):
-        times = measure.crossings(t[keep], wave[vector][keep], vdd / 2, edge)
-        if times.size == 0:
-            raise spice.BenchError(f"{vector} has no {edge} edge in the fit window")
-        return times[0]
+    def one(tap):
+        deck, vectors = fit_deck(header, text, vdd, tap, f"{name}_t{tap}_")
+        spice.run(deck, f"{name}_t{tap}", workdir)
+        wave = spice.read_wrdata(Path(workdir) / f"{name}_t{tap}_fit.txt", vectors)
+        t = wave["time"]
+        keep = t > 0.3e-9 + 2 * PERIOD - 0.2e-9
 
-    receivers = [first(f"v(xf{s}.tapbar{k})", "fall") for s in range(2) for k in range(8)]
-    steps = np.diff(receivers[:8] + [receivers[8]]) * 1e12
-    offset = (first("v(xs0.end)", "rise") - first("v(t1_0)", "rise")) * 1e12
-    return steps, offset
+        def first(vector, edge):
+            times = measure.crossings(t[keep], wave[vector][keep], vdd / 2, edge)
+            if times.size == 0:
+                raise spice.BenchError(f"{vector} has no {edge} edge in the fit window")
+            return times[0]
+
+        offset = first("v(xs0.end)", "rise") - first("v(t1_0)", "rise")
+        return first("v(clk0)", "rise"), first("v(clk1)", "rise"), offset
+
+    results = list(pool.map(one, range(8))) if pool else [one(tap) for tap in range(8)]
+    outputs = [r[0] for r in results] + [results[7][1]]
+    steps = np.diff(outputs) * 1e12
+    return steps, results[0][2] * 1e12
 
 
 def fit(header, vdd, workdir, iterations, workers=3):
@@ -277,29 +291,26 @@ def fit(header, vdd, workdir, iterations, workers=3):
     target = STEP * 1e12
     delta = 0.05
 
-    def residuals(factors, trim, name):
-        values = fitted_values({"resistor_factors": factors, "c2_trim_ff": trim})
-        steps, offset = simulate_steps(header, vdd, values, workdir, name)
-        return np.append(steps - target, 0.5 * offset), steps, offset
-
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        def residuals(factors, trim, name):
+            values = fitted_values({"resistor_factors": factors, "c2_trim_ff": trim})
+            steps, offset = simulate_steps(header, vdd, values, workdir, name, pool)
+            return np.append(steps - target, 0.5 * offset), steps, offset
+
         for iteration in range(iterations):
             base, steps, offset = residuals(factors, trim, f"fit{iteration}")
             print(f"iteration {iteration}: steps {np.round(steps, 2).tolist()} lagging end {offset:+.2f} ps", flush=True)
             if np.max(np.abs(steps - target)) < 0.15 and abs(offset) < 0.5:
                 break
-
-            def column(index):
+            columns = []
+            for index in range(9):
                 moved = list(factors)
-                moved_trim = trim
                 if index < 8:
                     moved[index] *= math.exp(delta)
-                    return (residuals(moved, moved_trim, f"fit{iteration}_r{index}")[0] - base) / delta
-                return (residuals(moved, moved_trim + 10 * delta, f"fit{iteration}_c2")[0] - base) / delta
-
-            jacobian = np.array(list(pool.map(column, range(9)))).T
-            # the C2 column was taken with a step of 10 * delta fF, so it is per fF times 10
-            jacobian[:, 8] /= 10
+                    columns.append((residuals(moved, trim, f"fit{iteration}_r{index}")[0] - base) / delta)
+                else:
+                    columns.append((residuals(moved, trim + 10 * delta, f"fit{iteration}_c2")[0] - base) / (10 * delta))
+            jacobian = np.array(columns).T
             resistors = fitted_values({"resistor_factors": factors, "c2_trim_ff": trim})["resistors"]
             weights = np.array(resistors) / sum(resistors)
             factors, trim = refit(factors, trim, jacobian, base, weights)

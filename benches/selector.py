@@ -38,9 +38,9 @@ EDGE = 100e-12
 # run's state so that the bias needs only a few ns to settle
 SURVEY_RUN = 30e-9
 SEARCH_RUN = 16e-9
-SETTLE_RUN = 24e-9
-SEARCH_RUNS = 6
+SEARCH_RUNS = 7
 FREQ_TOLERANCE = 0.002
+BAND_STEP = 1.15
 
 # Corner run: reset while the ring runs, then the walks
 RESET_LOW = (2e-9, 4e-9)
@@ -88,37 +88,47 @@ class Runs:
 
 # Deck pieces
 
-def tristate_data_pair():
-    """Widths and lengths of the data devices of the coarse mux's first-level tri-state."""
+def gate_sizes(subckt, devices):
+    """Width and length of the named devices of a coarse mux gate."""
     text = (ROOT / "analog" / "coarsemux.spice").read_text()
-    start = text.index(".subckt coarsemux_tristate ")
+    start = text.index(f".subckt {subckt} ")
     body = text[start:text.index(".ends", start)]
     sizes = {}
-    for name in ("Xpin", "Xnin"):
+    for name in devices:
         match = re.search(rf"^{name} .* w=([\d.]+) l=([\d.]+)", body, re.MULTILINE)
         if not match:
-            raise spice.BenchError(f"coarsemux_tristate has no {name}")
+            raise spice.BenchError(f"{subckt} has no {name}")
         sizes[name] = (float(match.group(1)), float(match.group(2)))
     return sizes
 
 
-def phase_load_subckt():
-    """The replica path's load on each phase: the data pair of its two first-level tri-states.
+def gate_pair(name, phase, wp, lp, wn, ln):
+    """A gate's input pair on a phase, each channel tied to its own rail."""
+    def device(kind, rail, w, l):
+        area, perimeter = 0.29 * w, 2 * (w + 0.29)
+        return (f"X{kind}{name} {rail} {phase} {rail} {rail} sky130_fd_pr__{kind}fet_01v8 w={w:g} l={l:g} "
+                f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+    return [device("p", "vdd", wp, lp), device("n", "vss", wn, ln)]
 
-    Disabled tri-states hold their inner node at the data device's rail, so each gate sees its
+
+def phase_load_subckts():
+    """Stand-ins for the phase loads of blocks left out of a run.
+
+    selector_phaseload is the replica path's load on each phase, the data pair of its two
+    first-level tri-states, and selector_clockload the live clock pick's gate on each phase.
+    Idle tri-states hold their inner node at the data device's rail, so each gate sees its
     channel tied to that rail, as here.
     """
-    sizes = tristate_data_pair()
-    wp, lp = sizes["Xpin"]
-    wn, ln = sizes["Xnin"]
+    tristate = gate_sizes("coarsemux_tristate", ("Xpin", "Xnin"))
+    nand = gate_sizes("coarsemux_nand2fast", ("Xpa", "Xna"))
     lines = [f".subckt selector_phaseload {PHASES} vdd vss"]
     for k in range(16):
         for side in ("lead", "lag"):
-            lines.append(f"Xp{side}{k} vdd ph{k} vdd vdd sky130_fd_pr__pfet_01v8 w={wp:g} l={lp:g} "
-                         f"ad={0.29 * wp:.4g} as={0.29 * wp:.4g} pd={2 * (wp + 0.29):.4g} ps={2 * (wp + 0.29):.4g}")
-            lines.append(f"Xn{side}{k} vss ph{k} vss vss sky130_fd_pr__nfet_01v8 w={wn:g} l={ln:g} "
-                         f"ad={0.29 * wn:.4g} as={0.29 * wn:.4g} pd={2 * (wn + 0.29):.4g} ps={2 * (wn + 0.29):.4g}")
-    lines.append(".ends selector_phaseload")
+            lines += gate_pair(f"{side}{k}", f"ph{k}", *tristate["Xpin"], *tristate["Xnin"])
+    lines += [".ends selector_phaseload", f".subckt selector_clockload {PHASES} vdd vss"]
+    for k in range(16):
+        lines += gate_pair(f"clock{k}", f"ph{k}", *nand["Xpa"], *nand["Xna"])
+    lines.append(".ends selector_clockload")
     return lines
 
 
@@ -141,15 +151,16 @@ def ring_lines(corner, vctrl, band):
         lines.append(f"vband{bit} band{bit} 0 {level}")
     lines.append(f"xring vctrl band0 band1 band2 {PHASES} vbp vbn vddring 0 ring")
     lines += [f"cpin{k} ph{k} 0 {PIN_LOAD}" for k in range(16)]
-    lines += phase_load_subckt()
+    lines += phase_load_subckts()
     lines.append(f"xreplicaload {PHASES} vddsel 0 selector_phaseload")
     return lines
 
 
 def tuning_deck(corner, vctrl, band, name, tstop, state):
-    """Ring with both selectors' phase loads (the live one's through its own pick block)."""
+    """Ring with both selectors' phase loads."""
     lines = ring_lines(corner, vctrl, band)
     lines.append(f"xliveload {PHASES} vddsel 0 selector_phaseload")
+    lines.append(f"xliveclock {PHASES} vddsel 0 selector_clockload")
     # The first run kicks the ring and presets the bias reference, which settles in tens of ns.
     lines += state or [f".ic v(xring.node0)=0 v(xring.node8)={corner.vdd:.3f} v(xring.xbias.vref)={corner.vdd / 2:.4f}"]
     lines += [f".ic v(vddring)={corner.vdd} v(vddsel)={corner.vdd}"]
@@ -255,6 +266,7 @@ def path_deck(corner, vctrl, band, state, coarse_changes, fine_changes, tstop, n
     groups = " ".join(f"group{g}" for g in range(4)) + " " + " ".join(f"groupbar{g}" for g in range(4))
     lines += [
         f"xpick {PHASES} {members} {groups} lead lag vddsel 0 coarsemux_pick",
+        f"xliveclock {PHASES} vddsel 0 selector_clockload",
         "* the select clock input on lead and its copy on lag, as in the coarse mux",
         "xleadload lead leadload vddsel 0 coarsemux_inv1",
         "xlagload lag lagload vddsel 0 coarsemux_inv1",
@@ -323,55 +335,50 @@ def find_operating_point(corner, runs, target):
     bias reference, the off band capacitors) keep settling from run to run.
     """
     vdd = corner.vdd
-    mid = 0.5 * vdd
-    survey = {}
+    low, high = 0.3 * vdd, 0.7 * vdd
     state = None
+    survey = {}
     band = 3
-    # a higher band carries more capacitance and runs slower
+    # A higher band carries more capacitance and runs slower. The first reading gives the step
+    # to the band that should hold the target, taking a band step as about BAND_STEP.
     for _ in range(4):
-        survey[band], state, _ = tune(corner, runs, mid, band, f"ring_band{band}", SURVEY_RUN, state)
-        nearer = band + (1 if survey[band] > target else -1)
-        if abs(np.log(survey[band] / target)) < 0.05 or not 0 <= nearer <= 7 or nearer in survey:
+        survey[band], state, _ = tune(corner, runs, 0.5 * vdd, band, f"ring_band{band}", SURVEY_RUN, state)
+        jump = int(round(np.log(survey[band] / target) / np.log(BAND_STEP)))
+        nearer = min(max(band + jump, 0), 7)
+        if nearer == band or nearer in survey:
             break
         band = nearer
-    order = sorted(survey, key=lambda b: abs(np.log(survey[b] / target)))
+    band = min(survey, key=lambda b: abs(np.log(survey[b] / target)))
 
-    for band in order[:2]:
-        low, high = 0.3 * vdd, 0.7 * vdd
-        f_low, state, _ = tune(corner, runs, low, band, f"ring_b{band}_low", SEARCH_RUN, state)
-        f_high, state, _ = tune(corner, runs, high, band, f"ring_b{band}_high", SEARCH_RUN, state)
-        if (f_low - target) * (f_high - target) <= 0:
-            break
-    else:
-        raise spice.BenchError(f"bands {order[:2]} do not reach {target / 1e6:.0f} MHz inside the window")
-
-    # regula falsi on vctrl inside the calibration window
-    points = [(low, f_low), (high, f_high)]
-    best = min(points, key=lambda p: abs(p[1] - target))
+    # secant then regula falsi on vctrl inside the calibration window
+    points = [(0.5 * vdd, survey[band])]
+    guess = 0.5 * vdd + (0.1 if survey[band] < target else -0.1) * vdd
     for run in range(SEARCH_RUNS):
-        below = max((p for p in points if p[1] <= target), key=lambda p: p[1])
-        above = min((p for p in points if p[1] > target), key=lambda p: p[1])
-        guess = below[0] + (target - below[1]) * (above[0] - below[0]) / (above[1] - below[1])
-        f_guess, state, _ = tune(corner, runs, guess, band, f"ring_search{run}", SEARCH_RUN, state)
+        guess = min(max(guess, low), high)
+        f_guess, state, wave = tune(corner, runs, guess, band, f"ring_search{run}", SEARCH_RUN, state)
         points.append((guess, f_guess))
-        if abs(f_guess - target) < abs(best[1] - target):
-            best = (guess, f_guess)
         if abs(f_guess / target - 1) < FREQ_TOLERANCE:
-            break
-    if abs(best[1] / target - 1) >= FREQ_TOLERANCE:
-        raise spice.BenchError(f"vctrl search ended at {best[1] / 1e6:.2f} MHz")
-    return band, best[0], state
+            return band, guess, state, wave
+        below = [p for p in points if p[1] <= target]
+        above = [p for p in points if p[1] > target]
+        if below and above:
+            a = max(below, key=lambda p: p[1])
+            b = min(above, key=lambda p: p[1])
+        else:
+            if guess in (low, high) and len(points) > 2:
+                raise spice.BenchError(f"band {band} does not reach {target / 1e6:.0f} MHz inside the window")
+            a, b = sorted(points[-2:], key=lambda p: p[1])
+        guess = a[0] + (target - a[1]) * (b[0] - a[0]) / (b[1] - a[1])
+    raise spice.BenchError(f"vctrl search ended at {points[-1][1] / 1e6:.2f} MHz")
 
 
-def settle(corner, runs, target, band, vctrl, state):
-    """The loaded ring settled at its operating point: state, period and a ph0 falling edge."""
-    frequency, state, wave = tune(corner, runs, vctrl, band, "ring_settle", SETTLE_RUN, state)
+def settled(corner, wave):
+    """Period and first ph0 fall of the next run, which starts where the last search run ended."""
     t = wave["time"]
+    frequency = ring_reading(wave, corner.vdd)
     falls = measure.crossings(t, wave["v(ph0)"], corner.vdd / 2, "fall")
     period = 1 / frequency
-    # the next run starts at this run's end, so its first fall comes one period after the last
-    first_fall = falls[-1] + period - t[-1]
-    return state, period, first_fall, frequency
+    return period, falls[-1] + period - t[-1], frequency
 
 
 # Walks
@@ -564,8 +571,8 @@ def main():
     corner = spice.Corner.from_env()
     target = float(os.environ.get("SELECTOR_MHZ", "500")) * 1e6
     runs = Runs(corner)
-    band, vctrl, state = find_operating_point(corner, runs, target)
-    state, period, first_fall, frequency = settle(corner, runs, target, band, vctrl, state)
+    band, vctrl, state, wave = find_operating_point(corner, runs, target)
+    period, first_fall, frequency = settled(corner, wave)
     spice.emit("tuning_cpu_s", sum(runs.cpu))
     spice.emit("ring_band", band)
     spice.emit("ring_vctrl", vctrl)
