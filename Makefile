@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGS := build/logs
 
 .NOTPARALLEL:
-.PHONY: setup test sim sim-loop check plots rtl selector-full select-window
+.PHONY: setup test sim sim-loop check plots rtl select-window
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -56,12 +56,8 @@ check: setup test
 plots:
 	$(PYTHON) doc/plots.py
 
-# The first selector bench's three-run sweep, two cycles a code, on the corners in CORNERS
-CORNERS ?= tt,slow
-selector-full:
-	SELECTOR_FULL=1 signoff sim signoff/pll.toml selector --corner $(CORNERS) --samples 0 -j 2 --out build/signoff/selector-full
-
-# The selector's walks at 400 and 600 MHz at the slow and fast corners (select window bounds)
+# The selector's walks at 400 and 600 MHz at the slow and fast corners (select window bounds),
+# about 25 to 40 CPU minutes a run, so it stays out of CI
 select-window:
 	for mhz in 400 600; do \
 	  SELECTOR_MHZ=$$mhz signoff sim signoff/pll.toml selector --corner slow,fast --samples 0 -j 2 \

@@ -455,6 +455,9 @@ Xpclk2 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 Xnx y x n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/0.15: series pair, fast evaluate
 Xnclk2 n2 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/0.15: clears y under reset while the clock is high, so a release before the clock has run
+* leaves s3 high instead of evaluating a stale y
+Xnrst y rst n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * stage 3, forced high by reset so q starts at 0
 * 1/0.15: pull-up of the output stage
 Xpy s3 y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -489,6 +492,9 @@ Xpclk2 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 Xnx y x n2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * 1.5/0.15: series pair, fast evaluate
 Xnclk2 n2 clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 1/0.15: clears y under reset while the clock is high, so a release before the clock has run
+* leaves s3 high instead of evaluating a stale y
+Xnrst y rst n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * stage 3, forced high by reset so q starts at 0
 * 2/0.15: pull-up of the output stage
 Xpy s3 y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -35,9 +35,10 @@ PAD_EDGE_S = 200e-12
 SOURCE_OHM = 100
 SOURCE_EDGE_S = 50e-12
 
-# The live selector's select clock runs through replica delay cells on vbp and vbn (two in
-# coarsemux, each with a band bank on both outputs). This stand-in carries that many.
-SELECT_CLOCK_CELLS = 2
+# The live selector's select clocks run through replica delay cells on vbp and vbn (three in
+# coarsemux's selectclock, two for the coarse clock and one for the fine clock, each with a band
+# bank on both outputs). This stand-in carries that many.
+SELECT_CLOCK_CELLS = 3
 
 # Ring tuning runs
 STEPS_PER_CYCLE = 50

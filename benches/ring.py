@@ -29,8 +29,9 @@ WORKERS = 2
 
 # Both selectors' inputs, the 20 fF pin and the wire, on every phase
 PHASE_LOAD_F = 60e-15
-# Select clocks of the live selector: replica delay cells with their band banks on vbp and vbn
-SELECT_CLOCK_CELLS = 2
+# Select clocks of the live selector: replica delay cells with their band banks on vbp and vbn,
+# as many as coarsemux's selectclock holds (two for the coarse clock, one for the fine clock)
+SELECT_CLOCK_CELLS = 3
 CONTROL_SOURCE_OHM = 50
 
 # Run timing. A 0.1 VDD step settles to within 0.1 % of the frequency in about 4 ns at 27 C; the

@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
 """Selector bench: ring, phase buffers, live selector and the replica's phase load at 500 MHz.
 
-The ring is tuned in short ring-only runs and then settled once with the selectors' phase loads,
-and every later run starts from that settled state. At a corner the live selector powers up with
-its select lines low, is reset, and walks the Gray code up through every code and the wrap and
-then down again, one code an output cycle. A mismatch sample needs only the steps, so it walks
-up once on the phase path alone (coarse mux pick, string, fine mux, output buffer), with the
-select lines driven where the select ranks would drive them. SELECTOR_FULL=1 runs the earlier
-three-run sweep instead (benches/selector_full.py).
+The ring is tuned in short ring-only runs, and the selector run starts from the state the last
+tuning run left. The live selector powers up with every select line low, is reset, and walks the
+Gray code up through every code and the wrap and then down again, one code an output cycle. A
+mismatch sample needs only the steps, so it walks up once.
 """
 
 import argparse
@@ -31,7 +28,6 @@ PIN_LOAD = "20f"
 CLK_LOAD = "200f"
 SUPPLY_OHMS = "1"
 SOURCE_OHMS = "1k"
-SELECT_OHMS = "2k"
 EDGE = 100e-12
 
 # Ring tuning: band survey at mid control, then regula falsi on vctrl, each run from the last
@@ -52,38 +48,12 @@ HOLD_CYCLES = 4
 GRAY_PLACE = 14
 # Codes reach the select lines three output cycles after the Gray inputs change.
 LATENCY = 3
-# Sample run: coarse lines move 4.5 intervals after the leading phase falls, tap lines 10
-# intervals after, as the select ranks place them.
-COARSE_PLACE = 4.5
-FINE_PLACE = 10
 
 PHASES = " ".join(f"ph{k}" for k in range(16))
 
 
 def gray(code):
     return code ^ (code >> 1)
-
-
-def member_of(interval):
-    group, place = divmod(interval, 4)
-    return place if group % 2 == 0 else 3 - place
-
-
-class Runs:
-    """ngspice runs of this bench, one at a time, with the CPU time of each."""
-
-    def __init__(self, corner):
-        self.corner = corner
-        self.cpu = []
-
-    def run(self, deck, name):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spice.run(deck, name, self.corner.dir)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu.append(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
-
-    def longest(self):
-        return max(self.cpu) if self.cpu else 0.0
 
 
 # Deck pieces
@@ -188,6 +158,8 @@ def step_source(name, node, first, changes, vdd, ohms=SOURCE_OHMS):
             continue
         points += [(time, level * vdd), (time + EDGE, new * vdd)]
         level = new
+    if len(points) == 1:
+        points.append((1e-6, level * vdd))
     return [f"v{name} {name}src 0 {pwl(points)}", f"r{name} {name}src {node} {ohms}"]
 
 
@@ -199,15 +171,33 @@ def power_up_ic(instance, vdd):
     for bit in range(7):
         flops.append((f"xcoarse.meta{bit}", f"xsyncfirst{bit}"))
         flops.append((f"xcoarse.gray{bit}", f"xsyncsecond{bit}"))
+    # The select clocks rest high (below), so each flop starts in its evaluated state: y the
+    # complement of s3 and x the complement of y. A y left at 0 V under a high s3 of member 0
+    # flips that flop before any clock has run.
     for node, flop in flops:
         pairs.append(f"v({instance}.{node})=0")
-        pairs.append(f"v({instance}.xcoarse.{flop}.s3)={vdd}")
+        pairs += [f"v({instance}.xcoarse.{flop}.s3)={vdd}", f"v({instance}.xcoarse.{flop}.y)=0",
+                  f"v({instance}.xcoarse.{flop}.x)={vdd}"]
     # the flops of member 0 and group 0 hold the complement line, high when the line is low
     for kind in ("member", "group"):
         pairs += [f"v({instance}.xcoarse.{kind}bar0)={vdd}", f"v({instance}.xcoarse.x{kind}reg0.s3)=0",
+                  f"v({instance}.xcoarse.x{kind}reg0.y)={vdd}", f"v({instance}.xcoarse.x{kind}reg0.x)=0",
                   f"v({instance}.xcoarse.{kind}0)=0"]
     pairs += [f"v({instance}.fsel{f})=0" for f in range(8)]
     pairs += [f"v({instance}.xcoarse.rst)=0", f"v({instance}.xcoarse.rstn)={vdd}"]
+    # With no line high the clock pick holds clockphase low and the buses float low, so both
+    # select clocks rest high. Started at 0 V they would rise once while settling and clock
+    # code 0 into the coarse rank before any reset.
+    pick = f"{instance}.xcoarse.xclockpick"
+    clock = f"{instance}.xcoarse.xclock"
+    pairs += [f"v({pick}.slot{k})={vdd}" for k in range(16)]
+    pairs += [f"v({pick}.anygroup{g})=0" for g in range(4)] + [f"v({pick}.gated{g})={vdd}" for g in range(4)]
+    high = [f"{clock}.cpbar", f"{clock}.c1p", f"{clock}.c2p", f"{instance}.xcoarse.clkc", f"{instance}.lag",
+            f"{clock}.lagbuf", f"{clock}.f1p", f"{instance}.xcoarse.clkf", f"{instance}.lead"]
+    low = [f"{instance}.xcoarse.clockphase", f"{clock}.cpbuf", f"{clock}.c1n", f"{clock}.c2n", f"{clock}.clkcbar",
+           f"{clock}.lagbar", f"{clock}.f1n", f"{clock}.clkfbar", f"{instance}.xcoarse.xmux.leadbus",
+           f"{instance}.xcoarse.xmux.lagbus"]
+    pairs += [f"v({node})={vdd}" for node in high] + [f"v({node})=0" for node in low]
     return [".ic " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
 
 
@@ -240,54 +230,6 @@ def corner_deck(corner, vctrl, band, state, changes, tstop, name):
     lines.append(f".ic v(rst_n)={vdd} v(vddring)={vdd} v(vddsel)={vdd}")
     lines += [
         ".save v(ph0) v(clk_out) v(probehot) i(vsel) " + " ".join(RANK_NODES),
-        ".control",
-        "set num_threads=1",
-        f"tran 2p {tstop:.5e} 0 20p uic",
-        f"write {name}.raw",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def select_line_sources(lines_changes, vdd):
-    """PWL sources through SELECT_OHMS for each select line: {node: (first level, changes)}."""
-    out = []
-    for index, (node, (first, changes)) in enumerate(sorted(lines_changes.items())):
-        out += step_source(f"sel{index}", node, first, changes, vdd, SELECT_OHMS)
-    return out
-
-
-def path_deck(corner, vctrl, band, state, coarse_changes, fine_changes, tstop, name):
-    """Ring and the live phase path alone, its select lines driven from sources."""
-    vdd = corner.vdd
-    lines = ring_lines(corner, vctrl, band)
-    members = " ".join(f"member{m}" for m in range(4)) + " " + " ".join(f"memberbar{m}" for m in range(4))
-    groups = " ".join(f"group{g}" for g in range(4)) + " " + " ".join(f"groupbar{g}" for g in range(4))
-    lines += [
-        f"xpick {PHASES} {members} {groups} lead lag vddsel 0 coarsemux_pick",
-        f"xliveclock {PHASES} vddsel 0 selector_clockload",
-        "* the select clock input on lead and its copy on lag, as in the coarse mux",
-        "xleadload lead leadload vddsel 0 coarsemux_inv1",
-        "xlagload lag lagload vddsel 0 coarsemux_inv1",
-        "xstring lead lag tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vddsel 0 interpolator",
-        "xfine tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 fineout vddsel 0 finemux",
-        "xout fineout clk_out vddsel 0 outbuf",
-        f"cclk clk_out 0 {CLK_LOAD}",
-    ]
-    select = {}
-    for m in range(4):
-        select[f"member{m}"] = (int(m == 0), [(t, int(member_of(k) == m)) for t, k in coarse_changes])
-        select[f"memberbar{m}"] = (int(m != 0), [(t, int(member_of(k) != m)) for t, k in coarse_changes])
-        select[f"group{m}"] = (int(m == 0), [(t, int(k // 4 == m)) for t, k in coarse_changes])
-        select[f"groupbar{m}"] = (int(m != 0), [(t, int(k // 4 != m)) for t, k in coarse_changes])
-    for f in range(8):
-        select[f"fsel{f}"] = (int(f == 0), [(t, int(tap == f)) for t, tap in fine_changes])
-    lines += select_line_sources(select, vdd)
-    lines += state
-    lines.append(f".ic v(vddring)={vdd} v(vddsel)={vdd}")
-    lines += [
-        ".save v(ph0) v(clk_out)",
         ".control",
         "set num_threads=1",
         f"tran 2p {tstop:.5e} 0 20p uic",
@@ -404,19 +346,6 @@ def gray_changes(units, walk_fall, period):
     return changes
 
 
-def select_changes(units, walk_fall, period):
-    """Coarse (interval) and fine (tap) line changes of the phase path, one code a cycle."""
-    interval = period / 16
-    coarse, fine = [], []
-    for n in range(1, len(units)):
-        before = units[n - 1]
-        fall = walk_fall + (n - 1) * period + (before // 8) * interval
-        code = units[n] % CODES
-        coarse.append((fall + COARSE_PLACE * interval, code // 8))
-        fine.append((fall + FINE_PLACE * interval, code % 8))
-    return coarse, fine
-
-
 def output_edges(wave, vdd, t_from, t_to):
     t = wave["time"]
     rises = measure.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
@@ -465,14 +394,17 @@ def gray_to_binary(value):
 
 # Runs
 
-def corner_run(corner, runs, band, vctrl, state, period, first_fall):
+def selector_run(corner, runs, band, vctrl, state, period, first_fall, units, name):
+    """Whole live selector: power-up with the select lines low, reset, then a walk of units.
+
+    Each output edge from the end of the reset check is tagged with the code the ranks hold.
+    """
     vdd = corner.vdd
-    units = walk_units(up_only=False)
     walk_fall = aligned_fall(first_fall, period)
     changes = gray_changes(units, walk_fall, period)
     tstop = walk_fall + (len(units) + LATENCY + 1) * period
-    runs.run(corner_deck(corner, vctrl, band, state, changes, tstop, "walk"), "walk")
-    wave = rawfile.read_raw(Path(corner.dir) / "walk.raw",
+    runs.run(corner_deck(corner, vctrl, band, state, changes, tstop, name), name)
+    wave = rawfile.read_raw(Path(corner.dir) / f"{name}.raw",
                             ["time", "v(ph0)", "v(clk_out)", "v(probehot)", "i(vsel)"] + RANK_NODES)
     t = wave["time"]
 
@@ -485,33 +417,54 @@ def corner_run(corner, runs, band, vctrl, state, period, first_fall):
         f_out = measure.frequency(t[keep], wave["v(clk_out)"][keep], vdd / 2)
         f_ring = measure.frequency(t[keep], wave["v(ph0)"][keep], vdd / 2)
         held = rank_codes(wave, vdd, rises, period)
-        reset_ok = int(abs(f_out / f_ring - 1) < 0.01 and np.all(held == 0))
+        reset_ok = int(abs(f_out / f_ring - 1) < 0.01 and np.all(held == 0) and before == 0)
 
-    # every output edge from the end of the reset check, tagged with the code the ranks hold
     edges = output_edges(wave, vdd, RESET_CHECK[1], t[-1] - period / 2)
     codes = rank_codes(wave, vdd, edges, period)
-    ring = local_period(wave, vdd, RESET_CHECK[1], t[-1])
-    moves = measure.edge_moves(edges, ring)
-
     groups = code_groups(codes)
     expected = dedupe([u % CODES for u in units])
     seen = [code for code, _ in groups]
     if seen != expected:
         raise spice.BenchError(f"walk read codes {seen[:12]}... against {expected[:12]}...")
-    # up walk: from the last edge of code 0 to the first edge of each later code, through the wrap
+    keep = t > RESET_CHECK[1]
+    return {
+        "wave": wave,
+        "edges": edges,
+        "groups": groups,
+        "ring": local_period(wave, vdd, RESET_CHECK[1], t[-1]),
+        "reset_ok": reset_ok,
+        "edges_before_reset": before,
+        "min_pulse": measure.min_pulse(t[keep], wave["v(clk_out)"][keep], vdd / 2),
+        "power": measure.average_power(t, -wave["i(vsel)"], vdd, RESET_CHECK[1], t[-1]),
+    }
+
+
+def walk_steps(result):
+    """Up walk steps: from the last edge of each code to the first edge of the next, through the wrap."""
+    edges, groups, ring = result["edges"], result["groups"], result["ring"]
+    if len(groups) < CODES + 1:
+        raise ValueError(f"the walk visited {len(groups)} codes, fewer than {CODES + 1}")
     steps = []
     for (_, before), (_, after) in zip(groups[:CODES], groups[1:CODES + 1]):
         steps.append(edges[after[0]] - edges[before[-1]] - ring * (after[0] - before[-1]))
-    keep = t > RESET_CHECK[1]
-    return {
-        "steps": np.array(steps),
-        "edge_move_max": measure.worst_edge_move(moves),
-        "min_pulse": measure.min_pulse(t[keep], wave["v(clk_out)"][keep], vdd / 2),
-        "reset_ok": reset_ok,
-        "edges_before_reset": before,
-        "power": measure.average_power(t, -wave["i(vsel)"], vdd, RESET_CHECK[1], t[-1]),
-        "ring": ring,
-    }
+    return np.array(steps)
+
+
+def corner_run(corner, runs, band, vctrl, state, period, first_fall):
+    """Reset, then both walks on the whole live selector."""
+    result = selector_run(corner, runs, band, vctrl, state, period, first_fall,
+                          walk_units(up_only=False), "walk")
+    result["steps"] = walk_steps(result)
+    result["edge_move_max"] = measure.worst_edge_move(measure.edge_moves(result["edges"], result["ring"]))
+    return result
+
+
+def sample_run(corner, runs, band, vctrl, state, period, first_fall):
+    """Reset, then the up walk alone, for the step figures of a mismatch sample."""
+    result = selector_run(corner, runs, band, vctrl, state, period, first_fall,
+                          walk_units(up_only=True), "walk")
+    result["steps"] = walk_steps(result)
+    return result
 
 
 def aligned_fall(first_fall, period):
@@ -534,24 +487,6 @@ def dedupe(sequence):
     return [code for code, _ in code_groups(sequence)]
 
 
-def path_run(corner, runs, band, vctrl, state, period, first_fall):
-    units = walk_units(up_only=True)
-    walk_fall = aligned_fall(first_fall, period)
-    coarse, fine = select_changes(units, walk_fall, period)
-    # code 0's edge follows the rise of ph0 before the first change
-    t_from = walk_fall - period / 2
-    tstop = walk_fall + (len(units) + 1) * period
-    runs.run(path_deck(corner, vctrl, band, state, coarse, fine, tstop, "path"), "path")
-    wave = rawfile.read_raw(Path(corner.dir) / "path.raw", ["time", "v(ph0)", "v(clk_out)"])
-    edges = output_edges(wave, corner.vdd, t_from, tstop)
-    ring = local_period(wave, corner.vdd, t_from, tstop)
-    # the first edge reads code 0 and each later edge the next code, one a cycle
-    edges = edges[:len(units)]
-    if edges.size != len(units):
-        raise spice.BenchError(f"phase path gave {edges.size} output edges for {len(units)} codes")
-    return {"steps": np.array(measure.edge_moves(edges, ring)), "ring": ring}
-
-
 def emit_steps(steps):
     spice.emit("monotonic_codes", int(np.sum(steps > 0)))
     spice.emit("step_min_ps", float(np.min(steps)) * 1e12)
@@ -560,13 +495,8 @@ def emit_steps(steps):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--full", action="store_true", help="the earlier three-run sweep (benches/selector_full.py)")
-    parser.add_argument("--path", action="store_true", help="the phase-path walk of a sample, without a seed")
+    parser.add_argument("--sample", action="store_true", help="the up walk of a sample, without a seed")
     arguments = parser.parse_args()
-    if arguments.full or os.environ.get("SELECTOR_FULL"):
-        import selector_full
-        selector_full.main([])
-        return
 
     corner = spice.Corner.from_env()
     target = float(os.environ.get("SELECTOR_MHZ", "500")) * 1e6
@@ -578,9 +508,9 @@ def main():
     spice.emit("ring_vctrl", vctrl)
     spice.emit("ring_mhz", frequency / 1e6)
 
-    if corner.seed is not None or arguments.path:
+    if corner.seed is not None or arguments.sample:
         # a sample prints the step figures alone; the corner runs carry the rest
-        result = path_run(corner, runs, band, vctrl, state, period, first_fall)
+        result = sample_run(corner, runs, band, vctrl, state, period, first_fall)
         emit_steps(result["steps"])
     else:
         result = corner_run(corner, runs, band, vctrl, state, period, first_fall)

@@ -13,19 +13,6 @@ def test_gray_to_binary_inverts_gray():
         assert selector.gray_to_binary(selector.gray(code)) == code
 
 
-def test_each_interval_step_moves_the_member_or_the_group_alone():
-    for interval in range(16):
-        following = (interval + 1) % 16
-        member_moves = selector.member_of(interval) != selector.member_of(following)
-        group_moves = interval // 4 != following // 4
-        assert member_moves != group_moves
-
-
-def test_member_and_group_pick_each_interval_once():
-    pairs = {(k // 4, selector.member_of(k)) for k in range(16)}
-    assert len(pairs) == 16
-
-
 def test_walk_goes_up_through_the_wrap_and_back_down():
     units = selector.walk_units(up_only=False)
     assert units[:3] == [0, 1, 2]
@@ -50,14 +37,42 @@ def test_gray_changes_follow_the_selected_interval():
     assert set(np.round(gaps / (period / 16)).astype(int)) == {16, 17}
 
 
-def test_select_changes_put_the_fine_lines_after_the_coarse_lines():
-    coarse, fine = selector.select_changes(list(range(10)), 10e-9, 2e-9)
-    assert [k for _, k in coarse] == [code // 8 for code in range(1, 10)]
-    assert [f for _, f in fine] == [code % 8 for code in range(1, 10)]
-    assert all(tf > tc for (tc, _), (tf, _) in zip(coarse, fine))
-
-
 def test_aligned_fall_lands_on_a_fall_after_the_walk_start():
     fall = selector.aligned_fall(0.7e-9, 2e-9)
     assert fall >= selector.WALK_START
     assert ((fall - 0.7e-9) / 2e-9) == pytest.approx(round((fall - 0.7e-9) / 2e-9))
+
+
+def up_walk(delays, holds, period=2e-9):
+    """Edges and code groups of a walk that holds code n for holds[n] edges."""
+    edges, codes = [], []
+    cycle = 0
+    for unit, hold in enumerate(holds):
+        for _ in range(hold):
+            edges.append(cycle * period + delays[unit])
+            codes.append(unit % 128)
+            cycle += 1
+    return {"edges": np.array(edges), "groups": selector.code_groups(codes), "ring": period}
+
+
+def test_walk_steps_read_each_code_step_through_the_wrap():
+    delays = [15e-12 * unit for unit in range(129)]
+    delays[8] += 6e-12
+    holds = [3] + [1] * 127 + [2]
+    steps = selector.walk_steps(up_walk(delays, holds))
+    assert steps.size == 128
+    assert steps[7] == pytest.approx(21e-12) and steps[8] == pytest.approx(9e-12)
+    assert np.delete(steps, [7, 8]) == pytest.approx(15e-12)
+
+
+def test_walk_steps_keep_the_sign_of_a_backward_step():
+    delays = [15e-12 * unit for unit in range(129)]
+    delays[20] -= 20e-12
+    steps = selector.walk_steps(up_walk(delays, [1] * 129))
+    assert steps[19] == pytest.approx(-5e-12) and steps[20] == pytest.approx(35e-12)
+
+
+def test_walk_steps_fail_on_a_short_walk():
+    delays = [15e-12 * unit for unit in range(129)]
+    with pytest.raises(ValueError):
+        selector.walk_steps(up_walk(delays, [1] * 100))
