@@ -56,6 +56,23 @@ def gray(code):
     return code ^ (code >> 1)
 
 
+class Runs:
+    """ngspice runs of this bench, one at a time, with the CPU time of each."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.cpu = []
+
+    def run(self, deck, name):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spice.run(deck, name, self.corner.dir)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu.append(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
+
+    def longest(self):
+        return max(self.cpu) if self.cpu else 0.0
+
+
 # Deck pieces
 
 def gate_sizes(subckt, devices):
