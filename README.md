@@ -39,9 +39,10 @@ ring, loop and selector benches. Random jitter has not been estimated yet.
 | reference spur (dBc) | at most -32 | -37.2 | -37.8 | -35.7 | loop bench, transistor run |
 | supply power in lock at 500 MHz (mW) | at most 18 | 10.3 | 9.0 | 12.4 | loop bench, transistor run |
 | settling from 1 ns to within 15 ps (us) | | 0.74 | 0.84 | 0.66 | loop bench, settling run |
-| monotonic codes at 500 MHz | 128 | 128 | 112 | 128 | selector bench |
-| smallest and largest step (ps) | 7.8 to 23.4 | 5.6 to 18.6 | -37.0 to 32.4 | 9.9 to 39.8 | selector bench |
-| shortest output pulse while stepping (ps) | at least 800 | 926 | 695 | 949 | selector bench |
+| monotonic codes at 500 MHz | 128 | 128 | 128 | 128 | selector bench |
+| smallest and largest step (ps) | 7.8 to 23.4 | 9.87 to 18.57 | 9.43 to 18.00 | 7.55 to 21.20 | selector bench |
+| largest edge move while stepping (ps) | at most 23.4 | 19.07 | 19.22 | 21.41 | selector bench |
+| shortest output pulse while stepping (ps) | at least 800 | 905 | 917 | 883 | selector bench |
 | clk_out starts after reset from all select lines low | 1 | 1 | 1 | 1 | selector bench |
 
 The loop bench runs the loop twice, as the specification allows when one settled transistor run
@@ -56,13 +57,16 @@ picked band 2, 0 and 7 at tt, slow and fast, each with pump code 16, for a measu
 that are not met, with their best figures, and the parts not built yet are listed in
 `signoff/pending`.
 
-The selector bench walks the code up in two runs (0 to 64, and 64 through the wrap) and down in a
-third, side by side, and every step is read inside one run. The selector power at tt is 4.0 mW for
-the live path and 1.4 mW for the replica path, and the replica output lines up with clk_out at code
-0 within 1.3 ps at tt, 21 ps at slow and 9 ps at fast. At the slow corner the shortest pulses (695
-ps) come on the coarse steps up, from 8k-1 to 8k. The eight mismatch samples of the selector are
-not run in CI (each sample would cost 46 to 67 CPU minutes), and their rows stand on the pending
-list.
+The selector rows come from `signoff sim signoff/pll.toml selector` at tt and fast, and from the
+same bench at slow run before the reset repair of the coarse mux's flops. That repair adds one
+device to each reset flop, off outside reset, and the slow reset check was read from a short run
+that has it. The bench tunes
+the ring to 500 MHz, starts the selector with every select line low, resets it and walks the code
+up through every code and the wrap and back down, one code an output cycle, on the whole live
+selector. The selector draws 7.2 mW at tt. A corner costs 1340 CPU seconds at tt and 2290 at fast,
+and each of the eight mismatch samples at tt walks up once for about 720 CPU seconds. On the
+samples the steps spread by 2.7 to 5.4 ps (sigma), so the mismatch step rows are not met and stand
+on the pending list with the fast corner's smallest step.
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)

@@ -18,3 +18,6 @@ release. clk_out stopped for a cycle until the next clock edge restored it. Ever
 (coarsemux_flopsel, coarsemux_flop0) now has a 1/0.15 device from y to the stage's clocked
 foot, gated by rst. Under reset with the clock high it clears y, so the release keeps s3 high.
 With the clock low it is in series with the off clock device, so it never fights the precharge.
+
+With both changes the tt corner run gives `reset_start_ok = 1` with no clk_out edge before the
+reset, and clk_out starts about 1.1 ns after rst_n falls at tt and 1.4 ns at fast.
