@@ -32,3 +32,9 @@ slope at a band's end tap stays within 23 % of the slope at its mid tap (tt 22.5
 fast 21.7 %), against an aim of 8 %. The supply current is the ring's with its phase buffers and
 bias at the band and vctrl that give 500 MHz, so about 6.1 mW at tt; the select-clock stand-in has a
 supply of its own.
+
+The ring bench's select-clock stand-in now carries three delay cells, as many as the selector's
+select clocks hold. At tt the trim codes stay 25, 29 and 32, the hold margin reads 12.5 % and the
+vctrl lag pole 98.9 MHz (104 MHz with two cells). The slow and fast corners and the model bench
+were not rerun with the third cell.
+
