@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGS := build/logs
 
 .NOTPARALLEL:
-.PHONY: setup test sim sim-loop check plots rtl
+.PHONY: setup test sim sim-loop check plots rtl select-window
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -55,6 +55,14 @@ check: setup test
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# The selector's walks at 400 and 600 MHz at the slow and fast corners (select window bounds),
+# about 25 to 40 CPU minutes a run, so it stays out of CI
+select-window:
+	for mhz in 400 600; do \
+	  SELECTOR_MHZ=$$mhz signoff sim signoff/pll.toml selector --corner slow,fast --samples 0 -j 2 \
+	    --out build/signoff/select-window-$$mhz || exit 1; \
+	done
 
 # Logic for sky130hd at tt; any Yosys warning other than ABC's notes fails the target
 rtl:

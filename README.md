@@ -35,9 +35,10 @@ their own table. Random jitter has not been estimated yet.
 | smallest overlap of adjacent bands (%) | at least 3 | 99.2 | 88.5 | 98.7 | ring bench |
 | band hold from -40 C to 125 C (margin, %) | at least 0 | 17.7 | 5.7 | 6.6 | ring bench |
 | latched-state starts that oscillate | 2 | 2 | 2 | 2 | ring bench |
-| monotonic codes at 500 MHz | 128 | 128 | 112 | 128 | selector bench |
-| smallest and largest step (ps) | 7.8 to 23.4 | 5.6 to 18.6 | -37.0 to 32.4 | 9.9 to 39.8 | selector bench |
-| shortest output pulse while stepping (ps) | at least 800 | 926 | 695 | 949 | selector bench |
+| monotonic codes at 500 MHz | 128 | 128 | 128 | 128 | selector bench |
+| smallest and largest step (ps) | 7.8 to 23.4 | 9.87 to 18.57 | 9.43 to 18.00 | 7.55 to 21.20 | selector bench |
+| largest edge move while stepping (ps) | at most 23.4 | 19.07 | 19.22 | 21.41 | selector bench |
+| shortest output pulse while stepping (ps) | at least 800 | 905 | 917 | 883 | selector bench |
 | clk_out starts after reset from all select lines low | 1 | 1 | 1 | 1 | selector bench |
 
 The loop bench runs the loop twice, as the specification allows when one settled transistor run
@@ -76,13 +77,16 @@ the model starts off its lock frequency at slow and fast and `model_error_pct` i
 Rows that are not met, with their best figures, and the parts not built yet are listed in
 `signoff/pending`.
 
-The selector bench walks the code up in two runs (0 to 64, and 64 through the wrap) and down in a
-third, side by side, and every step is read inside one run. The selector power at tt is 4.0 mW for
-the live path and 1.4 mW for the replica path, and the replica output lines up with clk_out at code
-0 within 1.3 ps at tt, 21 ps at slow and 9 ps at fast. At the slow corner the shortest pulses (695
-ps) come on the coarse steps up, from 8k-1 to 8k. The eight mismatch samples of the selector are
-not run in CI (each sample would cost 46 to 67 CPU minutes), and their rows stand on the pending
-list.
+The selector rows come from `signoff sim signoff/pll.toml selector` at tt and fast, and from the
+same bench at slow run before the reset repair of the coarse mux's flops. That repair adds one
+device to each reset flop, off outside reset, and the slow reset check was read from a short run
+that has it. The bench tunes
+the ring to 500 MHz, starts the selector with every select line low, resets it and walks the code
+up through every code and the wrap and back down, one code an output cycle, on the whole live
+selector. The selector draws 7.2 mW at tt. A corner costs 1340 CPU seconds at tt and 2290 at fast,
+and each of the eight mismatch samples at tt walks up once for about 720 CPU seconds. On the
+samples the steps spread by 2.7 to 5.4 ps (sigma), so the mismatch step rows are not met and stand
+on the pending list with the fast corner's smallest step.
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
