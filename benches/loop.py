@@ -63,6 +63,7 @@ PHASES = " ".join(f"ph{k}" for k in range(16))
 
 # Model step run
 MODEL_WORKERS = 2
+DECK_CURVE_SPAN_V = 0.04
 MODEL_LIMIT_S = 120
 _STEP_LINE = re.compile(r"^\s*(error|vctrl)_(\d+)\s*=\s*(\S+)\s*$")
 
@@ -207,8 +208,25 @@ def logic_codes(corner, table, codes, chosen):
             "kvco": abs(outer - mid) / (0.2 * corner.vdd), "vctrl": vctrl, "low": low, "high": high}
 
 
+def deck_curve(values, band, readings, centre, frequency):
+    """Three points of the band's curve around `centre`, where the whole deck runs at `frequency`:
+    the slope of the deck's two frequency readings ((vctrl, Hz) each), bent by the curvature of the
+    taps' quadratic."""
+    (va, fa), (vb, fb) = readings
+    if not (math.isfinite(va) and math.isfinite(vb) and abs(vb - va) > 1e-4 and fa > 0 and fb > 0):
+        raise spice.BenchError(f"the deck's frequency readings {readings} give no slope")
+    if not (math.isfinite(centre) and frequency > 0):
+        raise spice.BenchError(f"no starting point for the model's curve ({centre} V, {frequency} Hz)")
+    taps = [(values[f"ring_v{index}"], values[f"ring_f_b{band}_v{index}"]) for index in range(3)]
+    bend = blocks.quadratic(taps)[2]
+    slope = (fb - fa) / (vb - va)
+    levels = [centre - DECK_CURVE_SPAN_V, centre, centre + DECK_CURVE_SPAN_V]
+    return [(v, frequency + slope * (v - centre) + bend * (v - centre) ** 2) for v in levels]
+
+
 def local_parameters(values, band, pairs):
-    """The model's parameters with the band's curve near the operating point measured closely."""
+    """The model's parameters with the band's curve near the operating point replaced by three
+    measured points."""
     local = dict(values, ring_local_band=band)
     for index, (level, frequency) in enumerate(pairs):
         local[f"ring_local_v{index}"] = level
@@ -714,11 +732,7 @@ def main():
         (settling_deck(corner, codes, codes["vctrl"], TARGET_HZ, codes["kvco"], ic_lines(levels, "")),
          "settling", str(settling_work)),
     ]
-    # the ring alone, closely around the first vctrl, for the model's curve there
-    with concurrent.futures.ThreadPoolExecutor(1) as pool:
-        local_job = pool.submit(blocks.local_points, corner, [(codes["band"], codes["vctrl"], TARGET_HZ)], "local")
-        transistor_log, _ = runs.run_many(jobs)
-        (local_pairs,), local_cpu = local_job.result()
+    transistor_log, _ = runs.run_many(jobs)
     transistor_cpu = runs.times[str(transistor_work / "closedloop")]
     settling_cpu = runs.times[str(settling_work / "settling")]
 
@@ -728,14 +742,19 @@ def main():
     # The model from the transistor run's first cycle, with the same step at the same cycle
     cycles = LOCK_CYCLES + STEP_CYCLES
     start = {"vctrl": t["vctrl_start"], "vc1": t["vc1_start"], "error": float(t["errors"][0])}
+    # The taps' quadratic misses the ring by a few tenths of a percent between the taps, which the
+    # step run would turn into drift, so the model's curve near lock passes through the transistor
+    # run's starting frequency with the slope of the deck's own two readings.
+    start_frequency = TARGET_HZ * (1 + t["start_error"])
+    taps_start_error = model_frequency(model_values, codes["band"], t["vctrl_start"]) / start_frequency - 1
+    local_pairs = deck_curve(model_values, codes["band"], [(values["v1"], values["f1"]), (values["v2"], values["f2"])],
+                             t["vctrl_start"], start_frequency)
     model_values = local_parameters(model_values, codes["band"], local_pairs)
     local_file = Path(corner.dir) / "model" / "model_local.params"
     model_bench.write_parameters(local_file, model_values, corner.name)
     model_errors, model_vctrl, step_cpu = model_step(found["image"], local_file, codes, start, cycles,
                                                      Path(corner.dir) / "model")
     model_error = measure.step_response_error(t["errors"], model_errors, STEP_S)
-    start_frequency = TARGET_HZ * (1 + t["start_error"])
-    model_start_error = model_frequency(model_values, codes["band"], t["vctrl_start"]) / start_frequency - 1
     np.savetxt(Path(corner.dir) / "model_step.txt",
                np.column_stack([np.arange(cycles), t["errors"], model_errors, model_vctrl]), fmt="%.6e",
                header="cycle transistor_error_s model_error_s model_vctrl_v")
@@ -800,14 +819,12 @@ def main():
     spice.emit("transistor_cpu_s", transistor_cpu)
     spice.emit("settling_cpu_s", settling_cpu)
     spice.emit("model_error_pct", model_error)
-    spice.emit("model_start_freq_error_pct", model_start_error * 100)
+    spice.emit("model_taps_freq_error_pct", taps_start_error * 100)
     spice.emit("model_step_error_ps", model_errors[LOCK_CYCLES] * 1e12)
     spice.emit("model_last_error_ps", model_errors[-1] * 1e12)
-    spice.emit("model_local_freq_mhz", local_pairs[1][1] / 1e6)
-    spice.emit("model_local_cpu_s", local_cpu)
     spice.emit("model_fit_cpu_s", fit_cpu)
     spice.emit("model_step_cpu_s", step_cpu)
-    spice.emit("longest_run_cpu_s", max(runs.longest(), *model_cpus, step_cpu, coldstart_cpu, local_cpu))
+    spice.emit("longest_run_cpu_s", max(runs.longest(), *model_cpus, step_cpu, coldstart_cpu))
     own = resource.getrusage(resource.RUSAGE_SELF)
     spice.emit("cpu_s", children_cpu() + own.ru_utime + own.ru_stime)
     spice.emit("wall_s", time.time() - wall)

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was designed, against the specification and its limits
 alone, by working concrete cases through it. A second reading of the plan added five cases (S1 to
-S5). Each row gives the failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. Where the covering test belongs to a part that is not built yet, the row says
-so, and the part stands in ``signoff/pending``.
+S5). The first closed loop on transistors was then reviewed as built, which gave R11 to R18. Each
+row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. Where the covering test belongs to a part that is not built yet, or a figure is still
+missed, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +127,70 @@ so, and the part stands in ``signoff/pending``.
        its outputs are high, which breaks the latched state and leaves normal edges almost alone.
      - Ring bench ``ring_latched_start``: runs in the slowest and fastest band started from the
        latched state.
+   * - R11
+     - Fine steps followed absolute R and C instead of the ring interval (tap 0 to tap 7 spanned
+       150 ps of 125 ps at slow, 112 monotonic codes), and the coarse steps up gave a 695 ps pulse
+       at slow.
+     - serious
+     - The string sits between strong pre-buffers with C2 carrying copies of the tap receivers, and
+       R1 to R8 were refitted to simulated taps through each selected tap. The coarse and fine ranks
+       have clocks of their own from replica-stage delay cells, take each code in the same output
+       cycle, and the coarse rank is one-hot. A row of the project's own bounds the edge move.
+     - Selector bench at every corner: 128 monotonic codes, steps 9.87 to 18.57 ps (tt), 9.43 to
+       18.00 ps (slow) and 7.55 to 21.20 ps (fast), edge move at most 21.4 ps, shortest pulse at
+       least 883 ps. ``step_min`` at fast is pending. The runs at 400 and 600 MHz have a make
+       target (``make select-window``) and have not been run.
+   * - R12
+     - A selector corner cost about an hour of CPU, so the eight mismatch samples never ran.
+     - serious
+     - The bench starts the ring from the settled state of a short tuning run in the same bench
+       and steps one code an output cycle, and a sample walks up once. A phase-path walk with the
+       select lines from sources was tried three times and did not agree with the whole selector
+       within 1 ps, so every run keeps the whole live selector.
+     - Selector bench CPU time at every corner and sample: about 1340 s at tt, 2290 s at fast and
+       690 to 750 s a sample, over the 720 s and 360 s asked. The eight samples run and give
+       values.
+   * - R13
+     - CI took 64 minutes before the model, the logic, the samples and the faults.
+     - serious
+     - The loop and selector benches start first, and ``make check`` prints the CPU time of every
+       bench run with their total and the longest run.
+     - CI log. The time of the last CI run is given in the closing figures of the README.
+   * - R14
+     - The trim rule gave a pump code near 12 on a ring of 631 to 671 MHz/V, and the transistor run
+       read 56.5 uA of pump gain where the front end measured 40.5 uA.
+     - serious
+     - The ring was retuned with a linearised replica bias (degenerated converter) for bands of
+       about 250 MHz/V, and the trim codes are 24 to 43 at every corner and ratio. The gain excess
+       came from the pump's source nodes charged at the run's start, and the loop bench now starts
+       the front end at its operating point. Bench and logic use one rule, and a code out of range
+       is an error in both.
+     - Ring bench trim codes, model bench ``bandwidth_low``, ``bandwidth_high`` and
+       ``phase_margin`` at every corner, logic bench case ``trim_range``, loop bench
+       ``trim_error`` and ``pump_gain_transistor_run_ua``.
+   * - R15
+     - Static phase error 149 ps at slow against 150 ps.
+     - serious
+     - refbuf holds a copy of the divider's output stage and the divider's clock a copy of the
+       refbuf receiver, and the front end starts at its operating point.
+     - Loop bench ``static_phase_error``: 0.5 ps (tt), 7.2 ps (slow) and 17.1 ps (fast).
+   * - R16
+     - The spur was read over cycles that held the decay of the starting step.
+     - moderate
+     - The transistor run holds four reference cycles with no step, where the spur is read, and
+       applies the step after them for the correction and the model comparison.
+     - Loop bench ``spur_dbc``: -45.9, -44.0 and -46.2 dBc at tt, slow and fast.
+   * - R17
+     - A tap receiver's threshold sigma made a step sigma near 3.7 ps against the 7.8 ps allowance.
+     - serious
+     - Larger tap receivers between strong pre-buffers, with their load counted in the refit.
+     - Selector mismatch rows on the eight samples: 128 monotonic codes on every sample, but the
+       steps spread by 2.7 to 5.4 ps (sigma), and the smallest and largest steps (2.23 and 30.65 ps
+       on sample 4) are pending.
+   * - R18
+     - More load on vbp and vbn lowers the replica bias's pole, which the margin did not see.
+     - moderate
+     - The ring bench measures the vctrl-to-frequency response with the select clocks' three
+       delay cells and their band banks on vbp and vbn, and the model bench's phase margin uses
+       that pole.
+     - Model bench ``phase_margin`` at every corner, ring bench ``vctrl_pole_mhz``.
