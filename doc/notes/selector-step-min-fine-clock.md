@@ -22,4 +22,4 @@ edge. The CPU time at fast is read from the process list, since the deck's scrip
 checks before printing it, and at tt it was not read.
 
 Moving the tap lines earlier would need the coarse rank to read a copy of the staged code held past
-clkc, which is a larger change to the ranks than this pass allows. The attempt is dropped.
+clkc, a larger change to the ranks that was not tried. The attempt is dropped.
