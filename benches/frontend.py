@@ -188,10 +188,10 @@ def chain(corner):
     wave = spice.read_wrdata(Path(corner.dir) / "chain.txt", names)
     t = wave["time"]
 
-    pad, ref, clk, fb = (rises(wave, n, vdd) for n in ("pad", "ref", "clk", "fb"))
+    pad, ref, clk, fb_all = (rises(wave, n, vdd) for n in ("pad", "ref", "clk", "fb"))
     pad = pad[pad > REF_PERIOD_S]
     refbuf_delays = [ref[ref > edge][0] - edge for edge in pad if np.any(ref > edge)]
-    fb = fb[fb > REF_PERIOD_S]
+    fb = fb_all[fb_all > REF_PERIOD_S]
     divider_delays = [edge - clk[clk < edge][-1] for edge in fb]
     if not refbuf_delays or not divider_delays:
         raise spice.BenchError("no settled reference or feedback edges in the chain run")
@@ -203,16 +203,24 @@ def chain(corner):
 
     # net charge of each cycle against the phase error at the PFD inputs
     ref_cycles = ref[ref > pad_delay][:len(offsets)]
-    if ref_cycles.size < len(offsets):
-        raise spice.BenchError(f"chain run: {ref_cycles.size} reference edges, {len(offsets)} needed")
-    errors = measure.phase_errors(ref_cycles, fb)
+    if ref_cycles.size < len(offsets) or fb_all.size == 0:
+        raise spice.BenchError(f"chain run: {ref_cycles.size} reference edges, {len(offsets)} needed, "
+                               f"and {fb_all.size} feedback edges")
+    # The divider can leave its start state one reference period late (slow corner), so the warm-up
+    # cycles before its first edge are left out with their charge readings.
+    skip = int(np.count_nonzero(ref_cycles < fb_all[0] - REF_PERIOD_S / 2))
+    if skip >= CHAIN_WARM_CYCLES:
+        raise spice.BenchError(f"the divider's first edge comes after {skip} reference edges")
+    warm = CHAIN_WARM_CYCLES - skip
+    errors = measure.phase_errors(ref_cycles[skip:], fb_all)
     if np.max(np.abs(errors)) > 1e-9:
         raise spice.BenchError(f"feedback sits {1e12 * np.max(np.abs(errors)):.0f} ps from the reference, so the run is not in lock")
-    charges = np.array([spice.read_measures(log, [f"q{k}"])[f"q{k}"] for k in range(len(offsets))])
-    gain, at_zero = measure.charge_response(errors[CHAIN_WARM_CYCLES:], charges[CHAIN_WARM_CYCLES:])
+    charges = np.array([spice.read_measures(log, [f"q{k}"])[f"q{k}"] for k in range(skip, len(offsets))])
+    gain, at_zero = measure.charge_response(errors[warm:], charges[warm:])
     if gain <= 0:
         raise spice.BenchError(f"pump charge falls with the phase error (slope {gain:.3g} A)")
-    spice.emit("chain_pfd_offset_ps", 1e12 * float(np.mean(errors[:CHAIN_WARM_CYCLES])))
+    spice.emit("chain_skipped_cycles", skip)
+    spice.emit("chain_pfd_offset_ps", 1e12 * float(np.mean(errors[:warm])))
     spice.emit("pfd_balance_ps", -1e12 * at_zero / gain)
     spice.emit("pump_gain_ua", 1e6 * gain)
     spice.emit("pump_gain_unit_ua", 1e6 * gain / CHAIN_CODE)
