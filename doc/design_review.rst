@@ -155,7 +155,8 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - serious
      - The loop and selector benches start first, and ``make check`` prints the CPU time of every
        bench run with their total and the longest run.
-     - CI log. The time of the last CI run is given in the closing figures of the README.
+     - CI log with each bench's CPU time. Sign-off took 47.5 minutes on 8 cores, over the 45
+       asked, and stands on the pending list.
    * - R14
      - The trim rule gave a pump code near 12 on a ring of 631 to 671 MHz/V, and the transistor run
        read 56.5 uA of pump gain where the front end measured 40.5 uA.

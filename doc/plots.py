@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the typical ring and loop bench runs: tuning curves and lock transient."""
+"""Datasheet plots from the typical model and loop bench runs: tuning curves and lock transient."""
 
 import argparse
-import csv
+import re
 import sys
 from pathlib import Path
 
@@ -14,6 +14,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "plots"
+TT_VDD = 1.8
 
 
 def newest(pattern):
@@ -23,20 +24,34 @@ def newest(pattern):
     return found[-1]
 
 
-def tuning_plot(path):
-    rows = list(csv.DictReader(open(path)))
-    if not rows:
-        sys.exit(f"plots: {path} is empty")
+TAP_LINE = re.compile(r"^ring_b(\d)_v(\d\d)_mhz = (\S+)$")
+
+
+def tuning_points(path):
+    """Band -> [(tap share of VDD, MHz)] from the ring_bB_vNN_mhz lines of a model bench log."""
+    bands = {}
+    for line in open(path, errors="replace"):
+        match = TAP_LINE.match(line.strip())
+        if match:
+            bands.setdefault(int(match.group(1)), []).append((int(match.group(2)) / 100, float(match.group(3))))
+    if len(bands) != 8 or any(len(points) != 3 for points in bands.values()):
+        sys.exit(f"plots: {path} does not hold three taps for each of the eight bands")
+    return {band: sorted(points) for band, points in bands.items()}
+
+
+def tuning_plot(path, vdd):
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
-    for band in sorted({int(row["band"]) for row in rows}):
-        points = sorted((float(row["vctrl_v"]), float(row["freq_mhz"]))
-                        for row in rows if int(row["band"]) == band)
-        x, y = zip(*points)
-        axes.plot(x, y, marker="o", markersize=3, label=f"band {band}")
+    for band, points in sorted(tuning_points(path).items()):
+        taps, mhz = zip(*points)
+        levels = np.array(taps) * vdd
+        curve = np.polyfit(levels, mhz, 2)
+        span = np.linspace(levels[0], levels[-1], 40)
+        line, = axes.plot(span, np.polyval(curve, span), linewidth=0.8, label=f"band {band}")
+        axes.plot(levels, mhz, "o", markersize=3, color=line.get_color())
     axes.axhspan(400, 600, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Ring tuning per band at tt (schematic, ring bench)", fontsize=9)
+    axes.set_title("Ring tuning per band at tt, taps 0.3, 0.5, 0.7 VDD\n(schematic, model bench's block runs)", fontsize=8)
     axes.legend(fontsize=6, ncol=2)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
@@ -63,15 +78,15 @@ def lock_plot(path):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--ring", type=Path, help="ring bench run folder at tt")
+    parser.add_argument("--model", type=Path, help="model bench run folder at tt")
     parser.add_argument("--loop", type=Path, help="loop bench run folder at tt")
     args = parser.parse_args()
-    ring = args.ring or newest("build/signoff/*/spec/ring/tt").resolve()
+    model = args.model or newest("build/signoff/*/spec/model/tt").resolve()
     loop = args.loop or newest("build/signoff/*/spec/loop/tt").resolve()
     OUT.mkdir(parents=True, exist_ok=True)
-    tuning_plot(ring / "tuning.csv")
+    tuning_plot(model / "command.log", TT_VDD)
     lock_plot(loop / "phase_error.txt")
-    print(f"plots: from {ring} and {loop} into {OUT}")
+    print(f"plots: from {model} and {loop} into {OUT}")
 
 
 if __name__ == "__main__":

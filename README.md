@@ -23,70 +23,75 @@ selector = coarsemux 16:2 ─► interpolator ─► finemux 8:1 ─► outbuf
 
 ## Results
 
-All figures below come from schematic netlists (no layout is extracted yet) and were printed by
-`signoff run signoff/pll.toml` in a run of `.ci/run` on a clean clone on this machine, from the
-ring and selector benches. The loop bench's figures, from the ring on its replica bias, follow in
-their own table. Random jitter has not been estimated yet.
+Every figure below comes from schematic netlists (no layout is extracted yet) and was printed by
+`signoff run signoff/pll.toml` in one run of `.ci/run` on a clean clone of commit e4f5691 on this
+machine. Random jitter has not been estimated yet.
 
-| figure | limit | tt | slow | fast | run |
+| figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| lowest band-edge frequency, 0.3 VDD tap (MHz) | at most 400 | 177.9 | 130.0 | 272.3 | ring bench |
-| highest band-edge frequency, 0.7 VDD tap (MHz) | at least 600 | 820.9 | 634.1 | 1110.9 | ring bench |
-| smallest overlap of adjacent bands (%) | at least 3 | 99.2 | 88.5 | 98.7 | ring bench |
-| band hold from -40 C to 125 C (margin, %) | at least 0 | 17.7 | 5.7 | 6.6 | ring bench |
-| latched-state starts that oscillate | 2 | 2 | 2 | 2 | ring bench |
-| monotonic codes at 500 MHz | 128 | 128 | 128 | 128 | selector bench |
-| smallest and largest step (ps) | 7.8 to 23.4 | 9.87 to 18.57 | 9.43 to 18.00 | 7.55 to 21.20 | selector bench |
-| largest edge move while stepping (ps) | at most 23.4 | 19.07 | 19.22 | 21.41 | selector bench |
-| shortest output pulse while stepping (ps) | at least 800 | 905 | 917 | 883 | selector bench |
-| clk_out starts after reset from all select lines low | 1 | 1 | 1 | 1 | selector bench |
+| lowest band-edge frequency, 0.3 VDD tap (MHz) | at most 400 | 222.6 | 172.6 | 322.2 | ring |
+| highest band-edge frequency, 0.7 VDD tap (MHz) | at least 600 | 797.9 | 624.6 | 1107.7 | ring |
+| smallest overlap of adjacent bands (%) | at least 3 | 21.8 | 11.6 | 28.2 | ring |
+| band hold from -40 C to 125 C (margin, %) | at least 0 | 12.5 | 2.2 | 5.7 | ring |
+| latched-state starts that oscillate | 2 | 2 | 2 | 2 | ring |
+| pump code chosen at ratios 8, 10 and 12 | 16 to 63 | 26, 30, 32 | 37, 32, 43 | 24, 25, 25 | model |
+| loop bandwidth, lowest and highest ratio (MHz) | 2 to 4 | 2.86 to 2.95 | 2.51 to 2.75 | 3.04 to 3.06 | model |
+| phase margin, worst ratio (deg) | at least 55 | 62.1 | 62.4 | 60.9 | model |
+| lock time from reset, worst ratio (us) | at most 30 | 26.0 | 26.0 | 24.6 | model |
+| locked on transistors | 1 | 1 | 1 | 1 | loop |
+| static phase error, pin to clk_out at code 0 (ps) | at most 150 | 3.5 | 12.1 | 12.6 | loop |
+| reference spur (dBc) | at most -32 | -42.7 | -45.2 | -44.7 | loop |
+| supply power in lock at 500 MHz (mW) | at most 18 (tt) | 18.15 | 16.24 | 20.56 | loop |
+| model against transistors, phase step (%) | at most 20 | 11.5 | 43.8 | 10.1 | loop |
+| monotonic codes at 500 MHz | 128 | 128 | 128 | 128 | selector |
+| smallest and largest step (ps) | 7.8 to 23.4 | 9.87 to 18.57 | 9.09 to 18.46 | 7.55 to 21.20 | selector |
+| largest edge move while stepping (ps) | at most 23.4 | 19.1 | 19.5 | 21.4 | selector |
+| shortest output pulse while stepping (ps) | at least 800 | 905 | 920 | 883 | selector |
+| clk_out starts after reset from all select lines low | 1 | 1 | 1 | 1 | selector |
 
-The loop bench runs the loop twice, as the specification allows when one settled transistor run
-would take over 30 minutes. It first runs the model bench's block runs at the corner, which give
-the band tuning table and the real-number model's parameter file. Band and pump code come from that
-table by the logic's rules, and a code outside 16 to 63 is reported as `trim_error` with `locked` at
-0. The settling run has a behavioural oscillator and divider, fitted to the ring runs, around the
-transistor refbuf, PFD, pump, filter and preset, and starts from a 1 ns phase error. The transistor
-run is the whole deck. It finds the vctrl for 500 MHz on that deck, starts in lock, runs four
-reference cycles with no step (spur, power and the path offset are read there), and then five more
-after the reference edges move 200 ps later, which shows ten output edges a reference cycle and a
-pump that corrects in the right sense. The static phase error adds the PFD offset at which the
-transistor pump's net charge is zero to the offset between the pin-to-clk_out and refclk-to-fb
-paths, both read from the transistor run.
-
-The model is then run in step mode from the transistor run's first cycle (band, code, vctrl, C1 and
-the first phase error) with the same step at the same cycle, and `model_error_pct` is the largest
-per-cycle difference of the two phase errors as a share of the step. The per-cycle errors of both go
-to `loop_cycles.txt` and `model_step.txt` in the run folder.
-
-| loop bench figure | limit | tt | slow | fast |
-|---|---|---|---|---|
-| locked (both runs, code by the trim rule) | 1 | 1 | 1 | 1 |
-| band, pump code | | 2, 30 | 0, 32 | 5, 24 |
-| static phase error, pin to clk_out at code 0 (ps) | at most 150 | 0.5 | 7.2 | 17.1 |
-| reference spur, over the cycles before the step (dBc) | at most -32 | -45.9 | -44.0 | -46.2 |
-| supply power in lock at 500 MHz (mW) | at most 18 (tt) | 11.6 | 9.7 | 13.8 |
-| settling from 1 ns to within 15 ps (us) | | 0.80 | 0.74 | 0.60 |
-| model against transistors, step response (%) | at most 20 | 16.7 | 155.6 | 45.1 |
-| model ring against the whole deck at the start (%) | | +0.10 | +0.70 | -0.20 |
-| CPU time of the bench (min) | | 21.8 | 16.3 | 42.6 |
-
-These figures come from `signoff sim signoff/pll.toml loop` at each corner. The model's ring is the
-quadratic through its band's three taps, which misses the ring by up to 0.7 % between the taps, so
-the model starts off its lock frequency at slow and fast and `model_error_pct` is not met there.
-Rows that are not met, with their best figures, and the parts not built yet are listed in
+On the eight mismatch samples at tt every code is monotonic, and the steps run from 2.23 ps
+(sample 4) to 30.65 ps (sample 4); three samples (1, 5 and 8) stay inside 7.8 to 23.4 ps. The logic bench passes
+its 14 cases with no failure, flags the failed calibration and leaves no output unknown after reset.
+Rows that are not met (power at tt, `model_agreement` at slow, `step_min` at fast and the two
+mismatch step rows), with their best figures, and the parts not built yet are listed in
 `signoff/pending`.
 
-The selector rows come from `signoff sim signoff/pll.toml selector` at tt and fast, and from the
-same bench at slow run before the reset repair of the coarse mux's flops. That repair adds one
-device to each reset flop, off outside reset, and the slow reset check was read from a short run
-that has it. The bench tunes
-the ring to 500 MHz, starts the selector with every select line low, resets it and walks the code
-up through every code and the wrap and back down, one code an output cycle, on the whole live
-selector. The selector draws 7.2 mW at tt. A corner costs 1340 CPU seconds at tt and 2290 at fast,
-and each of the eight mismatch samples at tt walks up once for about 720 CPU seconds. On the
-samples the steps spread by 2.7 to 5.4 ps (sigma), so the mismatch step rows are not met and stand
-on the pending list with the fast corner's smallest step.
+The loop bench first runs the model bench's block runs at its corner, which give the model's
+parameter file, and takes band and pump code from the model's cold start at ratio 10, as the logic
+chose them. The settling run has a behavioural oscillator and divider around the transistor refbuf,
+PFD, pump, filter and preset, and starts from a 1 ns phase error. The transistor run is the whole
+deck. It finds the vctrl for 500 MHz on that deck, starts in lock, runs four reference cycles with
+no step (spur, power and the path offset are read there), and then five more after the reference
+edges move 200 ps later. The model is then run from the transistor run's first cycle with the same
+step, with its band curve near lock passing through the deck's starting frequency with the deck's
+own slope, and `model_error_pct` is the largest per-cycle difference of the two phase errors as a
+share of the step. The transistor run starts within 0.04 % of 500 MHz at every corner, and the
+model's curve through the band's three taps would have started it 0.17, 0.94 and -0.26 % off.
+
+The selector bench tunes the ring to 500 MHz, starts the selector with every select line low,
+resets it and walks the code up through every code and the wrap and back down, one code an output
+cycle, on the whole live selector. A mismatch sample walks up once. The selector draws 7.2 mW at tt.
+
+CPU time of each bench in that run (seconds, `cpu_s` as each bench prints it):
+
+| bench | tt | slow | fast | each tt mismatch sample |
+|---|---|---|---|---|
+| loop | 1308 | 1161 | 2647 | |
+| selector | 1330 | 1208 | 2186 | 683 to 733 |
+| ring | 520 | 329 | 469 | |
+| model | 252 | 227 | 307 | |
+| logic | 10 (no corners) | | | |
+
+That sign-off run took 47.5 minutes on 8 cores (2712 s for the rows and 128 s for the two planted
+faults), over the 45 minutes aimed at for the whole of CI. The longest single runs are the loop's and
+the selector's at fast, 35.9 and 35.1 CPU minutes. The front-end bench is not run by sign-off, since
+no row reads it.
+
+The tuning plot comes from the model bench's block runs at tt (`signoff sim signoff/pll.toml model
+--corner tt`), and the lock transient from the settling run of the loop bench at tt
+(`signoff sim signoff/pll.toml loop --corner tt`), both on the schematic and on the same sources as
+that CI run.
+
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
@@ -99,7 +104,7 @@ on the pending list with the fast corner's smallest step.
 | `make sim` | the model bench at typical (`signoff sim signoff/pll.toml model --corner tt`): blocks on transistors, the fitted model's cold starts at ratios 8, 10 and 12 with the logic, and the loop's bandwidth, margin and lock time; it prints the figures and fails unless every row is met |
 | `make sim-loop` | the typical closed loop on transistors (`signoff sim signoff/pll.toml loop --corner tt`), printing its figures |
 | `make check` | installs the Python packages, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
-| `make plots` | redraws the PNG plots in `doc/plots/` from the latest ring and loop runs at typical |
+| `make plots` | redraws the PNG plots in `doc/plots/` from the latest model and loop bench runs at typical |
 | `make rtl` | synthesises the logic for sky130hd at tt into `build/rtl/` and prints its cell count |
 
 The project needs ngspice 45, Python 3.11 with the packages in `requirements.txt`, the SKY130A kit
