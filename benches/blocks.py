@@ -256,10 +256,13 @@ def tune_bands(corner, guesses, name):
     raise spice.BenchError(f"the ring did not settle at every band and tap: {found}")
 
 
-def local_points(corner, points, name):
-    """The ring's frequency at vctrl - KVCO_DELTA_V, vctrl and vctrl + KVCO_DELTA_V for each (band,
-    vctrl, target), in one deck. Returns a list of three (level, frequency) pairs for each point, and
-    the CPU seconds."""
+def local_kvco(corner, points, name):
+    """Slope (Hz/V) of the ring where it runs at the target, near each (band, vctrl, target).
+
+    Three runs KVCO_DELTA_V apart give a local quadratic, and the slope is read where that reaches
+    the target (within two steps of vctrl), or at vctrl itself if it does not. Returns (slope,
+    frequency at vctrl, vctrl where the target is met or None) for each point, and the CPU seconds.
+    """
     control = []
     for number, (band, vctrl, target) in enumerate(points):
         for side in (-1, 0, 1):
@@ -282,23 +285,9 @@ def local_points(corner, points, name):
         if None in found:
             raise spice.BenchError(f"band {band} near {vctrl:.3f} V: the ring did not settle ({found})")
         levels = [vctrl - KVCO_DELTA_V, vctrl, vctrl + KVCO_DELTA_V]
-        results.append(list(zip(levels, found)))
-    return results, cpu
-
-
-def local_kvco(corner, points, name):
-    """Slope (Hz/V) of the ring where it runs at the target, near each (band, vctrl, target).
-
-    Three runs KVCO_DELTA_V apart give a local quadratic, and the slope is read where that reaches
-    the target (within two steps of vctrl), or at vctrl itself if it does not. Returns (slope,
-    frequency at vctrl, vctrl where the target is met or None) for each point, and the CPU seconds.
-    """
-    measured, cpu = local_points(corner, points, name)
-    results = []
-    for (band, vctrl, target), pairs in zip(points, measured):
-        local = quadratic(pairs)
+        local = quadratic(list(zip(levels, found)))
         where = solve(local, target, vctrl - 2 * KVCO_DELTA_V, vctrl + 2 * KVCO_DELTA_V)
-        results.append((slope(local, vctrl if where is None else where), pairs[1][1], where))
+        results.append((slope(local, vctrl if where is None else where), found[1], where))
     return results, cpu
 
 

@@ -161,7 +161,6 @@ def ring_state(work):
 def choose_codes(corner, table):
     """Band, pump code and first vctrl from the model bench's tuning table, chosen the way
     calibration does."""
-    vdd = corner.vdd
     mids = [table[band][1] for band in range(BANDS)]
     order = sorted(range(BANDS), key=lambda band: abs(mids[band] - TARGET_HZ))
     for band in order[:2]:
@@ -172,16 +171,22 @@ def choose_codes(corner, table):
         raise spice.BenchError(f"no band holds {TARGET_HZ / 1e6:.0f} MHz, mid taps {mids}")
 
     outer = high if TARGET_HZ >= mid else low
-    kvco = abs(outer - mid) / (0.2 * vdd)
     rule_code, dcount = measure.trim_code(mid, outer, RATIO, REF_HZ, TRIM_K, TRIM_CYCLES)
     trim_error = int(not CODE_MIN <= rule_code <= CODE_MAX)
     code = min(max(rule_code, CODE_MIN), CODE_MAX)
-    levels = [tap * vdd for tap in blocks.TAPS]
+    return {"band": band, "code": code, "rule_code": rule_code, "trim_error": trim_error,
+            "dcount": dcount, "mids": mids, **band_point(corner, table, band)}
+
+
+def band_point(corner, table, band):
+    """Counted Kvco, first vctrl for the target on the taps' curve, and band edges of one band."""
+    low, mid, high = table[band]
+    outer = high if TARGET_HZ >= mid else low
+    levels = [tap * corner.vdd for tap in blocks.TAPS]
     vctrl = blocks.solve(blocks.quadratic(list(zip(levels, table[band]))), TARGET_HZ, levels[0], levels[-1])
     if vctrl is None:
         raise spice.BenchError(f"band {band} curve does not reach {TARGET_HZ / 1e6:.0f} MHz")
-    return {"band": band, "code": code, "rule_code": rule_code, "trim_error": trim_error,
-            "dcount": dcount, "kvco": kvco, "vctrl": vctrl, "mids": mids, "low": low, "high": high}
+    return {"kvco": abs(outer - mid) / (0.2 * corner.vdd), "vctrl": vctrl, "low": low, "high": high}
 
 
 def logic_codes(corner, table, codes, chosen):
@@ -198,14 +203,8 @@ def logic_codes(corner, table, codes, chosen):
     if (band, code) != (codes["band"], codes["rule_code"]):
         print(f"loop bench: the logic chose band {band} and code {code}, the tuning table band {codes['band']} "
               f"and code {codes['rule_code']}", file=sys.stderr)
-    levels = [tap * corner.vdd for tap in blocks.TAPS]
-    low, mid, high = table[band]
-    vctrl = blocks.solve(blocks.quadratic(list(zip(levels, table[band]))), TARGET_HZ, levels[0], levels[-1])
-    if vctrl is None:
-        raise spice.BenchError(f"band {band} curve does not reach {TARGET_HZ / 1e6:.0f} MHz")
-    outer = high if TARGET_HZ >= mid else low
     return {**codes, "band": band, "code": code, "rule_code": code, "trim_error": 0, "logic_lock": 1,
-            "kvco": abs(outer - mid) / (0.2 * corner.vdd), "vctrl": vctrl, "low": low, "high": high}
+            **band_point(corner, table, band)}
 
 
 def deck_curve(values, band, readings, centre, frequency):

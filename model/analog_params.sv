@@ -3,9 +3,42 @@
 
 package analog_params;
 
+  int lookup_hits;
+
   // One "name value" a line, SI units, '#' starts a comment. A missing or garbled file, a
   // missing name or a name given twice stops the run.
   function automatic real param(input string name);
+    real found;
+
+    found = lookup(name);
+    if (!named_once(name))
+      $fatal(1, "model: %s has no value for %s", params_path(), name);
+    return found;
+  endfunction
+
+  // True when the parameter file names this parameter (exactly once, or the read stops)
+  function automatic bit has_param(input string name);
+    void'(lookup(name));
+    return named_once(name);
+  endfunction
+
+  // After a lookup: 1 for one line, 0 for none, a stop for more
+  function automatic bit named_once(input string name);
+    if (lookup_hits > 1)
+      $fatal(1, "model: %s gives %s %0d times", params_path(), name, lookup_hits);
+    return lookup_hits == 1;
+  endfunction
+
+  function automatic string params_path();
+    string path;
+
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "model: no parameter file (+params=PATH)");
+    return path;
+  endfunction
+
+  // Last value the file gives `name`; lookup_hits holds the number of times it names it
+  function automatic real lookup(input string name);
     string path;
     string line;
     string key;
@@ -17,8 +50,7 @@ package analog_params;
     int number;
     int hits;
 
-    if (!$value$plusargs("params=%s", path))
-      $fatal(1, "model: no parameter file (+params=PATH)");
+    path = params_path();
     fd = $fopen(path, "r");
     if (fd == 0)
       $fatal(1, "model: cannot open parameter file %s", path);
@@ -40,36 +72,8 @@ package analog_params;
       end
     end
     $fclose(fd);
-
-    if (hits == 0)
-      $fatal(1, "model: %s has no value for %s", path, name);
-    if (hits > 1)
-      $fatal(1, "model: %s gives %s %0d times", path, name, hits);
+    lookup_hits = hits;
     return found;
-  endfunction
-
-  // True when the parameter file names this parameter (once or more)
-  function automatic bit has_param(input string name);
-    string path;
-    string line;
-    string key;
-    real value;
-    int fd;
-    bit hit;
-
-    if (!$value$plusargs("params=%s", path))
-      $fatal(1, "model: no parameter file (+params=PATH)");
-    fd = $fopen(path, "r");
-    if (fd == 0)
-      $fatal(1, "model: cannot open parameter file %s", path);
-    hit = 0;
-    while ($fgets(line, fd) > 0) begin
-      line = strip_comment(line);
-      if (!blank(line) && $sscanf(line, "%s %f", key, value) == 2 && key == name)
-        hit = 1;
-    end
-    $fclose(fd);
-    return hit;
   endfunction
 
   function automatic string strip_comment(input string line);
