@@ -44,6 +44,12 @@ C_TAP_WIRE = 1.0e-15
 C1 = 600e-15
 R8_LOADS = 2.35
 
+# Replica path's string (code 0 only): the leading end as in the live string, and in place of the
+# lagging end's pre-buffer, C2 and dummies a small capacitor on the far end. Tap 0 then feeds the
+# string much as in the live path, where the lagging end stays low for the first T/16 of the edge:
+# with the whole string's resistance it charges in about T/16.
+C_REPLICA_END = 100e-15
+
 # Kit: res_high_po at w = 1.41 um (body 325 ohm/sq, effective width, two heads)
 RES_WIDTH = 1.41
 RES_SHEET = 325.0
@@ -118,6 +124,68 @@ def _mos(name, drain, gate, source, kind, width, length, note):
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
+PRE_BUFFER_NOTES = ["light load on the coarse mux output", "taper of about three",
+                    "strong against the string and its loads, so both ends keep the same edge"]
+
+
+def pre_buffer(end, node, stages=len(PRE_BUFFER)):
+    """The first `stages` inverters of an end's pre-buffer, the last of all three driving node."""
+    lines = []
+    source = end
+    for index, (wn, wp, length) in enumerate(PRE_BUFFER[:stages]):
+        out = node if index == len(PRE_BUFFER) - 1 else f"{end}{index + 1}"
+        lines.append(_mos(f"{end}{index + 1}p", out, source, "vdd", "pfet", wp, length,
+                          f"{wp:g}/{length:g}: {PRE_BUFFER_NOTES[index]}"))
+        lines.append(_mos(f"{end}{index + 1}n", out, source, "vss", "nfet", wn, length,
+                          f"{wn:g}/{length:g}: {PRE_BUFFER_NOTES[index]}"))
+        source = out
+    return lines
+
+
+def string_lines(values):
+    """R1..R8 from tap 0 to the far end, and the wire estimates."""
+    lines = []
+    nodes = [f"tap{k}" for k in range(8)] + ["end"]
+    for k, resistance in enumerate(values["resistors"], start=1):
+        count, length = resistor_units(resistance)
+        lines.append(f"* R{k} = {resistance:.1f} ohm: {count} unit{'s' if count > 1 else ''} of "
+                     f"{RES_WIDTH}/{length}, {values['currents'][k - 1] * 1e6:.0f} uA at slope a")
+        for unit in range(count):
+            lines.append(f"Xr{k}u{unit} {nodes[k - 1]} {nodes[k]} vss sky130_fd_pr__res_high_po "
+                         f"w={RES_WIDTH} l={length}")
+    lines.append("")
+    lines.append("* wire estimates, part of C_load")
+    for k in range(8):
+        lines.append(f"Cwire_tap{k} tap{k} vss {C_TAP_WIRE * 1e15:g}f")
+    lines.append(f"Cwire_end end vss {C_TAP_WIRE * 1e15:g}f")
+    return lines
+
+
+def replica_netlist(values):
+    """The replica path's string, which only ever gives tap 0."""
+    side = mim_side(C_REPLICA_END)
+    lines = ["* interpolator_replica: the string of the replica path, whose fine mux holds tap 0. It keeps",
+             "* the leading end, C1 and the string, so tap 0 and the eight receivers see the live loads, and",
+             "* drops the lagging end's drive, which no tap-0 edge waits for.",
+             ".subckt interpolator_replica lead lag tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd vss",
+             "",
+             "* lead pre-buffer"]
+    lines += pre_buffer("lead", "tap0")
+    lines += ["", "* lag input: the pre-buffer's first stage alone, the live load on the coarse mux's lag output"]
+    lines += pre_buffer("lag", "end", stages=1)
+    lines += ["",
+              "* end capacitors",
+              f"* {mim_side(C1)}x{mim_side(C1)} MIM: C1 = {C1 * 1e15:.1f} fF, as in the live string",
+              f"Xc1 tap0 vss sky130_fd_pr__cap_mim_m3_1 w={mim_side(C1)} l={mim_side(C1)}",
+              f"* {side}x{side} MIM: {C_REPLICA_END * 1e15:.0f} fF on the far end, charged through the whole string in",
+              "* about T/16, as the live lagging end stays low that long",
+              f"Xcend end vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}",
+              ""]
+    lines += string_lines(values)
+    lines += [".ends interpolator_replica", ""]
+    return lines
+
+
 def netlist(values):
     lines = [GENERATED_LINE,
              "* interpolator: pre-buffers and resistor string, eight taps between the leading and lagging phase",
@@ -125,18 +193,9 @@ def netlist(values):
              ""]
 
     # The coarse mux hands over each phase inverted, so three stages give taps in phase.
-    notes = ["light load on the coarse mux output", "taper of about three",
-             "strong against the string and its loads, so both ends keep the same edge"]
     for end, node in (("lead", "tap0"), ("lag", "end")):
         lines.append(f"* {end} pre-buffer")
-        source = end
-        for index, (wn, wp, length) in enumerate(PRE_BUFFER):
-            out = node if index == len(PRE_BUFFER) - 1 else f"{end}{index + 1}"
-            lines.append(_mos(f"{end}{index + 1}p", out, source, "vdd", "pfet", wp, length,
-                              f"{wp:g}/{length:g}: {notes[index]}"))
-            lines.append(_mos(f"{end}{index + 1}n", out, source, "vss", "nfet", wn, length,
-                              f"{wn:g}/{length:g}: {notes[index]}"))
-            source = out
+        lines += pre_buffer(end, node)
         lines.append("")
 
     c2_mim = values["c2"] - DUMMIES * C_LOAD
@@ -153,22 +212,11 @@ def netlist(values):
         lines.append(f"xdummy{dummy} end dummyout{dummy} vdd vss interpolator_dummy")
     lines.append("")
 
-    nodes = [f"tap{k}" for k in range(8)] + ["end"]
-    for k, resistance in enumerate(values["resistors"], start=1):
-        count, length = resistor_units(resistance)
-        lines.append(f"* R{k} = {resistance:.1f} ohm: {count} unit{'s' if count > 1 else ''} of "
-                     f"{RES_WIDTH}/{length}, {values['currents'][k - 1] * 1e6:.0f} uA at slope a")
-        for unit in range(count):
-            lines.append(f"Xr{k}u{unit} {nodes[k - 1]} {nodes[k]} vss sky130_fd_pr__res_high_po "
-                         f"w={RES_WIDTH} l={length}")
-    lines.append("")
-
-    lines.append("* wire estimates, part of C_load")
-    for k in range(8):
-        lines.append(f"Cwire_tap{k} tap{k} vss {C_TAP_WIRE * 1e15:g}f")
-    lines.append(f"Cwire_end end vss {C_TAP_WIRE * 1e15:g}f")
+    lines += string_lines(values)
     lines.append(".ends interpolator")
     lines.append("")
+
+    lines += replica_netlist(values)
 
     wn, wp, length = RECEIVER
     lines.append("* copy of the fine-mux receiver, a tap load on the lagging end")

@@ -61,8 +61,9 @@ CLK_OUT_LOAD = "200f"
 RING_PHASE_LOAD = "60f"         # selectors' inputs and wire, for the ring-only tuning runs
 PHASES = " ".join(f"ph{k}" for k in range(16))
 
+# The model bench's block runs, four at a time since they sit on the bench's longest chain
+MODEL_WORKERS = 4
 # Model step run
-MODEL_WORKERS = 2
 DECK_CURVE_SPAN_V = 0.04
 MODEL_LIMIT_S = 120
 _STEP_LINE = re.compile(r"^\s*(error|vctrl)_(\d+)\s*=\s*(\S+)\s*$")
@@ -77,10 +78,10 @@ def children_cpu():
     return used.ru_utime + used.ru_stime
 
 
-def timed_run(deck, name, workdir):
+def timed_run(deck, name, workdir, nice=None):
     """spice.run in this process, with the CPU time of that one ngspice run."""
     started = children_cpu()
-    log = spice.run(deck, name, workdir)
+    log = spice.run(deck, name, workdir, nice=nice)
     return log, children_cpu() - started
 
 
@@ -103,7 +104,7 @@ class Runs:
     def run_many(self, jobs):
         with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
             results = list(pool.map(pooled_run, jobs))
-        for (deck, name, workdir), (log, cpu) in zip(jobs, results):
+        for (deck, name, workdir, *_), (log, cpu) in zip(jobs, results):
             self.times[str(Path(workdir) / name)] = cpu
         return [log for log, _ in results]
 
@@ -698,6 +699,10 @@ def settling_deck(corner, codes, vctrl, frequency, kvco, state):
 
 def main():
     corner = spice.Corner.from_env()
+    # The block runs, the ring and front-end runs and the transistor run follow one another and
+    # make the longest chain in CI, so they keep this bench's priority; the settling run beside
+    # the transistor run does not.
+    spice.keep_priority()
     wall = time.time()
     half = corner.vdd / 2
     runs = Runs()
@@ -729,7 +734,7 @@ def main():
     jobs = [
         (transistor_deck(corner, codes, transistor_state), "closedloop", str(transistor_work)),
         (settling_deck(corner, codes, codes["vctrl"], TARGET_HZ, codes["kvco"], ic_lines(levels, "")),
-         "settling", str(settling_work)),
+         "settling", str(settling_work), spice.OTHER_RUNS_NICE),
     ]
     transistor_log, _ = runs.run_many(jobs)
     transistor_cpu = runs.times[str(transistor_work / "closedloop")]

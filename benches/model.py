@@ -20,7 +20,8 @@ import spice  # noqa: E402
 
 RATIOS = (8, 10, 12)
 TRIM_K = 1418
-WORKERS = 2
+# Block runs at a time: the fault that aims at this bench runs it at three corners at once, alone
+WORKERS = 4
 ICARUS_MAJOR = 13
 VVP_LIMIT_S = 300
 

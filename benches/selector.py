@@ -3,11 +3,12 @@
 
 The ring is tuned in short ring-only runs, and the selector run starts from the state the last
 tuning run left. The live selector powers up with every select line low, is reset, and walks the
-Gray code up through every code and the wrap and then down again, one code an output cycle. A
-mismatch sample needs only the steps, so it walks up once.
+Gray code one code an output cycle through every code and the wrap: up in one run and down in
+another, side by side. A mismatch sample needs only the steps, so it walks up alone.
 """
 
 import argparse
+import concurrent.futures
 import os
 import re
 import resource
@@ -42,7 +43,6 @@ BAND_STEP = 1.15
 RESET_LOW = (2e-9, 4e-9)
 RESET_CHECK = (5e-9, 11.5e-9)
 WALK_START = 12e-9
-HOLD_CYCLES = 4
 # A Gray change goes in 14 intervals after the selected leading phase falls, well away from the
 # fine clock that samples it (4.6 to 8.6 intervals after that fall over corners and frequency).
 GRAY_PLACE = 14
@@ -57,7 +57,7 @@ def gray(code):
 
 
 class Runs:
-    """ngspice runs of this bench, one at a time, with the CPU time of each."""
+    """ngspice runs of this bench, with the CPU time of each."""
 
     def __init__(self, corner):
         self.corner = corner
@@ -69,8 +69,22 @@ class Runs:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu.append(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
 
+    def run_side_by_side(self, jobs):
+        """Several (deck, name) runs at once, one worker process and one ngspice thread each."""
+        with concurrent.futures.ProcessPoolExecutor(len(jobs)) as pool:
+            futures = [pool.submit(timed_run, deck, name, self.corner.dir) for deck, name in jobs]
+            self.cpu += [future.result() for future in futures]
+
     def longest(self):
         return max(self.cpu) if self.cpu else 0.0
+
+
+def timed_run(deck, name, workdir):
+    """spice.run in a worker process, so that the children's CPU time is this run's alone."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(deck, name, workdir)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
 # Deck pieces
@@ -342,12 +356,17 @@ def settled(corner, wave):
 
 # Walks
 
-def walk_units(up_only):
-    """Unwrapped code of each output cycle: 0 to 128 up, a hold, then back down to 0."""
-    up = list(range(CODES + 1))
-    if up_only:
-        return up
-    return up + [CODES] * HOLD_CYCLES + list(range(CODES - 1, -1, -1))
+def walk_units(direction):
+    """Unwrapped code of each output cycle of a walk from code 0 after reset, one code a cycle.
+
+    Up goes 0 to 128 through the wrap, down goes 0 to -128 (127, 126, ... 0), so each walk
+    crosses the wrap and steps every code once.
+    """
+    if direction == "up":
+        return list(range(CODES + 1))
+    if direction == "down":
+        return list(range(0, -CODES - 1, -1))
+    raise ValueError(f"walk direction {direction!r} is neither up nor down")
 
 
 def gray_changes(units, walk_fall, period):
@@ -411,20 +430,20 @@ def gray_to_binary(value):
 
 # Runs
 
-def selector_run(corner, runs, band, vctrl, state, period, first_fall, units, name):
-    """Whole live selector: power-up with the select lines low, reset, then a walk of units.
-
-    Each output edge from the end of the reset check is tagged with the code the ranks hold.
-    """
-    vdd = corner.vdd
+def walk_deck(corner, band, vctrl, state, period, first_fall, units, name):
+    """Whole live selector: power-up with the select lines low, reset, then a walk of units."""
     walk_fall = aligned_fall(first_fall, period)
     changes = gray_changes(units, walk_fall, period)
     tstop = walk_fall + (len(units) + LATENCY + 1) * period
-    runs.run(corner_deck(corner, vctrl, band, state, changes, tstop, name), name)
+    return corner_deck(corner, vctrl, band, state, changes, tstop, name), name
+
+
+def read_walk(corner, units, name):
+    """Each output edge from the end of the reset check, tagged with the code the ranks hold."""
+    vdd = corner.vdd
     wave = rawfile.read_raw(Path(corner.dir) / f"{name}.raw",
                             ["time", "v(ph0)", "v(clk_out)", "v(probehot)", "i(vsel)"] + RANK_NODES)
     t = wave["time"]
-
     # reset start: clk_out at the ring frequency and code 0 held once rst_n is released
     keep = (t > RESET_CHECK[0]) & (t < RESET_CHECK[1])
     rises = measure.crossings(t[keep], wave["v(clk_out)"][keep], vdd / 2, "rise")
@@ -433,22 +452,22 @@ def selector_run(corner, runs, band, vctrl, state, period, first_fall, units, na
     if rises.size >= 3:
         f_out = measure.frequency(t[keep], wave["v(clk_out)"][keep], vdd / 2)
         f_ring = measure.frequency(t[keep], wave["v(ph0)"][keep], vdd / 2)
+        period = 1 / f_ring
         held = rank_codes(wave, vdd, rises, period)
         reset_ok = int(abs(f_out / f_ring - 1) < 0.01 and np.all(held == 0) and before == 0)
-
-    edges = output_edges(wave, vdd, RESET_CHECK[1], t[-1] - period / 2)
-    codes = rank_codes(wave, vdd, edges, period)
+    ring = local_period(wave, vdd, RESET_CHECK[1], t[-1])
+    edges = output_edges(wave, vdd, RESET_CHECK[1], t[-1] - ring / 2)
+    codes = rank_codes(wave, vdd, edges, ring)
     groups = code_groups(codes)
     expected = dedupe([u % CODES for u in units])
     seen = [code for code, _ in groups]
     if seen != expected:
-        raise spice.BenchError(f"walk read codes {seen[:12]}... against {expected[:12]}...")
+        raise spice.BenchError(f"{name} read codes {seen[:12]}... against {expected[:12]}...")
     keep = t > RESET_CHECK[1]
     return {
-        "wave": wave,
         "edges": edges,
         "groups": groups,
-        "ring": local_period(wave, vdd, RESET_CHECK[1], t[-1]),
+        "ring": ring,
         "reset_ok": reset_ok,
         "edges_before_reset": before,
         "min_pulse": measure.min_pulse(t[keep], wave["v(clk_out)"][keep], vdd / 2),
@@ -468,18 +487,30 @@ def walk_steps(result):
 
 
 def corner_run(corner, runs, band, vctrl, state, period, first_fall):
-    """Reset, then both walks on the whole live selector."""
-    result = selector_run(corner, runs, band, vctrl, state, period, first_fall,
-                          walk_units(up_only=False), "walk")
-    result["steps"] = walk_steps(result)
-    result["edge_move_max"] = measure.worst_edge_move(measure.edge_moves(result["edges"], result["ring"]))
-    return result
+    """Reset, then the walks up and down on the whole live selector, as two runs side by side.
+
+    Both start from the same ring state and from code 0 after reset, so neither needs the other.
+    """
+    walks = {direction: walk_units(direction) for direction in ("up", "down")}
+    runs.run_side_by_side([walk_deck(corner, band, vctrl, state, period, first_fall, units, f"walk_{direction}")
+                           for direction, units in walks.items()])
+    up, down = (read_walk(corner, units, f"walk_{direction}") for direction, units in walks.items())
+    moves = (measure.edge_moves(up["edges"], up["ring"]) + measure.edge_moves(down["edges"], down["ring"]))
+    return {
+        "steps": walk_steps(up),
+        "edge_move_max": measure.worst_edge_move(moves),
+        "min_pulse": min(up["min_pulse"], down["min_pulse"]),
+        "reset_ok": int(up["reset_ok"] and down["reset_ok"]),
+        "edges_before_reset": max(up["edges_before_reset"], down["edges_before_reset"]),
+        "power": (up["power"] + down["power"]) / 2,
+    }
 
 
 def sample_run(corner, runs, band, vctrl, state, period, first_fall):
     """Reset, then the up walk alone, for the step figures of a mismatch sample."""
-    result = selector_run(corner, runs, band, vctrl, state, period, first_fall,
-                          walk_units(up_only=True), "walk")
+    units = walk_units("up")
+    runs.run(*walk_deck(corner, band, vctrl, state, period, first_fall, units, "walk_up"))
+    result = read_walk(corner, units, "walk_up")
     result["steps"] = walk_steps(result)
     return result
 

@@ -13,12 +13,25 @@ def test_gray_to_binary_inverts_gray():
         assert selector.gray_to_binary(selector.gray(code)) == code
 
 
-def test_walk_goes_up_through_the_wrap_and_back_down():
-    units = selector.walk_units(up_only=False)
-    assert units[:3] == [0, 1, 2]
-    assert units[128] == 128
-    assert units[-1] == 0
-    assert [u % 128 for u in units].count(127) == 2
+def test_walks_cross_the_wrap_up_and_down():
+    up = selector.walk_units("up")
+    down = selector.walk_units("down")
+    assert up[:3] == [0, 1, 2] and up[-1] == 128 and len(up) == 129
+    assert [u % 128 for u in down[:3]] == [0, 127, 126] and down[-1] % 128 == 0 and len(down) == 129
+    # every code is left once in each direction
+    assert sorted(u % 128 for u in up[:-1]) == list(range(128))
+    assert sorted(u % 128 for u in down[:-1]) == list(range(128))
+    with pytest.raises(ValueError):
+        selector.walk_units("sideways")
+
+
+def test_gray_changes_of_a_down_walk_come_one_period_apart_or_one_interval_less():
+    period = 2e-9
+    units = selector.walk_units("down")[:20]
+    changes = selector.gray_changes(units, 10e-9, period)
+    assert [code for _, code in changes] == [u % 128 for u in units[1:]]
+    gaps = np.diff([time for time, _ in changes])
+    assert set(np.round(gaps / (period / 16)).astype(int)) == {15, 16}
 
 
 def test_code_groups_keep_runs_in_order():

@@ -257,3 +257,32 @@ def test_emit_prints_name_equals_number(capsys):
 def test_emit_refuses_bad_figures(name, value):
     with pytest.raises(spice.BenchError):
         spice.emit(name, value)
+
+
+def test_run_lowers_the_priority_of_a_run_off_the_chain(tmp_path, monkeypatch):
+    # the priority is set in the child before ngspice starts, so read what run hands Popen
+    seen = []
+    real_popen = spice.subprocess.Popen
+
+    def popen(*args, **kwargs):
+        seen.append(kwargs.get("preexec_fn"))
+        return real_popen(*args, **kwargs)
+
+    monkeypatch.setattr(spice.subprocess, "Popen", popen)
+    spice.run(rc_deck(), "rc", tmp_path)
+    spice.run(rc_deck(), "rc", tmp_path, nice=0)
+    assert callable(seen[0]) and seen[1] is None
+
+
+def test_lowered_refuses_to_raise_a_priority():
+    assert spice.lowered(0) is None
+    assert callable(spice.lowered(spice.OTHER_RUNS_NICE))
+    with pytest.raises(spice.BenchError):
+        spice.lowered(-1)
+
+
+def test_keep_priority_holds_for_later_runs(monkeypatch):
+    monkeypatch.setitem(spice._nice, "runs", spice.OTHER_RUNS_NICE)
+    assert spice.run_nice() == spice.OTHER_RUNS_NICE
+    spice.keep_priority()
+    assert spice.run_nice() == 0
