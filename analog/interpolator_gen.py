@@ -6,7 +6,8 @@ Synthesizer Applied to 1000Base-T Ethernet". Both string ends are charged by str
 and in the middle of an edge every node moves at the same slope a, one step apart in voltage.
 The equations leave a few picoseconds of bow from the real edges, so each resistor carries a
 correction factor and C2 a trim, fitted against simulated tap times at the typical corner
-(`--fit`) and kept in analog/interpolator_fit.json.
+(`--fit`) and kept in analog/interpolator_fit.json. The fit aims the first step of each interval
+longer than the rest (FIRST_STEP_EXTRA_PS), for the late first edge after a coarse step.
 """
 
 import argparse
@@ -43,6 +44,19 @@ C_TAP_WIRE = 1.0e-15
 # resistor corner, since C2's share for it is a MIM capacitor.
 C1 = 600e-15
 R8_LOADS = 2.35
+
+# The first output edge after a coarse step comes 3 to 5 ps late (3.4 ps at tt, 4.6 ps at fast on
+# a short deck), which a fit at held codes does not see, so the step into code 8k+1 fell to 7.55 ps
+# at the fast corner. The fit therefore aims the first step FIRST_STEP_EXTRA_PS long and the six
+# steps after it shorter by a sixth of that each, so that tap 7 and the step across the interval
+# boundary stay where they were.
+FIRST_STEP_EXTRA_PS = 4.0
+
+
+def step_targets(step_ps=STEP * 1e12, extra_ps=FIRST_STEP_EXTRA_PS):
+    """Target of each of the eight steps from tap 0 of interval 0 to tap 0 of interval 1 (ps)."""
+    return [step_ps + extra_ps] + [step_ps - extra_ps / 6] * 6 + [step_ps]
+
 
 # Replica path's string (code 0 only): the leading end as in the live string, and in place of the
 # lagging end's pre-buffer, C2 and dummies a small capacitor on the far end. Tap 0 then feeds the
@@ -336,7 +350,7 @@ def fit(header, vdd, workdir, iterations, workers=3):
 
     fit_data = load_fit()
     factors, trim = list(fit_data["resistor_factors"]), fit_data["c2_trim_ff"]
-    target = STEP * 1e12
+    target = np.array(step_targets())
     delta = 0.05
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -362,6 +376,10 @@ def fit(header, vdd, workdir, iterations, workers=3):
             resistors = fitted_values({"resistor_factors": factors, "c2_trim_ff": trim})["resistors"]
             weights = np.array(resistors) / sum(resistors)
             factors, trim = refit(factors, trim, jacobian, base, weights)
+        else:
+            # the last step was not simulated yet, so the steps kept are those of the values written
+            _, steps, offset = residuals(factors, trim, "fit_final")
+            print(f"final: steps {np.round(steps, 2).tolist()} lagging end {offset:+.2f} ps", flush=True)
     return {"resistor_factors": [round(f, 5) for f in factors], "c2_trim_ff": round(float(trim), 2),
             "tap_steps_tt_ps": [round(float(s), 2) for s in steps], "lagging_end_offset_tt_ps": round(float(offset), 2)}
 
@@ -374,13 +392,14 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--workdir", default="build/interpolator_fit")
     parser.add_argument("--iterations", type=int, default=4)
+    parser.add_argument("--workers", type=int, default=3, help="fit decks run at once")
     args = parser.parse_args(argv)
 
     if args.fit:
         if not args.header:
             parser.error("--fit needs --header (a typical-corner header from a signoff run)")
         Path(args.workdir).mkdir(parents=True, exist_ok=True)
-        result = fit(args.header, args.vdd, args.workdir, args.iterations)
+        result = fit(args.header, args.vdd, args.workdir, args.iterations, args.workers)
         FIT_FILE.write_text(json.dumps(result, indent=2) + "\n")
 
     values = fitted_values()

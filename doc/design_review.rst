@@ -32,8 +32,9 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - serious
      - The last select rank is clocked by the leading output through two replica delay cells
        biased like the ring, so its clock tracks 2T/16 over corners, and it uses TSPC registers.
-     - Selector bench ``no_runt`` (``min_pulse_ps``) at every corner. It holds at tt (926 ps) and
-       fails at slow (695 ps), so it is pending. The runs at 400 and 600 MHz have not been run.
+     - Selector bench ``no_runt`` (``min_pulse_ps``) at every corner: 905, 919 and 884 ps at tt,
+       slow and fast (CI run of commit @CI@). The runs at 400 and 600 MHz (``make select-window``)
+       have not been run.
    * - R3
      - A binary decode behind the registers passes through other codes on 63 to 64 and picks
        phases that are high.
@@ -67,8 +68,8 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - serious
      - At most 7 ps on any step (2 ps nonlinearity, 1 ps ring spacing, 4 ps random), and the
        lagging end falls where the next interval's tap 0 falls.
-     - Selector bench step rows at every corner. The 8-sample mismatch run is not run in CI yet,
-       because one selector run costs 46 to 67 CPU minutes, and its rows are pending.
+     - Selector bench step rows at every corner and on the eight mismatch samples at tt, all run
+       in CI. ``step_min_mismatch`` is pending (R17).
    * - R8
      - With b = 30 and the replica-bias pole the phase margin at the slow corner fell to 53 degrees.
      - moderate
@@ -118,7 +119,8 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - serious
      - The select change is judged against the phases at the mux inputs, with mux and clock
        buffer delay included.
-     - Selector bench at 500 MHz in CI. Runs at 400 and 600 MHz are not built yet.
+     - Selector bench at 500 MHz in CI. The runs at 400 and 600 MHz have a make target
+       (``make select-window``) and have not been run.
    * - S5
      - An even-stage differential ring has a latched DC state that the start from the operating
        point never finds.
@@ -136,27 +138,31 @@ missed, the row says so, and the item stands in ``signoff/pending``.
        R1 to R8 were refitted to simulated taps through each selected tap. The coarse and fine ranks
        have clocks of their own from replica-stage delay cells, take each code in the same output
        cycle, and the coarse rank is one-hot. A row of the project's own bounds the edge move.
-     - Selector bench at every corner: 128 monotonic codes, steps 9.87 to 18.57 ps (tt), 9.43 to
-       18.00 ps (slow) and 7.55 to 21.20 ps (fast), edge move at most 21.4 ps, shortest pulse at
-       least 883 ps. ``step_min`` at fast is pending. The runs at 400 and 600 MHz have a make
-       target (``make select-window``) and have not been run.
+       The first edge after a coarse step comes 3 to 5 ps late, so the fit aims each interval's
+       first step 4 ps longer and the six after it shorter, holding tap 7 (notes
+       ``selector-step-min-*``).
+     - Selector bench at every corner (CI run of commit @CI@): 128 monotonic codes, steps 13.07 to
+       19.27 ps (tt), 9.06 to 21.26 ps (slow) and 10.50 to 21.86 ps (fast), edge move at most
+       23.01 ps (slow, 0.4 ps inside its bound), shortest pulse at least 884 ps. The runs at 400
+       and 600 MHz have a make target (``make select-window``) and have not been run.
    * - R12
      - A selector corner cost about an hour of CPU, so the eight mismatch samples never ran.
      - serious
      - The bench starts the ring from the settled state of a short tuning run in the same bench
-       and steps one code an output cycle, and a sample walks up once. A phase-path walk with the
-       select lines from sources was tried three times and did not agree with the whole selector
-       within 1 ps, so every run keeps the whole live selector.
-     - Selector bench CPU time at every corner and sample: about 1340 s at tt, 2290 s at fast and
-       690 to 750 s a sample, over the 720 s and 360 s asked. The eight samples run and give
-       values.
+       and steps one code an output cycle, and a sample walks up once. A corner's walks up and
+       down run side by side from the same reset. A phase-path walk with the select lines from
+       sources was tried three times and did not agree with the whole selector within 1 ps, so
+       every run keeps the whole live selector.
+     - Selector bench CPU time at every corner and sample in CI (README): over the 720 s and
+       360 s asked, and on the pending list. The eight samples run and give values.
    * - R13
      - CI took 64 minutes before the model, the logic, the samples and the faults.
      - serious
      - The loop and selector benches start first, and ``make check`` prints the CPU time of every
-       bench run with their total and the longest run.
-     - CI log with each bench's CPU time. Sign-off took 47.5 minutes on 8 cores, over the 45
-       asked, and stands on the pending list.
+       bench run with their total and the longest run. The selector's walks run side by side, and
+       every ngspice run off the loop bench's chain of block runs and transistor run starts at a
+       lower priority, so that chain, the longest, keeps a core (note ``ci-time-longest-chain.md``).
+     - CI log with each bench's CPU time: @CITIME@
    * - R14
      - The trim rule gave a pump code near 12 on a ring of 631 to 671 MHz/V, and the transistor run
        read 56.5 uA of pump gain where the front end measured 40.5 uA.
@@ -174,20 +180,21 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - serious
      - refbuf holds a copy of the divider's output stage and the divider's clock a copy of the
        refbuf receiver, and the front end starts at its operating point.
-     - Loop bench ``static_phase_error``: 0.5 ps (tt), 7.2 ps (slow) and 17.1 ps (fast).
+     - Loop bench ``static_phase_error``: @SPE@ (CI run of commit @CI@).
    * - R16
      - The spur was read over cycles that held the decay of the starting step.
      - moderate
      - The transistor run holds four reference cycles with no step, where the spur is read, and
        applies the step after them for the correction and the model comparison.
-     - Loop bench ``spur_dbc``: -45.9, -44.0 and -46.2 dBc at tt, slow and fast.
+     - Loop bench ``spur_dbc``: @SPUR@ (CI run of commit @CI@).
    * - R17
      - A tap receiver's threshold sigma made a step sigma near 3.7 ps against the 7.8 ps allowance.
      - serious
      - Larger tap receivers between strong pre-buffers, with their load counted in the refit.
-     - Selector mismatch rows on the eight samples: 128 monotonic codes on every sample, but the
-       steps spread by 2.7 to 5.4 ps (sigma), and the smallest and largest steps (2.23 and 30.65 ps
-       on sample 4) are pending.
+     - Selector mismatch rows on the eight samples (CI run of commit @CI@): 128 monotonic codes on
+       every sample and the largest step at most 22.90 ps, but the smallest step is 3.25 ps on
+       sample 4 and 6.28 ps on sample 2, so ``step_min_mismatch`` is pending. The receivers were
+       made 2.5 times larger; four times, or a steeper tap slope, has not been tried.
    * - R18
      - More load on vbp and vbn lowers the replica bias's pole, which the margin did not see.
      - moderate

@@ -101,3 +101,13 @@ def test_refit_limits_each_step():
 def test_refit_refuses_garbled_input(jacobian, residuals):
     with pytest.raises(ValueError):
         gen.refit([1.0] * 8, 0.0, jacobian, residuals, np.zeros(8))
+
+
+def test_step_targets_keep_the_interval_and_its_boundary():
+    targets = gen.step_targets(15.625, 4.0)
+    assert len(targets) == 8
+    assert targets[0] == pytest.approx(19.625)
+    assert targets[1:7] == pytest.approx([15.625 - 4.0 / 6] * 6)
+    # tap 7 stays where an even string puts it, so the boundary step does not change
+    assert sum(targets[:7]) == pytest.approx(7 * 15.625)
+    assert targets[7] == pytest.approx(15.625)

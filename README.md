@@ -69,8 +69,12 @@ share of the step. The transistor run starts within 0.04 % of 500 MHz at every c
 model's curve through the band's three taps would have started it 0.17, 0.94 and -0.26 % off.
 
 The selector bench tunes the ring to 500 MHz, starts the selector with every select line low,
-resets it and walks the code up through every code and the wrap and back down, one code an output
-cycle, on the whole live selector. A mismatch sample walks up once. The selector draws 7.2 mW at tt.
+resets it and walks the code through every code and the wrap, one code an output cycle, on the
+whole live selector: up in one run and down in another, side by side from the same reset. A
+mismatch sample walks up once. The string's fit aims each interval's first step 4 ps longer than
+the rest, since the first edge after a coarse step comes 3 to 5 ps late. The replica path that
+clocks the divider keeps the string's leading end and drops its lagging end's drive, which a
+tap-0 edge never waits for.
 
 CPU time of each bench in that run (seconds, `cpu_s` as each bench prints it):
 
