@@ -33,7 +33,7 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - The last select rank is clocked by the leading output through two replica delay cells
        biased like the ring, so its clock tracks 2T/16 over corners, and it uses TSPC registers.
      - Selector bench ``no_runt`` (``min_pulse_ps``) at every corner: 905, 919 and 884 ps at tt,
-       slow and fast (CI run of commit @CI@). The runs at 400 and 600 MHz (``make select-window``)
+       slow and fast (CI run of commit d2070c0). The runs at 400 and 600 MHz (``make select-window``)
        have not been run.
    * - R3
      - A binary decode behind the registers passes through other codes on 63 to 64 and picks
@@ -141,7 +141,7 @@ missed, the row says so, and the item stands in ``signoff/pending``.
        The first edge after a coarse step comes 3 to 5 ps late, so the fit aims each interval's
        first step 4 ps longer and the six after it shorter, holding tap 7 (notes
        ``selector-step-min-*``).
-     - Selector bench at every corner (CI run of commit @CI@): 128 monotonic codes, steps 13.07 to
+     - Selector bench at every corner (CI run of commit d2070c0): 128 monotonic codes, steps 13.07 to
        19.27 ps (tt), 9.06 to 21.26 ps (slow) and 10.50 to 21.86 ps (fast), edge move at most
        23.01 ps (slow, 0.4 ps inside its bound), shortest pulse at least 884 ps. The runs at 400
        and 600 MHz have a make target (``make select-window``) and have not been run.
@@ -158,11 +158,14 @@ missed, the row says so, and the item stands in ``signoff/pending``.
    * - R13
      - CI took 64 minutes before the model, the logic, the samples and the faults.
      - serious
-     - The loop and selector benches start first, and ``make check`` prints the CPU time of every
-       bench run with their total and the longest run. The selector's walks run side by side, and
-       every ngspice run off the loop bench's chain of block runs and transistor run starts at a
-       lower priority, so that chain, the longest, keeps a core (note ``ci-time-longest-chain.md``).
-     - CI log with each bench's CPU time: @CITIME@
+     - The loop and selector benches are listed first, and ``make check`` prints the CPU time of
+       every bench run with their total and the longest run. The selector's walks run side by
+       side, and every ngspice run off the loop bench's chain of block runs and transistor run
+       starts at a lower priority. In CI the fast transistor run still had about 80 % of a core,
+       and every run took more CPU than on a quiet machine (note ``ci-time-longest-chain.md``).
+     - CI log with each bench's CPU time: ``make check`` took 67.9 minutes on 8
+       cores (3872 s for the rows, 182 s for the faults, 377.8 CPU minutes), over the 45 asked and
+       longer than the 51.5 minutes before these changes, and stands on the pending list.
    * - R14
      - The trim rule gave a pump code near 12 on a ring of 631 to 671 MHz/V, and the transistor run
        read 56.5 uA of pump gain where the front end measured 40.5 uA.
@@ -180,18 +183,18 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - serious
      - refbuf holds a copy of the divider's output stage and the divider's clock a copy of the
        refbuf receiver, and the front end starts at its operating point.
-     - Loop bench ``static_phase_error``: @SPE@ (CI run of commit @CI@).
+     - Loop bench ``static_phase_error``: 1.2 ps (tt), 3.3 ps (slow) and 18.7 ps (fast) (CI run of commit d2070c0).
    * - R16
      - The spur was read over cycles that held the decay of the starting step.
      - moderate
      - The transistor run holds four reference cycles with no step, where the spur is read, and
        applies the step after them for the correction and the model comparison.
-     - Loop bench ``spur_dbc``: @SPUR@ (CI run of commit @CI@).
+     - Loop bench ``spur_dbc``: -42.8, -44.7 and -44.7 dBc at tt, slow and fast (CI run of commit d2070c0).
    * - R17
      - A tap receiver's threshold sigma made a step sigma near 3.7 ps against the 7.8 ps allowance.
      - serious
      - Larger tap receivers between strong pre-buffers, with their load counted in the refit.
-     - Selector mismatch rows on the eight samples (CI run of commit @CI@): 128 monotonic codes on
+     - Selector mismatch rows on the eight samples (CI run of commit d2070c0): 128 monotonic codes on
        every sample and the largest step at most 22.90 ps, but the smallest step is 3.25 ps on
        sample 4 and 6.28 ps on sample 2, so ``step_min_mismatch`` is pending. The receivers were
        made 2.5 times larger; four times, or a steeper tap slope, has not been tried.

@@ -24,8 +24,8 @@ selector = coarsemux 16:2 ─► interpolator ─► finemux 8:1 ─► outbuf
 ## Results
 
 Every figure below comes from schematic netlists (no layout is extracted yet) and was printed by
-`signoff run signoff/pll.toml` in one run of `.ci/run` on a clean clone of commit e4f5691 on this
-machine. Random jitter has not been estimated yet.
+`signoff run signoff/pll.toml` in one run of `.ci/run` on a clean clone of commit d2070c0 on this
+machine, with HOME an empty folder. Random jitter has not been estimated yet.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -39,22 +39,24 @@ machine. Random jitter has not been estimated yet.
 | phase margin, worst ratio (deg) | at least 55 | 62.1 | 62.4 | 60.9 | model |
 | lock time from reset, worst ratio (us) | at most 30 | 26.0 | 26.0 | 24.6 | model |
 | locked on transistors | 1 | 1 | 1 | 1 | loop |
-| static phase error, pin to clk_out at code 0 (ps) | at most 150 | 3.5 | 12.1 | 12.6 | loop |
-| reference spur (dBc) | at most -32 | -42.7 | -45.2 | -44.7 | loop |
-| supply power in lock at 500 MHz (mW) | at most 18 (tt) | 18.15 | 16.24 | 20.56 | loop |
-| model against transistors, phase step (%) | at most 20 | 11.5 | 43.8 | 10.1 | loop |
+| static phase error, pin to clk_out at code 0 (ps) | at most 150 | 1.2 | 3.3 | 18.7 | loop |
+| reference spur (dBc) | at most -32 | -42.8 | -44.7 | -44.7 | loop |
+| supply power in lock at 500 MHz (mW) | at most 18 (tt) | 16.65 | 14.74 | 19.03 | loop |
+| model against transistors, phase step (%) | at most 20 | 12.5 | 40.4 | 9.1 | loop |
 | monotonic codes at 500 MHz | 128 | 128 | 128 | 128 | selector |
-| smallest and largest step (ps) | 7.8 to 23.4 | 9.87 to 18.57 | 9.09 to 18.46 | 7.55 to 21.20 | selector |
-| largest edge move while stepping (ps) | at most 23.4 | 19.1 | 19.5 | 21.4 | selector |
-| shortest output pulse while stepping (ps) | at least 800 | 905 | 920 | 883 | selector |
+| smallest and largest step (ps) | 7.8 to 23.4 | 13.07 to 19.27 | 9.06 to 21.26 | 10.50 to 21.86 | selector |
+| largest edge move while stepping (ps) | at most 23.4 | 22.2 | 23.0 | 21.9 | selector |
+| shortest output pulse while stepping (ps) | at least 800 | 905 | 919 | 884 | selector |
 | clk_out starts after reset from all select lines low | 1 | 1 | 1 | 1 | selector |
 
-On the eight mismatch samples at tt every code is monotonic, and the steps run from 2.23 ps
-(sample 4) to 30.65 ps (sample 4); three samples (1, 5 and 8) stay inside 7.8 to 23.4 ps. The logic bench passes
-its 14 cases with no failure, flags the failed calibration and leaves no output unknown after reset.
-Rows that are not met (power at tt, `model_agreement` at slow, `step_min` at fast and the two
-mismatch step rows), with their best figures, and the parts not built yet are listed in
-`signoff/pending`.
+On the eight mismatch samples at tt every code is monotonic and the largest step is at most
+22.90 ps (sample 5). The smallest steps of samples 1 to 8 are 11.91, 6.28, 10.69, 3.25, 10.59,
+11.83, 8.89 and 10.82 ps, so samples 2 and 4 miss the 7.8 ps bound. The edge move at slow is the
+row with the least margin, 0.4 ps inside its bound. The logic bench passes its 14 cases with no
+failure, flags the failed calibration and leaves no output unknown after reset. Rows that are not
+met (`model_agreement` at slow and `step_min_mismatch`), with their best figures, and the parts
+not built yet are listed in `signoff/pending`. Sign-off ended SIGNOFF OPEN with 26 of 32 spec items
+passed, every failing item on that list, and both planted faults caught.
 
 The loop bench first runs the model bench's block runs at its corner, which give the model's
 parameter file, and takes band and pump code from the model's cold start at ratio 10, as the logic
@@ -66,7 +68,7 @@ edges move 200 ps later. The model is then run from the transistor run's first c
 step, with its band curve near lock passing through the deck's starting frequency with the deck's
 own slope, and `model_error_pct` is the largest per-cycle difference of the two phase errors as a
 share of the step. The transistor run starts within 0.04 % of 500 MHz at every corner, and the
-model's curve through the band's three taps would have started it 0.17, 0.94 and -0.26 % off.
+model's curve through the band's three taps would have started it 0.11, 0.86 and -0.26 % off.
 
 The selector bench tunes the ring to 500 MHz, starts the selector with every select line low,
 resets it and walks the code through every code and the wrap, one code an output cycle, on the
@@ -74,27 +76,28 @@ whole live selector: up in one run and down in another, side by side from the sa
 mismatch sample walks up once. The string's fit aims each interval's first step 4 ps longer than
 the rest, since the first edge after a coarse step comes 3 to 5 ps late. The replica path that
 clocks the divider keeps the string's leading end and drops its lagging end's drive, which a
-tap-0 edge never waits for.
+tap-0 edge never waits for. The live selector draws 7.2 mW at tt.
 
 CPU time of each bench in that run (seconds, `cpu_s` as each bench prints it):
 
 | bench | tt | slow | fast | each tt mismatch sample |
 |---|---|---|---|---|
-| loop | 1308 | 1161 | 2647 | |
-| selector | 1330 | 1208 | 2186 | 683 to 733 |
-| ring | 520 | 329 | 469 | |
-| model | 252 | 227 | 307 | |
-| logic | 10 (no corners) | | | |
+| loop | 1734 | 1507 | 3524 | |
+| selector | 1711 | 1563 | 2879 | 875 to 905 |
+| ring | 650 | 405 | 600 | |
+| model | 291 | 277 | 390 | |
+| logic | 13 (no corners) | | | |
 
-That sign-off run took 47.5 minutes on 8 cores (2712 s for the rows and 128 s for the two planted
-faults), over the 45 minutes aimed at for the whole of CI. The longest single runs are the loop's and
-the selector's at fast, 35.9 and 35.1 CPU minutes. The front-end bench is not run by sign-off, since
-no row reads it.
+`make check` took 4073 s (67.9 minutes) of wall time in that run: 3872 s for the rows and 182 s
+for the two planted faults, 377.8 CPU minutes over 21 bench runs. That is far over the 45 minutes
+aimed at for the whole of CI, and longer than the 51.5 minutes of the run before these changes
+(note `ci-time-longest-chain.md`). The longest single run is the loop's transistor run at fast,
+45.5 CPU minutes. The front-end bench is not run by sign-off, since no row reads it.
 
-The tuning plot comes from the model bench's block runs at tt (`signoff sim signoff/pll.toml model
---corner tt`), and the lock transient from the settling run of the loop bench at tt
-(`signoff sim signoff/pll.toml loop --corner tt`), both on the schematic and on the same sources as
-that CI run.
+The tuning plot comes from the model bench's block runs at tt and the lock transient from the
+settling run of the loop bench at tt, both `signoff sim` runs on the schematic of commit 4d5f20d.
+They were not redrawn for this commit: the ring is unchanged, and the settling run's oscillator is
+fitted to the whole deck, whose replica path has changed since.
 
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)

@@ -26,8 +26,9 @@ The ring alone costs the same at both corners. With the selectors in it, the fas
 about 8 Newton iterations a time point against 4 at tt, and a replica-path deck (ring, replica
 path, divider) showed the same ratio only once the fine mux and its receivers were in it (3899
 iterations at tt against 9796 at fast over 20 ns). The receivers follow the taps' slow ramps with
-the high gain of the fast corner, which is the interpolator's nature, so no circuit change was
-made for the simulator's sake.
+the high gain of the fast corner, which is the interpolator's nature. That is the likely cause,
+not a proven one: no single receiver was taken out of a deck. No circuit change was made for the
+simulator's sake.
 
 Solver settings on a 24 ns selector deck at fast and the loop deck at tt:
 
@@ -49,4 +50,28 @@ None was taken.
   chain (block runs, ring and front-end runs, transistor run), so the scheduler gives the chain a
   core of its own while the other runs share the rest. Niceness changes no figure.
 
-The effect on CI's wall time is in the CI run that the README names.
+## Outcome: CI took longer
+
+`.ci/run` on a clean clone of commit d2070c0 (HOME an empty folder) took 4073 s of `make check`
+(67.9 minutes): 3872 s for the rows and 182 s for the faults, with 377.8 CPU minutes over the 21
+bench runs, against 3090 s and 307.6 CPU minutes in the run before. What a process listing taken
+once a minute and the benches' CPU figures show:
+
+- Sign-off does not start the runs in the order of the configuration's benches. The first eight
+  were the loop at tt and slow, the ring at every corner and the model runs; the loop at fast,
+  the selector corners and the mismatch samples came later, and the last three samples started
+  about 28 minutes in.
+- Every run took more CPU than on a quieter machine: the loop's transistor run 1051 s at tt
+  (801 s in a `signoff sim` run the same hour) and 2730 s at fast (2059 s before), the selector
+  walks about 14 CPU minutes a sample (about 12 before). With the walks side by side, the block
+  runs four at a time and the settling runs beside the transistor runs, up to about twenty
+  processes shared the eight cores.
+- The fast transistor run kept its higher priority but had about 80 % of a core over its 54
+  minutes of wall time, and it ended last, about 60 minutes after sign-off started.
+- The loop benches at tt and slow held their sign-off slots until their settling runs, started at
+  the lower priority, were done, which kept samples waiting for a slot.
+
+So these changes did not bring CI under 45 minutes; they made it longer. The next attempts are to
+run fewer processes at once (the settling run at the chain's priority, the walks and block runs
+two at a time again), to cut the CPU of the mismatch samples and the selector corners, which
+together take more than half of the total, and to shorten the loop's fast transistor run.

@@ -14,3 +14,6 @@ replica path, which needs only the code-0 edge but carries the whole string and 
 pre-buffer sizes, which were chosen for stiff string ends at slow. Each change to the live path
 moves the selector's steps, so it must come with full selector runs at the three corners and on the
 eight samples.
+
+Repair: the replica path's string without its lagging end (note `loop-power-replica-string.md`),
+16.65 mW at tt in the CI run of commit d2070c0.
