@@ -33,8 +33,9 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - The last select rank is clocked by the leading output through two replica delay cells
        biased like the ring, so its clock tracks 2T/16 over corners, and it uses TSPC registers.
      - Selector bench ``no_runt`` (``min_pulse_ps``) at every corner: 905, 919 and 884 ps at tt,
-       slow and fast (CI run of commit d2070c0). The runs at 400 and 600 MHz (``make select-window``)
-       have not been run.
+       slow and fast (CI run of commit d2070c0). Run by hand at 400 and 600 MHz
+       (``make select-window``, note ``selector-select-window-600-slow.md``): 600 MHz at slow gives
+       a 658 ps pulse against 667 ps and a 121.9 ps edge move, so the window is still open there.
    * - R3
      - A binary decode behind the registers passes through other codes on 63 to 64 and picks
        phases that are high.
@@ -119,8 +120,9 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - serious
      - The select change is judged against the phases at the mux inputs, with mux and clock
        buffer delay included.
-     - Selector bench at 500 MHz in CI. The runs at 400 and 600 MHz have a make target
-       (``make select-window``) and have not been run.
+     - Selector bench at 500 MHz in CI. The runs at 400 and 600 MHz (``make select-window``),
+       run by hand, fail at 600 MHz and slow (note ``selector-select-window-600-slow.md``), which
+       stands on the pending list.
    * - S5
      - An even-stage differential ring has a latched DC state that the start from the operating
        point never finds.
@@ -143,8 +145,8 @@ missed, the row says so, and the item stands in ``signoff/pending``.
        ``selector-step-min-*``).
      - Selector bench at every corner (CI run of commit d2070c0): 128 monotonic codes, steps 13.07 to
        19.27 ps (tt), 9.06 to 21.26 ps (slow) and 10.50 to 21.86 ps (fast), edge move at most
-       23.01 ps (slow, 0.4 ps inside its bound), shortest pulse at least 884 ps. The runs at 400
-       and 600 MHz have a make target (``make select-window``) and have not been run.
+       23.01 ps (slow, 0.4 ps inside its bound), shortest pulse at least 884 ps. At 600 MHz and
+       slow the boundary steps fall to about 0 ps (note ``selector-select-window-600-slow.md``).
    * - R12
      - A selector corner cost about an hour of CPU, so the eight mismatch samples never ran.
      - serious
