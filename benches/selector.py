@@ -64,10 +64,7 @@ class Runs:
         self.cpu = []
 
     def run(self, deck, name):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spice.run(deck, name, self.corner.dir)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu.append(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
+        self.cpu.append(timed_run(deck, name, self.corner.dir))
 
     def run_side_by_side(self, jobs):
         """Several (deck, name) runs at once, one worker process and one ngspice thread each."""
@@ -80,7 +77,8 @@ class Runs:
 
 
 def timed_run(deck, name, workdir):
-    """spice.run in a worker process, so that the children's CPU time is this run's alone."""
+    """CPU seconds of one spice.run; in a worker process of its own when runs go side by side, so
+    that the children's CPU time is that run's alone."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(deck, name, workdir)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
