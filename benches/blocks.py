@@ -84,8 +84,7 @@ def command(args, workdir, output, limit_s=RUN_LIMIT_S):
     with open(output, "w") as sink:
         try:
             process = subprocess.Popen(args, cwd=workdir, stdin=subprocess.DEVNULL, stdout=sink,
-                                       stderr=subprocess.STDOUT, start_new_session=True,
-                                       preexec_fn=spice.lowered(spice.run_nice()))
+                                       stderr=subprocess.STDOUT, start_new_session=True)
         except FileNotFoundError:
             raise spice.BenchError(f"{args[0]} is not on PATH") from None
         timer = threading.Timer(limit_s, os.killpg, (process.pid, signal.SIGKILL))

@@ -78,10 +78,10 @@ def children_cpu():
     return used.ru_utime + used.ru_stime
 
 
-def timed_run(deck, name, workdir, nice=None):
+def timed_run(deck, name, workdir):
     """spice.run in this process, with the CPU time of that one ngspice run."""
     started = children_cpu()
-    log = spice.run(deck, name, workdir, nice=nice)
+    log = spice.run(deck, name, workdir)
     return log, children_cpu() - started
 
 
@@ -96,15 +96,10 @@ class Runs:
     def __init__(self):
         self.times = {}
 
-    def run(self, deck, name, workdir):
-        log, cpu = timed_run(deck, name, workdir)
-        self.times[str(Path(workdir) / name)] = cpu
-        return log
-
     def run_many(self, jobs):
         with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
             results = list(pool.map(pooled_run, jobs))
-        for (deck, name, workdir, *_), (log, cpu) in zip(jobs, results):
+        for (deck, name, workdir), (log, cpu) in zip(jobs, results):
             self.times[str(Path(workdir) / name)] = cpu
         return [log for log, _ in results]
 
@@ -320,11 +315,12 @@ def model_frequency(values, band, vctrl):
 
 # front end at its operating point
 
-def frontend_state(corner, runs, code, vctrl):
-    """.ic lines for refbuf, PFD, pump and preset at their idle operating point (pump off, reference
-    low), and the loop filter as drawn at the corner. With uic alone the PFD outputs start at 0 V,
-    which turns the up switches on at time 0 and leaves the pump's source nodes charged, so they
-    bleed into vctrl for hundreds of ns. On silicon that settles during calibration."""
+def frontend_job(corner, code, vctrl):
+    """Deck of refbuf, PFD, pump and preset at their idle operating point (pump off, reference
+    low), and the loop filter as drawn at the corner, as a (deck, name, folder) job. With uic alone
+    the PFD outputs start at 0 V, which turns the up switches on at time 0 and leaves the pump's
+    source nodes charged, so they bleed into vctrl for hundreds of ns. On silicon that settles
+    during calibration."""
     work = Path(corner.dir) / "frontend_state"
     work.mkdir(parents=True, exist_ok=True)
     deck = "\n".join([
@@ -366,7 +362,12 @@ def frontend_state(corner, runs, code, vctrl):
         ".endc",
         ".end",
     ])
-    log = runs.run(deck, "state", work)
+    return deck, "state", str(work)
+
+
+def frontend_state(corner, log, work):
+    """.ic levels of the front end and the filter's capacitances from the run of frontend_job."""
+    work = Path(work)
     values = spice.read_measures(log, ["c1", "c2", "cpar"])
     levels = {}
     for name, level in rawfile.read_raw(work / "state.raw").items():
@@ -699,10 +700,6 @@ def settling_deck(corner, codes, vctrl, frequency, kvco, state):
 
 def main():
     corner = spice.Corner.from_env()
-    # The block runs, the ring and front-end runs and the transistor run follow one another and
-    # make the longest chain in CI, so they keep this bench's priority; the settling run beside
-    # the transistor run does not.
-    spice.keep_priority()
     wall = time.time()
     half = corner.vdd / 2
     runs = Runs()
@@ -719,9 +716,11 @@ def main():
         print(f"loop bench: the trim rule gives code {codes['rule_code']} (dcount {codes['dcount']}), "
               f"outside {CODE_MIN} to {CODE_MAX}, so calibration would stop with trim_error; the runs "
               f"below use code {codes['code']}, as the pump override would", file=sys.stderr)
+    # the ring's and the front end's starting states, side by side
     state_job = ring_job(corner, codes["band"], codes["vctrl"], keep_all=True)
-    runs.run(*state_job)
-    levels, caps = frontend_state(corner, runs, codes["code"], codes["vctrl"])
+    front_job = frontend_job(corner, codes["code"], codes["vctrl"])
+    _, front_log = runs.run_many([state_job, front_job])
+    levels, caps = frontend_state(corner, front_log, front_job[2])
 
     # The two runs side by side: the whole deck, which finds its own vctrl and then starts in lock
     # with a step after LOCK_CYCLES, and the settling run, whose oscillator is fitted to the ring
@@ -734,7 +733,7 @@ def main():
     jobs = [
         (transistor_deck(corner, codes, transistor_state), "closedloop", str(transistor_work)),
         (settling_deck(corner, codes, codes["vctrl"], TARGET_HZ, codes["kvco"], ic_lines(levels, "")),
-         "settling", str(settling_work), spice.OTHER_RUNS_NICE),
+         "settling", str(settling_work)),
     ]
     transistor_log, _ = runs.run_many(jobs)
     transistor_cpu = runs.times[str(transistor_work / "closedloop")]

@@ -545,6 +545,8 @@ def main():
     arguments = parser.parse_args()
 
     corner = spice.Corner.from_env()
+    # no chain in CI waits on this bench, so its runs take the cores the others leave idle
+    spice.lower_priority()
     target = float(os.environ.get("SELECTOR_MHZ", "500")) * 1e6
     runs = Runs(corner)
     band, vctrl, state, wave = find_operating_point(corner, runs, target)

@@ -82,31 +82,20 @@ class Corner:
 
 # Run priority
 
-# CI starts every bench run at once on a few cores, and its wall time is set by the longest chain
-# of runs that must follow one another: the loop bench's block runs and then its transistor run,
-# near 40 CPU minutes at the fast corner. Runs on that chain keep their bench's priority, and every
-# other ngspice run starts OTHER_RUNS_NICE steps lower, so that the scheduler gives the chain a
-# core of its own while the rest share the others. Niceness changes no result.
-OTHER_RUNS_NICE = 5
-_nice = {"runs": OTHER_RUNS_NICE}
+# CI starts the bench runs eight at a time on eight cores, and its wall time is set by the longest
+# chain of runs that must follow one another: the loop bench's block runs and then its transistor
+# run, near 40 CPU minutes at the fast corner, which starts once a model or ring bench run has freed
+# a slot. The selector bench is on no chain that long, and its walks and mismatch samples hold more
+# than half of CI's CPU time, so its runs start FILLER_NICE steps lower and take the cores that the
+# other benches leave idle. Niceness changes no result.
+FILLER_NICE = 19
 
 
-def keep_priority():
-    """From now on, this process's ngspice runs keep its own priority (the loop bench's chain)."""
-    _nice["runs"] = 0
-
-
-def run_nice():
-    return _nice["runs"]
-
-
-def lowered(nice):
-    """preexec_fn for Popen that lowers the child's priority by nice steps, or None for none."""
-    if nice < 0:
-        raise BenchError(f"niceness {nice} would raise a run's priority")
-    if nice == 0:
-        return None
-    return lambda: os.nice(nice)
+def lower_priority(steps=FILLER_NICE):
+    """Lower this bench process by steps of niceness; every run it starts from then on inherits it."""
+    if steps < 0:
+        raise BenchError(f"niceness {steps} would raise a run's priority")
+    os.nice(steps)
 
 
 # Running a deck
@@ -143,10 +132,8 @@ def error_lines(text, may_fail=()):
     return found
 
 
-def run(deck_text, name, workdir, timeout_s=None, may_fail=(), nice=None):
-    """ngspice in batch mode on deck_text; its log, or BenchError on any error line.
-
-    nice lowers the run's priority (default: this process's setting, see keep_priority)."""
+def run(deck_text, name, workdir, timeout_s=None, may_fail=()):
+    """ngspice in batch mode on deck_text; its log, or BenchError on any error line."""
     if not _DECK_NAME.match(name):
         raise BenchError(f"deck name {name!r} must be a plain file name")
     if not _CONTROL.search(deck_text):
@@ -171,7 +158,6 @@ def run(deck_text, name, workdir, timeout_s=None, may_fail=(), nice=None):
         stderr=subprocess.STDOUT,
         text=True,
         start_new_session=True,
-        preexec_fn=lowered(run_nice() if nice is None else nice),
     )
     try:
         console, _ = process.communicate(timeout=timeout_s)

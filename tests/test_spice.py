@@ -1,11 +1,13 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+sys.path.insert(0, str(BENCHES))
 import spice  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -259,30 +261,23 @@ def test_emit_refuses_bad_figures(name, value):
         spice.emit(name, value)
 
 
-def test_run_lowers_the_priority_of_a_run_off_the_chain(tmp_path, monkeypatch):
-    # the priority is set in the child before ngspice starts, so read what run hands Popen
-    seen = []
-    real_popen = spice.subprocess.Popen
+def test_lower_priority_reaches_the_runs_started_after_it():
+    # in a process of its own, since niceness can't be raised back
+    script = (
+        "import os, subprocess, sys\n"
+        f"sys.path.insert(0, {str(BENCHES)!r})\n"
+        "import spice\n"
+        "base = os.nice(0)\n"
+        "spice.lower_priority(3)\n"
+        "child = subprocess.run([sys.executable, '-c', 'import os; print(os.nice(0))'],\n"
+        "                       capture_output=True, text=True, check=True).stdout\n"
+        "print(base, int(child))\n"
+    )
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True)
+    base, child = map(int, done.stdout.split())
+    assert child == min(base + 3, 19)
 
-    def popen(*args, **kwargs):
-        seen.append(kwargs.get("preexec_fn"))
-        return real_popen(*args, **kwargs)
 
-    monkeypatch.setattr(spice.subprocess, "Popen", popen)
-    spice.run(rc_deck(), "rc", tmp_path)
-    spice.run(rc_deck(), "rc", tmp_path, nice=0)
-    assert callable(seen[0]) and seen[1] is None
-
-
-def test_lowered_refuses_to_raise_a_priority():
-    assert spice.lowered(0) is None
-    assert callable(spice.lowered(spice.OTHER_RUNS_NICE))
+def test_lower_priority_refuses_to_raise_a_priority():
     with pytest.raises(spice.BenchError):
-        spice.lowered(-1)
-
-
-def test_keep_priority_holds_for_later_runs(monkeypatch):
-    monkeypatch.setitem(spice._nice, "runs", spice.OTHER_RUNS_NICE)
-    assert spice.run_nice() == spice.OTHER_RUNS_NICE
-    spice.keep_priority()
-    assert spice.run_nice() == 0
+        spice.lower_priority(-1)
