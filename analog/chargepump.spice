@@ -26,28 +26,16 @@ XRB10 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.35 l=8.07
 XRB11 rc2 vbn vss sky130_fd_pr__res_high_po w=0.35 l=8.07
 * reference cascode, 4 units
 XMNRC vbn vcn nrd vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.29 as=0.435 pd=3.16 ps=4.74
-* dn reference unit
-XMNREF0 nrd vbn nrs2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn reference unit
-XMNREF1 nrd vbn nrs2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn reference unit
-XMNREF2 nrd vbn nrs2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn reference unit
-XMNREF3 nrd vbn nrs2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* dn reference unit, 4 in parallel (mult and m)
+XMNREF nrd vbn nrs2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
 * replica of the dn switch
 XMNRS2 nrs2 vdd nrs1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
 * replica of the code switch
 XMNRS1 nrs1 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
 
 * up reference, fed by 4 dn units
-* feed unit, 3 % narrow for its larger drain voltage
-XMNFEED0 vcp vbn nfs2 vss sky130_fd_pr__nfet_01v8 w=0.485 l=1 ad=0.1406 as=0.1406 pd=1.55 ps=1.55
-* feed unit, 3 % narrow for its larger drain voltage
-XMNFEED1 vcp vbn nfs2 vss sky130_fd_pr__nfet_01v8 w=0.485 l=1 ad=0.1406 as=0.1406 pd=1.55 ps=1.55
-* feed unit, 3 % narrow for its larger drain voltage
-XMNFEED2 vcp vbn nfs2 vss sky130_fd_pr__nfet_01v8 w=0.485 l=1 ad=0.1406 as=0.1406 pd=1.55 ps=1.55
-* feed unit, 3 % narrow for its larger drain voltage
-XMNFEED3 vcp vbn nfs2 vss sky130_fd_pr__nfet_01v8 w=0.485 l=1 ad=0.1406 as=0.1406 pd=1.55 ps=1.55
+* feed unit, 3 % narrow for its larger drain voltage, 4 in parallel (mult and m)
+XMNFEED vcp vbn nfs2 vss sky130_fd_pr__nfet_01v8 w=0.485 l=1 ad=0.1406 as=0.1406 pd=1.55 ps=1.55 mult=4 m=4
 * switch replica
 XMNFS2 nfs2 vdd nfs1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
 * switch replica
@@ -60,14 +48,8 @@ XRP2 rp1 rp2 vss sky130_fd_pr__res_high_po w=0.35 l=8.07
 XRP3 rp2 vcp vss sky130_fd_pr__res_high_po w=0.35 l=8.07
 * reference cascode, 4 units
 XMPRC vbp vcp prd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=0.58 as=0.87 pd=5.16 ps=7.74
-* up reference unit
-XMPREF0 prd vbp prs2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up reference unit
-XMPREF1 prd vbp prs2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up reference unit
-XMPREF2 prd vbp prs2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up reference unit
-XMPREF3 prd vbp prs2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* up reference unit, 4 in parallel (mult and m)
+XMPREF prd vbp prs2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
 * replica of the up switch
 XMPRS2 prs2 vss prs1 vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.348 as=0.522 pd=3.56 ps=5.34
 * replica of the code switch
@@ -132,18 +114,14 @@ XMNC0 nc0 icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMPC1 pc1 icpb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.174 as=0.348 pd=1.78 ps=3.56
 * up switch, 2 units
 XMPU1 ps1 upb pc1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.174 as=0.348 pd=1.78 ps=3.56
-* up source unit
-XMPS1_0 pd1 vbp ps1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS1_1 pd1 vbp ps1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* up source unit, 2 in parallel (mult and m)
+XMPS1 pd1 vbp ps1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
 * up cascode, 2 units
 XMPK1 vctrl vcp pd1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.29 as=0.58 pd=2.58 ps=5.16
 * dn cascode, 2 units
 XMNK1 vctrl vcn nd1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.145 as=0.29 pd=1.58 ps=3.16
-* dn source unit
-XMNS1_0 nd1 vbn ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS1_1 nd1 vbn ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* dn source unit, 2 in parallel (mult and m)
+XMNS1 nd1 vbn ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
 * dn switch, 2 units
 XMND1 ns1 dn nc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 * code switch, 2 units
@@ -154,26 +132,14 @@ XMNC1 nc1 icp1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436
 XMPC2 pc2 icpb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.348 as=0.522 pd=3.56 ps=5.34
 * up switch, 4 units
 XMPU2 ps2 upb pc2 vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.348 as=0.522 pd=3.56 ps=5.34
-* up source unit
-XMPS2_0 pd2 vbp ps2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS2_1 pd2 vbp ps2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS2_2 pd2 vbp ps2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS2_3 pd2 vbp ps2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* up source unit, 4 in parallel (mult and m)
+XMPS2 pd2 vbp ps2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
 * up cascode, 4 units
 XMPK2 vctrl vcp pd2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=0.58 as=0.87 pd=5.16 ps=7.74
 * dn cascode, 4 units
 XMNK2 vctrl vcn nd2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.29 as=0.435 pd=3.16 ps=4.74
-* dn source unit
-XMNS2_0 nd2 vbn ns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS2_1 nd2 vbn ns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS2_2 nd2 vbn ns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS2_3 nd2 vbn ns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* dn source unit, 4 in parallel (mult and m)
+XMNS2 nd2 vbn ns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
 * dn switch, 4 units
 XMND2 ns2 dn nc2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
 * code switch, 4 units
@@ -184,42 +150,14 @@ XMNC2 nc2 icp2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.3654
 XMPC3 pc3 icpb3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=0.696 as=0.87 pd=7.12 ps=8.9
 * up switch, 8 units
 XMPU3 ps3 upb pc3 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=0.696 as=0.87 pd=7.12 ps=8.9
-* up source unit
-XMPS3_0 pd3 vbp ps3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS3_1 pd3 vbp ps3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS3_2 pd3 vbp ps3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS3_3 pd3 vbp ps3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS3_4 pd3 vbp ps3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS3_5 pd3 vbp ps3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS3_6 pd3 vbp ps3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS3_7 pd3 vbp ps3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* up source unit, 8 in parallel (mult and m)
+XMPS3 pd3 vbp ps3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
 * up cascode, 8 units
 XMPK3 vctrl vcp pd3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=1.16 as=1.45 pd=10.32 ps=12.9
 * dn cascode, 8 units
 XMNK3 vctrl vcn nd3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=0.58 as=0.725 pd=6.32 ps=7.9
-* dn source unit
-XMNS3_0 nd3 vbn ns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS3_1 nd3 vbn ns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS3_2 nd3 vbn ns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS3_3 nd3 vbn ns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS3_4 nd3 vbn ns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS3_5 nd3 vbn ns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS3_6 nd3 vbn ns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS3_7 nd3 vbn ns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* dn source unit, 8 in parallel (mult and m)
+XMNS3 nd3 vbn ns3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
 * dn switch, 8 units
 XMND3 ns3 dn nc3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.4872 as=0.609 pd=5.68 ps=7.1
 * code switch, 8 units
@@ -230,74 +168,14 @@ XMNC3 nc3 icp3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.4872 as=0.609 
 XMPC4 pc4 icpb4 vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=1.392 as=1.566 pd=14.24 ps=16.02
 * up switch, 16 units
 XMPU4 ps4 upb pc4 vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=1.392 as=1.566 pd=14.24 ps=16.02
-* up source unit
-XMPS4_0 pd4 vbp ps4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS4_1 pd4 vbp ps4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS4_2 pd4 vbp ps4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS4_3 pd4 vbp ps4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS4_4 pd4 vbp ps4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS4_5 pd4 vbp ps4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS4_6 pd4 vbp ps4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS4_7 pd4 vbp ps4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS4_8 pd4 vbp ps4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS4_9 pd4 vbp ps4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS4_10 pd4 vbp ps4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS4_11 pd4 vbp ps4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS4_12 pd4 vbp ps4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS4_13 pd4 vbp ps4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS4_14 pd4 vbp ps4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS4_15 pd4 vbp ps4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* up source unit, 16 in parallel (mult and m)
+XMPS4 pd4 vbp ps4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
 * up cascode, 16 units
 XMPK4 vctrl vcp pd4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=2.32 as=2.61 pd=20.64 ps=23.22
 * dn cascode, 16 units
 XMNK4 vctrl vcn nd4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=1.16 as=1.305 pd=12.64 ps=14.22
-* dn source unit
-XMNS4_0 nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS4_1 nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS4_2 nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS4_3 nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS4_4 nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS4_5 nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS4_6 nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS4_7 nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS4_8 nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS4_9 nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS4_10 nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS4_11 nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS4_12 nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS4_13 nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS4_14 nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS4_15 nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* dn source unit, 16 in parallel (mult and m)
+XMNS4 nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16
 * dn switch, 16 units
 XMND4 ns4 dn nc4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=0.9744 as=1.096 pd=11.36 ps=12.78
 * code switch, 16 units
@@ -308,138 +186,14 @@ XMNC4 nc4 icp4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=0.9744 as=1.096 
 XMPC5 pc5 icpb5 vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.15 ad=2.784 as=2.958 pd=28.48 ps=30.26
 * up switch, 32 units
 XMPU5 ps5 upb pc5 vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.15 ad=2.784 as=2.958 pd=28.48 ps=30.26
-* up source unit
-XMPS5_0 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_1 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_2 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_3 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_4 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_5 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_6 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_7 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_8 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_9 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_10 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_11 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_12 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_13 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_14 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_15 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_16 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_17 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_18 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_19 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_20 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_21 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_22 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_23 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_24 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_25 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_26 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_27 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_28 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_29 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_30 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up source unit
-XMPS5_31 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* up source unit, 32 in parallel (mult and m)
+XMPS5 pd5 vbp ps5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
 * up cascode, 32 units
 XMPK5 vctrl vcp pd5 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=4.64 as=4.93 pd=41.28 ps=43.86
 * dn cascode, 32 units
 XMNK5 vctrl vcn nd5 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=2.32 as=2.465 pd=25.28 ps=26.86
-* dn source unit
-XMNS5_0 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_1 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_2 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_3 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_4 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_5 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_6 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_7 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_8 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_9 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_10 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_11 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_12 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_13 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_14 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_15 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_16 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_17 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_18 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_19 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_20 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_21 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_22 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_23 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_24 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_25 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_26 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_27 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_28 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_29 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_30 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dn source unit
-XMNS5_31 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* dn source unit, 32 in parallel (mult and m)
+XMNS5 nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=32 m=32
 * dn switch, 32 units
 XMND5 ns5 dn nc5 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=1.949 as=2.071 pd=22.72 ps=24.14
 * code switch, 32 units

@@ -26,6 +26,7 @@ REF_HZ = 50e6
 REF_PERIOD_S = 1 / REF_HZ
 RATIO = 10
 DIVIDER_SELECT = (1, 0)        # sel0, sel1 for a ratio of 10
+DIVIDER_START = (0, 0, 1)       # q0, q1, q2 of the divide-by-5 at the transistor run's start
 BANDS = 8
 WORKERS = 2
 
@@ -60,6 +61,10 @@ PIN_LOAD = "20f"
 CLK_OUT_LOAD = "200f"
 RING_PHASE_LOAD = "60f"         # selectors' inputs and wire, for the ring-only tuning runs
 PHASES = " ".join(f"ph{k}" for k in range(16))
+
+# The corner whose transistor run takes longest, and how far the others lower their priority
+LONGEST_CORNER = "fast"
+OTHER_CORNERS_NICE = 5
 
 # The model bench's block runs, four at a time since they sit on the bench's longest chain
 MODEL_WORKERS = 4
@@ -538,6 +543,12 @@ def transistor_deck(corner, codes, state):
         "* supply, filter, ring and front end start at their operating levels",
         f".ic v(vdd)={vdd} v(vctrl)={v1:.6f} v(vc1)={v1:.6f}",
         state,
+        "* The divide-by-5 starts in its count state q0 q1 q2 = 0 0 1, which puts the feedback",
+        "* edges 8 ns later than from all-low nodes: the first compared edge then comes 5 to 8 ns",
+        "* after the release instead of one reference period later. The readings cover whole",
+        "* divider patterns, so the phase changes none of them.",
+        *[f".ic v(xpll.xdivider.q{k})={level * vdd:.3f} v(xpll.xdivider.qn{k})={(1 - level) * vdd:.3f}"
+          for k, level in enumerate(DIVIDER_START)],
         "",
         ".save v(ref_in) v(xpll.refclk) v(fb) v(clk_out) v(xpll.clk_replica) v(vctrl) v(vc1) i(vsupply)",
         "* KLU takes half the time of the default solver on this deck",
@@ -700,6 +711,10 @@ def settling_deck(corner, codes, vctrl, frequency, kvco, state):
 
 def main():
     corner = spice.Corner.from_env()
+    # The fast corner's transistor run is CI's longest chain (at -40 C the ff models need about 1.5
+    # times the Newton iterations a time point of the other corners), so the others yield it cores.
+    if corner.name != LONGEST_CORNER:
+        spice.lower_priority(OTHER_CORNERS_NICE)
     wall = time.time()
     half = corner.vdd / 2
     runs = Runs()

@@ -375,6 +375,8 @@ def emit_table(corner, volts, freqs, windows, table):
 
 def main():
     corner = spice.Corner.from_env()
+    # no chain in CI waits on this bench, so its runs take the cores the others leave idle
+    spice.lower_priority()
     if not RING.is_file():
         raise spice.BenchError(f"{RING} is missing (the bench must start in the project root)")
     started = time.monotonic()
