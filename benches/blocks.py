@@ -83,8 +83,9 @@ def command(args, workdir, output, limit_s=RUN_LIMIT_S):
     """
     with open(output, "w") as sink:
         try:
+            # a process group of its own for the time-out, in this session (see spice.run)
             process = subprocess.Popen(args, cwd=workdir, stdin=subprocess.DEVNULL, stdout=sink,
-                                       stderr=subprocess.STDOUT, start_new_session=True)
+                                       stderr=subprocess.STDOUT, process_group=0)
         except FileNotFoundError:
             raise spice.BenchError(f"{args[0]} is not on PATH") from None
         timer = threading.Timer(limit_s, os.killpg, (process.pid, signal.SIGKILL))

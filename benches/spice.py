@@ -92,7 +92,9 @@ FILLER_NICE = 19
 
 
 def lower_priority(steps=FILLER_NICE):
-    """Lower this bench process by steps of niceness; every run it starts from then on inherits it."""
+    """Lower this bench process by steps of niceness; every run it starts from then on inherits it.
+
+    The runs stay in the bench's session (see run), where the scheduler weighs niceness."""
     if steps < 0:
         raise BenchError(f"niceness {steps} would raise a run's priority")
     os.nice(steps)
@@ -149,7 +151,9 @@ def run(deck_text, name, workdir, timeout_s=None, may_fail=()):
     if log_path.exists():
         log_path.unlink()
 
-    # Own process group, so that a time-out ends ngspice and anything it started
+    # Own process group, so that a time-out ends ngspice and anything it started, in this
+    # process's session: the kernel's autogroup scheduling shares the cores equally between
+    # sessions, whatever their niceness, so a run in a session of its own would ignore it.
     process = subprocess.Popen(
         ["ngspice", "-b", deck_path.name, "-o", log_path.name],
         cwd=workdir,
@@ -157,7 +161,7 @@ def run(deck_text, name, workdir, timeout_s=None, may_fail=()):
         stdout=subprocess.PIPE,
         stderr=subprocess.STDOUT,
         text=True,
-        start_new_session=True,
+        process_group=0,
     )
     try:
         console, _ = process.communicate(timeout=timeout_s)

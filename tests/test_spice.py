@@ -1,4 +1,5 @@
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -276,6 +277,17 @@ def test_lower_priority_reaches_the_runs_started_after_it():
     done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True)
     base, child = map(int, done.stdout.split())
     assert child == min(base + 3, 19)
+
+
+def test_run_keeps_ngspice_in_this_session_with_a_group_of_its_own(tmp_path):
+    # niceness counts only inside one session under the kernel's autogroup scheduling
+    (tmp_path / "ids.py").write_text(
+        "import os\nopen('ids.txt', 'w').write(f'{os.getsid(0)} {os.getpgrp()}')\n")
+    deck = "ids\nv1 a 0 1\nr1 a 0 1k\n.control\nset num_threads=1\nop\nshell python3 ids.py\n.endc\n.end\n"
+    spice.run(deck, "ids", tmp_path)
+    session, group = map(int, (tmp_path / "ids.txt").read_text().split())
+    assert session == os.getsid(0)
+    assert group != os.getpgrp()
 
 
 def test_lower_priority_refuses_to_raise_a_priority():
