@@ -26,7 +26,6 @@ REF_HZ = 50e6
 REF_PERIOD_S = 1 / REF_HZ
 RATIO = 10
 DIVIDER_SELECT = (1, 0)        # sel0, sel1 for a ratio of 10
-DIVIDER_START = (0, 0, 1)       # q0, q1, q2 of the divide-by-5 at the transistor run's start
 BANDS = 8
 WORKERS = 2
 
@@ -543,12 +542,6 @@ def transistor_deck(corner, codes, state):
         "* supply, filter, ring and front end start at their operating levels",
         f".ic v(vdd)={vdd} v(vctrl)={v1:.6f} v(vc1)={v1:.6f}",
         state,
-        "* The divide-by-5 starts in its count state q0 q1 q2 = 0 0 1, which puts the feedback",
-        "* edges 8 ns later than from all-low nodes: the first compared edge then comes 5 to 8 ns",
-        "* after the release instead of one reference period later. The readings cover whole",
-        "* divider patterns, so the phase changes none of them.",
-        *[f".ic v(xpll.xdivider.q{k})={level * vdd:.3f} v(xpll.xdivider.qn{k})={(1 - level) * vdd:.3f}"
-          for k, level in enumerate(DIVIDER_START)],
         "",
         ".save v(ref_in) v(xpll.refclk) v(fb) v(clk_out) v(xpll.clk_replica) v(vctrl) v(vc1) i(vsupply)",
         "* KLU takes half the time of the default solver on this deck",
