@@ -33,7 +33,7 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - The last select rank is clocked by the leading output through two replica delay cells
        biased like the ring, so its clock tracks 2T/16 over corners, and it uses TSPC registers.
      - Selector bench ``no_runt`` (``min_pulse_ps``) at every corner: 905, 919 and 884 ps at tt,
-       slow and fast (CI run of commit d2070c0). Run by hand at 400 and 600 MHz
+       slow and fast (CI run of commit f7a742c). Run by hand at 400 and 600 MHz
        (``make select-window``, note ``selector-select-window-600-slow.md``): 600 MHz at slow gives
        a 658 ps pulse against 667 ps and a 121.9 ps edge move, so the window is still open there.
    * - R3
@@ -80,12 +80,15 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - A 1 us transistor run does not settle and hold a 1 ns step, and a ring-fit error looks like
        a frequency step.
      - moderate
-     - The transistor loop deck costs about 7 s of CPU per simulated ns, so the loop bench takes
-       the two runs that the specification allows. The settling run uses a phase-integrator
+     - The transistor loop deck costs about 2.7 s of CPU per simulated ns at tt and 7.5 s at fast,
+       so the loop bench takes the two runs that the specification allows. The settling run uses a phase-integrator
        oscillator fitted at the corner to the whole transistor deck. The transistor run starts from
        a vctrl corrected on the whole deck, and the starting frequency error is printed.
      - Loop bench at every corner, with the CPU time of each run printed (``transistor_cpu_s``,
-       ``settling_cpu_s``).
+       ``settling_cpu_s``). ``model_agreement``: 19.1, 41.9 and 14.7 % at tt, slow and fast (CI
+       run of commit f7a742c), slow pending. The deck's slope for the model comes from two
+       readings only 3 mV apart at tt and repeats to about 3.5 % between runs of the same circuit,
+       which moved the tt figure from 12.5 to 19.1 % (note ``loop-model-slope-reading-noise.md``).
    * - R10
      - Static phase error read at the PFD inputs has no meaning before a phase trim.
      - moderate
@@ -143,7 +146,7 @@ missed, the row says so, and the item stands in ``signoff/pending``.
        The first edge after a coarse step comes 3 to 5 ps late, so the fit aims each interval's
        first step 4 ps longer and the six after it shorter, holding tap 7 (notes
        ``selector-step-min-*``).
-     - Selector bench at every corner (CI run of commit d2070c0): 128 monotonic codes, steps 13.07 to
+     - Selector bench at every corner (CI run of commit f7a742c): 128 monotonic codes, steps 13.07 to
        19.27 ps (tt), 9.06 to 21.26 ps (slow) and 10.50 to 21.86 ps (fast), edge move at most
        23.01 ps (slow, 0.4 ps inside its bound), shortest pulse at least 884 ps. At 600 MHz and
        slow the boundary steps fall to about 0 ps (note ``selector-select-window-600-slow.md``).
@@ -155,19 +158,23 @@ missed, the row says so, and the item stands in ``signoff/pending``.
        down run side by side from the same reset. A phase-path walk with the select lines from
        sources was tried three times and did not agree with the whole selector within 1 ps, so
        every run keeps the whole live selector.
-     - Selector bench CPU time at every corner and sample in CI (README): over the 720 s and
+     - Selector bench CPU time at every corner and sample in CI (README, CI run of commit f7a742c):
+       1231, 1140 and 2179 s at tt, slow and fast and 635 to 707 s a sample, over the 720 s and
        360 s asked, and on the pending list. The eight samples run and give values.
    * - R13
      - CI took 64 minutes before the model, the logic, the samples and the faults.
      - serious
-     - The loop and selector benches are listed first, and ``make check`` prints the CPU time of
-       every bench run with their total and the longest run. The selector's walks run side by
-       side, and every ngspice run off the loop bench's chain of block runs and transistor run
-       starts at a lower priority. In CI the fast transistor run still had about 80 % of a core,
-       and every run took more CPU than on a quiet machine (note ``ci-time-longest-chain.md``).
-     - CI log with each bench's CPU time: ``make check`` took 67.9 minutes on 8
-       cores (3872 s for the rows, 182 s for the faults, 377.8 CPU minutes), over the 45 asked and
-       longer than the 51.5 minutes before these changes, and stands on the pending list.
+     - ``make check`` prints the CPU time of every bench run with their total and the longest run.
+       The selector's walks run side by side. The selector bench, the ring bench and the loop bench
+       at tt and slow run at lower priority than the loop bench at fast, whose transistor run is the
+       longest chain, and every ngspice run stays in its bench's session, since autogroup
+       scheduling ignored niceness across sessions. The charge pump's unit devices are one device
+       a leg, which cut the loop's transistor runs by a fifth (notes ``ci-time-longest-chain.md``,
+       ``ci-time-priority-filler.md`` and ``ci-time-fast-corner-newton.md``).
+     - CI log with each bench's CPU time (CI run of commit f7a742c): ``make check`` took 37.1
+       minutes on 8 cores (2083 s for the rows, 127 s for the faults, 254.8 CPU minutes). A
+       two-core machine would still need more than two hours (pending ``loop-bench-cpu`` and
+       ``selector-bench-cpu``).
    * - R14
      - The trim rule gave a pump code near 12 on a ring of 631 to 671 MHz/V, and the transistor run
        read 56.5 uA of pump gain where the front end measured 40.5 uA.
@@ -185,21 +192,26 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - serious
      - refbuf holds a copy of the divider's output stage and the divider's clock a copy of the
        refbuf receiver, and the front end starts at its operating point.
-     - Loop bench ``static_phase_error``: 1.2 ps (tt), 3.3 ps (slow) and 18.7 ps (fast) (CI run of commit d2070c0).
+     - Loop bench ``static_phase_error``: 0.8 ps (tt), 6.7 ps (slow) and 11.6 ps (fast) (CI run of commit
+       f7a742c; the same circuit read 1.2, 3.3 and 18.7 ps in the CI run of commit 1c9dc66, note
+       ``loop-model-slope-reading-noise.md``).
    * - R16
      - The spur was read over cycles that held the decay of the starting step.
      - moderate
      - The transistor run holds four reference cycles with no step, where the spur is read, and
        applies the step after them for the correction and the model comparison.
-     - Loop bench ``spur_dbc``: -42.8, -44.7 and -44.7 dBc at tt, slow and fast (CI run of commit d2070c0).
+     - Loop bench ``spur_dbc``: -45.3, -46.1 and -50.3 dBc at tt, slow and fast (CI run of commit f7a742c).
    * - R17
      - A tap receiver's threshold sigma made a step sigma near 3.7 ps against the 7.8 ps allowance.
      - serious
      - Larger tap receivers between strong pre-buffers, with their load counted in the refit.
-     - Selector mismatch rows on the eight samples (CI run of commit d2070c0): 128 monotonic codes on
+     - Selector mismatch rows on the eight samples (CI run of commit f7a742c): 128 monotonic codes on
        every sample and the largest step at most 22.90 ps, but the smallest step is 3.25 ps on
        sample 4 and 6.28 ps on sample 2, so ``step_min_mismatch`` is pending. The receivers were
-       made 2.5 times larger; four times, or a steeper tap slope, has not been tried.
+       made 2.5 times larger. Runs with one device group's mismatch taken out show that the
+       fine-mux tri-states carry most of the per-tap error (samples 4 and 2 then read 8.41 and
+       12.02 ps); tri-states or receivers at four times their area without a refit did not help
+       (note ``selector-mismatch-fine-tristates.md``).
    * - R18
      - More load on vbp and vbn lowers the replica bias's pole, which the margin did not see.
      - moderate

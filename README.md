@@ -24,7 +24,7 @@ selector = coarsemux 16:2 ─► interpolator ─► finemux 8:1 ─► outbuf
 ## Results
 
 Every figure below comes from schematic netlists (no layout is extracted yet) and was printed by
-`signoff run signoff/pll.toml` in one run of `.ci/run` on a clean clone of commit d2070c0 on this
+`signoff run signoff/pll.toml` in one run of `.ci/run` on a clean clone of commit f7a742c on this
 machine, with HOME an empty folder. Random jitter has not been estimated yet.
 
 | figure | limit | tt | slow | fast | bench |
@@ -39,10 +39,10 @@ machine, with HOME an empty folder. Random jitter has not been estimated yet.
 | phase margin, worst ratio (deg) | at least 55 | 62.1 | 62.4 | 60.9 | model |
 | lock time from reset, worst ratio (us) | at most 30 | 26.0 | 26.0 | 24.6 | model |
 | locked on transistors | 1 | 1 | 1 | 1 | loop |
-| static phase error, pin to clk_out at code 0 (ps) | at most 150 | 1.2 | 3.3 | 18.7 | loop |
-| reference spur (dBc) | at most -32 | -42.8 | -44.7 | -44.7 | loop |
-| supply power in lock at 500 MHz (mW) | at most 18 (tt) | 16.65 | 14.74 | 19.03 | loop |
-| model against transistors, phase step (%) | at most 20 | 12.5 | 40.4 | 9.1 | loop |
+| static phase error, pin to clk_out at code 0 (ps) | at most 150 | 0.8 | 6.7 | 11.6 | loop |
+| reference spur (dBc) | at most -32 | -45.3 | -46.1 | -50.3 | loop |
+| supply power in lock at 500 MHz (mW) | at most 18 (tt) | 16.65 | 14.74 | 19.02 | loop |
+| model against transistors, phase step (%) | at most 20 | 19.1 | 41.9 | 14.7 | loop |
 | monotonic codes at 500 MHz | 128 | 128 | 128 | 128 | selector |
 | smallest and largest step (ps) | 7.8 to 23.4 | 13.07 to 19.27 | 9.06 to 21.26 | 10.50 to 21.86 | selector |
 | largest edge move while stepping (ps) | at most 23.4 | 22.2 | 23.0 | 21.9 | selector |
@@ -52,7 +52,8 @@ machine, with HOME an empty folder. Random jitter has not been estimated yet.
 On the eight mismatch samples at tt every code is monotonic and the largest step is at most
 22.90 ps (sample 5). The smallest steps of samples 1 to 8 are 11.91, 6.28, 10.69, 3.25, 10.59,
 11.83, 8.89 and 10.82 ps, so samples 2 and 4 miss the 7.8 ps bound. The edge move at slow is the
-row with the least margin, 0.4 ps inside its bound. The logic bench passes its 14 cases with no
+row with the least margin, 0.4 ps inside its bound, and `model_agreement` at tt holds by 0.9
+points. The logic bench passes its 14 cases with no
 failure, flags the failed calibration and leaves no output unknown after reset. Rows that are not
 met (`model_agreement` at slow and `step_min_mismatch`), with their best figures, and the parts
 not built yet are listed in `signoff/pending`. Sign-off ended SIGNOFF OPEN with 26 of 32 spec items
@@ -67,8 +68,13 @@ no step (spur, power and the path offset are read there), and then five more aft
 edges move 200 ps later. The model is then run from the transistor run's first cycle with the same
 step, with its band curve near lock passing through the deck's starting frequency with the deck's
 own slope, and `model_error_pct` is the largest per-cycle difference of the two phase errors as a
-share of the step. The transistor run starts within 0.04 % of 500 MHz at every corner, and the
-model's curve through the band's three taps would have started it 0.11, 0.86 and -0.26 % off.
+share of the step. The transistor run starts within 0.03 % of 500 MHz at every corner, and the
+model's curve through the band's three taps would have started it 0.12, 0.87 and -0.27 % off. The
+deck's slope comes from two readings only 3 mV apart at tt, and a 0.006 % change of the second
+reading between two CI runs of the same circuit moved it by 3.5 % and `model_error_pct` at tt from
+12.5 to 19.1 %, so that figure holds its row by less than the bench repeats to (note
+`loop-model-slope-reading-noise.md`). The charge pump's unit devices are one device a leg with
+`m`, the same circuit in a fifth of the instances.
 
 The selector bench tunes the ring to 500 MHz, starts the selector with every select line low,
 resets it and walks the code through every code and the wrap, one code an output cycle, on the
@@ -82,17 +88,19 @@ CPU time of each bench in that run (seconds, `cpu_s` as each bench prints it):
 
 | bench | tt | slow | fast | each tt mismatch sample |
 |---|---|---|---|---|
-| loop | 1734 | 1507 | 3524 | |
-| selector | 1711 | 1563 | 2879 | 875 to 905 |
-| ring | 650 | 405 | 600 | |
-| model | 291 | 277 | 390 | |
-| logic | 13 (no corners) | | | |
+| loop | 929 | 781 | 2161 | |
+| selector | 1231 | 1140 | 2179 | 635 to 707 |
+| ring | 375 | 229 | 341 | |
+| model | 159 | 150 | 213 | |
+| logic | 12 (no corners) | | | |
 
-`make check` took 4073 s (67.9 minutes) of wall time in that run: 3872 s for the rows and 182 s
-for the two planted faults, 377.8 CPU minutes over 21 bench runs. That is far over the 45 minutes
-aimed at for the whole of CI, and longer than the 51.5 minutes of the run before these changes
-(note `ci-time-longest-chain.md`). The longest single run is the loop's transistor run at fast,
-45.5 CPU minutes. The front-end bench is not run by sign-off, since no row reads it.
+`make check` took 2223 s (37.1 minutes) of wall time in that run: 2083 s for the rows and 127 s
+for the two planted faults, 254.8 CPU minutes over 21 bench runs. The longest single run is the
+loop's transistor run at fast, 31.5 CPU minutes, and it sets the length of CI: the loop bench at
+fast ran from 1.4 to 34.7 minutes into sign-off, while the selector's walks and samples, at the
+lowest priority, filled the other cores (notes `ci-time-priority-filler.md` and
+`ci-time-fast-corner-newton.md`). A two-core machine would need more than two hours for the same
+CPU time. The front-end bench is not run by sign-off, since no row reads it.
 
 The tuning plot comes from the model bench's block runs at tt and the lock transient from the
 settling run of the loop bench at tt, both `signoff sim` runs on the schematic of commit 4d5f20d.

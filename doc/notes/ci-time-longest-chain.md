@@ -75,3 +75,5 @@ So these changes did not bring CI under 45 minutes; they made it longer. The nex
 run fewer processes at once (the settling run at the chain's priority, the walks and block runs
 two at a time again), to cut the CPU of the mismatch samples and the selector corners, which
 together take more than half of the total, and to shorten the loop's fast transistor run.
+
+The attempts after these are in note `ci-time-priority-filler.md`.
