@@ -74,7 +74,7 @@ deck's slope comes from two readings only 3 mV apart at tt, and a 0.006 % change
 reading between two CI runs of the same circuit moved it by 3.5 % and `model_error_pct` at tt from
 12.5 to 19.1 %, so that figure holds its row by less than the bench repeats to (note
 `loop-model-slope-reading-noise.md`). The charge pump's unit devices are one device a leg with
-`m`, the same circuit in a fifth of the instances.
+`m`, the same circuit in 77 devices instead of 200.
 
 The selector bench tunes the ring to 500 MHz, starts the selector with every select line low,
 resets it and walks the code through every code and the wrap, one code an output cycle, on the

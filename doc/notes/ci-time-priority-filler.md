@@ -1,7 +1,7 @@
 # CI time: the selector as filler, and the loop's fast transistor run alone at the end
 
 Note `ci-time-longest-chain.md` left CI at 67.9 minutes, with about twenty processes sharing the
-eight cores and the loop bench's fast transistor run ending last. This note records the next two
+eight cores and the loop bench's fast transistor run ending last. This note records the next four
 attempts. Each was measured with `.ci/run` on a clean clone, HOME an empty folder.
 
 ## Attempt 2: fewer processes on the chain's cores (commit 1c9dc66)
