@@ -84,10 +84,11 @@ class Corner:
 
 # CI starts the bench runs eight at a time on eight cores, and its wall time is set by the longest
 # chain of runs that must follow one another: the loop bench's block runs and then its transistor
-# run, near 40 CPU minutes at the fast corner, which starts once a model bench run has freed a slot.
-# The ring and selector benches are on no chain that long, and the selector's walks and mismatch
-# samples hold more than half of CI's CPU time, so their runs start FILLER_NICE steps lower and take
-# the cores that the loop and model benches leave idle. Niceness changes no result.
+# run at the fast corner, near 35 CPU minutes. The priorities, all set by lower_priority at a
+# bench's start: the model bench and the loop bench at fast keep theirs, the loop bench at its
+# other corners lowers itself a little (loop.OTHER_CORNERS_NICE), and the ring and selector benches,
+# on no chain that long, lower themselves by FILLER_NICE and take the cores the others leave idle.
+# Niceness changes no result.
 FILLER_NICE = 19
 
 
