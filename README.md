@@ -116,9 +116,9 @@ fitted to the whole deck, whose replica path has changed since.
 
 | command | what it does |
 |---|---|
-| `make sim` | the model bench at typical (`signoff sim signoff/pll.toml model --corner tt`): blocks on transistors, the fitted model's cold starts at ratios 8, 10 and 12 with the logic, and the loop's bandwidth, margin and lock time; it prints the figures and fails unless every row is met |
+| `make sim` | the model bench at typical (`signoff sim signoff/pll.toml model --corner tt`): blocks on transistors, the fitted model's cold starts at ratios 8, 10 and 12 with the logic, and the loop's bandwidth, margin and lock time. It prints the rows as `signoff sim` prints them and exits with its status |
 | `make sim-loop` | the typical closed loop on transistors (`signoff sim signoff/pll.toml loop --corner tt`), printing its figures |
-| `make check` | installs the Python packages, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make check` | installs the Python packages, runs the tests, runs `signoff run` on every configuration in `signoff/`, prints each bench run's CPU time and `signoff/pending`, and fails when a test fails or a `signoff run` exits non-zero |
 | `make plots` | redraws the PNG plots in `doc/plots/` from the latest model and loop bench runs at typical |
 | `make rtl` | synthesises the logic for sky130hd at tt into `build/rtl/` and prints its cell count |
 
