@@ -30,18 +30,24 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - Select registers with a fixed delay switch while tap 7 is still high at the fast corner,
        giving a runt of tens of ps.
      - serious
-     - The last select rank is clocked by the leading output through two replica delay cells
-       biased like the ring, so its clock tracks 2T/16 over corners, and it uses TSPC registers.
+     - The select ranks are TSPC flops clocked through replica ring stages, biased and banded as
+       the ring, so their clocks keep their place in the ring interval over corners. The coarse
+       rank's clock rises two stages after phase k-2 falls (picked by gates of its own), and the
+       fine rank's one stage after the lagging output falls.
      - Selector bench ``no_runt`` (``min_pulse_ps``) at every corner: 905, 919 and 884 ps at tt,
        slow and fast (CI run of commit f7a742c). Run by hand at 400 and 600 MHz
-       (``make select-window``, note ``selector-select-window-600-slow.md``): 600 MHz at slow gives
+       (``make select-window``, note
+       ``doc/notes/selector/selector-select-window-600-slow.md``): 600 MHz at slow gives
        a 658 ps pulse against 667 ps and a 121.9 ps edge move, so the window is still open there.
    * - R3
      - A binary decode behind the registers passes through other codes on 63 to 64 and picks
        phases that are high.
      - serious
-     - The code is decoded before the last rank, which holds one-hot lines that drive the mux
-       gates directly.
+     - The coarse code is decoded before its rank, which holds one-hot member and group lines
+       (four of each, for a pick of two levels of four) that drive the tri-state enables directly.
+       The fine rank holds the tap in Gray code and decodes behind the rank. One of its flops
+       changes a step, so the decode moves from one tap line to the next without passing any
+       other.
      - Selector bench sweep up and down across every coarse boundary, 63 to 64 and 127 to 0
        included (``monotonic``, ``no_runt``).
    * - R4
@@ -81,27 +87,35 @@ missed, the row says so, and the item stands in ``signoff/pending``.
        a frequency step.
      - moderate
      - The transistor loop deck costs about 2.7 s of CPU per simulated ns at tt and 7.5 s at fast,
-       so the loop bench takes the two runs that the specification allows. The settling run uses a phase-integrator
-       oscillator fitted at the corner to the whole transistor deck. The transistor run starts from
-       a vctrl corrected on the whole deck, and the starting frequency error is printed.
+       so the loop bench takes the two runs that the specification allows. The settling run uses a
+       phase-integrator oscillator that runs at 500 MHz at the ring-only vctrl of the model bench's
+       tuning table, with that table's counted half-window slope as its Kvco, so it does not see
+       the whole deck's loads. The transistor run starts from a vctrl corrected on the whole deck,
+       and the starting frequency error is printed.
      - Loop bench at every corner, with the CPU time of each run printed (``transistor_cpu_s``,
        ``settling_cpu_s``). ``model_agreement``: 19.1, 41.9 and 14.7 % at tt, slow and fast (CI
        run of commit f7a742c), slow pending. The deck's slope for the model comes from two
        readings only 3 mV apart at tt and repeats to about 3.5 % between runs of the same circuit,
-       which moved the tt figure from 12.5 to 19.1 % (note ``loop-model-slope-reading-noise.md``).
+       which moved the tt figure from 12.5 to 19.1 % (note
+       ``doc/notes/loop/loop-model-slope-reading-noise.md``).
    * - R10
      - Static phase error read at the PFD inputs has no meaning before a phase trim.
      - moderate
      - The divider is clocked through a code-0 replica of the output path, and refbuf's delay
        matches the divider's clock-to-output.
-     - Loop bench ``static_phase_error`` (pin to clk_out at code 0), with the PFD-input offset
-       printed beside it.
+     - Loop bench ``static_phase_error``, read in the transistor run as the PFD offset at which
+       the pump's net charge is zero (balance offset) plus the path offset from the pin to clk_out
+       against refclk to fb. The mean pin-to-clk_out offset over the locked cycles
+       (``pin_to_clk_out_in_lock_ps``) and the settling run's PFD offset are printed beside it.
    * - S1
      - The select registers are clocked by the clock that they select, so if every leading line
        comes up low, clk_out stays dead and reset does not help.
      - serious
-     - rst_n asynchronously forces the last rank and its synchronisers to the one-hot lines of
-       code 0. The replica path that clocks the divider has code 0 wired in and no registers.
+     - rst_n asynchronously forces the coarse and fine ranks to code 0, and each of their flops
+       also clears its precharged node under reset, so a release under a resting clock keeps
+       code 0. The Gray synchronisers have no reset, since the ranks take code 0 on reset and the
+       staged code after it. The replica path that clocks the divider has code 0 wired in and no
+       registers.
      - Selector bench ``select_reset_start``: a run that starts with every select line low, then
        applies reset.
    * - S2
@@ -124,16 +138,20 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - The select change is judged against the phases at the mux inputs, with mux and clock
        buffer delay included.
      - Selector bench at 500 MHz in CI. The runs at 400 and 600 MHz (``make select-window``),
-       run by hand, fail at 600 MHz and slow (note ``selector-select-window-600-slow.md``), which
-       stands on the pending list.
+       run by hand, fail at 600 MHz and slow (note
+       ``doc/notes/selector/selector-select-window-600-slow.md``), which stands on the pending
+       list.
    * - S5
      - An even-stage differential ring has a latched DC state that the start from the operating
        point never finds.
      - serious
-     - Every stage carries two small series NMOS stacks that pull a node low only while both of
-       its outputs are high, which breaks the latched state and leaves normal edges almost alone.
+     - The NMOS half of each stage's cross-coupled latch (3/0.15) returns straight to ground
+       instead of through the foot. With both nodes of a stage high it sinks more than the head
+       delivers, pulls both nodes into the latch's gain region, and the ring leaves the latched
+       state within a few cycles. The series NMOS stacks of the first cut were removed (note
+       ``doc/notes/ring/ring-latched-start-fast-stage.md``).
      - Ring bench ``ring_latched_start``: runs in the slowest and fastest band started from the
-       latched state.
+       latched state, 2 of 2 at tt, slow and fast (CI run of commit f7a742c).
    * - R11
      - Fine steps followed absolute R and C instead of the ring interval (tap 0 to tap 7 spanned
        150 ps of 125 ps at slow, 112 monotonic codes), and the coarse steps up gave a 695 ps pulse
@@ -142,22 +160,23 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - The string sits between strong pre-buffers with C2 carrying copies of the tap receivers, and
        R1 to R8 were refitted to simulated taps through each selected tap. The coarse and fine ranks
        have clocks of their own from replica-stage delay cells, take each code in the same output
-       cycle, and the coarse rank is one-hot. A row of the project's own bounds the edge move.
-       The first edge after a coarse step comes 3 to 5 ps late, so the fit aims each interval's
-       first step 4 ps longer and the six after it shorter, holding tap 7 (notes
-       ``selector-step-min-*``).
+       cycle, and the coarse rank holds one-hot member and group lines. A row of the project's own
+       bounds the edge move. The first edge after a coarse step comes 3 to 5 ps late, so the fit
+       aims each interval's first step 4 ps longer and the six after it shorter, holding tap 7 (notes
+       ``doc/notes/selector/selector-step-min-*``).
      - Selector bench at every corner (CI run of commit f7a742c): 128 monotonic codes, steps 13.07 to
        19.27 ps (tt), 9.06 to 21.26 ps (slow) and 10.50 to 21.86 ps (fast), edge move at most
        23.01 ps (slow, 0.4 ps inside its bound), shortest pulse at least 884 ps. At 600 MHz and
-       slow the boundary steps fall to about 0 ps (note ``selector-select-window-600-slow.md``).
+       slow the boundary steps fall to about 0 ps (note
+       ``doc/notes/selector/selector-select-window-600-slow.md``).
    * - R12
      - A selector corner cost about an hour of CPU, so the eight mismatch samples never ran.
      - serious
      - The bench starts the ring from the settled state of a short tuning run in the same bench
        and steps one code an output cycle, and a sample walks up once. A corner's walks up and
-       down run side by side from the same reset. A phase-path walk with the select lines from
-       sources was tried three times and did not agree with the whole selector within 1 ps, so
-       every run keeps the whole live selector.
+       down run side by side from the same tuned ring state, each with its own reset. A phase-path
+       walk with the select lines from sources was tried three times and did not agree with the
+       whole selector within 1 ps, so every run keeps the whole live selector.
      - Selector bench CPU time at every corner and sample in CI (README, CI run of commit f7a742c):
        1231, 1140 and 2179 s at tt, slow and fast and 635 to 707 s a sample, over the 720 s and
        360 s asked, and on the pending list. The eight samples run and give values.
@@ -169,8 +188,9 @@ missed, the row says so, and the item stands in ``signoff/pending``.
        at tt and slow run at lower priority than the loop bench at fast, whose transistor run is the
        longest chain, and every ngspice run stays in its bench's session, since autogroup
        scheduling ignored niceness across sessions. The charge pump's unit devices are one device
-       a leg, which cut the loop's transistor runs by a fifth (notes ``ci-time-longest-chain.md``,
-       ``ci-time-priority-filler.md`` and ``ci-time-fast-corner-newton.md``).
+       a leg with ``mult`` and ``m``, which cut the loop's transistor runs by a fifth (notes
+       ``doc/notes/ci/ci-time-longest-chain.md``, ``doc/notes/ci/ci-time-priority-filler.md`` and
+       ``doc/notes/ci/ci-time-fast-corner-newton.md``).
      - CI log with each bench's CPU time (CI run of commit f7a742c): ``make check`` took 37.1
        minutes on 8 cores (2083 s for the rows, 127 s for the faults, 254.8 CPU minutes). A
        two-core machine would still need more than two hours (pending ``loop-bench-cpu`` and
@@ -192,9 +212,10 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - serious
      - refbuf holds a copy of the divider's output stage and the divider's clock a copy of the
        refbuf receiver, and the front end starts at its operating point.
-     - Loop bench ``static_phase_error``: 0.8 ps (tt), 6.7 ps (slow) and 11.6 ps (fast) (CI run of commit
-       f7a742c; the same circuit read 1.2, 3.3 and 18.7 ps in the CI run of commit 1c9dc66, note
-       ``loop-model-slope-reading-noise.md``).
+     - Loop bench ``static_phase_error`` (balance offset plus path offset, as in R10): 0.8 ps
+       (tt), 6.7 ps (slow) and 11.6 ps (fast) (CI run of commit f7a742c; the same circuit read
+       1.2, 3.3 and 18.7 ps in the CI run of commit 1c9dc66, note
+       ``doc/notes/loop/loop-model-slope-reading-noise.md``).
    * - R16
      - The spur was read over cycles that held the decay of the starting step.
      - moderate
@@ -211,7 +232,7 @@ missed, the row says so, and the item stands in ``signoff/pending``.
        made 2.5 times larger. Runs with one device group's mismatch taken out show that the
        fine-mux tri-states carry most of the per-tap error (samples 4 and 2 then read 8.41 and
        12.02 ps); tri-states or receivers at four times their area without a refit did not help
-       (note ``selector-mismatch-fine-tristates.md``).
+       (note ``doc/notes/selector/selector-mismatch-fine-tristates.md``).
    * - R18
      - More load on vbp and vbn lowers the replica bias's pole, which the margin did not see.
      - moderate

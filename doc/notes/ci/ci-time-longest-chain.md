@@ -1,5 +1,8 @@
 # CI time set by the loop's fast transistor run
 
+First attempt on CI time, continued and superseded by `ci-time-priority-filler.md`. The per-run
+niceness described here was removed there.
+
 Sign-off took 2913 s of the 3090 s of `make check` in the CI run of the commit before this work,
 against 307.6 CPU minutes over 21 bench runs, which would fill 8 cores in 38.5 minutes. The rest
 was the tail: the loop bench at the fast corner ran its block runs (about 200 s of CPU) and then
@@ -43,7 +46,8 @@ None was taken.
 
 ## What was done
 
-- The selector corner's two walks run side by side (note `selector-walks-side-by-side.md`).
+- The selector corner's two walks run side by side (note
+  `../selector/selector-walks-side-by-side.md`).
 - The loop bench runs the model bench's block runs four at a time instead of two, and the model
   bench does the same, so that the fault that reruns it at three corners ends sooner.
 - Every ngspice run starts five steps of niceness lower than its bench, except the loop bench's

@@ -91,4 +91,4 @@ of the selector and loop benches brought down (pending rows `loop-bench-cpu` and
 `selector-bench-cpu`).
 
 The loop figures moved between attempts 2 and 5 although the circuit is the same, which note
-`loop-model-slope-reading-noise.md` follows up.
+`../loop/loop-model-slope-reading-noise.md` follows up.

@@ -5,3 +5,6 @@ the subcircuits that it instantiates. `coarsemux_fixed` and `outbuf_replica` sit
 as `coarsemux` and `outbuf` but are not instantiated by them, so they were left out, and every loop
 and selector run under `signoff` stopped at "unknown subckt". The configuration now names those two
 files as the cells' netlists, which `signoff` includes whole.
+
+The replica path has since gained `interpolator_replica`, so `analog/interpolator.spice` is
+named and included whole as well, three files in all (signoff/pll.toml).

@@ -4,9 +4,9 @@ The static phase error is the offset from the reference pin to clk_out at code 0
 sum of the offset at the PFD inputs where the pump's net charge is zero (the balance offset) and the
 difference between the two paths that meet there: pin to refclk, and clk_out's twin clk_replica to
 fb. The first loop read 94 ps at tt and 149 ps at slow. Its balance offset of -60 ps was a fault of
-the bench (loop-pump-start-tail.md), and the rest came from paths made of different stages: refbuf
-was two inverters, while fb came out of a TSPC flop, and the PFD saw a 200 ps fb edge against a
-faster refclk.
+the bench (note `../loop/loop-pump-start-tail.md`), and the rest came from paths made of different
+stages: refbuf was two inverters, while fb came out of a TSPC flop, and the PFD saw a 200 ps fb edge
+against a faster refclk.
 
 Each path now holds a copy of the other's stage.
 
@@ -32,7 +32,8 @@ edges. Only rising edges are timed, so the weak pull-up costs nothing.
 The divider's clock pin first carried a 34 fF MIM so that clk_replica would see a quarter of
 clk_out's load. In the loop clk_replica then came 31 ps after clk_out, because the replica selector
 was matched to clk_out with its output unloaded. The MIM is gone, and the pin is now the receiver
-alone, about 20 fF.
+alone, about 20 fF. Note that clk_replica still carries the replica selector's own 50 fF MIM, a
+quarter of clk_out's 200 fF load (analog/selector.spice).
 
 | corner | balance offset (ps) | path offset (ps) | static phase error (ps) |
 |---|---|---|---|

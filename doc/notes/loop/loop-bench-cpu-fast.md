@@ -1,5 +1,9 @@
 # Loop bench over its CPU budget at the fast corner
 
+Superseded by `../ci/ci-time-priority-filler.md` and `../ci/ci-time-fast-corner-newton.md`, which
+hold the later CPU figures and the cause of the fast corner's cost. Band and pump code now come
+from the model's cold start at ratio 10, not from the tuning table alone.
+
 The loop bench must finish a corner in about 20 CPU minutes and 20 minutes of wall time, because CI
 runs it at three corners beside every other bench. On the ring with its replica bias it took:
 

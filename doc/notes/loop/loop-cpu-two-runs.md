@@ -17,3 +17,10 @@ simulated ns with the default sparse solver, so the whole loop bench needed well
 there alone, which does not fit CI beside the other benches. With `.options klu` the same deck ran
 a 6 ns test transient in 61 s against 128 s with the sparse solver (fast corner, both runs side by
 side), so the transistor run now uses KLU at every corner.
+
+Two points have changed since. The settling run's oscillator no longer uses the whole deck's
+frequency: it runs at 500 MHz at the ring-only vctrl of the model bench's tuning table, with that
+table's counted half-window slope as its Kvco (since commit c653754). The transistor run holds four
+reference cycles in lock and then five after the reference edges move 200 ps later
+(`loop-frequency-readings.md`). The 7 s a simulated ns above was read before KLU and before the
+pump's one device a leg.

@@ -1,5 +1,8 @@
 # Loop bench stopped at the fast corner in its first frequency reading
 
+Superseded by `loop-frequency-readings.md`. Each of the two readings now times ten replica
+periods, in transients of 36.1 and 27.1 ns (benches/loop.py).
+
 The loop bench corrects the ring-only vctrl with two frequency readings on the whole transistor
 deck. Each reading was a 20 ns transient that timed five periods of the replica output from its
 first rise after 8 ns. At the fast corner (band 7) the whole deck ran at 489.5 MHz at the

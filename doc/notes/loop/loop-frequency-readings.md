@@ -20,3 +20,6 @@ follow a step of vctrl. At tt the run now starts 0.05 % fast and the first phase
 
 A second fault of that version released vctrl in the same pause that set the secant's vctrl, so the
 loop started from the previous point. The secant's vctrl is now held for 4 ns before the release.
+
+Both readings now cover ten replica periods. The first starts 12 ns into the run, once the
+selectors' bias loads have settled, and the second 4 ns after vctrl moves (benches/loop.py).

@@ -1,5 +1,8 @@
 # Model's tuning curve 0.7 % fast between the taps at slow
 
+Superseded by `loop-model-curve-from-deck.md`, which gives the model its curve near lock from the
+transistor run.
+
 The model starts 0.7 % fast at slow (loop-model-step-same-vctrl.md). To find out whether the whole
 deck's loads or the model's curve cause it, the ring alone was run at slow in band 0 at the
 transistor run's starting vctrl of 0.669 V, with the model bench's tuning loads (60 fF a phase,

@@ -1,5 +1,7 @@
 # Model step response from the same frequency instead of the same vctrl
 
+Hand runs on the earlier bench, superseded by `loop-model-curve-from-deck.md`.
+
 To see whether the loop dynamics of the model agree once the tuning curve's offset is taken out, the
 model's step run was repeated by hand from the bench's saved parameter file and starting state, with
 vctrl and C1 both moved to the vctrl at which the model's curve gives the transistor run's starting

@@ -1,5 +1,8 @@
 # Model step response runs away at slow from the transistor run's vctrl
 
+Superseded by `loop-model-curve-from-deck.md`. The model's curve for the band in use no longer is
+the quadratic through the three taps, so the offsets below are those of the earlier bench.
+
 The loop bench compares the real-number model with the transistor run over the same nine reference
 cycles. The model runs in step mode from the transistor run's first cycle (band, pump code, ratio 10,
 vctrl and C1 read 2 ns before the first reference edge, and the first phase error), with the

@@ -1,5 +1,7 @@
 # Supply power over the limit after the selector's repairs
 
+Superseded by `loop-power-replica-string.md`, the repair that brought the loop under 18 mW at tt.
+
 The loop bench reads the supply power of every analog block over the four locked cycles of the
 transistor run. Before the selector's repairs it read 11.6 mW at tt and 9.7 mW at slow. With the
 repaired selector (strong pre-buffers on both ends of the string, tap receivers about four times

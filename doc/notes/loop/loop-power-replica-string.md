@@ -8,12 +8,13 @@ the lagging end's pre-buffer and C2 (about 0.85 pF charged every cycle) were spe
 the load that the string puts on tap 0 while the lagging end is still low.
 
 The repair is a replica string of its own, `interpolator_replica`, written by
-`analog/interpolator_gen.py` beside the live one. It keeps the leading pre-buffer, C1 and the
-eight resistors, so tap 0 and the fine mux's eight receivers see the live loads, and the first
-stage of the lagging pre-buffer as the load on the coarse mux's lag output. In place of the
-lagging end's drive it has a 100 fF MIM capacitor on the far end: through the whole string
-(1178 ohm) it charges in about T/16, as the live lagging end stays low for the first T/16 of a
-tap-0 edge, so tap 0 feeds the string much as in the live path.
+`analog/interpolator_gen.py` beside the live one. It keeps the leading pre-buffer, C1 and the eight
+resistors, so tap 0 and the fine mux's eight receivers see the live loads, and the first stage of
+the lagging pre-buffer as the load on the coarse mux's lag output. In place of the lagging end's
+drive it has a 100 fF MIM capacitor on the far end: through the whole string (1178 ohm then, 1132
+ohm since the refit of note `../selector/selector-step-min-fit-first-step.md`) it charges in about
+T/16, as the live lagging end stays low for the first T/16 of a tap-0 edge, so tap 0 feeds the
+string much as in the live path.
 
 Scratch decks at tt (ring in band 2 at 0.9455 V, the replica path on a supply of its own, the
 divider on its output, 40 ps steps, 30 ns, read over six ring periods), not committed:

@@ -1,5 +1,8 @@
 # Pump bias had not settled in the loop runs
 
+Superseded by `loop-pump-start-tail.md`. The bench now starts refbuf, the PFD, the pump and the
+preset together from one DC run of the front end with the pump off.
+
 The first transistor loop run started from `uic` with only the ring's nodes set. The pump's bias
 lines carry MOS decoupling to the supply, so when the supply node rose from 0 V at the start they
 were kicked above the rail (vbp reached 2.3 V) and then took about 150 ns to settle through the

@@ -25,5 +25,6 @@ of four offsets, gives 41.4 uA and +0.7 ps. The circuit needed no change for thi
 source nodes settle during the 20 us of calibration.
 
 With a unit near 2.5 uA, the trim rule code = round(1418 / dcount) lands at 31 for a ring of
-250 MHz/V at 500 MHz (dcount 46), inside 20 to 52, so the unit stays as it is. With the present
-ring (671 MHz/V, dcount 123) the rule gives 12, and the loop bench reports trim_error.
+250 MHz/V at 500 MHz (dcount 46), inside 20 to 52, so the unit stays as it is. The ring of that time
+(671 MHz/V, dcount 123) gave code 12 and trim_error. The retuned ring gives codes 24 to 43
+(`../ring/ring-tuning.md`).

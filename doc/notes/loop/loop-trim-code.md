@@ -18,3 +18,7 @@ With the ring on its replica bias the bench reads band 2 at tt between 484.5 MHz
 closes the loop by itself and `locked` comes from the rule with no override. The bench now takes its
 band and tap frequencies from the model bench's tuning runs at the same corner, so the loop bench
 and the model read one table.
+
+Band and pump code now come from the logic itself, as it chose them in the model's cold start at
+ratio 10, and the tuning table's rule stands only where that cold start did not lock
+(`loop-model-curve-from-deck.md`).

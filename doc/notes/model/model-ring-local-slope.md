@@ -25,3 +25,7 @@ calibration counts at.
 
 The design fix is the linearised converter of the plan (R14), which holds Kvco within about 8 % over
 each half window, so that the counted slope is the slope the loop sees.
+
+The table above is the first ring's. The ring has since been retuned with the linearised converter
+(`../ring/ring-tuning.md`), and the model bench still reads the ring's own slope at each lock
+point (benches/model.py).

@@ -1,5 +1,8 @@
 # Gain trim out of range with the first ring
 
+Superseded by the retuned ring (`../ring/ring-tuning.md`), on which the codes lie between 24 and
+43 at every corner and ratio.
+
 The first model bench runs stopped the cold start at ratio 10 with trim_error at every corner, and
 at ratio 8 as well at the fast corner, so the four loop rows have no figure (the bench prints nan).
 

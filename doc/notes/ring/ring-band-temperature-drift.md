@@ -1,5 +1,10 @@
 # Band lost its target between -40 C and 125 C at the fast corner
 
+Superseded by `ring-band-temperature-drift-bottom.md` and
+`../frontend/replicabias-square-law-slope.md`. The 10/2 NMOS described here is gone. The fixed
+part now comes from a native floor device on the mid-supply reference with a res_high_po source
+resistor (analog/replicabias.spice).
+
 The reference current had its fixed part from an NMOS with its gate on the supply. That current
 falls with temperature through mobility, and so did every band. At the fast corner the slowest
 band moved by 20 % at the 0.3 VDD tap and 14 % at the 0.7 VDD tap between -40 C and 125 C. A

@@ -1,5 +1,9 @@
 # Ring stays latched with both nodes of each stage equal
 
+Superseded by `ring-latched-start-fast-stage.md`. The series NMOS stacks described here were
+removed when the stage was made faster, and the latch's NMOS half now returns to ground instead
+(analog/delaycell.spice).
+
 The ring's single-ended path runs through 16 inverters, an even number, so it has a static solution
 in which both nodes of every stage are equal and the level alternates from stage to stage. With only
 the cross-coupled latch the ring held that state from a clamped start at typical, and still did with

@@ -1,5 +1,8 @@
 # Selector bench stopped at the sign-off time limit
 
+Superseded by `selector-walks-side-by-side.md`. The three-run sweep described here was replaced
+by two walks side by side on the whole live selector, and the eight mismatch samples now run.
+
 The selector bench's limit in the configuration was 30 minutes. With the ring, the loop and the
 selector's corner and sample runs sharing eight cores, one sweep took about 50 minutes of wall time,
 so `signoff` stopped every selector run and the rows had no figures. The limit was raised to 100

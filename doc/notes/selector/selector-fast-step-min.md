@@ -1,5 +1,8 @@
 # Short step after each coarse step at the fast corner
 
+Superseded by the repair attempts that followed. The circuit keeps attempt 5
+(`selector-step-min-fit-first-step.md`), which meets `step_min` at every corner.
+
 On the new ring the fast corner reads a smallest step of 7.55 ps (code 40 to 41), against the
 specification's 7.8 ps, while every other selector row is met there. The short steps sit on
 8k to 8k+1 at every corner (about 10 ps at tt) and the long ones on 8k-1 to 8k (about 20 ps at

@@ -1,5 +1,8 @@
 # Mismatch samples spread the steps by about 3 ps
 
+Superseded by `selector-mismatch-fine-tristates.md`. The figures below come from the walks of
+commit 2be99ea, before the interpolator refits of attempts 4 and 5.
+
 The eight tt samples of the selector bench now run, each on the whole live selector with one walk
 up through every code (the kit's mismatch models, seeds 1 to 8 as signoff passes them). Against
 the nominal tt walk the steps of samples 1 to 4 move with sigmas of 2.7, 3.2, 2.8 and 5.4 ps,

@@ -1,5 +1,8 @@
 # Step min repair, attempt 3: an earlier fine clock
 
+Attempt record. The attempt was dropped, and the fine clock's receiver takes f1p
+(analog/coarsemux.spice).
+
 At a coarse step the old and new tap lines pick the string's two far ends, and their overlap falls
 close to the tap 0 edge of the new interval. This attempt moves the tap-line change earlier in the
 cycle, away from that edge.

@@ -1,5 +1,9 @@
 # Step min repair, attempt 1: a longer first string resistor
 
+Attempt record, not kept in this form. R1 at five units was run on the whole bench as attempt 4
+(`selector-step-min-r1-full-runs.md`), and the circuit keeps attempt 5
+(`selector-step-min-fit-first-step.md`).
+
 The short step into code 8k+1 comes from the first cycle after a coarse step, whose edge at code
 8k is 3 to 5 ps late (see the short deck in the note on the fast step). This attempt leaves that
 cycle alone and lengthens the string's first step instead, so that the late tap 0 edge still

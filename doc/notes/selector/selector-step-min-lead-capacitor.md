@@ -1,5 +1,7 @@
 # Step min repair, attempt 2: a smaller leading-end capacitor
 
+Attempt record. The attempt was dropped, and C1 stays at 600 fF (analog/interpolator.spice).
+
 A smaller C1 gives tap 0 a faster edge, so the leading end of the string, and with it the late
 first edge of each interval, should move earlier and lengthen the step into code 8k+1.
 

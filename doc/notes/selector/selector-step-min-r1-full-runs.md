@@ -1,5 +1,8 @@
 # Step min repair, attempt 4: R1 at five units, full selector runs
 
+Attempt record, superseded by attempt 5 (`selector-step-min-fit-first-step.md`), which the circuit
+keeps.
+
 The short-deck attempt with R1 at five units (81 ohm, note `selector-step-min-first-resistor.md`)
 was put into the generator (R1 1.2 times its fitted value) and run on the whole selector bench:
 `signoff sim signoff/pll.toml selector --corner tt,slow,fast` (schematic), with the eight mismatch

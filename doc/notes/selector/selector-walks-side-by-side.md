@@ -19,5 +19,5 @@ move 19.06 ps, shortest pulse 904.8 ps and reset start 1, against 9.87 to 18.57 
 and 1 from the single walk in CI. Each walk took 847 s of CPU, and the corner 1746 s with tuning.
 
 In the CI run of commit d2070c0 the corners took 28.5, 26.1 and 48.0 CPU minutes at tt, slow and
-fast, on a machine fuller than in the run before (note `ci-time-longest-chain.md`), and the fast
-corner's walks, started at the lower priority, ran until about 37 minutes into sign-off.
+fast, on a machine fuller than in the run before (note `../ci/ci-time-longest-chain.md`), and the
+fast corner's walks, started at the lower priority, ran until about 37 minutes into sign-off.

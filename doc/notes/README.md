@@ -1,0 +1,111 @@
+# Design notes
+
+Each note records one design failure or bench problem: its cause, the fix, and the runs behind its
+figures. The notes sit in one folder per block. A note's figures come from the commit in the last
+column or an earlier one and were not rerun for this index. The latest CI figures are in the
+project's README and in `signoff/pending`.
+
+The status says how a note stands against the netlists and benches of this tree. A current note is
+true to them. A superseded note was overtaken by the change or note named, and says so at its top.
+An attempt record is a repair attempt kept as history.
+
+## ring
+
+| note | what it holds | status | written at |
+|---|---|---|---|
+| `ring-tuning.md` | band frequencies at the three taps, trim codes, hold margins and vctrl pole at each corner | current; tables from the ring bench before the third select-clock cell, tt rerun with it | ad68e73 |
+| `ring-latched-start-fast-stage.md` | faster stage kept the latched state; latch NMOS returned to ground, breaker stacks removed | current | a93b7a0 |
+| `ring-latched-start.md` | series NMOS breaker stacks against the latched state | superseded by `ring-latched-start-fast-stage.md` | e2155df |
+| `ring-band-temperature-drift-bottom.md` | band bottoms rising with temperature; larger band bank and the hold margins | current | a93b7a0 |
+| `ring-band-temperature-drift.md` | fixed bias current from a 10/2 NMOS falling with temperature | superseded by `ring-band-temperature-drift-bottom.md` | e2155df |
+| `ring-self-bias-replica.md` | self-biased replica set the ring current; replica devices now held on | current (the amplifier has since moved to the heads) | e2155df |
+| `ring-bench-cpu.md` | ring bench cases in one deck with alter and option, CPU a corner | current | a93b7a0 |
+
+## frontend
+
+| note | what it holds | status | written at |
+|---|---|---|---|
+| `refbuf-divider-paths.md` | static phase error as balance plus path offset; each path holds a copy of the other's stage | current | 12d93e9 |
+| `refbuf-short-pulse.md` | flop copy in refbuf losing an edge after a short pulse; settling run's reference at 8 ns | current | 12d93e9 |
+| `pump-source-switch-charge.md` | source-switched pump leaking charge; short sources with cascodes, MOS decoupling | current | e2155df |
+| `mos-finger-binning.md` | multi-finger devices pick the wrong model bin; single fingers, pump legs with `mult` and `m` | current (corrected to the pump's `mult` and `m`) | e2155df |
+| `preset-ladder-settling.md` | 12 kohm preset ladder that settles C1 in under 1 us | current | e2155df |
+| `frontend-divider-first-edge.md` | chain run pairing every feedback edge, `chain_skipped_cycles` | current | e4f5691 |
+| `bench-static-inputs.md` | high static inputs tied to a vhi node | current | e2155df |
+| `replicabias-square-law-slope.md` | native converter with a source resistor and two square-law devices for curvature | current | a93b7a0 |
+| `replicabias-converter-headroom.md` | converter into a folded lvt mirror, amplifier on the heads | current | a93b7a0 |
+| `replicabias-vctrl-pole.md` | bias lag behind vctrl; 300 uA tail, 24 kohm damping, pole and delay at each corner | current | a93b7a0 |
+| `replicabias-loop-oscillation.md` | bias ringing at 100 MHz; damping resistors at rmid | cause and fix current, values superseded by `replicabias-vctrl-pole.md` | e2155df |
+| `replicabias-stuck-high.md` | bias stuck with rmid near the supply; own damping pair and reference capacitor | partly superseded: the vbn follower is gone (`replicabias-converter-headroom.md`) | e2155df |
+
+## selector
+
+| note | what it holds | status | written at |
+|---|---|---|---|
+| `replica-selector-dead.md` | replica path that never started the divider; `coarsemux_fixed` with code 0 wired in | current | 58dd147 |
+| `selector-operating-point.md` | selector decks start from `uic` in a defined dead state | current | f83c3fe |
+| `selector-reset-stale-precharge.md` | reset clearing the TSPC precharge node; consistent power-up state | current | 2be99ea |
+| `selector-powerup-masked.md` | power-up from `uic` that masked the reset test | superseded in part by `selector-reset-stale-precharge.md` | e2155df |
+| `selector-walks-side-by-side.md` | up and down walks as two runs side by side, and which figures each gives | current | 0b15256 |
+| `selector-cpu-path-walk.md` | selector deck cost; three phase-path walks that missed the whole selector by up to 7.6 ps | current | 2be99ea |
+| `selector-parse-time.md` | netlist expansion time against device count | figures of the first deck; present deck in `selector-cpu-path-walk.md` | e2155df |
+| `selector-bench-time-limit.md` | three-run sweep against sign-off's time limit | superseded by `selector-walks-side-by-side.md` | e54fc4f |
+| `selector-one-cycle-codes.md` | one-cycle down sweep that skipped codes | superseded by `selector-walks-side-by-side.md` | 58dd147 |
+| `selector-fast-step-min.md` | short step after each coarse step, and the short deck for repairs | superseded by the attempts below; its cause analysis holds | 648acf5 |
+| `selector-step-min-first-resistor.md` | attempt 1: a longer R1 on the short deck | attempt record, led to attempt 4 | c2c91e6 |
+| `selector-step-min-lead-capacitor.md` | attempt 2: a smaller C1 | attempt record, dropped | c2c91e6 |
+| `selector-step-min-fine-clock.md` | attempt 3: an earlier fine clock | attempt record, dropped | dc4bec0 |
+| `selector-step-min-r1-full-runs.md` | attempt 4: R1 at five units, full selector runs | attempt record, superseded by attempt 5 | d2070c0 |
+| `selector-step-min-fit-first-step.md` | attempt 5: the fit aims each interval's first step 4 ps longer; corner figures | current, kept in the circuit | d2070c0 |
+| `selector-mismatch-fine-tristates.md` | fine-mux tri-states carry the tap part of the mismatch; `step_min_mismatch` attempts 1 and 2 | current | 0cf6e12 |
+| `selector-mismatch-step-sigma.md` | first step spread over the eight samples | superseded by `selector-mismatch-fine-tristates.md` | 2be99ea |
+| `selector-select-window-600-slow.md` | select window runs at 400 and 600 MHz; 600 MHz at slow fails | current, cause open in the note | 8276927 |
+| `selector-select-window.md` | first-cut select rank too late for a down step | superseded by the rebuilt coarse mux (design review row R11) | e2155df |
+| `interpolator-fast-slope.md` | first string at a 6 V/ns tap slope | superseded by the string between strong pre-buffers (design review row R11) | e2155df |
+
+## loop
+
+| note | what it holds | status | written at |
+|---|---|---|---|
+| `loop-bring-up.md` | how the loop was first closed, block by block | current, as history | f83c3fe |
+| `loop-cpu-two-runs.md` | why the loop bench takes the two-run route; KLU | reason current; settling oscillator and run length corrected at its end | 5b2883b |
+| `loop-frequency-readings.md` | starting the transistor run in lock: two readings, a secant and a held vctrl | current | 12d93e9 |
+| `loop-fast-frequency-window.md` | four-period readings in 24 ns at the fast corner | superseded by `loop-frequency-readings.md` | f6662c5 |
+| `loop-pump-start-tail.md` | false pump gain and balance from the start; front end from its idle operating point | current | c653754 |
+| `loop-pump-bias-start.md` | pump bias kicked above the rail at the start | superseded by `loop-pump-start-tail.md` | aefed6b |
+| `loop-trim-code.md` | the trim rule in the loop bench and `trim_error` | current (band and code now from the model's cold start) | 0c447f4 |
+| `loop-power-replica-string.md` | replica string without its lagging end, 1.5 mW less at tt | current | 34335a6 |
+| `loop-power-after-selector-repairs.md` | 18.15 mW at tt after the selector repairs | superseded by `loop-power-replica-string.md` | 0b15256 |
+| `loop-model-curve-from-deck.md` | model's curve near lock through the deck's start with the deck's slope | current, as the bench compares today | b7ca700 |
+| `loop-model-slope-reading-noise.md` | a 3 mV secant that moves `model_error_pct` at tt from 12.5 to 19.1 % | current | 0cf6e12 |
+| `loop-model-step-same-vctrl.md` | model started at the deck's vctrl running away at slow | superseded by `loop-model-curve-from-deck.md` | 2156245 |
+| `loop-model-ring-curve-slow.md` | taps' quadratic 0.7 % fast at slow | superseded by `loop-model-curve-from-deck.md` | 0c447f4 |
+| `loop-model-step-same-frequency.md` | hand runs of the model from the same frequency | superseded by `loop-model-curve-from-deck.md` | 2156245 |
+| `loop-bench-cpu-fast.md` | loop bench CPU at fast and what was tried | superseded by `../ci/ci-time-priority-filler.md` and `../ci/ci-time-fast-corner-newton.md` | 3afc812 |
+
+## model
+
+| note | what it holds | status | written at |
+|---|---|---|---|
+| `model-vctrl-window.md` | ring model's window check held for two periods; filter current stops at the rails | current | e52fd65 |
+| `icarus-model-limits.md` | Icarus constructs the model and testbench avoid; closed-form ring phase | current | e52fd65 |
+| `model-ring-local-slope.md` | counted against local slope on the first ring; model bench reads the ring's own slope at lock | method current, table of the first ring | 73cb65b |
+| `model-trim-code-range.md` | gain trim out of range on the first ring | superseded by the retuned ring (`../ring/ring-tuning.md`) | 73cb65b |
+
+## logic
+
+| note | what it holds | status | written at |
+|---|---|---|---|
+| `logic-write-after-reset.md` | register write lost while the reset synchroniser holds the registers | current | e52fd65 |
+
+## ci
+
+| note | what it holds | status | written at |
+|---|---|---|---|
+| `ci-time-priority-filler.md` | CI time attempts 2 to 5: selector as filler, sessions and niceness, pump legs; 37.1 minutes | current | 6a6dd26 |
+| `ci-time-fast-corner-newton.md` | Newton iterations of the selector deck at fast, spread over the live selector | current | 0cf6e12 |
+| `ci-time-longest-chain.md` | CI time attempt 1, which lengthened CI to 67.9 minutes | superseded by `ci-time-priority-filler.md` | 0cf6e12 |
+| `ci-run-twice.md` | `.ci/run` that called `make check` twice | current | 4d5f20d |
+| `ci-verdict-line.md` | `make check` reading the first two words of the verdict line | current to the Makefile | d1d1e19 |
+| `signoff-cell-variants.md` | replica variants included by naming their files whole | current (three files now) | d9d6cac |
+| `signoff-lock-interp-limits.md` | second locked limits file copied into `signoff/` | current | f71e7bf |
