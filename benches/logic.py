@@ -66,7 +66,8 @@ def ring_points(mids, tuning=TUNING, scale=None, overrides=None):
 
 
 def parameter_sets():
-    """Parameter files of the cases: the plan's values, and three rings that break calibration."""
+    """Parameter files of the cases: the plan's values, rings that break calibration, and rings
+    at the ends of the band range."""
     nominal = dict(DESIGN, **ring_points(band_mids()))
 
     # A gap around 500 MHz: band 3 starts above it and band 4 tops out below it
@@ -80,7 +81,20 @@ def parameter_sets():
     mids = band_mids()
     neighbour = dict(DESIGN, **ring_points(mids, overrides={"ring_f_b4_v2": 498e6}))
 
-    return {"nominal": nominal, "gap": gap, "flat": flat, "neighbour": neighbour}
+    # Rings at the ends of the range. A slow ring whose band 0 tops out at 605 MHz, so at ratio 12
+    # every band counts below 64 at the mid tap and band 0 reaches 600 MHz by less than one count
+    # of 64 at its high tap; the same ring with band 0 topping out at 601 and at 595 MHz; and a
+    # fast ring whose band 7 bottoms out at 397 MHz, so every band counts above 64 at ratio 8.
+    # Whether 64.5 edges count as 64 or 65 depends on the window's phase, which is why the 601 MHz
+    # ring is there too: its high tap counts 64 at nearly every phase.
+    fast_end = dict(DESIGN, **ring_points(band_mids(605e6 / TUNING[2])))
+    fast_end_601 = dict(DESIGN, **ring_points(band_mids(601e6 / TUNING[2])))
+    fast_end_short = dict(DESIGN, **ring_points(band_mids(595e6 / TUNING[2])))
+    slow_end = dict(DESIGN, **ring_points(band_mids(397e6 / TUNING[0] * BAND_STEP**7)))
+
+    return {"nominal": nominal, "gap": gap, "flat": flat, "neighbour": neighbour,
+            "fast_end": fast_end, "fast_end_601": fast_end_601, "fast_end_short": fast_end_short,
+            "slow_end": slow_end}
 
 
 @dataclass(frozen=True)
@@ -102,6 +116,10 @@ CASES = (
     Case("ratio_write", "nominal"),
     Case("reset_mid_search", "nominal"),
     Case("neighbour_rule", "neighbour", plusargs=("+expect_band=3",)),
+    Case("fast_end", "fast_end", plusargs=("+ratio=12", "+expect_band=0", "+expect_lock=1")),
+    Case("fast_end_601", "fast_end_601", plusargs=("+ratio=12", "+expect_band=0", "+expect_lock=1")),
+    Case("fast_end_short", "fast_end_short", plusargs=("+ratio=12", "+expect_band=0", "+expect_lock=0")),
+    Case("slow_end", "slow_end", plusargs=("+ratio=8", "+expect_band=7", "+expect_lock=1")),
     Case("phase_walk", "nominal"),
     Case("illegal_writes", "nominal"),
     Case("readback", "nominal"),

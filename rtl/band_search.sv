@@ -4,6 +4,8 @@
 // above 64 (too fast, so a slower band is wanted). The band on the other side of the target is
 // then counted, and the band whose count is nearer 64 is preferred; it is kept only if its outer
 // tap on the target's side passes 64 by at least one count, otherwise the other band is kept.
+// When both bands count on one side of 64 the nearer one is kept without that test, and the
+// trim's reach test over 256 cycles decides, as it does for band 7 when every trial is too fast.
 module band_search (
   input  logic        clk,
   input  logic        rst_n,
@@ -35,12 +37,14 @@ module band_search (
   logic [11:0] last_distance;
   logic [11:0] distance;
   logic        passes;
+  logic        one_side;
 
   assign fast = (count > TARGET);
   assign decided = fast ? band : code;
   assign last_distance = (last_count > TARGET) ? last_count - TARGET : TARGET - last_count;
   assign distance = fast ? count - TARGET : TARGET - count;
   assign passes = (tap == TAP_LO) ? (count <= TARGET - 12'd1) : (count >= TARGET + 12'd1);
+  assign one_side = (fast && last_count > TARGET) || (count < TARGET && last_count < TARGET);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -96,9 +100,13 @@ module band_search (
             end
           end
 
-        // Nearer band at its outer tap on the target's side
+        // Nearer band kept, or counted at its outer tap on the target's side
         NEIGHBOUR:
-          if (count_done) begin
+          if (count_done && one_side) begin
+            state <= IDLE;
+            kept <= (distance < last_distance) ? band : last_band;
+            found <= 1'b1;
+          end else if (count_done) begin
             state <= OUTER;
             request <= 1'b1;
             if (distance < last_distance) begin

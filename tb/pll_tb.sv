@@ -127,6 +127,8 @@ module pll_tb;
     else if (case_name == "ratio_write") ratio_write();
     else if (case_name == "reset_mid_search") reset_mid_search();
     else if (case_name == "neighbour_rule") neighbour_rule();
+    else if (case_name == "fast_end" || case_name == "fast_end_601" || case_name == "fast_end_short"
+             || case_name == "slow_end") range_end();
     else if (case_name == "phase_walk") phase_walk();
     else if (case_name == "illegal_writes") illegal_writes();
     else if (case_name == "readback") readback();
@@ -384,6 +386,37 @@ module pll_tb;
     check(waited >= 0.0, "lock");
     check(band == expected, $sformatf("band %0d kept (expected %0d)", band, expected));
     check_locked(10);
+    check(model_errors == 0, "no model assertion");
+  endtask
+
+  // Every band on one side of the target at an end of the range: the nearer band goes to the trim,
+  // which locks where the band reaches the target and raises the band error where it does not
+  task automatic range_end();
+    int ratio;
+    int expected;
+    int expect_lock;
+    real waited;
+    logic [7:0] status;
+    if (!$value$plusargs("ratio=%d", ratio) || !$value$plusargs("expect_band=%d", expected)
+        || !$value$plusargs("expect_lock=%d", expect_lock))
+      $fatal(1, "%s needs +ratio, +expect_band and +expect_lock", case_name);
+    start(ratio);
+    if (expect_lock != 0) begin
+      wait_lock(LOCK_LIMIT_S, waited);
+      check(waited >= 0.0 && $realtime / NS - RELEASE_S <= LOCK_LIMIT_S,
+            $sformatf("lock within %.0f us of reset", LOCK_LIMIT_S * 1e6));
+      check(band == expected, $sformatf("band %0d kept (expected %0d)", band, expected));
+      check_locked(ratio);
+    end else begin
+      wait_lock(2.0 * LOCK_LIMIT_S, waited);
+      check(waited < 0.0 && error === 1'b1, "error raised, no lock");
+      register_read(4'd4, status);
+      check(status[3] === 1'b1 && status[4] === 1'b0 && status[5] === 1'b0 && status[2] === 1'b0,
+            $sformatf("status %02h has band error alone", status));
+      check(band == expected, $sformatf("band %0d tried by the trim (expected %0d)", band, expected));
+      check(pump_en === 1'b0 && preset_en === 1'b1 && tap_mid === 1'b1,
+            "loop open, preset at the mid tap");
+    end
     check(model_errors == 0, "no model assertion");
   endtask
 

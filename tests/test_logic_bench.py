@@ -153,6 +153,45 @@ def test_neighbour_band_misses_at_its_outer_tap():
     assert mid_count(values, 3, 0) < 256 < mid_count(values, 3, 1)
 
 
+def window_edges(values, band, point, ratio, cycles=64):
+    return cycles * values[f"ring_f_b{band}_v{point}"] / (ratio * values["ref_hz"])
+
+
+@pytest.mark.parametrize("name, top", [("fast_end", 605e6), ("fast_end_601", 601e6)])
+def test_fast_end_band_0_reaches_by_less_than_a_count(name, top):
+    values = logic.parameter_sets()[name]
+    assert values["ring_f_b0_v2"] == pytest.approx(top, rel=1e-9)
+    for band in range(8):
+        assert window_edges(values, band, 1, 12) < 64
+    assert abs(window_edges(values, 0, 1, 12) - 64) < abs(window_edges(values, 1, 1, 12) - 64)
+    assert 64 < window_edges(values, 0, 2, 12) < 65
+    assert window_edges(values, 1, 2, 12) < 64
+    assert window_edges(values, 0, 1, 12, 256) < 256 <= window_edges(values, 0, 2, 12, 256)
+
+
+def test_fast_end_short_band_0_misses():
+    values = logic.parameter_sets()["fast_end_short"]
+    assert window_edges(values, 0, 2, 12, 256) < 255
+    assert window_edges(values, 0, 1, 12) < 64
+
+
+def test_slow_end_band_7_reaches_from_above():
+    values = logic.parameter_sets()["slow_end"]
+    assert values["ring_f_b7_v0"] == pytest.approx(397e6, rel=1e-9)
+    for band in range(8):
+        assert window_edges(values, band, 1, 8) > 64
+    assert 63 < window_edges(values, 7, 0, 8) < 64
+    assert window_edges(values, 7, 0, 8, 256) <= 256 < window_edges(values, 7, 1, 8, 256)
+
+
+def test_range_end_cases_name_ratio_band_and_outcome():
+    expected = {"fast_end": ("12", "0", "1"), "fast_end_601": ("12", "0", "1"),
+                "fast_end_short": ("12", "0", "0"), "slow_end": ("8", "7", "1")}
+    for name, (ratio, band, lock) in expected.items():
+        assert case(name).parameters == name
+        assert case(name).plusargs == (f"+ratio={ratio}", f"+expect_band={band}", f"+expect_lock={lock}")
+
+
 def test_parameter_file_round_trip(tmp_path):
     path = tmp_path / "nominal.params"
     logic.write_parameters(path, logic.parameter_sets()["nominal"])

@@ -20,7 +20,8 @@ value.
 `make rtl` synthesises the logic for sky130hd at tt (Yosys with `read_slang`, `dfflibmap` and
 `abc` on the tt Liberty, `rtl/synth.tcl`) into `build/rtl/`. A slang warning (width mismatches
 included), an inferred latch, a multiple driver, an undriven net or any other Yosys warning fails
-the target. The first synthesis gave 1373 cells, 263 of them flip-flops, in 13,300 um2.
+the target. The first synthesis gave 1373 cells, 263 of them flip-flops, in 13,300 um2, and
+with the band search's same-side rule it gives 1390 cells, 263 flip-flops, in 13,400 um2.
 
 ## Ports
 
@@ -89,8 +90,13 @@ N x 50 MHz the feedback runs at 50 MHz, so the target is 64 in a 64-cycle window
    count is nearer 64 is preferred (the last search band on a tie), and it is counted once more at
    its outer tap on the target's side (the low tap if it counts above 64). It is kept only if that
    count passes 64 by at least one (63 or less at the low tap, 65 or more at the high tap);
-   otherwise the other band is kept. When the search ends on band 7 still too fast, there is no
-   other band and band 7 goes to the trim.
+   otherwise the other band is kept. When both bands count on the same side of 64, the nearer
+   one goes to the trim without the outer count, and the trim's reach test decides. When the search
+   ends on band 7 still too fast, there is no other band and band 7 goes to the trim.
+   The same-side case arises at the fast end: band 0 is only ever counted as band 1's neighbour,
+   so on a slow ring both count below 64. The trim's 256-cycle counts resolve 0.4 % where one
+   64-cycle count resolves 1.6 %, so we let them decide. With the outer count a band 0 that tops
+   out between 600 and about 609 MHz at ratio 12 was refused whenever it counted 64.
 4. Gain trim: the kept band is counted over 256 cycles at the mid tap (c_mid) and at the outer
    tap on the target's side (c_outer). If 256 is not between the two counts, band error. Otherwise
    the code is round(TRIM_K / |c_outer - c_mid|) with TRIM_K = 1418 (a parameter of `pll_ctrl`),
@@ -135,5 +141,5 @@ every band it counts runs above about 30 MHz at fb.
 ## Verification
 
 The logic bench (`benches/logic.py`, bench `logic` in `signoff/pll.toml`) runs `tb/pll_tb.sv` in
-Icarus with the analog model of `model/` closing the loops, fourteen cases in all. Its figures and
+Icarus with the analog model of `model/` closing the loops, eighteen cases in all. Its figures and
 the model are described in `model/README.md`.
