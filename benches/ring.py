@@ -329,10 +329,10 @@ def emit_table(corner, volts, freqs, windows, table):
     Returns the problems that stop a figure from being read."""
     vdd = corner.vdd
     problems = []
-    spice.emit("fmin_mhz", min(w[0] for w in windows.values()) / 1e6)
-    spice.emit("fmax_mhz", max(w[2] for w in windows.values()) / 1e6)
-    overlaps = [(windows[b + 1][2] - windows[b][0]) / windows[b][0] * 100 for b in range(BANDS - 1)]
-    spice.emit("overlap_min_pct", min(overlaps))
+    fmin, fmax = ringmeasure.band_range(windows, BANDS)
+    spice.emit("fmin_mhz", fmin / 1e6)
+    spice.emit("fmax_mhz", fmax / 1e6)
+    spice.emit("overlap_min_pct", ringmeasure.overlap_min_pct(windows, BANDS))
 
     deviations = []
     for band in range(BANDS):

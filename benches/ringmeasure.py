@@ -1,5 +1,5 @@
-"""Figures of the ring bench: settled frequency, local tuning slope, gain-trim code, band hold over
-temperature and the pole of the vctrl-to-frequency response."""
+"""Figures of the ring bench: settled frequency, local tuning slope, range and band overlap,
+gain-trim code, band hold over temperature and the pole of the vctrl-to-frequency response."""
 
 import math
 
@@ -62,6 +62,64 @@ def slope_at(volts, freqs, v):
     return float(slope)
 
 
+def checked_windows(windows, bands):
+    """Windows (low, mid, high) of bands 0 to bands - 1 as floats, each rising with vctrl; a missing
+    or extra band, a window that is not three finite positive frequencies, or one that does not
+    rise is an error."""
+    if int(bands) != bands or bands < 2:
+        raise ValueError("bands must be a whole number, at least 2")
+    if not isinstance(windows, dict) or set(windows) != set(range(bands)):
+        found = sorted(windows, key=str) if isinstance(windows, dict) else type(windows).__name__
+        raise ValueError(f"windows must hold bands 0 to {bands - 1}, got {found}")
+    checked = {}
+    for band in range(bands):
+        try:
+            low, mid, high = (float(f) for f in windows[band])
+        except (TypeError, ValueError):
+            raise ValueError(f"band {band}: window {windows[band]!r} is not three frequencies") from None
+        if not all(math.isfinite(f) and f > 0 for f in (low, mid, high)) or not low < mid < high:
+            raise ValueError(f"band {band}: window {windows[band]} is not 0 < low < mid < high")
+        checked[band] = (low, mid, high)
+    return checked
+
+
+def frequency_order(windows, bands):
+    """Band codes from the slowest band to the fastest by mid frequency. The codes must run one way
+    or the other along that order, since the band search halves the code range; bands out of
+    order, or two with the same mid, are an error."""
+    checked = checked_windows(windows, bands)
+    order = sorted(checked, key=lambda band: checked[band][1])
+    steps = {later - earlier for earlier, later in zip(order, order[1:])}
+    mids = [checked[band][1] for band in order]
+    if steps not in ({1}, {-1}) or len(set(mids)) != len(mids):
+        raise ValueError(f"band codes {order}, slowest first, do not run in order of frequency")
+    return order
+
+
+def band_range(windows, bands):
+    """(fmin, fmax): the lowest frequency at the low tap and the highest at the high tap of any band."""
+    checked = checked_windows(windows, bands)
+    return min(w[0] for w in checked.values()), max(w[2] for w in checked.values())
+
+
+def band_overlaps(windows, bands):
+    """Overlap of each pair of bands adjacent in frequency, slowest pair first, as
+    (slower band, faster band, percent): the slower band's high tap minus the faster band's low
+    tap, over the faster band's low tap. A gap between the two is negative."""
+    checked = checked_windows(windows, bands)
+    order = frequency_order(checked, bands)
+    overlaps = []
+    for slower, faster in zip(order, order[1:]):
+        low = checked[faster][0]
+        overlaps.append((slower, faster, (checked[slower][2] - low) / low * 100))
+    return overlaps
+
+
+def overlap_min_pct(windows, bands):
+    """Smallest overlap (percent) of two bands adjacent in frequency."""
+    return min(overlap for _, _, overlap in band_overlaps(windows, bands))
+
+
 def band_for(target, windows):
     """Band kept for a target: the one whose mid frequency is nearest the target among those whose
     window (low, mid, high) holds it, or None when no window holds it."""
@@ -108,18 +166,20 @@ def hold_margin(target, chosen, other):
 
 def hold_bands(windows, targets, bands, drift):
     """Bands to read at the other temperature: for each target, the band kept for it, and the
-    neighbour on the target's side of that band's mid frequency (a faster band, lower number, above
-    it) when a move of the mids by `drift` (a fraction of the target) could make it the nearer one."""
+    neighbour in frequency on the target's side of that band's mid frequency when a move of the
+    mids by `drift` (a fraction of the target) could make it the nearer one."""
     if not 0 <= drift < 1:
         raise ValueError("drift must be a fraction below 1")
+    order = frequency_order(windows, bands)
     picked = set()
     for target in targets:
         band = band_for(target, windows)
         if band is None:
             raise ValueError(f"no window holds {target:.4g} Hz")
         picked.add(band)
-        neighbour = band - 1 if target >= windows[band][1] else band + 1
-        if 0 <= neighbour < bands:
+        place = order.index(band) + (1 if target >= windows[band][1] else -1)
+        if 0 <= place < bands:
+            neighbour = order[place]
             gap = abs(windows[neighbour][1] - target) - abs(windows[band][1] - target)
             if gap < 2 * drift * target:
                 picked.add(neighbour)

@@ -226,3 +226,106 @@ def test_band_for_and_hold_bands_do_not_depend_on_the_order_of_the_bands():
     for target in (400e6, 500e6, 600e6):
         assert ringmeasure.band_for(target, reverse) == ringmeasure.band_for(target, WINDOWS)
     assert ringmeasure.hold_bands(reverse, (400e6, 600e6), 4, 0.1) == ringmeasure.hold_bands(WINDOWS, (400e6, 600e6), 4, 0.1)
+
+
+# band_range, band_overlaps and overlap_min_pct
+
+# Band 0 fastest. Overlaps, slower high over faster low: 3 into 2 is 530/420 - 1 = 26.19 %,
+# 2 into 1 is 605/480 - 1 = 26.04 %, 1 into 0 is 690/560 - 1 = 23.21 %
+OVERLAPS = {(3, 2): 530 / 420 - 1, (2, 1): 605 / 480 - 1, (1, 0): 690 / 560 - 1}
+
+
+def reversed_codes(windows):
+    """The same bands with their codes in the other order (band 0 slowest)."""
+    last = max(windows)
+    return {last - band: window for band, window in windows.items()}
+
+
+def test_band_range_reads_the_outer_taps_of_the_outer_bands():
+    assert ringmeasure.band_range(WINDOWS, 4) == (365e6, 810e6)
+    doubled = {band: tuple(2 * f for f in window) for band, window in WINDOWS.items()}
+    assert ringmeasure.band_range(doubled, 4) == (730e6, 1620e6)
+
+
+def test_band_overlaps_read_a_known_table():
+    overlaps = ringmeasure.band_overlaps(WINDOWS, 4)
+    assert [(slower, faster) for slower, faster, _ in overlaps] == [(3, 2), (2, 1), (1, 0)]
+    for slower, faster, overlap in overlaps:
+        assert overlap == pytest.approx(100 * OVERLAPS[(slower, faster)], rel=1e-12)
+    assert ringmeasure.overlap_min_pct(WINDOWS, 4) == pytest.approx(100 * (690 / 560 - 1), rel=1e-12)
+
+
+def test_overlap_catches_a_factor_of_two():
+    # band 1's high tap moved so that its overlap with band 0 is 46.4 % instead of 23.2 %
+    wide = dict(WINDOWS)
+    wide[1] = (480e6, 590e6, 560e6 * (1 + 2 * (690 / 560 - 1)))
+    overlaps = {(s, f): overlap for s, f, overlap in ringmeasure.band_overlaps(wide, 4)}
+    assert overlaps[(1, 0)] == pytest.approx(200 * (690 / 560 - 1), rel=1e-12)
+    assert ringmeasure.overlap_min_pct(wide, 4) == pytest.approx(100 * (605 / 480 - 1), rel=1e-12)
+
+
+def test_range_and_overlap_do_not_depend_on_the_order_of_the_bands():
+    other = reversed_codes(WINDOWS)
+    assert ringmeasure.band_range(other, 4) == ringmeasure.band_range(WINDOWS, 4)
+    assert ringmeasure.overlap_min_pct(other, 4) == pytest.approx(100 * (690 / 560 - 1), rel=1e-12)
+    overlaps = ringmeasure.band_overlaps(other, 4)
+    assert [(slower, faster) for slower, faster, _ in overlaps] == [(0, 1), (1, 2), (2, 3)]
+    for (slower, faster, overlap), expected in zip(overlaps, OVERLAPS.values()):
+        assert overlap == pytest.approx(100 * expected, rel=1e-12)
+    shuffled = {band: other[band] for band in (2, 0, 3, 1)}
+    assert ringmeasure.band_overlaps(shuffled, 4) == overlaps
+
+
+def test_overlap_picks_the_worst_pair_wherever_it_lies():
+    # 3 % between bands 3 and 2 at the slow end, against 23.2 % at the fast end
+    tight = dict(WINDOWS)
+    tight[3] = (300e6, 360e6, 420e6 * 1.03)
+    for windows in (tight, reversed_codes(tight)):
+        assert ringmeasure.overlap_min_pct(windows, 4) == pytest.approx(3.0, rel=1e-9)
+
+
+def test_a_gap_between_bands_reads_negative():
+    # band 2 tops out at 540 MHz and band 1 starts at 560 MHz
+    gapped = dict(WINDOWS)
+    gapped[1] = (560e6, 600e6, 650e6)
+    gapped[2] = (420e6, 480e6, 540e6)
+    for windows in (gapped, reversed_codes(gapped)):
+        assert ringmeasure.overlap_min_pct(windows, 4) == pytest.approx(-20 / 560 * 100, rel=1e-12)
+
+
+@pytest.mark.parametrize("change", [
+    lambda w: {band: w[band] for band in (0, 1, 3)},
+    lambda w: {**w, 4: (300e6, 380e6, 460e6)},
+    lambda w: {**w, 2: (420e6, float("nan"), 605e6)},
+    lambda w: {**w, 2: (420e6, 515e6)},
+    lambda w: {**w, 2: ("420e6", "fast", "605e6")},
+    lambda w: {**w, 2: None},
+    lambda w: {**w, 2: (605e6, 515e6, 420e6)},
+    lambda w: {**w, 2: (-420e6, 515e6, 605e6)},
+    lambda w: {str(band): window for band, window in w.items()},
+    lambda w: list(w.values()),
+])
+def test_range_and_overlap_refuse_a_missing_band_or_a_garbled_window(change):
+    windows = change(WINDOWS)
+    with pytest.raises(ValueError):
+        ringmeasure.band_range(windows, 4)
+    with pytest.raises(ValueError):
+        ringmeasure.overlap_min_pct(windows, 4)
+
+
+def test_overlap_refuses_codes_out_of_order_of_frequency():
+    swapped = {**WINDOWS, 1: WINDOWS[2], 2: WINDOWS[1]}
+    with pytest.raises(ValueError, match="order"):
+        ringmeasure.overlap_min_pct(swapped, 4)
+    with pytest.raises(ValueError, match="order"):
+        ringmeasure.hold_bands(swapped, (500e6,), 4, 0.1)
+    same_mid = {**WINDOWS, 1: (470e6, 515e6, 690e6)}
+    with pytest.raises(ValueError, match="order"):
+        ringmeasure.overlap_min_pct(same_mid, 4)
+
+
+def test_hold_bands_takes_the_neighbour_in_frequency_with_the_codes_reversed():
+    other = reversed_codes(WINDOWS)
+    for targets in ((600e6,), (500e6,), (400e6, 500e6, 600e6)):
+        straight = ringmeasure.hold_bands(WINDOWS, targets, 4, 0.1)
+        assert ringmeasure.hold_bands(other, targets, 4, 0.1) == sorted(3 - band for band in straight)
