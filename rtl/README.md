@@ -95,8 +95,9 @@ N x 50 MHz the feedback runs at 50 MHz, so the target is 64 in a 64-cycle window
    ends on band 7 still too fast, there is no other band and band 7 goes to the trim.
    The same-side case arises at the fast end: band 0 is only ever counted as band 1's neighbour,
    so on a slow ring both count below 64. The trim's 256-cycle counts resolve 0.4 % where one
-   64-cycle count resolves 1.6 %, so we let them decide. With the outer count a band 0 that tops
-   out between 600 and about 609 MHz at ratio 12 was refused whenever it counted 64.
+   64-cycle count resolves 1.6 %, so we let them decide. A band 0 that tops out a little above
+   600 MHz at ratio 12 counts 64 or 65 at its high tap depending on the window's phase, and would
+   otherwise be refused at 64 (`doc/notes/logic/band-choice-fast-end.md`).
 4. Gain trim: the kept band is counted over 256 cycles at the mid tap (c_mid) and at the outer
    tap on the target's side (c_outer). If 256 is not between the two counts, band error. Otherwise
    the code is round(TRIM_K / |c_outer - c_mid|) with TRIM_K = 1418 (a parameter of `pll_ctrl`),
