@@ -71,7 +71,7 @@ inputs are checked 1 ps after they change, so that pins changing together are re
 | selector | g unknown |
 
 The window is held for two periods because a pump pulse moves vctrl by up to I R for a few
-nanoseconds, which is normal while the loop pulls in (`doc/notes/model-vctrl-window.md`).
+nanoseconds, which is normal while the loop pulls in (`doc/notes/model/model-vctrl-window.md`).
 
 ## Runs for the model bench
 

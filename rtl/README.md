@@ -43,7 +43,7 @@ with the band search's same-side rule it gives 1390 cells, 263 flip-flops, in 13
 
 The register port and phase_up and phase_dn are synchronous to refclk. A register write is lost
 until the reset synchroniser lets go, two refclk cycles after rst_n rises, so the first write must
-come later than that (see `doc/notes/logic-write-after-reset.md`). Every output is registered
+come later than that (see `doc/notes/logic/logic-write-after-reset.md`). Every output is registered
 and has a known value from the moment rst_n falls.
 
 ## Registers
