@@ -56,13 +56,9 @@ check: setup test
 plots:
 	$(PYTHON) doc/plots.py
 
-# The selector's walks at 400 and 600 MHz at the slow and fast corners (select window bounds),
-# about 25 to 40 CPU minutes a run, so it stays out of CI
+# The select window bench at its rows' corners (600 MHz at slow, 400 MHz at fast), as CI runs it
 select-window:
-	for mhz in 400 600; do \
-	  SELECTOR_MHZ=$$mhz signoff sim signoff/pll.toml selector --corner slow,fast --samples 0 -j 2 \
-	    --out build/signoff/select-window-$$mhz || exit 1; \
-	done
+	signoff sim signoff/pll.toml window --samples 0 -j 2 --out build/signoff/select-window
 
 # Logic for sky130hd at tt; any Yosys warning other than ABC's notes fails the target
 rtl:

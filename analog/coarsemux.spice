@@ -3,12 +3,12 @@
 + g0 g1 g2 g3 g4 g5 g6 rst_n vbp vbn band0 band1 band2 lead lag
 + fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 vdd vss
 
-* Select clocks: the coarse clock from the phase two intervals ahead of the leading phase, on a
-* fast pick of its own, and the fine clock from the lagging output. Lead carries a copy of the
-* fine clock input, so both mux outputs see the same load.
+* Select clocks: the coarse clock from the phase one interval ahead of the leading phase, on a
+* fast pick of its own, the fine clock from the lagging output. Lead carries a copy of the fine
+* clock input, so both mux outputs see the same load.
 xclockpick ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
-+ member0 member1 member2 member3 group0 group1 group2 group3 clockphase vdd vss coarsemux_clockpick
-xclock clockphase lag vbp vbn band0 band1 band2 clkc clkf vdd vss selectclock
++ member0 member1 member2 member3 group0 group1 group2 group3 clockbar vdd vss coarsemux_clockpick
+xclock clockbar lag vbp vbn band0 band1 band2 clkc clkf vdd vss selectclock
 xleadload lead leadload vdd vss coarsemux_inv1
 
 * reset drive
@@ -46,6 +46,7 @@ xgray4bar gray4 gray4bar vdd vss coarsemux_inv1
 xgray5bar gray5 gray5bar vdd vss coarsemux_inv1
 xgray6bar gray6 gray6bar vdd vss coarsemux_inv1
 xdecmember0 gray4bar gray3bar memberhotbar0 vdd vss coarsemux_nand2
+xdecmemberbuf0 memberhotbar0 memberhot0 vdd vss coarsemux_inv1
 xdecmember1 gray4bar gray3 memberhotbar1 vdd vss coarsemux_nand2
 xdecmemberbuf1 memberhotbar1 memberhot1 vdd vss coarsemux_inv1
 xdecmember2 gray4 gray3 memberhotbar2 vdd vss coarsemux_nand2
@@ -53,6 +54,7 @@ xdecmemberbuf2 memberhotbar2 memberhot2 vdd vss coarsemux_inv1
 xdecmember3 gray4 gray3bar memberhotbar3 vdd vss coarsemux_nand2
 xdecmemberbuf3 memberhotbar3 memberhot3 vdd vss coarsemux_inv1
 xdecgroup0 gray6bar gray5bar grouphotbar0 vdd vss coarsemux_nand2
+xdecgroupbuf0 grouphotbar0 grouphot0 vdd vss coarsemux_inv1
 xdecgroup1 gray6bar gray5 grouphotbar1 vdd vss coarsemux_nand2
 xdecgroupbuf1 grouphotbar1 grouphot1 vdd vss coarsemux_inv1
 xdecgroup2 gray6 gray5 grouphotbar2 vdd vss coarsemux_nand2
@@ -60,25 +62,26 @@ xdecgroupbuf2 grouphotbar2 grouphot2 vdd vss coarsemux_inv1
 xdecgroup3 gray6 gray5bar grouphotbar3 vdd vss coarsemux_nand2
 xdecgroupbuf3 grouphotbar3 grouphot3 vdd vss coarsemux_inv1
 
-* Coarse rank: one flop a member line and a group line, each driving its tri-state enables
-* directly, so the lines move one flop delay after the coarse clock. The flops of member 0 and
-* group 0 hold the complement, so that every flop resets to 0 and code 0 comes out.
-xmemberreg0 memberhotbar0 clkc rst rstn memberbar0 vdd vss coarsemux_flopsel
+* Coarse rank: two flops a member or group line, one for each polarity, so that both enables of
+* a tri-state move one flop delay after the coarse clock. A line's true flop is set on reset for
+* member 0 and group 0 and cleared for the others, and its complement flop the other way, so
+* code 0 comes out of reset.
+xmemberreg0 memberhot0 clkc rst rstn member0 vdd vss coarsemux_flopsel1
 xmemberreg1 memberhot1 clkc rst rstn member1 vdd vss coarsemux_flopsel
 xmemberreg2 memberhot2 clkc rst rstn member2 vdd vss coarsemux_flopsel
 xmemberreg3 memberhot3 clkc rst rstn member3 vdd vss coarsemux_flopsel
-xgroupreg0 grouphotbar0 clkc rst rstn groupbar0 vdd vss coarsemux_flopsel
+xmemberbarreg0 memberhotbar0 clkc rst rstn memberbar0 vdd vss coarsemux_flopsel
+xmemberbarreg1 memberhotbar1 clkc rst rstn memberbar1 vdd vss coarsemux_flopsel1
+xmemberbarreg2 memberhotbar2 clkc rst rstn memberbar2 vdd vss coarsemux_flopsel1
+xmemberbarreg3 memberhotbar3 clkc rst rstn memberbar3 vdd vss coarsemux_flopsel1
+xgroupreg0 grouphot0 clkc rst rstn group0 vdd vss coarsemux_flopsel1
 xgroupreg1 grouphot1 clkc rst rstn group1 vdd vss coarsemux_flopsel
 xgroupreg2 grouphot2 clkc rst rstn group2 vdd vss coarsemux_flopsel
 xgroupreg3 grouphot3 clkc rst rstn group3 vdd vss coarsemux_flopsel
-xmemberbar0 memberbar0 member0 vdd vss coarsemux_selbar
-xmemberbar1 member1 memberbar1 vdd vss coarsemux_selbar
-xmemberbar2 member2 memberbar2 vdd vss coarsemux_selbar
-xmemberbar3 member3 memberbar3 vdd vss coarsemux_selbar
-xgroupbar0 groupbar0 group0 vdd vss coarsemux_selbar
-xgroupbar1 group1 groupbar1 vdd vss coarsemux_selbar
-xgroupbar2 group2 groupbar2 vdd vss coarsemux_selbar
-xgroupbar3 group3 groupbar3 vdd vss coarsemux_selbar
+xgroupbarreg0 grouphotbar0 clkc rst rstn groupbar0 vdd vss coarsemux_flopsel
+xgroupbarreg1 grouphotbar1 clkc rst rstn groupbar1 vdd vss coarsemux_flopsel1
+xgroupbarreg2 grouphotbar2 clkc rst rstn groupbar2 vdd vss coarsemux_flopsel1
+xgroupbarreg3 grouphotbar3 clkc rst rstn groupbar3 vdd vss coarsemux_flopsel1
 
 * Fine rank: the tap in Gray, decoded behind the rank. One flop changes a step, so the
 * decode moves from one tap line to the next without passing any other.
@@ -209,18 +212,17 @@ Cwire_lag lag vss 5f
 
 * Select clocks: replica ring stages, biased and banded as the ring, so both clocks keep their
 * place in the ring interval at every corner and frequency. The coarse clock rises two stages
-* after the clock phase (two intervals ahead of the leading phase) falls, the fine clock one
-* stage after the lagging output falls, which follows the string's own fall.
-.subckt selectclock clockphase lag vbp vbn band0 band1 band2 clkc clkf vdd vss
+* after the clock phase (one interval ahead of the leading phase) falls, the fine clock one stage
+* after the lagging output falls, which follows the string's own fall.
+.subckt selectclock clockbar lag vbp vbn band0 band1 band2 clkc clkf vdd vss
 
 * complementary drive of the first stage of each chain
-xcpbar clockphase cpbar vdd vss coarsemux_inv2
-xcpbuf cpbar cpbuf vdd vss coarsemux_inv2
+xcpbuf clockbar cpbuf vdd vss selectclock_split
 xlagbar lag lagbar vdd vss coarsemux_inv1
 xlagbuf lagbar lagbuf vdd vss coarsemux_inv2
 
 * replica stages, each node loaded as a ring node (next stage, band bank, phase buffer input)
-xstage1 cpbar cpbuf c1p c1n vbp vbn vdd vss delaycell
+xstage1 clockbar cpbuf c1p c1n vbp vbn vdd vss delaycell
 xstage2 c1p c1n c2p c2n vbp vbn vdd vss delaycell
 xstage3 lagbuf lagbar f1p f1n vbp vbn vdd vss delaycell
 xbankc1p c1p band0 band1 band2 vdd vss bandbank
@@ -231,8 +233,8 @@ xbankf1p f1p band0 band1 band2 vdd vss bandbank
 xbankf1n f1n band0 band1 band2 vdd vss bandbank
 xrecvc1p c1p dummyc1p vdd vss selectclock_recv
 xrecvc1n c1n dummyc1n vdd vss selectclock_recv
-xrecvc2p c2p clkcbar vdd vss selectclock_recv
-xrecvc2n c2n dummyc2 vdd vss selectclock_recv
+xrecvc2p c2p clkcbar vdd vss selectclock_recvwide
+xrecvc2n c2n dummyc2 vdd vss selectclock_recvwide
 xrecvf1p f1p clkfbar vdd vss selectclock_recv
 xrecvf1n f1n dummyf1 vdd vss selectclock_recv
 
@@ -249,68 +251,117 @@ Cwire_f1p f1p vss 3f
 Cwire_f1n f1n vss 3f
 .ends selectclock
 
-* Clock pick: phase k-2 while interval k is selected. Its timing sets only where the coarse clock
-* falls in the interval, so it is built for speed from gates rather than matched tri-states.
+* Clock pick: phase k-1, inverted, while interval k is selected, from slot lines decoded from the
+* rank's lines. Phase k-1 feeds neither mux at that code, so the pick's gate, whose output swings,
+* adds no load to the phases that make the output edge. Its delay sets where the coarse clock
+* falls in the interval, so the edge that times the clock passes one series pair (the slot's
+* pull-up) and a single device in each later gate. A new slot turns on a flop delay before the old
+* one turns off, and both picked phases are low while they move, so the pick does not glitch.
 .subckt coarsemux_clockpick ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + member0 member1 member2 member3 group0 group1 group2 group3 out vdd vss
-xslot0 ph14 member0 slot0 vdd vss coarsemux_nand2fast
-xslot1 ph15 member1 slot1 vdd vss coarsemux_nand2fast
-xslot2 ph0 member2 slot2 vdd vss coarsemux_nand2fast
-xslot3 ph1 member3 slot3 vdd vss coarsemux_nand2fast
-xslot4 ph2 member3 slot4 vdd vss coarsemux_nand2fast
-xslot5 ph3 member2 slot5 vdd vss coarsemux_nand2fast
-xslot6 ph4 member1 slot6 vdd vss coarsemux_nand2fast
-xslot7 ph5 member0 slot7 vdd vss coarsemux_nand2fast
-xslot8 ph6 member0 slot8 vdd vss coarsemux_nand2fast
-xslot9 ph7 member1 slot9 vdd vss coarsemux_nand2fast
-xslot10 ph8 member2 slot10 vdd vss coarsemux_nand2fast
-xslot11 ph9 member3 slot11 vdd vss coarsemux_nand2fast
-xslot12 ph10 member3 slot12 vdd vss coarsemux_nand2fast
-xslot13 ph11 member2 slot13 vdd vss coarsemux_nand2fast
-xslot14 ph12 member1 slot14 vdd vss coarsemux_nand2fast
-xslot15 ph13 member0 slot15 vdd vss coarsemux_nand2fast
-xgroup0 slot0 slot1 slot2 slot3 anygroup0 vdd vss coarsemux_nand4fast
-xgroup1 slot4 slot5 slot6 slot7 anygroup1 vdd vss coarsemux_nand4fast
-xgroup2 slot8 slot9 slot10 slot11 anygroup2 vdd vss coarsemux_nand4fast
-xgroup3 slot12 slot13 slot14 slot15 anygroup3 vdd vss coarsemux_nand4fast
-xgate0 anygroup0 group0 gated0 vdd vss coarsemux_nand2fast
-xgate1 anygroup1 group1 gated1 vdd vss coarsemux_nand2fast
-xgate2 anygroup2 group2 gated2 vdd vss coarsemux_nand2fast
-xgate3 anygroup3 group3 gated3 vdd vss coarsemux_nand2fast
-xjoin gated0 gated1 gated2 gated3 out vdd vss coarsemux_nand4fast
+* slot lines
+xslotdec0 member0 group0 slotbar0 vdd vss coarsemux_nand2
+xslotdec1 member1 group0 slotbar1 vdd vss coarsemux_nand2
+xslotdec2 member2 group0 slotbar2 vdd vss coarsemux_nand2
+xslotdec3 member3 group0 slotbar3 vdd vss coarsemux_nand2
+xslotdec4 member3 group1 slotbar4 vdd vss coarsemux_nand2
+xslotdec5 member2 group1 slotbar5 vdd vss coarsemux_nand2
+xslotdec6 member1 group1 slotbar6 vdd vss coarsemux_nand2
+xslotdec7 member0 group1 slotbar7 vdd vss coarsemux_nand2
+xslotdec8 member0 group2 slotbar8 vdd vss coarsemux_nand2
+xslotdec9 member1 group2 slotbar9 vdd vss coarsemux_nand2
+xslotdec10 member2 group2 slotbar10 vdd vss coarsemux_nand2
+xslotdec11 member3 group2 slotbar11 vdd vss coarsemux_nand2
+xslotdec12 member3 group3 slotbar12 vdd vss coarsemux_nand2
+xslotdec13 member2 group3 slotbar13 vdd vss coarsemux_nand2
+xslotdec14 member1 group3 slotbar14 vdd vss coarsemux_nand2
+xslotdec15 member0 group3 slotbar15 vdd vss coarsemux_nand2
+
+* selected phase, inverted
+xslot0 ph15 slotbar0 picked0 vdd vss coarsemux_nor2pick
+xslot1 ph0 slotbar1 picked1 vdd vss coarsemux_nor2pick
+xslot2 ph1 slotbar2 picked2 vdd vss coarsemux_nor2pick
+xslot3 ph2 slotbar3 picked3 vdd vss coarsemux_nor2pick
+xslot4 ph3 slotbar4 picked4 vdd vss coarsemux_nor2pick
+xslot5 ph4 slotbar5 picked5 vdd vss coarsemux_nor2pick
+xslot6 ph5 slotbar6 picked6 vdd vss coarsemux_nor2pick
+xslot7 ph6 slotbar7 picked7 vdd vss coarsemux_nor2pick
+xslot8 ph7 slotbar8 picked8 vdd vss coarsemux_nor2pick
+xslot9 ph8 slotbar9 picked9 vdd vss coarsemux_nor2pick
+xslot10 ph9 slotbar10 picked10 vdd vss coarsemux_nor2pick
+xslot11 ph10 slotbar11 picked11 vdd vss coarsemux_nor2pick
+xslot12 ph11 slotbar12 picked12 vdd vss coarsemux_nor2pick
+xslot13 ph12 slotbar13 picked13 vdd vss coarsemux_nor2pick
+xslot14 ph13 slotbar14 picked14 vdd vss coarsemux_nor2pick
+xslot15 ph14 slotbar15 picked15 vdd vss coarsemux_nor2pick
+
+* any slot of a group, then any group
+xgroup0 picked0 picked1 picked2 picked3 anybar0 vdd vss coarsemux_nor4pick
+xgroup1 picked4 picked5 picked6 picked7 anybar1 vdd vss coarsemux_nor4pick
+xgroup2 picked8 picked9 picked10 picked11 anybar2 vdd vss coarsemux_nor4pick
+xgroup3 picked12 picked13 picked14 picked15 anybar3 vdd vss coarsemux_nor4pick
+xjoin anybar0 anybar1 anybar2 anybar3 out vdd vss coarsemux_nand4pick
 
 * wire estimates
 Cwire_out out vss 5f
 .ends coarsemux_clockpick
 
-.subckt coarsemux_nand2fast a b out vdd vss
-* 2/0.15: one pull-up of two
-Xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: one pull-up of two
-Xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: two in series
-Xna out a mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: two in series
-Xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt coarsemux_nor2pick a b out vdd vss
+* 4/0.15: two in series, the pull-up that times the clock. The phase device sits at the output,
+* so the inner node of a selected slot already rests at the supply.
+Xpa out a top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/0.15: two in series
+Xpb top b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1/0.15: one pull-down of two
+Xna out a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/0.15: one pull-down of two
+Xnb out b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-.subckt coarsemux_nand4fast a b c d out vdd vss
-* 2/0.15: one pull-up of four
-Xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: one pull-up of four
-Xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: one pull-up of four
-Xpc out c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: one pull-up of four
-Xpd out d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt coarsemux_nand4pick a b c d out vdd vss
+* 6/0.15: one pull-up of four, times the clock into a replica stage input and an inverter
+Xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 6/0.15: one pull-up of four
+Xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 6/0.15: one pull-up of four
+Xpc out c vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 6/0.15: one pull-up of four
+Xpd out d vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 3/0.15: four in series, on the edge that does not time the clock
+Xna out a mid1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3/0.15: four in series
+Xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3/0.15: four in series
+Xnc mid2 c mid3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3/0.15: four in series
+Xnd mid3 d vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends
+
+.subckt coarsemux_nor4pick a b c d out vdd vss
+* 4/0.15: four in series, on the edge that does not time the clock, wide enough that the pick's
+* output falls well inside the half period at 600 MHz
+Xpa top1 a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4/0.15: four in series
-Xna out a mid1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpb top2 b top1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4/0.15: four in series
-Xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpc top3 c top2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4/0.15: four in series
-Xnc mid2 c mid3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4/0.15: four in series
-Xnd mid3 d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpd out d top3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2/0.15: one pull-down of four, times the clock
+Xna out a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2/0.15: one pull-down of four
+Xnb out b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2/0.15: one pull-down of four
+Xnc out c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2/0.15: one pull-down of four
+Xnd out d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+.subckt selectclock_split in out vdd vss
+* 8/0.15: twice n for balanced edges
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 4/0.15: drives one side of a replica stage input, about 35 fF, so that the two sides start close
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
 .subckt selectclock_recv in out vdd vss
@@ -319,11 +370,18 @@ Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 Xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
+.subckt selectclock_recvwide in out vdd vss
+* 6/0.15 and 3/0.15: three phase-buffer inputs, so it drives the clock driver at a fanout of two.
+* The extra load slows the last replica stage by a share of its own delay, which follows the period.
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends
+
 .subckt selectclock_drive in out vdd vss
-* 8/0.15: twice n for balanced edges
-Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 4/0.15: up to 17 flops and the spine, about 140 fF, in a 50 ps edge
-Xn out in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 12/0.15: twice n for balanced edges
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 6/0.15: up to 17 flops and the spine, about 200 fF, in a 50 ps edge
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends
 
 * gates
@@ -476,7 +534,7 @@ Xpq q s3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 Xnq q s3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-* TSPC flop of the coarse rank, reset to 0: a wider output stage drives eight enable gates
+* TSPC flop of the coarse rank, reset to 0: a wide output stage drives eight enable gates
 .subckt coarsemux_flopsel d clk rst rstn q vdd vss
 * stage 1, transparent while clk is low
 * 1/0.15: series pair, minimum practical
@@ -496,8 +554,8 @@ Xnclk2 n2 clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 * leaves s3 high instead of evaluating a stale y
 Xnrst y rst n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * stage 3, forced high by reset so q starts at 0
-* 2/0.15: pull-up of the output stage
-Xpy s3 y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4/0.15: pull-up of the output stage, wide since it times a line's turn-off
+Xpy s3 y vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 3/0.15: three in series with the reset cut, fast into the wide output stage
 Xnclk3 s3 clk n3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 3/0.15: three in series with the reset cut
@@ -513,12 +571,45 @@ Xpq q s3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=
 Xnq q s3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 
-.subckt coarsemux_selbar in out vdd vss
-* 8/0.15: twice n for balanced edges
-Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 4/0.15: eight enable gates of one type, up to 80 fF, in a 40 ps edge
-Xn out in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* TSPC flop of the coarse rank, set to 1
+.subckt coarsemux_flopsel1 d clk rst rstn q vdd vss
+* stage 1, transparent while clk is low
+* 1/0.15: series pair, minimum practical
+Xpd p1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/0.15: series pair, minimum practical
+Xpclk1 x clk p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.5/0.15: single pull-down
+Xnd x d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 1/0.15: holds x low under reset, beats the series pull-up pair
+Xnxset x rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stage 2, precharged while clk is low
+* 1.5/0.15: precharge in half a period
+Xpclk2 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 1.5/0.15: series pair, fast evaluate
+Xnx y x n2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 1.5/0.15: series pair, fast evaluate
+Xnclk2 n2 clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 1/0.15: holds y high under reset while the clock is high, so a release before the clock has
+* run leaves s3 low instead of evaluating a stale y
+Xpyset y rstn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stage 3, forced low by reset so q starts at 1
+* 6/0.15: two in series with the reset cut, wide since it times a line's turn-off
+Xpy s3 y p3 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 6/0.15: opens the pull-up during reset
+Xpcut p3 rst vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 2/0.15: two in series, fast into the wide output stage
+Xnclk3 s3 clk n3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2/0.15: two in series
+Xny n3 y vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1/0.15: reset pull-down, no fight since the pull-up is cut
+Xnset s3 rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* static output
+* 6/0.15: eight enable gates, the clock pick and the wire
+Xpq q s3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 3/0.15: eight enable gates, the clock pick and the wire
+Xnq q s3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
+
 
 * Coarse mux of the replica path, code 0 wired in
 * The replica only clocks the divider, so it needs no select ranks. Its mux is the live one with

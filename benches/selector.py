@@ -4,7 +4,8 @@
 The ring is tuned in short ring-only runs, and the selector run starts from the state the last
 tuning run left. The live selector powers up with every select line low, is reset, and walks the
 Gray code one code an output cycle through every code and the wrap: up in one run and down in
-another, side by side. A mismatch sample needs only the steps, so it walks up alone.
+another, side by side. Every code step is read from both walks and the worse of the two counts.
+A mismatch sample walks up alone, so its steps come from the up walk only.
 """
 
 import argparse
@@ -23,6 +24,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import rawfile  # noqa: E402
 import spice  # noqa: E402
+import windowmeasure  # noqa: E402
 
 CODES = 128
 PIN_LOAD = "20f"
@@ -119,14 +121,14 @@ def phase_load_subckts():
     channel tied to that rail, as here.
     """
     tristate = gate_sizes("coarsemux_tristate", ("Xpin", "Xnin"))
-    nand = gate_sizes("coarsemux_nand2fast", ("Xpa", "Xna"))
+    pick = gate_sizes("coarsemux_nor2pick", ("Xpa", "Xna"))
     lines = [f".subckt selector_phaseload {PHASES} vdd vss"]
     for k in range(16):
         for side in ("lead", "lag"):
             lines += gate_pair(f"{side}{k}", f"ph{k}", *tristate["Xpin"], *tristate["Xnin"])
     lines += [".ends selector_phaseload", f".subckt selector_clockload {PHASES} vdd vss"]
     for k in range(16):
-        lines += gate_pair(f"clock{k}", f"ph{k}", *nand["Xpa"], *nand["Xna"])
+        lines += gate_pair(f"clock{k}", f"ph{k}", *pick["Xpa"], *pick["Xna"])
     lines.append(".ends selector_clockload")
     return lines
 
@@ -195,35 +197,36 @@ def step_source(name, node, first, changes, vdd, ohms=SOURCE_OHMS):
 def power_up_ic(instance, vdd):
     """Every rank, synchroniser and decoded select line low, as after a bad power-up."""
     pairs = []
-    flops = [(f"xcoarse.{kind}{m}", f"x{kind}reg{m}") for kind in ("member", "group") for m in range(1, 4)]
-    flops += [(f"xcoarse.fg{bit}", f"xfinereg{bit}") for bit in range(3)]
+    flops = [(f"xcoarse.fg{bit}", f"xfinereg{bit}") for bit in range(3)]
     for bit in range(7):
         flops.append((f"xcoarse.meta{bit}", f"xsyncfirst{bit}"))
         flops.append((f"xcoarse.gray{bit}", f"xsyncsecond{bit}"))
-    # The select clocks rest high (below), so each flop starts in its evaluated state: y the
-    # complement of s3 and x the complement of y. A y left at 0 V under a high s3 of member 0
-    # flips that flop before any clock has run.
+    # The fine clock rests high (below), so each flop on it starts in its evaluated state: y the
+    # complement of s3 and x the complement of y. A y left at 0 V under a high s3 would flip that
+    # flop before any clock has run.
     for node, flop in flops:
         pairs.append(f"v({instance}.{node})=0")
         pairs += [f"v({instance}.xcoarse.{flop}.s3)={vdd}", f"v({instance}.xcoarse.{flop}.y)=0",
                   f"v({instance}.xcoarse.{flop}.x)={vdd}"]
-    # the flops of member 0 and group 0 hold the complement line, high when the line is low
+    # The coarse clock rests low, so the coarse rank's flops start precharged (y high), the true
+    # lines low and the complement lines high, so that no tri-state is enabled.
     for kind in ("member", "group"):
-        pairs += [f"v({instance}.xcoarse.{kind}bar0)={vdd}", f"v({instance}.xcoarse.x{kind}reg0.s3)=0",
-                  f"v({instance}.xcoarse.x{kind}reg0.y)={vdd}", f"v({instance}.xcoarse.x{kind}reg0.x)=0",
-                  f"v({instance}.xcoarse.{kind}0)=0"]
+        for m in range(4):
+            true, bar = f"{instance}.xcoarse.x{kind}reg{m}", f"{instance}.xcoarse.x{kind}barreg{m}"
+            pairs += [f"v({instance}.xcoarse.{kind}{m})=0", f"v({true}.s3)={vdd}", f"v({true}.y)={vdd}",
+                      f"v({instance}.xcoarse.{kind}bar{m})={vdd}", f"v({bar}.s3)=0", f"v({bar}.y)={vdd}"]
     pairs += [f"v({instance}.fsel{f})=0" for f in range(8)]
     pairs += [f"v({instance}.xcoarse.rst)=0", f"v({instance}.xcoarse.rstn)={vdd}"]
-    # With no line high the clock pick holds clockphase low and the buses float low, so both
-    # select clocks rest high. Started at 0 V they would rise once while settling and clock
-    # code 0 into the coarse rank before any reset.
+    # With no line high every slot is off, so the pick holds clockbar low and the coarse clock
+    # rests low, and the mux buses float low, so the fine clock rests high. Started at 0 V either
+    # clock could rise once while settling and clock code 0 into a rank before any reset.
     pick = f"{instance}.xcoarse.xclockpick"
     clock = f"{instance}.xcoarse.xclock"
-    pairs += [f"v({pick}.slot{k})={vdd}" for k in range(16)]
-    pairs += [f"v({pick}.anygroup{g})=0" for g in range(4)] + [f"v({pick}.gated{g})={vdd}" for g in range(4)]
-    high = [f"{clock}.cpbar", f"{clock}.c1p", f"{clock}.c2p", f"{instance}.xcoarse.clkc", f"{instance}.lag",
+    pairs += [f"v({pick}.slotbar{k})={vdd}" for k in range(16)] + [f"v({pick}.picked{k})=0" for k in range(16)]
+    pairs += [f"v({pick}.anybar{g})={vdd}" for g in range(4)]
+    high = [f"{clock}.cpbuf", f"{clock}.c1n", f"{clock}.c2p", f"{clock}.clkcbar", f"{instance}.lag",
             f"{clock}.lagbuf", f"{clock}.f1p", f"{instance}.xcoarse.clkf", f"{instance}.lead"]
-    low = [f"{instance}.xcoarse.clockphase", f"{clock}.cpbuf", f"{clock}.c1n", f"{clock}.c2n", f"{clock}.clkcbar",
+    low = [f"{instance}.xcoarse.clockbar", f"{clock}.c1p", f"{clock}.c2n", f"{instance}.xcoarse.clkc",
            f"{clock}.lagbar", f"{clock}.f1n", f"{clock}.clkfbar", f"{instance}.xcoarse.xmux.leadbus",
            f"{instance}.xcoarse.xmux.lagbus"]
     pairs += [f"v({node})={vdd}" for node in high] + [f"v({node})=0" for node in low]
@@ -242,7 +245,7 @@ def hot_probe(vdd):
     return f"bhot probehot 0 v = ({hot})/{vdd}"
 
 
-def corner_deck(corner, vctrl, band, state, changes, tstop, name):
+def corner_deck(corner, vctrl, band, state, changes, tstop, name, saves=()):
     vdd = corner.vdd
     lines = ring_lines(corner, vctrl, band)
     lines += [
@@ -258,7 +261,7 @@ def corner_deck(corner, vctrl, band, state, changes, tstop, name):
     lines += power_up_ic("xsel", vdd)
     lines.append(f".ic v(rst_n)={vdd} v(vddring)={vdd} v(vddsel)={vdd}")
     lines += [
-        ".save v(ph0) v(clk_out) v(probehot) i(vsel) " + " ".join(RANK_NODES),
+        ".save v(ph0) v(clk_out) v(probehot) i(vsel) " + " ".join(RANK_NODES + list(saves)),
         ".control",
         "set num_threads=1",
         f"tran 2p {tstop:.5e} 0 20p uic",
@@ -428,12 +431,12 @@ def gray_to_binary(value):
 
 # Runs
 
-def walk_deck(corner, band, vctrl, state, period, first_fall, units, name):
+def walk_deck(corner, band, vctrl, state, period, first_fall, units, name, saves=()):
     """Whole live selector: power-up with the select lines low, reset, then a walk of units."""
     walk_fall = aligned_fall(first_fall, period)
     changes = gray_changes(units, walk_fall, period)
     tstop = walk_fall + (len(units) + LATENCY + 1) * period
-    return corner_deck(corner, vctrl, band, state, changes, tstop, name), name
+    return corner_deck(corner, vctrl, band, state, changes, tstop, name, saves), name
 
 
 def read_walk(corner, units, name):
@@ -494,8 +497,12 @@ def corner_run(corner, runs, band, vctrl, state, period, first_fall):
                            for direction, units in walks.items()])
     up, down = (read_walk(corner, units, f"walk_{direction}") for direction, units in walks.items())
     moves = (measure.edge_moves(up["edges"], up["ring"]) + measure.edge_moves(down["edges"], down["ring"]))
+    # every code step read from both walks, the down walk's with its sign turned
+    table = [windowmeasure.walk_code_steps(walks[direction],
+                                           windowmeasure.change_moves(result["edges"], result["groups"], result["ring"]))
+             for direction, result in (("up", up), ("down", down))]
     return {
-        "steps": walk_steps(up),
+        "steps": table,
         "edge_move_max": measure.worst_edge_move(moves),
         "min_pulse": min(up["min_pulse"], down["min_pulse"]),
         "reset_ok": int(up["reset_ok"] and down["reset_ok"]),
@@ -533,10 +540,12 @@ def dedupe(sequence):
     return [code for code, _ in code_groups(sequence)]
 
 
-def emit_steps(steps):
-    spice.emit("monotonic_codes", int(np.sum(steps > 0)))
-    spice.emit("step_min_ps", float(np.min(steps)) * 1e12)
-    spice.emit("step_max_ps", float(np.max(steps)) * 1e12)
+def emit_steps(walks):
+    """Step figures over one walk's steps or the worst of several."""
+    worst = windowmeasure.worst_of_walks(*walks)
+    spice.emit("monotonic_codes", worst["monotonic_codes"])
+    spice.emit("step_min_ps", worst["step_min"] * 1e12)
+    spice.emit("step_max_ps", worst["step_max"] * 1e12)
 
 
 def main():
@@ -559,6 +568,7 @@ def main():
     if corner.seed is not None or arguments.sample:
         # a sample prints the step figures alone; the corner runs carry the rest
         result = sample_run(corner, runs, band, vctrl, state, period, first_fall)
+        result["steps"] = [result["steps"]]
         emit_steps(result["steps"])
     else:
         result = corner_run(corner, runs, band, vctrl, state, period, first_fall)
@@ -568,10 +578,12 @@ def main():
         spice.emit("reset_start_ok", result["reset_ok"])
         spice.emit("clk_out_edges_before_reset", result["edges_before_reset"])
         spice.emit("selector_power_mw", result["power"] * 1e3)
-    steps = result["steps"]
+    steps = np.vstack(result["steps"])
     spice.emit("step_deviation_ps", float(np.max(np.abs(steps - period / CODES))) * 1e12)
     table = Path(corner.dir) / "steps.txt"
-    table.write_text("code step_ps\n" + "".join(f"{(k + 1) % CODES} {s * 1e12:.3f}\n" for k, s in enumerate(steps)))
+    header = "code " + " ".join(("step_up_ps", "step_down_ps")[:len(steps)]) + "\n"
+    table.write_text(header + "".join(f"{(k + 1) % CODES} " + " ".join(f"{s * 1e12:.3f}" for s in column) + "\n"
+                                      for k, column in enumerate(steps.T)))
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
