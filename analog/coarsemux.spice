@@ -565,9 +565,9 @@ Xncut n4 rstn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 * 0.5/0.15: reset pull-up, no fight since the pull-down is cut
 Xpreset s3 rstn vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * static output
-* 6/0.15: eight enable gates, the other line's driver and the wire
+* 6/0.15: eight enable gates, four slot decoders and the wire
 Xpq q s3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 3/0.15: eight enable gates, the other line's driver and the wire
+* 3/0.15: eight enable gates, four slot decoders and the wire
 Xnq q s3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 
@@ -604,9 +604,9 @@ Xny n3 y vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 * 1/0.15: reset pull-down, no fight since the pull-up is cut
 Xnset s3 rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * static output
-* 6/0.15: eight enable gates, the clock pick and the wire
+* 6/0.15: eight enable gates, four slot decoders and the wire
 Xpq q s3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 3/0.15: eight enable gates, the clock pick and the wire
+* 3/0.15: eight enable gates, four slot decoders and the wire
 Xnq q s3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 

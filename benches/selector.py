@@ -224,9 +224,9 @@ def power_up_ic(instance, vdd):
     clock = f"{instance}.xcoarse.xclock"
     pairs += [f"v({pick}.slotbar{k})={vdd}" for k in range(16)] + [f"v({pick}.picked{k})=0" for k in range(16)]
     pairs += [f"v({pick}.anybar{g})={vdd}" for g in range(4)]
-    high = [f"{clock}.cpbuf", f"{clock}.c1n", f"{clock}.c2p", f"{clock}.clkcbar", f"{instance}.lag",
+    high = [f"{clock}.cpbuf", f"{clock}.c1n", f"{clock}.c2n", f"{clock}.clkcbar", f"{instance}.lag",
             f"{clock}.lagbuf", f"{clock}.f1p", f"{instance}.xcoarse.clkf", f"{instance}.lead"]
-    low = [f"{instance}.xcoarse.clockbar", f"{clock}.c1p", f"{clock}.c2n", f"{instance}.xcoarse.clkc",
+    low = [f"{instance}.xcoarse.clockbar", f"{clock}.c1p", f"{clock}.c2p", f"{instance}.xcoarse.clkc",
            f"{clock}.lagbar", f"{clock}.f1n", f"{clock}.clkfbar", f"{instance}.xcoarse.xmux.leadbus",
            f"{instance}.xcoarse.xmux.lagbus"]
     pairs += [f"v({node})={vdd}" for node in high] + [f"v({node})=0" for node in low]
@@ -450,7 +450,8 @@ def read_walk(corner, units, name):
     rises = measure.crossings(t[keep], wave["v(clk_out)"][keep], vdd / 2, "rise")
     reset_ok = 0
     before = measure.crossings(t[t < RESET_LOW[0]], wave["v(clk_out)"][t < RESET_LOW[0]], vdd / 2, "rise").size
-    if rises.size >= 3:
+    # two rises, a whole output cycle: at 400 MHz the check's 6.5 ns can hold only two
+    if rises.size >= 2:
         f_out = measure.frequency(t[keep], wave["v(clk_out)"][keep], vdd / 2)
         f_ring = measure.frequency(t[keep], wave["v(ph0)"][keep], vdd / 2)
         period = 1 / f_ring
