@@ -3,9 +3,11 @@
 The select window bench (`signoff sim signoff/pll.toml window --corner slow --samples 0`, commit
 245fd51, schematic) meets the shortest pulse (46.5 % of the period) and the edge move
 (0.64 steps) at 600 MHz and slow, but the boundary steps read -0.17 to 0.64 steps (-2.2 to
-8.4 ps against a 13.0 ps step), under the 0.5 step row. The select timing is not the cause: the
+8.4 ps against a 13.0 ps step), under the 0.5 step row. The select timing is not the main cause: the
 lines move 0.55 interval before the 7T/16 bound (note select-window-timing.md), and the steps are
-short at every boundary, not only where member 0 or group 0 switches.
+short at every boundary, not only where member 0 or group 0 switches. It moves them by a few
+picoseconds, though: with the lines 0.5 interval earlier (the pick on the leading phase, one
+stage) the up crossings read +1.8 to +2.4 ps instead of -2.2 to +0.3 ps.
 
 ## String span
 
