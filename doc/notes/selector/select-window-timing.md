@@ -99,5 +99,7 @@ f7a742c. On one walk run both ways (the boundary walk at 500 MHz and tt, four bo
 the same bench code on both netlists) it drew 7.30 mW at commit cf4162c and 7.38 mW at commit
 245fd51, so the change costs about 0.09 mW. By estimate the eight complement flops and the larger
 clock driver add about 0.3 mW, and the flat pick saves most of it, since one slot toggles a cycle
-instead of four. Not yet tried: the 8/4 inverter that drives the first replica stage back at 4/2 (0.06
-interval later at slow, about 0.04 mW) and smaller dummy receivers on the unused replica nodes.
+instead of four. The 8/4 inverter that drives the first replica stage back at 4/2 and a small
+dummy receiver on the unused node of the second stage saved only 0.03 mW on the same walk
+(7.35 mW, a scratch copy of commit 3c801be, not kept). The complement flops' clock load is where
+the rest would come from.
