@@ -4,6 +4,7 @@
 import concurrent.futures
 import dataclasses
 import math
+import os
 import re
 import resource
 import sys
@@ -27,7 +28,6 @@ REF_PERIOD_S = 1 / REF_HZ
 RATIO = 10
 DIVIDER_SELECT = (1, 0)        # sel0, sel1 for a ratio of 10
 BANDS = 8
-WORKERS = 2
 
 # Gain trim, the rule of the logic: code = round(TRIM_K / dcount) from two 256-cycle counts
 TRIM_K = 1418
@@ -41,11 +41,14 @@ HOLD_CYCLES = 20
 HOLD_TOLERANCE_S = 15e-12
 MAX_OFFSET_S = 200e-12
 
-# Transistor run: three frequency readings with vctrl held, then started in lock, LOCK_CYCLES
-# reference cycles with no step and STEP_CYCLES after the reference edges move by STEP_S
-LOCK_CYCLES = 4
-STEP_CYCLES = 5
+# Transistor runs: two frequency readings with vctrl held, then started in lock for STEP_CYCLE
+# reference cycles and COMPARED_CYCLES more, in one run with the reference edges STEP_S later from
+# STEP_CYCLE on and in one without
+STEP_CYCLE = 1
+COMPARED_CYCLES = 10
+CYCLES = STEP_CYCLE + COMPARED_CYCLES
 STEP_S = 200e-12
+SAME_START_S = 1e-12
 READINGS = ((12e-9, 36.1e-9, RATIO), (4e-9, 27.1e-9, RATIO))   # settle, length, periods
 HOLD_V3_S = 4e-9
 FIRST_EDGE_AFTER_S = 2.5e-9
@@ -65,10 +68,19 @@ PHASES = " ".join(f"ph{k}" for k in range(16))
 LONGEST_CORNER = "fast"
 OTHER_CORNERS_NICE = 5
 
-# The model bench's block runs, four at a time since they sit on the bench's longest chain
-MODEL_WORKERS = 4
-# Model step run
-DECK_CURVE_SPAN_V = 0.04
+# ngspice runs at a time: the model bench's block runs sit on the bench's longest chain, and the
+# two transistor runs go side by side with the ring curve and settling runs
+PROCESSES = 4
+PROCESSES_VARIABLE = "LOOP_BENCH_PROCESSES"
+
+# Ring with the loop's loads at the ring-only vctrl and CURVE_SPAN_V either side: (side, settling
+# time) in run order, each read over RATIO replica periods, since the divider's switching moves
+# the ring's periods in a pattern that long
+CURVE_SPAN_V = 0.04
+CURVE_READINGS = ((0, 12e-9), (1, 6e-9), (-1, 8e-9))
+CURVE_SLOWEST = 0.92
+
+# Model step runs
 MODEL_LIMIT_S = 120
 _STEP_LINE = re.compile(r"^\s*(error|vctrl)_(\d+)\s*=\s*(\S+)\s*$")
 
@@ -82,30 +94,42 @@ def children_cpu():
     return used.ru_utime + used.ru_stime
 
 
-def timed_run(deck, name, workdir):
-    """spice.run in this process, with the CPU time of that one ngspice run."""
-    started = children_cpu()
-    log = spice.run(deck, name, workdir)
-    return log, children_cpu() - started
-
-
-def pooled_run(args):
-    # Runs in a worker process, so the CPU delta belongs to this ngspice run alone
-    return timed_run(*args)
+def processes(environ=None):
+    """ngspice runs at a time, PROCESSES unless the environment asks for fewer."""
+    environ = os.environ if environ is None else environ
+    text = environ.get(PROCESSES_VARIABLE, "").strip()
+    if not text:
+        return PROCESSES
+    try:
+        count = int(text)
+    except ValueError:
+        raise spice.BenchError(f"{PROCESSES_VARIABLE}={text!r} is not a whole number") from None
+    if count < 1:
+        raise spice.BenchError(f"{PROCESSES_VARIABLE}={count} leaves no run")
+    return min(count, PROCESSES)
 
 
 class Runs:
-    """CPU time of every ngspice run of the bench."""
+    """ngspice runs of the bench in a pool of threads, with the CPU time of each."""
 
-    def __init__(self):
+    def __init__(self, limit):
+        self.pool = concurrent.futures.ThreadPoolExecutor(limit)
         self.times = {}
 
+    def start(self, job):
+        deck, name, workdir = job
+        return self.pool.submit(self.run, deck, name, workdir)
+
+    def run(self, deck, name, workdir):
+        log, cpu = blocks.run(deck, name, workdir)
+        self.times[str(Path(workdir) / name)] = cpu
+        return log
+
     def run_many(self, jobs):
-        with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
-            results = list(pool.map(pooled_run, jobs))
-        for (deck, name, workdir), (log, cpu) in zip(jobs, results):
-            self.times[str(Path(workdir) / name)] = cpu
-        return [log for log, _ in results]
+        return [future.result() for future in [self.start(job) for job in jobs]]
+
+    def cpu(self, job):
+        return self.times[str(Path(job[2]) / job[1])]
 
     def longest(self):
         return max(self.times.values()) if self.times else 0.0
@@ -143,7 +167,7 @@ def ring_job(corner, band, vctrl, keep_all=False):
     return ring_deck(corner, band, vctrl, keep_all), "ring", str(work)
 
 
-def ring_state(work):
+def ring_state(work, prefix="xpll.xcore."):
     """.ic lines that start the loop's ring mid-cycle, from a settled ring-only run."""
     vectors = rawfile.read_raw(Path(work) / "ring.raw")
     lines = []
@@ -152,7 +176,7 @@ def ring_state(work):
             continue
         node = name[2:-1]
         if node.startswith("xring.") or node in ("vbp", "vbn"):
-            lines.append(f".ic v(xpll.xcore.{node})={values[-1]:.5f}")
+            lines.append(f".ic v({prefix}{node})={values[-1]:.5f}")
     if len(lines) < 50:
         raise spice.BenchError(f"ring state: only {len(lines)} nodes read")
     return "\n".join(lines)
@@ -207,20 +231,89 @@ def logic_codes(corner, table, codes, chosen):
             **band_point(corner, table, band)}
 
 
-def deck_curve(values, band, readings, centre, frequency):
-    """Three points of the band's curve around `centre`, where the whole deck runs at `frequency`:
-    the slope of the deck's two frequency readings ((vctrl, Hz) each), bent by the curvature of the
-    taps' quadratic."""
-    (va, fa), (vb, fb) = readings
-    if not (math.isfinite(va) and math.isfinite(vb) and abs(vb - va) > 1e-4 and fa > 0 and fb > 0):
-        raise spice.BenchError(f"the deck's frequency readings {readings} give no slope")
-    if not (math.isfinite(centre) and frequency > 0):
-        raise spice.BenchError(f"no starting point for the model's curve ({centre} V, {frequency} Hz)")
-    taps = [(values[f"ring_v{index}"], values[f"ring_f_b{band}_v{index}"]) for index in range(3)]
-    bend = blocks.quadratic(taps)[2]
-    slope = (fb - fa) / (vb - va)
-    levels = [centre - DECK_CURVE_SPAN_V, centre, centre + DECK_CURVE_SPAN_V]
-    return [(v, frequency + slope * (v - centre) + bend * (v - centre) ** 2) for v in levels]
+# ring with the loop's loads, for the model's curve near lock
+
+def curve_segments(centre):
+    """(vctrl, start, end) of each reading of the ring curve run, in run order."""
+    segments, begin = [], 0.0
+    length = (RATIO + 1) / (CURVE_SLOWEST * TARGET_HZ)
+    for side, settle in CURVE_READINGS:
+        segments.append((centre + side * CURVE_SPAN_V, begin + settle, begin + settle + length))
+        begin += settle + length
+    return segments
+
+
+def curve_deck(corner, codes, state):
+    """The ring with every load that the loop deck puts on it (live selector at code 0, replica
+    path, divider, pins, supply through 1 ohm), vctrl stepped through the readings of
+    curve_segments."""
+    vdd = corner.vdd
+    sel0, sel1 = ("vdd" if bit else "0" for bit in DIVIDER_SELECT)
+    segments = curve_segments(codes["vctrl"])
+    points = [f"0 {segments[0][0]:.6f}"]
+    for (before, _, end), (after, _, _) in zip(segments[:-1], segments[1:]):
+        points += [f"{end:.5e} {before:.6f}", f"{end + 100e-12:.5e} {after:.6f}"]
+    return "\n".join([
+        f"kauri-phase ring with the loop's loads, band {codes['band']}, vctrl {codes['vctrl']:.4f}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'analog' / 'ring.spice'}",
+        f".include {ROOT / 'analog' / 'selector.spice'}",
+        f".include {ROOT / 'analog' / 'pll.spice'}",
+        "",
+        f"vsupply supply 0 {vdd}",
+        "rsupply supply vdd 1",
+        f"vctrl vctrl 0 pwl({' '.join(points)})",
+        f"vreset reset_source 0 pwl(0 0 2n 0 2.1n {vdd})",
+        "rreset reset_source rst_n 1k",
+        *[f"cpin{k} ph{k} 0 {PIN_LOAD}" for k in range(16)],
+        f"cload clk_out 0 {CLK_OUT_LOAD}",
+        f"xcore vctrl {nets(codes['band'], 3)} {nets(0, 7)} rst_n clk_out clk_replica {PHASES} vdd 0 clockcore",
+        f"xdivider clk_replica {sel0} {sel1} fb vdd 0 divider",
+        "* the PFD's feedback input as the divider's load",
+        "xpfd 0 fb 0 up upb dn dnb vdd 0 pfd",
+        f".ic v(vdd)={vdd}",
+        state,
+        ".save v(clk_replica) v(vctrl)",
+        ".options method=trap klu",
+        ".control",
+        "set num_threads=1",
+        f"tran 10p {segments[-1][2]:.5e} 0 {MAX_STEP} uic",
+        "set filetype=binary",
+        "write curve.raw v(clk_replica) v(vctrl)",
+        ".endc",
+        ".end",
+    ])
+
+
+def curve_points(time_s, replica, vdd, segments):
+    """(vctrl, frequency) of each reading, in rising vctrl, from RATIO replica periods that start
+    in its window."""
+    rises = measure.crossings(time_s, replica, vdd / 2, "rise")
+    points = []
+    for level, begin, end in segments:
+        inside = rises[(rises >= begin) & (rises <= end)]
+        if inside.size < RATIO + 1:
+            raise spice.BenchError(f"ring curve run: {inside.size} replica edges at {level:.4f} V, "
+                                   f"{RATIO + 1} needed")
+        points.append((level, RATIO / (inside[RATIO] - inside[0])))
+    return sorted(points)
+
+
+def ring_curve(points, target):
+    """vctrl where the quadratic through the three points meets the target, and its slope there.
+    Where the curve does not reach the target within one span beyond the points, the bench stops."""
+    coefficients = blocks.quadratic(points)
+    low, high = points[0][0], points[-1][0]
+    span = high - low
+    vctrl = blocks.solve(coefficients, target, low - span / 2, high + span / 2)
+    if vctrl is None:
+        raise spice.BenchError(f"the ring with the loop's loads does not reach {target / 1e6:.0f} MHz near "
+                               f"{low:.3f} to {high:.3f} V ({[f / 1e6 for _, f in points]} MHz)")
+    slope = blocks.slope(coefficients, vctrl)
+    if not slope > 0:
+        raise spice.BenchError(f"the ring curve falls with vctrl ({slope:.3g} Hz/V)")
+    return vctrl, slope
 
 
 def local_parameters(values, band, pairs):
@@ -235,7 +328,7 @@ def local_parameters(values, band, pairs):
 
 # model fitted at the corner, and its step run
 
-def fit_model(corner):
+def fit_model(corner, workers):
     """The model bench's block runs at the corner, in their own folder, and the parameter file.
     Returns the blocks found, the parameter file, the compiled run and each run's CPU seconds."""
     work = Path(corner.dir) / "model"
@@ -248,7 +341,7 @@ def fit_model(corner):
         cpus.append(cpu)
         return value
 
-    with concurrent.futures.ThreadPoolExecutor(MODEL_WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         found = model_bench.characterise(model_corner, pool, take)
     parameter_file = work / "model.params"
     values = model_bench.parameters(model_corner, found["table"], found["pole"], found["pump"], found["pfd"],
@@ -290,14 +383,15 @@ def parse_step(text, cycles):
             np.array([found["vctrl"][k] for k in range(cycles)]))
 
 
-def model_step(image, parameter_file, codes, start, cycles, workdir):
-    """The model's loop from the transistor run's starting state, with the same reference step at
-    the same cycle. Returns per-cycle errors and vctrl, and the CPU seconds."""
-    output = Path(workdir) / "model_step.log"
+def model_step(image, parameter_file, codes, start, step_s, workdir, name):
+    """The model's loop from the transistor runs' starting state, with the reference edges step_s
+    later from STEP_CYCLE on. Returns per-cycle errors and vctrl, and the CPU seconds."""
+    cycles = CYCLES
+    output = Path(workdir) / f"{name}.log"
     args = ["vvp", "-n", str(image), f"+params={parameter_file}", "+mode=step", f"+ratio={RATIO}",
             f"+band={codes['band']}", f"+code={codes['code']}", f"+vctrl={start['vctrl']:.6f}",
-            f"+vc1={start['vc1']:.6f}", f"+error0_s={start['error']:.6e}", f"+step_s={STEP_S:.6e}",
-            f"+step_cycle={LOCK_CYCLES}", f"+cycles={cycles}"]
+            f"+vc1={start['vc1']:.6f}", f"+error0_s={start['error']:.6e}", f"+step_s={step_s:.6e}",
+            f"+step_cycle={STEP_CYCLE}", f"+cycles={cycles}"]
     code, cpu = blocks.command(args, workdir, output, MODEL_LIMIT_S)
     text = output.read_text(errors="replace")
     if code != 0:
@@ -397,7 +491,9 @@ def ic_lines(levels, prefix):
 
 # transistor run
 
-def transistor_deck(corner, codes, state):
+def transistor_deck(corner, codes, state, step_s):
+    """The whole loop on transistors. The runs with and without the step differ in nothing but
+    the reference edges from STEP_CYCLE on, so they match to the last time point before it."""
     vdd = corner.vdd
     half = vdd / 2
     sel0, sel1 = ("vdd" if bit else "0" for bit in DIVIDER_SELECT)
@@ -447,7 +543,7 @@ def transistor_deck(corner, codes, state):
     # edge comes RATIO replica periods after the one that gave the last fb edge, and the periods
     # still to come run at the target. Times are rounded to 1 ps, which ngspice's number
     # substitution keeps exactly.
-    cycles = LOCK_CYCLES + STEP_CYCLES
+    cycles = CYCLES
     control += [
         f"meas tran tfb when v(fb)={half} rise=last",
         "let tsearch = tfb - 1e-9",
@@ -467,14 +563,14 @@ def transistor_deck(corner, codes, state):
         f"  let ton = {release + 0.5e-9:.4e}",
         "end",
         f"let ton2 = ton + 100e-12",
-        f"let tend = tfirst + {(cycles - 1) * REF_PERIOD_S + 3e-9:.4e}",
+        f"let tend = tfirst + {(cycles - 1) * REF_PERIOD_S + 2e-9:.4e}",
         f"set pts = ( 0 0 {probe:.4e} 0 {probe + PAD_EDGE_S:.4e} {vdd} {probe + 5e-9:.4e} {vdd} "
         f"{probe + 5e-9 + PAD_EDGE_S:.4e} 0 )",
         "let k = 0",
         f"while k < {cycles}",
         f"  let ta = tedge0 + k * {REF_PERIOD_S:.6e}",
-        f"  if k >= {LOCK_CYCLES}",
-        f"    let ta = ta + {STEP_S:.4e}",
+        f"  if k >= {STEP_CYCLE}",
+        f"    let ta = ta + {step_s:.4e}",
         "  end",
         f"  let tb = ta + {PAD_EDGE_S:.4e}",
         f"  let tc = ta + {REF_PERIOD_S / 2:.4e}",
@@ -501,7 +597,7 @@ def transistor_deck(corner, codes, state):
     ]
 
     return "\n".join([
-        "kauri-phase closed loop on transistors",
+        f"kauri-phase closed loop on transistors, reference step {step_s * 1e12:.0f} ps",
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {ROOT / 'analog' / 'ring.spice'}",
@@ -576,69 +672,88 @@ def rises(wave, node, level, after=0.0):
     return edges[edges > after]
 
 
-def transistor_figures(wave, values, caps, vdd, workdir):
-    """Count, correction, offsets, spur and power of the transistor run, and its per-cycle file."""
+def transistor_cycles(wave, values, caps, vdd):
+    """Edges, phase errors, output counts and net filter charge of each reference cycle of one
+    transistor run."""
     half = vdd / 2
     time_s = wave["time"]
-    cycles = LOCK_CYCLES + STEP_CYCLES
     after = values["ton"]
     refclk = rises(wave, "v(xpll.refclk)", half, after)
     pad = rises(wave, "v(ref_in)", half, after - 1e-9)
     feedback = rises(wave, "v(fb)", half, after - 5e-9)
     output = rises(wave, "v(clk_out)", half, after - 5e-9)
-    if len(refclk) < cycles or len(pad) < cycles:
-        raise spice.BenchError(f"transistor run: {len(refclk)} reference edges, {cycles} needed")
-    refclk, pad = refclk[:cycles], pad[:cycles]
-    errors = measure.phase_errors(refclk, feedback)
-    lock = slice(0, LOCK_CYCLES)
-
-    # clk_out edges sit on the reference edges in lock, so each cycle is counted between
-    # boundaries half an output period after them
-    bounds = refclk + HALF_OUT_S
-    per_cycle = measure.edges_per_period(output, bounds)
-    count_ok = int(all(count == RATIO for count in per_cycle))
+    if len(refclk) < CYCLES or len(pad) < CYCLES:
+        raise spice.BenchError(f"transistor run: {len(refclk)} reference edges, {CYCLES} needed")
+    refclk, pad = refclk[:CYCLES], pad[:CYCLES]
 
     # net charge into the filter over each cycle, read where the pump is idle
     idle = refclk - IDLE_BEFORE_S
     vctrl_idle = np.interp(idle, time_s, wave["v(vctrl)"])
     vc1_idle = np.interp(idle, time_s, wave["v(vc1)"])
     charge = caps["c1"] * vc1_idle + caps["c2"] * vctrl_idle
-    charges = np.diff(charge)
-    gain, charge_at_zero = measure.charge_response(errors[:-1], charges)
-    balance = -charge_at_zero / gain if gain > 0 else float("nan")
-
-    # the step moves the reference edges, so the error jumps by -STEP_S and must come back
-    correction_ok = int(gain > 0 and measure.step_recovers(errors, LOCK_CYCLES, STEP_S))
-
-    out_from_pad = measure.phase_errors(pad, output)
-    path = measure.wrapped(out_from_pad - errors, 1 / TARGET_HZ)
-    window_start, window_end = refclk[0], refclk[LOCK_CYCLES]
-    read_out = output[(output >= window_start) & (output <= window_end)]
-
-    step_applied = np.arange(cycles) >= LOCK_CYCLES
-    table = np.column_stack([np.arange(cycles), pad, refclk, errors, out_from_pad, vctrl_idle, vc1_idle,
-                             np.append(charges, np.nan), step_applied.astype(float)])
-    np.savetxt(Path(workdir) / "loop_cycles.txt", table, fmt="%.9e",
-               header="transistor run, one line a reference cycle: cycle pad_rise_s refclk_rise_s "
-                      "fb_minus_refclk_s clk_out_minus_pad_s vctrl_idle_v vc1_idle_v charge_c step_applied")
     return {
-        "errors": errors,
+        "time": time_s, "supply": -wave["i(vsupply)"], "refclk": refclk, "pad": pad, "output": output,
+        "errors": measure.phase_errors(refclk, feedback),
+        "out_from_pad": measure.phase_errors(pad, output),
+        "counts": measure.cycle_counts(refclk, output, 1 / TARGET_HZ),
+        "vctrl_idle": vctrl_idle, "vc1_idle": vc1_idle, "charges": np.diff(charge),
+    }
+
+
+def transistor_figures(stepped, plain, values, vdd, workdir):
+    """Lock, offsets, spur and power from the two transistor runs, and their per-cycle file. The
+    run without the step gives the spur, power and path offset. The pump's charge line takes the
+    cycles of both, since the step spreads the errors that its slope needs."""
+    try:
+        step = measure.reference_step(stepped["pad"], plain["pad"], STEP_CYCLE, SAME_START_S)
+    except ValueError as error:
+        raise spice.BenchError(f"transistor runs: {error}") from None
+    if abs(step - STEP_S) > SAME_START_S:
+        raise spice.BenchError(f"transistor runs: the reference moved by {step * 1e12:.2f} ps, "
+                               f"{STEP_S * 1e12:.0f} ps asked for")
+    count_ok = int(all(count == RATIO for count in plain["counts"] + stepped["counts"]))
+
+    charge_errors = np.concatenate([plain["errors"][:-1], stepped["errors"][STEP_CYCLE:-1]])
+    charges = np.concatenate([plain["charges"], stepped["charges"][STEP_CYCLE:]])
+    gain, charge_at_zero = measure.charge_response(charge_errors, charges)
+    if gain > 0:
+        static, balance, path = measure.composed_static_error(charge_errors, charges, plain["errors"],
+                                                              plain["out_from_pad"], 1 / TARGET_HZ)
+    else:
+        static = balance = path = float("nan")
+
+    # the step moves the reference edges, so the response jumps by -STEP_S and must come back
+    response = stepped["errors"] - plain["errors"]
+    correction_ok = int(gain > 0 and measure.step_recovers(response, STEP_CYCLE, STEP_S))
+
+    table = np.column_stack([np.arange(CYCLES), plain["pad"], plain["refclk"], plain["errors"],
+                             plain["out_from_pad"], plain["vctrl_idle"], plain["vc1_idle"],
+                             np.append(plain["charges"], np.nan), stepped["errors"], response])
+    np.savetxt(Path(workdir) / "loop_cycles.txt", table, fmt="%.9e",
+               header="transistor runs, one line a reference cycle; without the step: cycle pad_rise_s "
+                      "refclk_rise_s fb_minus_refclk_s clk_out_minus_pad_s vctrl_idle_v vc1_idle_v charge_c; "
+                      "with it: fb_minus_refclk_s; step run less the other: response_s")
+    return {
+        "errors": plain["errors"],
+        "response": response,
+        "step_errors": stepped["errors"],
+        "step": step,
         "count_ok": count_ok,
         "gain": gain,
         "charge_at_zero": charge_at_zero,
         "correction_ok": correction_ok,
+        "static": static,
         "balance": balance,
-        "path_offset": float(np.mean(path[lock])),
-        "pin_to_clk_out": float(np.mean(out_from_pad[lock])),
-        "settled_error": float(np.mean(errors[lock])),
-        "step": float((pad[LOCK_CYCLES] - pad[LOCK_CYCLES - 1]) - REF_PERIOD_S),
+        "path_offset": path,
+        "pin_to_clk_out": float(np.mean(plain["out_from_pad"])),
+        "settled_error": float(np.mean(plain["errors"])),
         # the first feedback edge was predicted for the target frequency from the last replica
         # edge before the release, so its error is the drift of the ring at the starting vctrl
-        "start_error": -errors[0] / (values["tfirst"] - values["tlast"]),
-        "vctrl_start": float(vctrl_idle[0]),
-        "vc1_start": float(vc1_idle[0]),
-        "spur": measure.spur_dbc(read_out, TARGET_HZ, REF_HZ),
-        "power": measure.average_power(time_s, -wave["i(vsupply)"], vdd, window_start, window_end),
+        "start_error": -plain["errors"][0] / (values["tfirst"] - values["tlast"]),
+        "vctrl_start": float(plain["vctrl_idle"][0]),
+        "vc1_start": float(plain["vc1_idle"][0]),
+        "spur": measure.window_spur_dbc(plain["refclk"], plain["output"], TARGET_HZ, REF_HZ),
+        "power": measure.window_power(plain["time"], plain["supply"], vdd, plain["refclk"]),
     }
 
 
@@ -710,12 +825,13 @@ def main():
         spice.lower_priority(OTHER_CORNERS_NICE)
     wall = time.time()
     half = corner.vdd / 2
-    runs = Runs()
+    limit = processes()
+    runs = Runs(limit)
 
     # The model bench's block runs give the tuning table that calibration's choice reads, and the
     # model's parameters for the step comparison
     fit_started = children_cpu()
-    found, model_values, parameter_file, model_cpus = fit_model(corner)
+    found, model_values, parameter_file, model_cpus = fit_model(corner, limit)
     fit_cpu = children_cpu() - fit_started
     codes = choose_codes(corner, found["table"])
     chosen, coldstart_cpu = model_bench.coldstart(found["image"], parameter_file, RATIO, Path(corner.dir) / "model")
@@ -724,52 +840,65 @@ def main():
         print(f"loop bench: the trim rule gives code {codes['rule_code']} (dcount {codes['dcount']}), "
               f"outside {CODE_MIN} to {CODE_MAX}, so calibration would stop with trim_error; the runs "
               f"below use code {codes['code']}, as the pump override would", file=sys.stderr)
-    # the ring's and the front end's starting states, side by side
+
+    # starting states of the ring and the front end
     state_job = ring_job(corner, codes["band"], codes["vctrl"], keep_all=True)
     front_job = frontend_job(corner, codes["code"], codes["vctrl"])
     _, front_log = runs.run_many([state_job, front_job])
     levels, caps = frontend_state(corner, front_log, front_job[2])
 
-    # The two runs side by side: the whole deck, which finds its own vctrl and then starts in lock
-    # with a step after LOCK_CYCLES, and the settling run, whose oscillator is fitted to the ring
-    # runs and starts at the ring-only vctrl, where that fit gives the target, from a 1 ns error.
-    transistor_work = Path(corner.dir) / "transistor"
-    settling_work = Path(corner.dir) / "settling"
-    for work in (transistor_work, settling_work):
-        work.mkdir(parents=True, exist_ok=True)
+    # The whole deck twice side by side, with and without the step, each finding its own vctrl
+    # and then starting in lock. Beside them the ring with the loop's loads gives the model's curve
+    # near lock, and then the settling run takes that curve's slope.
+    work = {name: Path(corner.dir) / name for name in ("transistor_step", "transistor_plain", "curve", "settling")}
+    for folder in work.values():
+        folder.mkdir(parents=True, exist_ok=True)
     transistor_state = ring_state(state_job[2]) + "\n" + ic_lines(levels, "xpll.")
-    jobs = [
-        (transistor_deck(corner, codes, transistor_state), "closedloop", str(transistor_work)),
-        (settling_deck(corner, codes, codes["vctrl"], TARGET_HZ, codes["kvco"], ic_lines(levels, "")),
-         "settling", str(settling_work)),
-    ]
-    transistor_log, _ = runs.run_many(jobs)
-    transistor_cpu = runs.times[str(transistor_work / "closedloop")]
-    settling_cpu = runs.times[str(settling_work / "settling")]
+    step_job = (transistor_deck(corner, codes, transistor_state, STEP_S), "closedloop", str(work["transistor_step"]))
+    plain_job = (transistor_deck(corner, codes, transistor_state, 0.0), "closedloop", str(work["transistor_plain"]))
+    curve_job = (curve_deck(corner, codes, ring_state(state_job[2], "xcore.")), "curve", str(work["curve"]))
+    transistor_runs = [runs.start(step_job), runs.start(plain_job)]
+    runs.start(curve_job).result()
+    curve_wave = rawfile.read_raw(work["curve"] / "curve.raw", ["time", "v(clk_replica)", "v(vctrl)"])
+    curve = curve_points(curve_wave["time"], curve_wave["v(clk_replica)"], corner.vdd, curve_segments(codes["vctrl"]))
+    curve_vctrl, curve_slope = ring_curve(curve, TARGET_HZ)
+    settling_job = (settling_deck(corner, codes, curve_vctrl, TARGET_HZ, curve_slope, ic_lines(levels, "")),
+                    "settling", str(work["settling"]))
+    settling_run = runs.start(settling_job)
+    step_log, plain_log = [run.result() for run in transistor_runs]
+    settling_run.result()
 
-    wave, values = read_transistor_run(transistor_work, transistor_log)
-    t = transistor_figures(wave, values, caps, corner.vdd, corner.dir)
+    stepped_wave, stepped_values = read_transistor_run(work["transistor_step"], step_log)
+    plain_wave, values = read_transistor_run(work["transistor_plain"], plain_log)
+    t = transistor_figures(transistor_cycles(stepped_wave, stepped_values, caps, corner.vdd),
+                           transistor_cycles(plain_wave, values, caps, corner.vdd), values, corner.vdd, corner.dir)
 
-    # The model from the transistor run's first cycle, with the same step at the same cycle
-    cycles = LOCK_CYCLES + STEP_CYCLES
+    # The model twice from the transistor runs' first cycle, with and without the same step, its
+    # curve near lock from the ring curve run alone
     start = {"vctrl": t["vctrl_start"], "vc1": t["vc1_start"], "error": float(t["errors"][0])}
-    # The taps' quadratic misses the ring by a few tenths of a percent between the taps, which the
-    # step run would turn into drift, so the model's curve near lock passes through the transistor
-    # run's starting frequency with the slope of the deck's own two readings.
     start_frequency = TARGET_HZ * (1 + t["start_error"])
     taps_start_error = model_frequency(model_values, codes["band"], t["vctrl_start"]) / start_frequency - 1
-    local_pairs = deck_curve(model_values, codes["band"], [(values["v1"], values["f1"]), (values["v2"], values["f2"])],
-                             t["vctrl_start"], start_frequency)
-    model_values = local_parameters(model_values, codes["band"], local_pairs)
-    local_file = Path(corner.dir) / "model" / "model_local.params"
+    model_values = local_parameters(model_values, codes["band"], curve)
+    curve_start_error = model_frequency(model_values, codes["band"], t["vctrl_start"]) / start_frequency - 1
+    model_work = Path(corner.dir) / "model"
+    local_file = model_work / "model_local.params"
     model_bench.write_parameters(local_file, model_values, corner.name)
-    model_errors, model_vctrl, step_cpu = model_step(found["image"], local_file, codes, start, cycles,
-                                                     Path(corner.dir) / "model")
-    model_error = measure.step_response_error(t["errors"], model_errors, STEP_S)
+    model_stepped, model_vctrl, step_cpu = model_step(found["image"], local_file, codes, start, STEP_S, model_work,
+                                                      "model_step")
+    model_plain, _, plain_cpu = model_step(found["image"], local_file, codes, start, 0.0, model_work, "model_plain")
+    try:
+        model_error = measure.superposition_error(t["step_errors"], t["errors"], model_stepped, model_plain,
+                                                  STEP_CYCLE, COMPARED_CYCLES, STEP_S, SAME_START_S)
+    except ValueError as error:
+        raise spice.BenchError(f"model comparison: {error}") from None
+    model_response = model_stepped - model_plain
     np.savetxt(Path(corner.dir) / "model_step.txt",
-               np.column_stack([np.arange(cycles), t["errors"], model_errors, model_vctrl]), fmt="%.6e",
-               header="cycle transistor_error_s model_error_s model_vctrl_v")
-    settle_wave = rawfile.read_raw(settling_work / "settling.raw",
+               np.column_stack([np.arange(CYCLES), t["step_errors"], t["errors"], t["response"], model_stepped,
+                                model_plain, model_response, model_vctrl]), fmt="%.6e",
+               header="cycle transistor_step_s transistor_plain_s transistor_response_s model_step_s model_plain_s "
+                      "model_response_s model_step_vctrl_v")
+
+    settle_wave = rawfile.read_raw(work["settling"] / "settling.raw",
                                    ["time", "v(ref_in)", "v(refclk)", "v(fb)", "v(xosc.phase)", "v(vctrl)"])
     refclk_a = rises(settle_wave, "v(refclk)", half)
     errors_a = measure.phase_errors(refclk_a, rises(settle_wave, "v(fb)", half))
@@ -780,9 +909,9 @@ def main():
     settle = measure.settle_index(errors_a - pfd_offset, HOLD_TOLERANCE_S, HOLD_CYCLES)
     locked = int(locked_a and t["count_ok"] and t["correction_ok"] and codes["logic_lock"] and not codes["trim_error"])
 
-    # Static phase error: the offset at the PFD where the transistor pump's net charge is zero,
-    # plus the path offset from the pin to clk_out against refclk to fb, both from the transistor run
-    static = t["balance"] + t["path_offset"]
+    # Static phase error, both terms from the transistor runs: the PFD error at which the pump's
+    # net charge a cycle is zero, plus the path offset from the pin to clk_out against refclk to fb
+    static = t["static"]
     if not np.isfinite(static):
         print("loop bench: the pump does not correct in the right sense, so no static phase error",
               file=sys.stderr)
@@ -801,14 +930,16 @@ def main():
         spice.emit("static_phase_error_ps", abs(static) * 1e12)
         spice.emit("static_phase_error_signed_ps", static * 1e12)
         spice.emit("balance_offset_transistor_run_ps", t["balance"] * 1e12)
-    spice.emit("path_offset_transistor_run_ps", t["path_offset"] * 1e12)
-    spice.emit("pin_to_clk_out_in_lock_ps", t["pin_to_clk_out"] * 1e12)
+        spice.emit("path_offset_transistor_run_ps", t["path_offset"] * 1e12)
+    spice.emit("pin_to_clk_out_transistor_run_ps", t["pin_to_clk_out"] * 1e12)
     spice.emit("settled_error_transistor_run_ps", t["settled_error"] * 1e12)
     spice.emit("pfd_offset_settling_run_ps", pfd_offset * 1e12)
     spice.emit("first_error_transistor_run_ps", t["errors"][0] * 1e12)
     spice.emit("step_ps", t["step"] * 1e12)
-    spice.emit("step_cycle", LOCK_CYCLES)
-    spice.emit("step_error_transistor_run_ps", t["errors"][LOCK_CYCLES] * 1e12)
+    spice.emit("step_cycle", STEP_CYCLE)
+    spice.emit("compared_cycles", COMPARED_CYCLES)
+    spice.emit("step_response_first_ps", t["response"][STEP_CYCLE] * 1e12)
+    spice.emit("step_response_last_ps", t["response"][-1] * 1e12)
     spice.emit("last_error_transistor_run_ps", t["errors"][-1] * 1e12)
     spice.emit("vctrl_start_v", t["vctrl_start"])
     spice.emit("vc1_start_v", t["vc1_start"])
@@ -823,19 +954,29 @@ def main():
     spice.emit("pump_code", codes["code"])
     spice.emit("kvco_mhz_per_v", codes["kvco"] / 1e6)
     spice.emit("kvco_whole_deck_mhz_per_v", values["slope"] / 1e6)
+    spice.emit("kvco_loaded_ring_mhz_per_v", curve_slope / 1e6)
+    spice.emit("vctrl_loaded_ring_v", curve_vctrl)
+    for index, (level, frequency) in enumerate(curve):
+        spice.emit(f"loaded_ring_v{index}_v", level)
+        spice.emit(f"loaded_ring_f{index}_mhz", frequency / 1e6)
     spice.emit("filter_c1_pf", caps["c1"] * 1e12)
     spice.emit("filter_c2_pf", caps["c2"] * 1e12)
     spice.emit("vctrl_ring_only_v", codes["vctrl"])
     spice.emit("vctrl_start_run_v", values["v3"])
-    spice.emit("transistor_cpu_s", transistor_cpu)
-    spice.emit("settling_cpu_s", settling_cpu)
+    spice.emit("transistor_step_cpu_s", runs.cpu(step_job))
+    spice.emit("transistor_plain_cpu_s", runs.cpu(plain_job))
+    spice.emit("transistor_cpu_s", max(runs.cpu(step_job), runs.cpu(plain_job)))
+    spice.emit("curve_cpu_s", runs.cpu(curve_job))
+    spice.emit("settling_cpu_s", runs.cpu(settling_job))
     spice.emit("model_error_pct", model_error)
     spice.emit("model_taps_freq_error_pct", taps_start_error * 100)
-    spice.emit("model_step_error_ps", model_errors[LOCK_CYCLES] * 1e12)
-    spice.emit("model_last_error_ps", model_errors[-1] * 1e12)
+    spice.emit("model_curve_freq_error_pct", curve_start_error * 100)
+    spice.emit("model_response_first_ps", model_response[STEP_CYCLE] * 1e12)
+    spice.emit("model_response_last_ps", model_response[-1] * 1e12)
     spice.emit("model_fit_cpu_s", fit_cpu)
-    spice.emit("model_step_cpu_s", step_cpu)
-    spice.emit("longest_run_cpu_s", max(runs.longest(), *model_cpus, step_cpu, coldstart_cpu))
+    spice.emit("model_step_cpu_s", step_cpu + plain_cpu)
+    spice.emit("processes", limit)
+    spice.emit("longest_run_cpu_s", max(runs.longest(), *model_cpus, step_cpu, plain_cpu, coldstart_cpu))
     own = resource.getrusage(resource.RUSAGE_SELF)
     spice.emit("cpu_s", children_cpu() + own.ru_utime + own.ru_stime)
     spice.emit("wall_s", time.time() - wall)

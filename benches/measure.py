@@ -363,3 +363,115 @@ def worst_edge_move(moves):
     if not np.all(np.isfinite(moves)):
         raise ValueError("moves hold non-finite values")
     return float(np.max(np.abs(moves)))
+
+
+# Closed-loop compositions
+
+def reference_step(step_pins, plain_pins, step_cycle, tolerance=1e-12):
+    """How far the reference pin's edges of the step run lie after those of the run without the
+    step, from cycle step_cycle on (s). Before that cycle the two runs must agree within tolerance,
+    and from it on every edge must move by one amount within tolerance."""
+    step_pins = _edges(step_pins, "step run's reference edges")
+    plain_pins = _edges(plain_pins, "reference edges without the step")
+    if step_pins.shape != plain_pins.shape:
+        raise ValueError(f"{step_pins.size} and {plain_pins.size} reference edges, one count needed")
+    if not 1 <= step_cycle < step_pins.size:
+        raise ValueError(f"step cycle {step_cycle} leaves no cycle before or after the step")
+    moved = step_pins - plain_pins
+    if np.max(np.abs(moved[:step_cycle])) > tolerance:
+        raise ValueError(f"reference edges differ by {np.max(np.abs(moved[:step_cycle])):.3g} s before the step")
+    step = float(np.mean(moved[step_cycle:]))
+    if np.max(np.abs(moved[step_cycle:] - step)) > tolerance:
+        raise ValueError("the reference edges do not all move by one step")
+    return step
+
+
+def superposition_error(step_run, plain_run, model_step_run, model_plain_run, step_cycle, compared, step,
+                        tolerance=1e-12):
+    """Largest per-cycle difference of the transistors' and the model's responses to a reference
+    step, in percent of the step, over `compared` cycles from step_cycle on.
+
+    Each response is the phase error (feedback minus reference) of the run with the step less that
+    of the run without it from the same start, so whatever the start was still doing cancels. The
+    two runs of each pair must agree within tolerance before the step, and the transistors'
+    response must first jump by about -step."""
+    runs = [np.asarray(run, dtype=float) for run in (step_run, plain_run, model_step_run, model_plain_run)]
+    if any(run.ndim != 1 or run.shape != runs[0].shape for run in runs):
+        raise ValueError("the four runs must be 1-D lists of one length")
+    if not all(np.all(np.isfinite(run)) for run in runs):
+        raise ValueError("phase errors must be finite")
+    if not (math.isfinite(step) and step != 0):
+        raise ValueError("the step must be finite and not zero")
+    if int(compared) != compared or compared < 1 or int(step_cycle) != step_cycle or step_cycle < 1:
+        raise ValueError("step cycle and compared cycles must be whole numbers, at least 1")
+    if runs[0].size < step_cycle + compared:
+        raise ValueError(f"{runs[0].size} cycles, {step_cycle + compared} needed")
+
+    transistor = runs[0] - runs[1]
+    model = runs[2] - runs[3]
+    for name, response in (("transistor", transistor), ("model", model)):
+        before = np.max(np.abs(response[:step_cycle]))
+        if before > tolerance:
+            raise ValueError(f"the two {name} runs differ by {before * 1e12:.2f} ps before the step")
+    if abs(transistor[step_cycle] + step) > 0.5 * abs(step):
+        raise ValueError(f"the transistor response jumps by {transistor[step_cycle]:.3g} s at a step of {step:.3g} s")
+    window = slice(step_cycle, step_cycle + compared)
+    return float(np.max(np.abs(model[window] - transistor[window])) / abs(step) * 100)
+
+
+def balance_offset(errors, charges):
+    """Phase error (feedback minus reference) at which the pump's net charge a cycle is zero, from
+    the least-squares line through the (error, charge) pairs. A pump whose net charge does not rise
+    as the feedback edge lags corrects in the wrong sense, and raises."""
+    slope, intercept = charge_response(errors, charges)
+    if not slope > 0:
+        raise ValueError(f"net charge falls as the feedback edge lags ({slope:.3g} A): wrong sense")
+    return -intercept / slope
+
+
+def composed_static_error(charge_errors, charges, pfd_errors, pin_offsets, period):
+    """Mean offset from the reference pin to the output in lock: the balance offset at the PFD
+    plus the path offset, the mean of each cycle's output-minus-pin offset less its PFD error,
+    wrapped into (-T/2, T/2]. Returns (offset, balance, path) in seconds."""
+    pfd_errors = np.asarray(pfd_errors, dtype=float)
+    pin_offsets = np.asarray(pin_offsets, dtype=float)
+    if pfd_errors.ndim != 1 or pfd_errors.shape != pin_offsets.shape or pfd_errors.size == 0:
+        raise ValueError("PFD errors and pin offsets must be 1-D lists of one length")
+    if not (np.all(np.isfinite(pfd_errors)) and np.all(np.isfinite(pin_offsets))):
+        raise ValueError("PFD errors and pin offsets must be finite")
+    balance = balance_offset(charge_errors, charges)
+    path = float(np.mean(wrapped(pin_offsets - pfd_errors, period)))
+    return balance + path, balance, path
+
+
+def cycle_counts(ref_edges, out_edges, out_period):
+    """Output edges in each reference cycle. A cycle is counted between points half an output
+    period after successive reference edges, so an output edge that sits on a reference edge falls
+    in the cycle that this edge starts. The reference edges must be evenly spaced."""
+    ref = _edges(ref_edges, "reference edges")
+    if ref.size < 2:
+        raise ValueError("need at least two reference edges")
+    if not out_period > 0:
+        raise ValueError("the output period must be positive")
+    spacing = np.diff(ref)
+    if np.any(np.abs(spacing / np.median(spacing) - 1) > 0.1):
+        raise ValueError("reference edges are not evenly spaced, so one is missing or extra")
+    return edges_per_period(out_edges, ref + out_period / 2)
+
+
+def window_spur_dbc(ref_edges, out_edges, f_out, f_ref):
+    """Reference spur of the output edges from the first to the last reference edge."""
+    ref = _edges(ref_edges, "reference edges")
+    out = _edges(out_edges, "output edges")
+    inside = out[(out >= ref[0]) & (out <= ref[-1])]
+    if inside.size == 0:
+        raise ValueError("no output edge between the first and the last reference edge")
+    return spur_dbc(inside, f_out, f_ref)
+
+
+def window_power(t, i, vdd, ref_edges):
+    """Mean supply power from the first to the last reference edge."""
+    ref = _edges(ref_edges, "reference edges")
+    if ref.size < 2:
+        raise ValueError("need at least two reference edges")
+    return average_power(t, i, vdd, ref[0], ref[-1])

@@ -167,27 +167,3 @@ def tap_values(frequencies):
         for index, frequency in enumerate(frequencies):
             values[f"ring_f_b{band}_v{index}"] = frequency
     return values
-
-
-def test_deck_curve_takes_the_deck_slope_through_the_starting_point():
-    # straight taps: 502 MHz at 0.91 V with the readings' 250 MHz/V
-    values = tap_values((400e6, 500e6, 600e6))
-    points = loop.deck_curve(values, 4, [(0.9, 500e6), (0.92, 505e6)], 0.91, 502e6)
-    assert [v for v, _ in points] == pytest.approx([0.87, 0.91, 0.95])
-    assert [f for _, f in points] == pytest.approx([492e6, 502e6, 512e6])
-    # bent taps (-125 MHz/V^2), readings in either order: 225 MHz/V at the start
-    bent = tap_values((400e6, 500e6, 560e6))
-    for readings in ([(0.9, 500e6), (0.94, 509e6)], [(0.94, 509e6), (0.9, 500e6)]):
-        local = loop.local_parameters(bent, 4, loop.deck_curve(bent, 4, readings, 0.92, 503e6))
-        assert loop.model_frequency(local, 4, 0.92) == pytest.approx(503e6)
-        assert loop.model_frequency(local, 4, 0.96) == pytest.approx(503e6 + 225e6 * 0.04 - 125e6 * 0.04**2)
-        assert loop.model_frequency(local, 4, 0.88) == pytest.approx(503e6 - 225e6 * 0.04 - 125e6 * 0.04**2)
-
-
-@pytest.mark.parametrize("readings, centre, frequency", [
-    ([(0.9, 500e6), (0.9, 505e6)], 0.9, 500e6), ([(0.9, 500e6), (float("nan"), 505e6)], 0.9, 500e6),
-    ([(0.9, 0.0), (0.92, 505e6)], 0.9, 500e6), ([(0.9, 500e6), (0.92, 505e6)], float("nan"), 500e6),
-    ([(0.9, 500e6), (0.92, 505e6)], 0.9, 0.0)])
-def test_deck_curve_refuses_readings_without_a_slope_or_start(readings, centre, frequency):
-    with pytest.raises(loop.spice.BenchError):
-        loop.deck_curve(tap_values((400e6, 500e6, 600e6)), 0, readings, centre, frequency)
