@@ -161,9 +161,72 @@ def test_logic_codes_without_lock_keep_the_table_and_clear_lock():
     assert (picked["band"], picked["code"]) == (codes["band"], codes["code"])
 
 
-def tap_values(frequencies):
-    values = {"ring_v0": 0.5, "ring_v1": 0.9, "ring_v2": 1.3}
-    for band in range(8):
-        for index, frequency in enumerate(frequencies):
-            values[f"ring_f_b{band}_v{index}"] = frequency
-    return values
+# ring curve with the loop's loads
+
+def replica_wave(segments, frequency_of):
+    """Replica clock whose frequency follows vctrl through each segment, 1 ps a sample."""
+    step = 1e-12
+    t = np.arange(0, segments[-1][2], step)
+    level = np.full_like(t, segments[0][0])
+    for (before, _, end), (after, _, _) in zip(segments[:-1], segments[1:]):
+        level[t > end] = after
+    phase = np.cumsum(frequency_of(level)) * step
+    return t, 0.9 - 0.9 * np.cos(2 * np.pi * phase)
+
+
+def test_curve_segments_read_the_lock_point_first_and_span_80_mv():
+    segments = loop.curve_segments(0.9)
+    assert [level for level, _, _ in segments] == pytest.approx([0.9, 0.94, 0.86])
+    for (_, begin, end), (_, settle) in zip(segments, loop.CURVE_READINGS):
+        assert end - begin == pytest.approx((loop.RATIO + 1) / (loop.CURVE_SLOWEST * loop.TARGET_HZ))
+    assert segments[1][1] - segments[0][2] == pytest.approx(loop.CURVE_READINGS[1][1])
+
+
+def test_curve_points_and_slope_of_a_known_ring():
+    segments = loop.curve_segments(0.9)
+    # 500 MHz at 0.91 V, 300 MHz/V there, bending by -500 MHz/V^2
+    t, wave = replica_wave(segments, lambda v: 500e6 + 300e6 * (v - 0.91) - 500e6 * (v - 0.91) ** 2)
+    points = loop.curve_points(t, wave, 1.8, segments)
+    assert [level for level, _ in points] == pytest.approx([0.86, 0.9, 0.94])
+    assert points[1][1] == pytest.approx(500e6 - 3e6 - 0.05e6, rel=2e-5)
+    vctrl, slope = loop.ring_curve(points, 500e6)
+    assert vctrl == pytest.approx(0.91, abs=1e-4)
+    assert slope == pytest.approx(300e6, rel=2e-3)
+
+
+def test_ring_curve_catches_a_factor_of_two_in_the_slope():
+    flat = [(0.86, 494e6), (0.9, 500e6), (0.94, 506e6)]
+    steep = [(0.86, 488e6), (0.9, 500e6), (0.94, 512e6)]
+    assert loop.ring_curve(flat, 500e6)[1] == pytest.approx(150e6)
+    assert loop.ring_curve(steep, 500e6)[1] == pytest.approx(300e6)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.86, 440e6), (0.9, 450e6), (0.94, 460e6)],       # never reaches 500 MHz nearby
+    [(0.86, 512e6), (0.9, 500e6), (0.94, 488e6)],       # falls with vctrl
+])
+def test_ring_curve_refuses_a_ring_that_misses_the_target_or_falls(points):
+    with pytest.raises(loop.spice.BenchError):
+        loop.ring_curve(points, 500e6)
+
+
+def test_curve_points_refuse_a_reading_with_missing_edges():
+    segments = loop.curve_segments(0.9)
+    t, wave = replica_wave(segments, lambda v: 500e6 + 300e6 * (v - 0.9))
+    wave[(t > segments[2][1] + 5e-9) & (t < segments[2][1] + 12e-9)] = 0.0
+    with pytest.raises(loop.spice.BenchError, match="replica edges"):
+        loop.curve_points(t, wave, 1.8, segments)
+
+
+# ngspice runs at a time
+
+def test_processes_default_and_a_lower_count_from_the_environment():
+    assert loop.processes({}) == loop.PROCESSES
+    assert loop.processes({loop.PROCESSES_VARIABLE: "2"}) == 2
+    assert loop.processes({loop.PROCESSES_VARIABLE: "64"}) == loop.PROCESSES
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "two", "1.5"])
+def test_processes_refuse_a_count_that_is_not_a_whole_positive_number(text):
+    with pytest.raises(loop.spice.BenchError):
+        loop.processes({loop.PROCESSES_VARIABLE: text})

@@ -567,3 +567,235 @@ def test_worst_edge_move_of_forward_moves():
 def test_worst_edge_move_refuses_garbled_input(moves):
     with pytest.raises(ValueError):
         measure.worst_edge_move(moves)
+
+
+# closed-loop compositions
+
+PS = 1e-12
+T_REF = 1 / F_REF
+PLAIN_PINS = 100e-9 + T_REF * np.arange(11)
+
+
+def moved_pins(step, cycle=1):
+    return PLAIN_PINS + np.where(np.arange(PLAIN_PINS.size) >= cycle, step, 0.0)
+
+
+def test_reference_step_of_200_ps():
+    assert measure.reference_step(moved_pins(200 * PS), PLAIN_PINS, 1) == pytest.approx(200 * PS, abs=1e-15)
+    assert measure.reference_step(moved_pins(400 * PS), PLAIN_PINS, 1) == pytest.approx(400 * PS, abs=1e-15)
+    assert measure.reference_step(moved_pins(-200 * PS, 3), PLAIN_PINS, 3) == pytest.approx(-200 * PS, abs=1e-15)
+
+
+def test_reference_step_needs_one_start_and_one_step():
+    early = moved_pins(200 * PS)
+    early[0] += 1.5 * PS
+    with pytest.raises(ValueError, match="before the step"):
+        measure.reference_step(early, PLAIN_PINS, 1)
+    uneven = moved_pins(200 * PS)
+    uneven[-1] += 2 * PS
+    with pytest.raises(ValueError, match="one step"):
+        measure.reference_step(uneven, PLAIN_PINS, 1)
+    with pytest.raises(ValueError):
+        measure.reference_step(moved_pins(200 * PS)[:-1], PLAIN_PINS, 1)
+    with pytest.raises(ValueError):
+        measure.reference_step(moved_pins(200 * PS), PLAIN_PINS, 0)
+    garbled = moved_pins(200 * PS)
+    garbled[4] = np.nan
+    with pytest.raises(ValueError):
+        measure.reference_step(garbled, PLAIN_PINS, 1)
+
+
+# Step responses with the step at cycle 1: the transistors' and one 30 ps off at cycle 4
+RESPONSE = np.array([0, -200, -150, -105, -70, -42, -22, -9, -1, 3, 4]) * PS
+OFF_BY_30 = RESPONSE + np.array([0, 0, 5, -10, 30, 12, 0, -4, 0, 0, 0]) * PS
+TRANSISTOR_CREEP = -10 * PS * np.arange(11)
+MODEL_CREEP = 25 * PS * np.arange(11) + 40 * PS
+
+
+def superposed(transistor, model, step=200 * PS):
+    return measure.superposition_error(TRANSISTOR_CREEP + transistor, TRANSISTOR_CREEP, MODEL_CREEP + model,
+                                       MODEL_CREEP, 1, 10, step)
+
+
+def test_superposition_of_known_responses():
+    assert superposed(RESPONSE, RESPONSE) == pytest.approx(0, abs=1e-9)
+    assert superposed(RESPONSE, OFF_BY_30) == pytest.approx(15.0)
+    assert superposed(RESPONSE, OFF_BY_30, 400 * PS) == pytest.approx(7.5)
+
+
+def test_superposition_drops_what_the_start_was_doing():
+    # the same responses on top of other creeps read the same
+    plain = -30 * PS * np.arange(11) ** 1.5
+    figure = measure.superposition_error(plain + RESPONSE, plain, OFF_BY_30, np.zeros(11), 1, 10, 200 * PS)
+    assert figure == pytest.approx(15.0)
+
+
+def test_superposition_catches_a_factor_of_two_and_a_swapped_sign():
+    assert superposed(RESPONSE, 2 * RESPONSE) == pytest.approx(100.0)
+    assert superposed(RESPONSE, RESPONSE / 2) == pytest.approx(50.0)
+    # model runs swapped: the model's response turns over
+    swapped = measure.superposition_error(TRANSISTOR_CREEP + RESPONSE, TRANSISTOR_CREEP, MODEL_CREEP,
+                                          MODEL_CREEP + RESPONSE, 1, 10, 200 * PS)
+    assert swapped == pytest.approx(200.0)
+
+
+def test_superposition_takes_the_worst_cycle_early_or_late():
+    early = RESPONSE + np.array([0, 0, 24, 0, 0, 0, 0, 0, 0, 0, 0]) * PS
+    late = RESPONSE + np.array([0, 0, 0, 0, 0, 0, 0, 0, 0, 0, -24]) * PS
+    for model in (early, late):
+        assert superposed(RESPONSE, model) == pytest.approx(12.0)
+        assert superposed(model, RESPONSE) == pytest.approx(12.0)
+
+
+def test_superposition_reads_only_the_compared_cycles():
+    beyond = np.append(RESPONSE, -3 * PS)
+    model = np.append(RESPONSE, 90 * PS)
+    figure = measure.superposition_error(beyond, np.zeros(12), model, np.zeros(12), 1, 10, 200 * PS)
+    assert figure == pytest.approx(0, abs=1e-9)
+
+
+def test_superposition_fails_on_runs_apart_before_the_step():
+    apart = TRANSISTOR_CREEP + RESPONSE
+    apart[0] += 1.5 * PS
+    with pytest.raises(ValueError, match="before the step"):
+        measure.superposition_error(apart, TRANSISTOR_CREEP, MODEL_CREEP + RESPONSE, MODEL_CREEP, 1, 10, 200 * PS)
+    near = TRANSISTOR_CREEP + RESPONSE
+    near[0] += 0.5 * PS
+    assert measure.superposition_error(near, TRANSISTOR_CREEP, MODEL_CREEP + RESPONSE, MODEL_CREEP, 1, 10,
+                                       200 * PS) == pytest.approx(0, abs=0.3)
+    with pytest.raises(ValueError, match="model runs differ"):
+        measure.superposition_error(TRANSISTOR_CREEP + RESPONSE, TRANSISTOR_CREEP, MODEL_CREEP + RESPONSE + 2 * PS,
+                                    MODEL_CREEP, 1, 10, 200 * PS)
+
+
+def test_superposition_fails_on_a_step_that_the_transistors_did_not_take():
+    with pytest.raises(ValueError, match="jumps"):
+        superposed(-RESPONSE, RESPONSE)
+    with pytest.raises(ValueError, match="jumps"):
+        superposed(np.zeros(11), RESPONSE)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "zero step", "too few", "no cycle before", "2-D"])
+def test_superposition_refuses_garbled_input(change):
+    runs = [TRANSISTOR_CREEP + RESPONSE, TRANSISTOR_CREEP, MODEL_CREEP + RESPONSE, MODEL_CREEP]
+    step_cycle, compared, step = 1, 10, 200 * PS
+    if change == "short":
+        runs[3] = runs[3][:-1]
+    elif change == "nan":
+        runs[2] = runs[2].copy()
+        runs[2][5] = np.nan
+    elif change == "zero step":
+        step = 0.0
+    elif change == "too few":
+        compared = 11
+    elif change == "no cycle before":
+        step_cycle = 0
+    else:
+        runs = [np.atleast_2d(run) for run in runs]
+    with pytest.raises(ValueError):
+        measure.superposition_error(*runs, step_cycle, compared, step)
+
+
+# static phase error: balance at the PFD plus the path offset
+
+PFD_ERRORS = np.array([-60, -35, -10, 0, 15, 40, 65]) * PS
+PUMP_GAIN = 50e-6
+
+
+@pytest.mark.parametrize("balance", [40 * PS, -40 * PS])
+def test_balance_offset_of_a_known_pump(balance):
+    charges = PUMP_GAIN * (PFD_ERRORS - balance)
+    assert measure.balance_offset(PFD_ERRORS, charges) == pytest.approx(balance, abs=1e-15)
+
+
+def test_balance_offset_refuses_a_pump_of_the_wrong_sense():
+    with pytest.raises(ValueError, match="wrong sense"):
+        measure.balance_offset(PFD_ERRORS, -PUMP_GAIN * (PFD_ERRORS - 40 * PS))
+
+
+@pytest.mark.parametrize("balance, path, total", [(40 * PS, 10 * PS, 50 * PS), (-40 * PS, 10 * PS, -30 * PS),
+                                                  (40 * PS, -40 * PS, 0.0), (-40 * PS, -40 * PS, -80 * PS)])
+def test_composed_static_error_adds_balance_and_path_with_their_signs(balance, path, total):
+    charges = PUMP_GAIN * (PFD_ERRORS - balance)
+    pin_offsets = PFD_ERRORS + path
+    found = measure.composed_static_error(PFD_ERRORS, charges, PFD_ERRORS, pin_offsets, T_OUT)
+    assert found == pytest.approx((total, balance, path), abs=1e-15)
+
+
+def test_composed_static_error_wraps_the_path_into_one_output_period():
+    charges = PUMP_GAIN * (PFD_ERRORS - 40 * PS)
+    # clk_out one whole output period and 10 ps after the pin reads as 10 ps
+    total, _, path = measure.composed_static_error(PFD_ERRORS, charges, PFD_ERRORS, PFD_ERRORS + T_OUT + 10 * PS,
+                                                   T_OUT)
+    assert path == pytest.approx(10 * PS, abs=1e-15)
+    assert total == pytest.approx(50 * PS, abs=1e-15)
+
+
+@pytest.mark.parametrize("pfd, pins", [(PFD_ERRORS[:-1], PFD_ERRORS), ([], []),
+                                       (PFD_ERRORS, np.append(PFD_ERRORS[:-1], np.nan))])
+def test_composed_static_error_refuses_missing_or_garbled_cycles(pfd, pins):
+    with pytest.raises(ValueError):
+        measure.composed_static_error(PFD_ERRORS, PUMP_GAIN * PFD_ERRORS, pfd, pins, T_OUT)
+
+
+# output edges counted per reference cycle
+
+REF_EDGES = 50e-9 + T_REF * np.arange(6)
+OUT_EDGES = 50e-9 - 100 * PS + T_OUT * np.arange(60)
+
+
+def test_cycle_counts_of_a_locked_output():
+    assert measure.cycle_counts(REF_EDGES, OUT_EDGES, T_OUT) == [10] * 5
+
+
+def test_cycle_counts_show_a_missing_output_edge():
+    # the first edge, 100 ps before the first reference edge, ends the cycle before the first
+    missing = np.delete(OUT_EDGES, 13)
+    assert measure.cycle_counts(REF_EDGES, missing, T_OUT) == [10, 9, 10, 10, 10]
+
+
+def test_cycle_counts_refuse_a_missing_reference_edge():
+    with pytest.raises(ValueError, match="missing or extra"):
+        measure.cycle_counts(np.delete(REF_EDGES, 2), OUT_EDGES, T_OUT)
+
+
+@pytest.mark.parametrize("ref, out, period", [(REF_EDGES[:1], OUT_EDGES, T_OUT), (REF_EDGES, [], T_OUT),
+                                              (REF_EDGES, OUT_EDGES, 0.0), (REF_EDGES[::-1], OUT_EDGES, T_OUT)])
+def test_cycle_counts_refuse_garbled_input(ref, out, period):
+    with pytest.raises(ValueError):
+        measure.cycle_counts(ref, out, period)
+
+
+# spur and power over the reference cycles
+
+def test_window_spur_reads_the_edges_between_the_reference_edges():
+    out = 50e-9 + T_OUT * np.arange(100)
+    out = out + 1 * PS * np.sin(2 * np.pi * F_REF * out)
+    # beta = 2 pi 500 MHz 1 ps, sideband 20 log10(beta / 2)
+    expected = 20 * np.log10(np.pi * F_OUT * 1 * PS)
+    assert measure.window_spur_dbc(REF_EDGES, out, F_OUT, F_REF) == pytest.approx(expected, abs=0.3)
+    doubled = 50e-9 + T_OUT * np.arange(100)
+    doubled = doubled + 2 * PS * np.sin(2 * np.pi * F_REF * doubled)
+    assert measure.window_spur_dbc(REF_EDGES, doubled, F_OUT, F_REF) == pytest.approx(expected + 6.02, abs=0.3)
+    # an edge outside the cycles, here 300 ps off the grid, is left out
+    stray = np.concatenate([[49e-9 - 300 * PS], out])
+    assert measure.window_spur_dbc(REF_EDGES, stray, F_OUT, F_REF) == pytest.approx(expected, abs=0.3)
+
+
+def test_window_spur_refuses_a_window_without_output_edges():
+    with pytest.raises(ValueError):
+        measure.window_spur_dbc(REF_EDGES, [10e-9, 12e-9], F_OUT, F_REF)
+
+
+def test_window_power_averages_between_the_first_and_last_reference_edges():
+    t = np.linspace(0, 200e-9, 20001)
+    current = np.where((t >= REF_EDGES[0]) & (t <= REF_EDGES[-1]), 10e-3, 50e-3)
+    assert measure.window_power(t, current, 1.8, REF_EDGES) == pytest.approx(18e-3, rel=1e-3)
+
+
+def test_window_power_refuses_a_window_outside_the_run():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(ValueError):
+        measure.window_power(t, np.full_like(t, 10e-3), 1.8, REF_EDGES)
+    with pytest.raises(ValueError):
+        measure.window_power(t, np.full_like(t, 10e-3), 1.8, REF_EDGES[:1])
