@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: codes from ring runs, then the settling run and the transistor run of the loop."""
+"""Closed-loop bench: codes from the model's block runs, then the settling run and the two transistor runs."""
 
 import concurrent.futures
 import dataclasses
@@ -43,7 +43,7 @@ MAX_OFFSET_S = 200e-12
 
 # Transistor runs: two frequency readings with vctrl held, then started in lock for STEP_CYCLE
 # reference cycles and COMPARED_CYCLES more, in one run with the reference edges STEP_S later from
-# STEP_CYCLE on and in one without
+# STEP_CYCLE on and in one without. The two must agree within SAME_START_S before the step.
 STEP_CYCLE = 1
 COMPARED_CYCLES = 10
 CYCLES = STEP_CYCLE + COMPARED_CYCLES

@@ -177,7 +177,7 @@ def replica_wave(segments, frequency_of):
 def test_curve_segments_read_the_lock_point_first_and_span_80_mv():
     segments = loop.curve_segments(0.9)
     assert [level for level, _, _ in segments] == pytest.approx([0.9, 0.94, 0.86])
-    for (_, begin, end), (_, settle) in zip(segments, loop.CURVE_READINGS):
+    for _, begin, end in segments:
         assert end - begin == pytest.approx((loop.RATIO + 1) / (loop.CURVE_SLOWEST * loop.TARGET_HZ))
     assert segments[1][1] - segments[0][2] == pytest.approx(loop.CURVE_READINGS[1][1])
 
@@ -230,3 +230,76 @@ def test_processes_default_and_a_lower_count_from_the_environment():
 def test_processes_refuse_a_count_that_is_not_a_whole_positive_number(text):
     with pytest.raises(loop.spice.BenchError):
         loop.processes({loop.PROCESSES_VARIABLE: text})
+
+
+# the two transistor runs together
+
+RESPONSE_PS = np.array([0, -200, -140, -85, -48, -22, -6, 4, 10, 13, 14])
+
+
+def transistor_run(step_s, balance_s=40e-12, path_s=-15e-12, drop_output=None):
+    """Cycles of a transistor run as transistor_cycles gives them: the run without the step
+    drifts by -8 ps a cycle and the step run adds RESPONSE_PS, the pump balances at balance_s and
+    clk_out sits path_s from the pin beyond the PFD error."""
+    period = loop.REF_PERIOD_S
+    pad = 100e-9 + period * np.arange(loop.CYCLES)
+    pad[loop.STEP_CYCLE:] += step_s
+    refclk = pad + 250e-12
+    errors = -8e-12 * np.arange(loop.CYCLES) + (RESPONSE_PS * 1e-12 if step_s else 0.0)
+    output = np.concatenate([pad[0] - 2e-9 + path_s + errors[0] + np.arange(2) * 2e-9] +
+                            [edge + path_s + error + np.arange(10) * 2e-9 for edge, error in zip(pad, errors)])
+    if drop_output is not None:
+        output = np.delete(output, drop_output)
+    time_s = np.linspace(90e-9, 330e-9, 2401)
+    return {
+        "time": time_s, "supply": np.full_like(time_s, 9e-3), "refclk": refclk, "pad": pad, "output": output,
+        "errors": errors, "out_from_pad": errors + path_s,
+        "counts": loop.measure.cycle_counts(refclk, output, 1 / loop.TARGET_HZ),
+        "vctrl_idle": np.full(loop.CYCLES, 0.9), "vc1_idle": np.full(loop.CYCLES, 0.9),
+        "charges": 50e-6 * (errors[:-1] - balance_s),
+    }
+
+
+START_VALUES = {"tfirst": 100.25e-9, "tlast": 80.25e-9}
+
+
+@pytest.mark.parametrize("balance", [40e-12, -40e-12])
+def test_transistor_figures_of_two_known_runs(tmp_path, balance):
+    figures = loop.transistor_figures(transistor_run(loop.STEP_S, balance), transistor_run(0.0, balance),
+                                      START_VALUES, 1.8, tmp_path)
+    assert figures["step"] == pytest.approx(200e-12, abs=1e-15)
+    assert figures["response"] * 1e12 == pytest.approx(RESPONSE_PS, abs=1e-6)
+    assert (figures["count_ok"], figures["correction_ok"]) == (1, 1)
+    assert figures["balance"] == pytest.approx(balance, abs=1e-15)
+    assert figures["path_offset"] == pytest.approx(-15e-12, abs=1e-15)
+    assert figures["static"] == pytest.approx(balance - 15e-12, abs=1e-15)
+    assert figures["power"] == pytest.approx(16.2e-3)
+    assert (tmp_path / "loop_cycles.txt").is_file()
+
+
+def test_transistor_figures_show_a_missing_output_edge(tmp_path):
+    figures = loop.transistor_figures(transistor_run(loop.STEP_S, drop_output=40), transistor_run(0.0),
+                                      START_VALUES, 1.8, tmp_path)
+    assert figures["count_ok"] == 0
+
+
+def test_transistor_figures_refuse_a_step_twice_as_large(tmp_path):
+    with pytest.raises(loop.spice.BenchError, match="400.00 ps"):
+        loop.transistor_figures(transistor_run(2 * loop.STEP_S), transistor_run(0.0), START_VALUES, 1.8, tmp_path)
+
+
+def test_transistor_figures_refuse_runs_apart_before_the_step(tmp_path):
+    apart = transistor_run(loop.STEP_S)
+    apart["pad"] = apart["pad"].copy()
+    apart["pad"][0] += 1.5e-12
+    with pytest.raises(loop.spice.BenchError, match="before the step"):
+        loop.transistor_figures(apart, transistor_run(0.0), START_VALUES, 1.8, tmp_path)
+
+
+def test_transistor_figures_of_a_pump_in_the_wrong_sense_give_no_static_error(tmp_path):
+    stepped, plain = transistor_run(loop.STEP_S), transistor_run(0.0)
+    for run in (stepped, plain):
+        run["charges"] = -run["charges"]
+    figures = loop.transistor_figures(stepped, plain, START_VALUES, 1.8, tmp_path)
+    assert figures["correction_ok"] == 0
+    assert np.isnan(figures["static"])
