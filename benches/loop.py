@@ -7,6 +7,7 @@ import math
 import os
 import re
 import resource
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -109,6 +110,37 @@ def processes(environ=None):
     return min(count, PROCESSES)
 
 
+def run_deck(deck, name, workdir):
+    """One ngspice run, checked as spice.run checks it, and its own CPU seconds from wait4. It has
+    no time limit, since every deck ends by its own stop time."""
+    if "set num_threads=1" not in deck:
+        raise spice.BenchError(f"deck {name} lacks 'set num_threads=1'")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / f"{name}.sp").write_text(deck if deck.endswith("\n") else deck + "\n")
+    log_path = workdir / f"{name}.log"
+    if log_path.exists():
+        log_path.unlink()
+    with open(workdir / f"{name}.console", "w") as console:
+        # a process group of its own, in this session (see spice.run)
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", log_path.name], cwd=workdir,
+                                   stdin=subprocess.DEVNULL, stdout=console, stderr=subprocess.STDOUT,
+                                   process_group=0)
+        _, status, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"ngspice {name}: {cpu:.1f} s CPU", file=sys.stderr)
+    code = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    if code != 0:
+        raise spice.BenchError(f"ngspice {name} exited with {code} (log {log_path})")
+    errors = spice.error_lines(log) + spice.error_lines((workdir / f"{name}.console").read_text(errors="replace"))
+    if errors:
+        raise spice.BenchError(f"ngspice {name} reported errors (log {log_path}):\n" + "\n".join(errors[:20]))
+    if not log:
+        raise spice.BenchError(f"ngspice {name} wrote no log {log_path}")
+    return log, cpu
+
+
 class Runs:
     """ngspice runs of the bench in a pool of threads, with the CPU time of each."""
 
@@ -121,7 +153,7 @@ class Runs:
         return self.pool.submit(self.run, deck, name, workdir)
 
     def run(self, deck, name, workdir):
-        log, cpu = blocks.run(deck, name, workdir)
+        log, cpu = run_deck(deck, name, workdir)
         self.times[str(Path(workdir) / name)] = cpu
         return log
 
