@@ -117,6 +117,7 @@ loaded by its next stage, and clocks come through a source resistance with real 
 | preset_v0..2, preset_tau_s | each tap onto the filter from the neighbouring tap's level, 2 us | |
 | refbuf_delay_s | pin through 50 ohm with its 1 pF, 200 ps edges | PFD reference input, 10 fF of logic clock pin |
 | path_delay_s, div_delay_s | ring, replica selector and divider at the 500 MHz point for 9.5 ns | 46 fF on each phase (the live selector, pin and wire), fb into the PFD and 10 fF |
+| ring_local_band, ring_local_v0..2, ring_local_f0..2 (loop bench only) | ring at the ring-only lock vctrl and 40 mV either side, each read over ten replica periods | the loop deck's own loads: live selector at code 0, replica path, divider into the PFD, 20 fF pins, 200 fF on clk_out, supply through 1 ohm |
 
 Each ring run starts with stage 0 held apart while the operating point is found. From rest the ring
 took several nanoseconds to start and then crept up by about 0.4 % over 40 ns, while from this start it
