@@ -13,8 +13,8 @@ earlier attempts are in notes `loop-model-step-same-vctrl.md`, `loop-model-step-
 ## How the bench reads it now
 
 The transistor deck runs twice side by side, with and without the step. Both decks are the same
-text except for the reference edges from cycle 1 on, so they find the same vctrl and start in
-lock at the same time point, and they match exactly up to the first moved edge. The model runs
+text except for the title line and the reference edges from cycle 1 on, so they find the same vctrl
+and start in lock at the same time point, and in the runs below their cycle 0 matched exactly. The model runs
 twice as well, from the transistor runs' state at cycle 0 (vctrl and C1 at the idle point before the
 first reference edge, and the first phase error), with and without the same step.
 
