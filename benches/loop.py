@@ -65,9 +65,12 @@ CLK_OUT_LOAD = "200f"
 RING_PHASE_LOAD = "60f"         # selectors' inputs and wire, for the ring-only tuning runs
 PHASES = " ".join(f"ph{k}" for k in range(16))
 
-# The corner whose transistor run takes longest, and how far the others lower their priority
+# The corner whose transistor run takes longest, and how far the others lower their priority.
+# The others also run the loaded ring and the settling run after their transistor runs rather than
+# beside them, since they end well before the fast corner's chain.
 LONGEST_CORNER = "fast"
 OTHER_CORNERS_NICE = 5
+OTHER_CORNERS_PROCESSES = 2
 
 # ngspice runs at a time: the model bench's block runs sit on the bench's longest chain, and the
 # two transistor runs go side by side with the ring curve and settling runs
@@ -144,9 +147,9 @@ def run_deck(deck, name, workdir):
 class Runs:
     """ngspice runs of the bench in a pool of threads, with the CPU time of each."""
 
-    def __init__(self, limit):
+    def __init__(self, limit, times=None):
         self.pool = concurrent.futures.ThreadPoolExecutor(limit)
-        self.times = {}
+        self.times = {} if times is None else times
 
     def start(self, job):
         deck, name, workdir = job
@@ -880,8 +883,8 @@ def main():
     levels, caps = frontend_state(corner, front_log, front_job[2])
 
     # The whole deck twice side by side, with and without the step, each finding its own vctrl
-    # and then starting in lock. Beside them the ring with the loop's loads gives the model's curve
-    # near lock, and then the settling run takes that curve's slope.
+    # and then starting in lock. The ring with the loop's loads gives the model's curve near lock,
+    # and then the settling run takes that curve's slope.
     work = {name: Path(corner.dir) / name for name in ("transistor_step", "transistor_plain", "curve", "settling")}
     for folder in work.values():
         folder.mkdir(parents=True, exist_ok=True)
@@ -889,14 +892,15 @@ def main():
     step_job = (transistor_deck(corner, codes, transistor_state, STEP_S), "closedloop", str(work["transistor_step"]))
     plain_job = (transistor_deck(corner, codes, transistor_state, 0.0), "closedloop", str(work["transistor_plain"]))
     curve_job = (curve_deck(corner, codes, ring_state(state_job[2], "xcore.")), "curve", str(work["curve"]))
-    transistor_runs = [runs.start(step_job), runs.start(plain_job)]
-    runs.start(curve_job).result()
+    late = Runs(limit if corner.name == LONGEST_CORNER else min(limit, OTHER_CORNERS_PROCESSES), runs.times)
+    transistor_runs = [late.start(step_job), late.start(plain_job)]
+    late.start(curve_job).result()
     curve_wave = rawfile.read_raw(work["curve"] / "curve.raw", ["time", "v(clk_replica)", "v(vctrl)"])
     curve = curve_points(curve_wave["time"], curve_wave["v(clk_replica)"], corner.vdd, curve_segments(codes["vctrl"]))
     curve_vctrl, curve_slope = ring_curve(curve, TARGET_HZ)
     settling_job = (settling_deck(corner, codes, curve_vctrl, TARGET_HZ, curve_slope, ic_lines(levels, "")),
                     "settling", str(work["settling"]))
-    settling_run = runs.start(settling_job)
+    settling_run = late.start(settling_job)
     step_log, plain_log = [run.result() for run in transistor_runs]
     settling_run.result()
 

@@ -110,8 +110,10 @@ transistor deck that the bench code of commit cf4162c makes took 521 s and the o
 The second transistor run and the loaded ring add about one transistor run and a third of one to
 each corner's CPU: the bench took 25, 25 and 70 CPU minutes here at tt, slow and fast, against 15.5,
 13.0 and 36.0 in the CI run of f7a742c. They add no wall time where the bench has the cores.
-`PROCESSES` is 4, so in CI both transistor runs start together and the loaded ring and then the
-settling run go beside them, and the fast corner's chain stays the model's block runs plus one
-transistor run. The environment variable `LOOP_BENCH_PROCESSES` lowers that count for a run by hand
-(2 for the runs above). CI's total CPU grows by roughly 55 to 60 minutes, so its time against the 45-minute
+`PROCESSES` is 4, so in CI the fast corner starts both transistor runs together with the loaded
+ring, and the settling run follows the loaded ring, so its chain stays the model's block runs plus
+one transistor run. Since commit CURRENT the tt and slow corners, which end well before that chain,
+run the loaded ring and the settling run after their transistor runs, two runs at a time, as all
+three corners did in the runs above. The environment variable `LOOP_BENCH_PROCESSES` lowers the
+count for a run by hand (2 for the runs above). CI's total CPU grows by roughly 55 to 60 minutes, so its time against the 45-minute
 limit must be read from the next CI run.
