@@ -112,7 +112,7 @@ each corner's CPU: the bench took 25, 25 and 70 CPU minutes here at tt, slow and
 13.0 and 36.0 in the CI run of f7a742c. They add no wall time where the bench has the cores.
 `PROCESSES` is 4, so in CI the fast corner starts both transistor runs together with the loaded
 ring, and the settling run follows the loaded ring, so its chain stays the model's block runs plus
-one transistor run. Since commit CURRENT the tt and slow corners, which end well before that chain,
+one transistor run. Since commit 657d10d the tt and slow corners, which end well before that chain,
 run the loaded ring and the settling run after their transistor runs, two runs at a time, as all
 three corners did in the runs above. The environment variable `LOOP_BENCH_PROCESSES` lowers the
 count for a run by hand (2 for the runs above). CI's total CPU grows by roughly 55 to 60 minutes, so its time against the 45-minute
