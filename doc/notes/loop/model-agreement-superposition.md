@@ -49,6 +49,10 @@ without a limit, as the bench did before, and fast ran that code.
 | slow | 6.2 | 8 (-0.7 against 11.7 ps) | 265.4 | 261.4 | 280.7 |
 | fast | 6.9 | 1 (-213.9 against -200.0 ps) | 315.0 | 300.2 | 305.2 |
 
+The bench code of commit 649299e, run again at tt the same way, gave every figure and every
+per-cycle error of the table below to the last printed digit, with its transistor runs at 678.0 and
+683.9 s of CPU on a busier machine.
+
 The responses (ps, step run less run without the step):
 
 | cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
