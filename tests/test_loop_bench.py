@@ -161,33 +161,145 @@ def test_logic_codes_without_lock_keep_the_table_and_clear_lock():
     assert (picked["band"], picked["code"]) == (codes["band"], codes["code"])
 
 
-def tap_values(frequencies):
-    values = {"ring_v0": 0.5, "ring_v1": 0.9, "ring_v2": 1.3}
-    for band in range(8):
-        for index, frequency in enumerate(frequencies):
-            values[f"ring_f_b{band}_v{index}"] = frequency
-    return values
+# ring curve with the loop's loads
+
+def replica_wave(segments, frequency_of):
+    """Replica clock whose frequency follows vctrl through each segment, 1 ps a sample."""
+    step = 1e-12
+    t = np.arange(0, segments[-1][2], step)
+    level = np.full_like(t, segments[0][0])
+    for (before, _, end), (after, _, _) in zip(segments[:-1], segments[1:]):
+        level[t > end] = after
+    phase = np.cumsum(frequency_of(level)) * step
+    return t, 0.9 - 0.9 * np.cos(2 * np.pi * phase)
 
 
-def test_deck_curve_takes_the_deck_slope_through_the_starting_point():
-    # straight taps: 502 MHz at 0.91 V with the readings' 250 MHz/V
-    values = tap_values((400e6, 500e6, 600e6))
-    points = loop.deck_curve(values, 4, [(0.9, 500e6), (0.92, 505e6)], 0.91, 502e6)
-    assert [v for v, _ in points] == pytest.approx([0.87, 0.91, 0.95])
-    assert [f for _, f in points] == pytest.approx([492e6, 502e6, 512e6])
-    # bent taps (-125 MHz/V^2), readings in either order: 225 MHz/V at the start
-    bent = tap_values((400e6, 500e6, 560e6))
-    for readings in ([(0.9, 500e6), (0.94, 509e6)], [(0.94, 509e6), (0.9, 500e6)]):
-        local = loop.local_parameters(bent, 4, loop.deck_curve(bent, 4, readings, 0.92, 503e6))
-        assert loop.model_frequency(local, 4, 0.92) == pytest.approx(503e6)
-        assert loop.model_frequency(local, 4, 0.96) == pytest.approx(503e6 + 225e6 * 0.04 - 125e6 * 0.04**2)
-        assert loop.model_frequency(local, 4, 0.88) == pytest.approx(503e6 - 225e6 * 0.04 - 125e6 * 0.04**2)
+def test_curve_segments_read_the_lock_point_first_and_span_80_mv():
+    segments = loop.curve_segments(0.9)
+    assert [level for level, _, _ in segments] == pytest.approx([0.9, 0.94, 0.86])
+    for _, begin, end in segments:
+        assert end - begin == pytest.approx((loop.RATIO + 1) / (loop.CURVE_SLOWEST * loop.TARGET_HZ))
+    assert segments[1][1] - segments[0][2] == pytest.approx(loop.CURVE_READINGS[1][1])
 
 
-@pytest.mark.parametrize("readings, centre, frequency", [
-    ([(0.9, 500e6), (0.9, 505e6)], 0.9, 500e6), ([(0.9, 500e6), (float("nan"), 505e6)], 0.9, 500e6),
-    ([(0.9, 0.0), (0.92, 505e6)], 0.9, 500e6), ([(0.9, 500e6), (0.92, 505e6)], float("nan"), 500e6),
-    ([(0.9, 500e6), (0.92, 505e6)], 0.9, 0.0)])
-def test_deck_curve_refuses_readings_without_a_slope_or_start(readings, centre, frequency):
+def test_curve_points_and_slope_of_a_known_ring():
+    segments = loop.curve_segments(0.9)
+    # 500 MHz at 0.91 V, 300 MHz/V there, bending by -500 MHz/V^2
+    t, wave = replica_wave(segments, lambda v: 500e6 + 300e6 * (v - 0.91) - 500e6 * (v - 0.91) ** 2)
+    points = loop.curve_points(t, wave, 1.8, segments)
+    assert [level for level, _ in points] == pytest.approx([0.86, 0.9, 0.94])
+    assert points[1][1] == pytest.approx(500e6 - 3e6 - 0.05e6, rel=2e-5)
+    vctrl, slope = loop.ring_curve(points, 500e6)
+    assert vctrl == pytest.approx(0.91, abs=1e-4)
+    assert slope == pytest.approx(300e6, rel=2e-3)
+
+
+def test_ring_curve_catches_a_factor_of_two_in_the_slope():
+    flat = [(0.86, 494e6), (0.9, 500e6), (0.94, 506e6)]
+    steep = [(0.86, 488e6), (0.9, 500e6), (0.94, 512e6)]
+    assert loop.ring_curve(flat, 500e6)[1] == pytest.approx(150e6)
+    assert loop.ring_curve(steep, 500e6)[1] == pytest.approx(300e6)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.86, 440e6), (0.9, 450e6), (0.94, 460e6)],       # never reaches 500 MHz nearby
+    [(0.86, 512e6), (0.9, 500e6), (0.94, 488e6)],       # falls with vctrl
+])
+def test_ring_curve_refuses_a_ring_that_misses_the_target_or_falls(points):
     with pytest.raises(loop.spice.BenchError):
-        loop.deck_curve(tap_values((400e6, 500e6, 600e6)), 0, readings, centre, frequency)
+        loop.ring_curve(points, 500e6)
+
+
+def test_curve_points_refuse_a_reading_with_missing_edges():
+    segments = loop.curve_segments(0.9)
+    t, wave = replica_wave(segments, lambda v: 500e6 + 300e6 * (v - 0.9))
+    wave[(t > segments[2][1] + 5e-9) & (t < segments[2][1] + 12e-9)] = 0.0
+    with pytest.raises(loop.spice.BenchError, match="replica edges"):
+        loop.curve_points(t, wave, 1.8, segments)
+
+
+# ngspice runs at a time
+
+def test_processes_default_and_a_lower_count_from_the_environment():
+    assert loop.processes({}) == loop.PROCESSES
+    assert loop.processes({loop.PROCESSES_VARIABLE: "2"}) == 2
+    assert loop.processes({loop.PROCESSES_VARIABLE: "64"}) == loop.PROCESSES
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "two", "1.5"])
+def test_processes_refuse_a_count_that_is_not_a_whole_positive_number(text):
+    with pytest.raises(loop.spice.BenchError):
+        loop.processes({loop.PROCESSES_VARIABLE: text})
+
+
+# the two transistor runs together
+
+RESPONSE_PS = np.array([0, -200, -140, -85, -48, -22, -6, 4, 10, 13, 14])
+
+
+def transistor_run(step_s, balance_s=40e-12, path_s=-15e-12, drop_output=None):
+    """Cycles of a transistor run as transistor_cycles gives them: the run without the step
+    drifts by -8 ps a cycle and the step run adds RESPONSE_PS, the pump balances at balance_s and
+    clk_out sits path_s from the pin beyond the PFD error."""
+    period = loop.REF_PERIOD_S
+    pad = 100e-9 + period * np.arange(loop.CYCLES)
+    pad[loop.STEP_CYCLE:] += step_s
+    refclk = pad + 250e-12
+    errors = -8e-12 * np.arange(loop.CYCLES) + (RESPONSE_PS * 1e-12 if step_s else 0.0)
+    output = np.concatenate([pad[0] - 2e-9 + path_s + errors[0] + np.arange(2) * 2e-9] +
+                            [edge + path_s + error + np.arange(10) * 2e-9 for edge, error in zip(pad, errors)])
+    if drop_output is not None:
+        output = np.delete(output, drop_output)
+    time_s = np.linspace(90e-9, 330e-9, 2401)
+    return {
+        "time": time_s, "supply": np.full_like(time_s, 9e-3), "refclk": refclk, "pad": pad, "output": output,
+        "errors": errors, "out_from_pad": errors + path_s,
+        "counts": loop.measure.cycle_counts(refclk, output, 1 / loop.TARGET_HZ),
+        "vctrl_idle": np.full(loop.CYCLES, 0.9), "vc1_idle": np.full(loop.CYCLES, 0.9),
+        "charges": 50e-6 * (errors[:-1] - balance_s),
+    }
+
+
+START_VALUES = {"tfirst": 100.25e-9, "tlast": 80.25e-9}
+
+
+@pytest.mark.parametrize("balance", [40e-12, -40e-12])
+def test_transistor_figures_of_two_known_runs(tmp_path, balance):
+    figures = loop.transistor_figures(transistor_run(loop.STEP_S, balance), transistor_run(0.0, balance),
+                                      START_VALUES, 1.8, tmp_path)
+    assert figures["step"] == pytest.approx(200e-12, abs=1e-15)
+    assert figures["response"] * 1e12 == pytest.approx(RESPONSE_PS, abs=1e-6)
+    assert (figures["count_ok"], figures["correction_ok"]) == (1, 1)
+    assert figures["balance"] == pytest.approx(balance, abs=1e-15)
+    assert figures["path_offset"] == pytest.approx(-15e-12, abs=1e-15)
+    assert figures["static"] == pytest.approx(balance - 15e-12, abs=1e-15)
+    assert figures["power"] == pytest.approx(16.2e-3)
+    assert (tmp_path / "loop_cycles.txt").is_file()
+
+
+def test_transistor_figures_show_a_missing_output_edge(tmp_path):
+    figures = loop.transistor_figures(transistor_run(loop.STEP_S, drop_output=40), transistor_run(0.0),
+                                      START_VALUES, 1.8, tmp_path)
+    assert figures["count_ok"] == 0
+
+
+def test_transistor_figures_refuse_a_step_twice_as_large(tmp_path):
+    with pytest.raises(loop.spice.BenchError, match="400.00 ps"):
+        loop.transistor_figures(transistor_run(2 * loop.STEP_S), transistor_run(0.0), START_VALUES, 1.8, tmp_path)
+
+
+def test_transistor_figures_refuse_runs_apart_before_the_step(tmp_path):
+    apart = transistor_run(loop.STEP_S)
+    apart["pad"] = apart["pad"].copy()
+    apart["pad"][0] += 1.5e-12
+    with pytest.raises(loop.spice.BenchError, match="before the step"):
+        loop.transistor_figures(apart, transistor_run(0.0), START_VALUES, 1.8, tmp_path)
+
+
+def test_transistor_figures_of_a_pump_in_the_wrong_sense_give_no_static_error(tmp_path):
+    stepped, plain = transistor_run(loop.STEP_S), transistor_run(0.0)
+    for run in (stepped, plain):
+        run["charges"] = -run["charges"]
+    figures = loop.transistor_figures(stepped, plain, START_VALUES, 1.8, tmp_path)
+    assert figures["correction_ok"] == 0
+    assert np.isnan(figures["static"])
