@@ -111,3 +111,29 @@ def test_step_targets_keep_the_interval_and_its_boundary():
     # tap 7 stays where an even string puts it, so the boundary step does not change
     assert sum(targets[:7]) == pytest.approx(7 * 15.625)
     assert targets[7] == pytest.approx(15.625)
+
+
+def fine_mux_instances():
+    text = (ROOT / "analog" / "finemux.spice").read_text()
+    body = text[text.index(".subckt finemux "):text.index(".ends finemux")]
+    return [line.split() for line in body.splitlines() if line.lower().startswith("x")]
+
+
+def test_every_tap_reaches_the_output_through_three_inversions():
+    # receiver, sharpener and tri-state each invert, and the output buffer adds three more, so a
+    # rising tap gives a rising clk_out
+    instances = fine_mux_instances()
+    for tap in range(8):
+        receiver = [i for i in instances if i[-1] == "finemux_receiver" and i[1] == f"tap{tap}"]
+        assert len(receiver) == 1
+        sharpener = [i for i in instances if i[-1] == "finemux_sharpen" and i[1] == receiver[0][2]]
+        assert len(sharpener) == 1
+        pick = [i for i in instances if i[-1] == "finemux_tristate" and i[1] == sharpener[0][2]]
+        assert len(pick) == 1
+        assert pick[0][2:5] == [f"fsel{tap}", f"fselbar{tap}", "out"]
+
+
+def test_fine_mux_paths_are_identical():
+    instances = fine_mux_instances()
+    for kind in ("finemux_receiver", "finemux_sharpen", "finemux_tristate", "finemux_inv"):
+        assert sum(1 for i in instances if i[-1] == kind) == 8
