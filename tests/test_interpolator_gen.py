@@ -119,18 +119,29 @@ def fine_mux_instances():
     return [line.split() for line in body.splitlines() if line.lower().startswith("x")]
 
 
-def test_every_tap_reaches_the_output_through_three_inversions():
-    # receiver, sharpener and tri-state each invert, and the output buffer adds three more, so a
-    # rising tap gives a rising clk_out
+def test_every_tap_reaches_the_bus_through_four_inversions():
+    # receiver, two sharpener stages and tri-state, then the bus driver and the output buffer's
+    # three stages: a rising tap gives a rising clk_out, and an idle bus rests low
     instances = fine_mux_instances()
     for tap in range(8):
         receiver = [i for i in instances if i[-1] == "finemux_receiver" and i[1] == f"tap{tap}"]
         assert len(receiver) == 1
         sharpener = [i for i in instances if i[-1] == "finemux_sharpen" and i[1] == receiver[0][2]]
         assert len(sharpener) == 1
-        pick = [i for i in instances if i[-1] == "finemux_tristate" and i[1] == sharpener[0][2]]
+        pick = [i for i in instances if i[-1] == "finemux_tristate" and i[1] == sharpener[0][3]]
         assert len(pick) == 1
-        assert pick[0][2:5] == [f"fsel{tap}", f"fselbar{tap}", "out"]
+        assert pick[0][2:5] == [f"fsel{tap}", f"fselbar{tap}", "bus"]
+    drive = [i for i in instances if i[-1] == "finemux_drive"]
+    assert len(drive) == 1 and drive[0][1:3] == ["bus", "out"]
+
+
+def test_sharpener_is_two_inverters():
+    text = (ROOT / "analog" / "finemux.spice").read_text()
+    body = text[text.index(".subckt finemux_sharpen"):]
+    body = body[:body.index(".ends")]
+    devices = [line.split() for line in body.splitlines() if line.startswith("X")]
+    # drain, gate: in -> mid -> out
+    assert sorted((d[1], d[2]) for d in devices) == [("mid", "in"), ("mid", "in"), ("out", "mid"), ("out", "mid")]
 
 
 def test_fine_mux_paths_are_identical():
