@@ -111,3 +111,40 @@ def test_step_targets_keep_the_interval_and_its_boundary():
     # tap 7 stays where an even string puts it, so the boundary step does not change
     assert sum(targets[:7]) == pytest.approx(7 * 15.625)
     assert targets[7] == pytest.approx(15.625)
+
+
+def fine_mux_instances():
+    text = (ROOT / "analog" / "finemux.spice").read_text()
+    body = text[text.index(".subckt finemux "):text.index(".ends finemux")]
+    return [line.split() for line in body.splitlines() if line.lower().startswith("x")]
+
+
+def test_every_tap_reaches_the_bus_through_four_inversions():
+    # receiver, two sharpener stages and tri-state, then the bus driver and the output buffer's
+    # three stages: a rising tap gives a rising clk_out, and an idle bus rests low
+    instances = fine_mux_instances()
+    for tap in range(8):
+        receiver = [i for i in instances if i[-1] == "finemux_receiver" and i[1] == f"tap{tap}"]
+        assert len(receiver) == 1
+        sharpener = [i for i in instances if i[-1] == "finemux_sharpen" and i[1] == receiver[0][2]]
+        assert len(sharpener) == 1
+        pick = [i for i in instances if i[-1] == "finemux_tristate" and i[1] == sharpener[0][3]]
+        assert len(pick) == 1
+        assert pick[0][2:5] == [f"fsel{tap}", f"fselbar{tap}", "bus"]
+    drive = [i for i in instances if i[-1] == "finemux_drive"]
+    assert len(drive) == 1 and drive[0][1:3] == ["bus", "out"]
+
+
+def test_sharpener_is_two_inverters():
+    text = (ROOT / "analog" / "finemux.spice").read_text()
+    body = text[text.index(".subckt finemux_sharpen"):]
+    body = body[:body.index(".ends")]
+    devices = [line.split() for line in body.splitlines() if line.startswith("X")]
+    # drain, gate: in -> mid -> out
+    assert sorted((d[1], d[2]) for d in devices) == [("mid", "in"), ("mid", "in"), ("out", "mid"), ("out", "mid")]
+
+
+def test_fine_mux_paths_are_identical():
+    instances = fine_mux_instances()
+    for kind in ("finemux_receiver", "finemux_sharpen", "finemux_tristate", "finemux_inv"):
+        assert sum(1 for i in instances if i[-1] == kind) == 8
