@@ -20,6 +20,7 @@ An attempt record is a repair attempt kept as history.
 | `ring-band-temperature-drift.md` | fixed bias current from a 10/2 NMOS falling with temperature | superseded by `ring-band-temperature-drift-bottom.md` | e2155df |
 | `ring-self-bias-replica.md` | self-biased replica set the ring current; replica devices now held on | current (the amplifier has since moved to the heads) | e2155df |
 | `ring-bench-cpu.md` | ring bench cases in one deck with alter and option, CPU a corner | current | a93b7a0 |
+| `overlap-band-order.md` | band overlap read in frequency order, so a reversed band numbering cannot pass a gap | current | 5db1b52 |
 
 ## frontend
 
@@ -57,11 +58,15 @@ An attempt record is a repair attempt kept as history.
 | `selector-step-min-fine-clock.md` | attempt 3: an earlier fine clock | attempt record, dropped | dc4bec0 |
 | `selector-step-min-r1-full-runs.md` | attempt 4: R1 at five units, full selector runs | attempt record, superseded by attempt 5 | d2070c0 |
 | `selector-step-min-fit-first-step.md` | attempt 5: the fit aims each interval's first step 4 ps longer; corner figures | current, kept in the circuit | d2070c0 |
-| `selector-mismatch-fine-tristates.md` | fine-mux tri-states carry the tap part of the mismatch; `step_min_mismatch` attempts 1 and 2 | current | 0cf6e12 |
+| `selector-mismatch-fine-tristates.md` | fine-mux tri-states carry the tap part of the mismatch; `step_min_mismatch` attempts 1 and 2 | attempt record; the fine path is rebuilt in `selector-step-min-attempt-3.md` | 0cf6e12 |
 | `selector-mismatch-step-sigma.md` | first step spread over the eight samples | superseded by `selector-mismatch-fine-tristates.md` | 2be99ea |
-| `selector-select-window-600-slow.md` | select window runs at 400 and 600 MHz; 600 MHz at slow fails | current, cause open in the note | 8276927 |
+| `selector-select-window-600-slow.md` | select window runs at 400 and 600 MHz; 600 MHz at slow fails | superseded by `select-window-timing.md` | 8276927 |
 | `selector-select-window.md` | first-cut select rank too late for a down step | superseded by the rebuilt coarse mux (design review row R11) | e2155df |
 | `interpolator-fast-slope.md` | first string at a 6 V/ns tap slope | superseded by the string between strong pre-buffers (design review row R11) | e2155df |
+| `select-window-timing.md` | coarse rank clocked from phase k-1 through a flat pick and two replica stages, true and complement flops; where the lines move at 600 MHz slow and 400 MHz fast | current | 2acae8d |
+| `select-window-boundary-steps.md` | window bench's boundary steps; the string's span at 600 MHz slow and the walk-direction error of the first edge | current | 0df94ba |
+| `select-window-cold.md` | window runs at ss, 1.71 V, -40 C at 400 and 600 MHz | current | 3c801be |
+| `selector-step-min-attempt-3.md` | `step_min_mismatch` attempt 3: sharpened fine-mux paths, refit, the eight samples; where the interval part comes from | current | b862307 |
 
 ## loop
 
@@ -76,12 +81,14 @@ An attempt record is a repair attempt kept as history.
 | `loop-trim-code.md` | the trim rule in the loop bench and `trim_error` | current (band and code now from the model's cold start) | 0c447f4 |
 | `loop-power-replica-string.md` | replica string without its lagging end, 1.5 mW less at tt | current | 34335a6 |
 | `loop-power-after-selector-repairs.md` | 18.15 mW at tt after the selector repairs | superseded by `loop-power-replica-string.md` | 0b15256 |
-| `loop-model-curve-from-deck.md` | model's curve near lock through the deck's start with the deck's slope | current, as the bench compares today | b7ca700 |
-| `loop-model-slope-reading-noise.md` | a 3 mV secant that moves `model_error_pct` at tt from 12.5 to 19.1 % | current | 0cf6e12 |
-| `loop-model-step-same-vctrl.md` | model started at the deck's vctrl running away at slow | superseded by `loop-model-curve-from-deck.md` | 2156245 |
-| `loop-model-ring-curve-slow.md` | taps' quadratic 0.7 % fast at slow | superseded by `loop-model-curve-from-deck.md` | 0c447f4 |
-| `loop-model-step-same-frequency.md` | hand runs of the model from the same frequency | superseded by `loop-model-curve-from-deck.md` | 2156245 |
+| `loop-model-curve-from-deck.md` | model's curve near lock through the deck's start with the deck's slope | superseded by `model-agreement-superposition.md` | b7ca700 |
+| `loop-model-slope-reading-noise.md` | a 3 mV secant that moves `model_error_pct` at tt from 12.5 to 19.1 % | superseded by `model-agreement-superposition.md` | 0cf6e12 |
+| `loop-model-step-same-vctrl.md` | model started at the deck's vctrl running away at slow | superseded by `model-agreement-superposition.md` | 2156245 |
+| `loop-model-ring-curve-slow.md` | taps' quadratic 0.7 % fast at slow | superseded by `model-agreement-superposition.md` | 0c447f4 |
+| `loop-model-step-same-frequency.md` | hand runs of the model from the same frequency | superseded by `model-agreement-superposition.md` | 2156245 |
 | `loop-bench-cpu-fast.md` | loop bench CPU at fast and what was tried | superseded by `../ci/ci-time-priority-filler.md` and `../ci/ci-time-fast-corner-newton.md` | 3afc812 |
+| `model-agreement-superposition.md` | `model_error_pct` by superposition of two transistor runs and two model runs from one start; the model's curve from the ring with the loop's loads | current | 8365b7a |
+| `static-phase-error-reading.md` | how the static phase error is composed from the pump's balance and the path offset, and why not a direct mean | current | 577138c |
 
 ## model
 
@@ -97,6 +104,7 @@ An attempt record is a repair attempt kept as history.
 | note | what it holds | status | written at |
 |---|---|---|---|
 | `logic-write-after-reset.md` | register write lost while the reset synchroniser holds the registers | current | e52fd65 |
+| `band-choice-fast-end.md` | band choice when the last trial and its neighbour lie on one side of the target; cases at 601, 605 and 595 MHz and at band 7 | current | 5db1b52 |
 
 ## ci
 

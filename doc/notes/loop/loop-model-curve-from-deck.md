@@ -1,5 +1,7 @@
 # Model's curve near lock taken from the whole deck
 
+Superseded by `model-agreement-superposition.md`. The loop bench no longer reads anything for the model from the loop deck; the model's curve near lock comes from a ring run with the loop's loads.
+
 The model started at the transistor run's vctrl ran 0.7 % fast at slow, because its band curve is
 the quadratic through the three taps (loop-model-ring-curve-slow.md). The loop bench now gives the
 model one more curve for the band in use, three points around the starting vctrl read from the

@@ -1,6 +1,6 @@
 # Model's tuning curve 0.7 % fast between the taps at slow
 
-Superseded by `loop-model-curve-from-deck.md`, which gives the model its curve near lock from the
+Superseded by `loop-model-curve-from-deck.md` and, with it, by `model-agreement-superposition.md`, which gives the model its curve near lock from the
 transistor run.
 
 The model starts 0.7 % fast at slow (loop-model-step-same-vctrl.md). To find out whether the whole

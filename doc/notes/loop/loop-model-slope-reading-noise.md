@@ -1,5 +1,7 @@
 # The model's slope near lock comes from a 3 mV secant at tt
 
+Superseded by `model-agreement-superposition.md`. The deck's in-run secant described here is no longer used by the model.
+
 The loop bench runs the model's step from the transistor run's start, with the band's curve near
 lock passing through the deck's starting frequency with the slope of the deck's two frequency
 readings (note `loop-model-curve-from-deck.md`). The second reading sits one Kvco step from the

@@ -1,6 +1,6 @@
 # Model step response from the same frequency instead of the same vctrl
 
-Hand runs on the earlier bench, superseded by `loop-model-curve-from-deck.md`.
+Hand runs on the earlier bench, superseded by `loop-model-curve-from-deck.md` and, with it, by `model-agreement-superposition.md`.
 
 To see whether the loop dynamics of the model agree once the tuning curve's offset is taken out, the
 model's step run was repeated by hand from the bench's saved parameter file and starting state, with

@@ -1,6 +1,6 @@
 # Model step response runs away at slow from the transistor run's vctrl
 
-Superseded by `loop-model-curve-from-deck.md`. The model's curve for the band in use no longer is
+Superseded by `loop-model-curve-from-deck.md` and, with it, by `model-agreement-superposition.md`. The model's curve for the band in use no longer is
 the quadratic through the three taps, so the offsets below are those of the earlier bench.
 
 The loop bench compares the real-number model with the transistor run over the same nine reference

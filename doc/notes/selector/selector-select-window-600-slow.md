@@ -1,5 +1,7 @@
 # Select window runs at 400 and 600 MHz: 600 MHz at slow fails
 
+Superseded by `select-window-timing.md`, which rebuilt the select clocks and made these runs the `window` bench's rows.
+
 The plan checks the select timing bounds at 400 and 600 MHz at the slow and fast corners, outside
 CI. The two `make select-window` runs were started side by side by hand (the same `signoff sim`
 commands as the make target, `SELECTOR_MHZ=400` and `600`, `--corner slow,fast --samples 0`, on
