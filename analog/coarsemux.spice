@@ -213,7 +213,7 @@ Cwire_lag lag vss 5f
 * Select clocks: replica ring stages, biased and banded as the ring, so both clocks keep their
 * place in the ring interval at every corner and frequency. The coarse clock rises two stages
 * after the clock phase (one interval ahead of the leading phase) falls, the fine clock one stage
-* and a sharpener copy after the lagging output falls, which follows the string's own fall.
+* after the lagging output falls, which follows the string's own fall.
 .subckt selectclock clockbar lag vbp vbn band0 band1 band2 clkc clkf vdd vss
 
 * complementary drive of the first stage of each chain
@@ -235,15 +235,8 @@ xrecvc1p c1p dummyc1p vdd vss selectclock_recv
 xrecvc1n c1n dummyc1n vdd vss selectclock_recv
 xrecvc2p c2p clkcbar vdd vss selectclock_recvwide
 xrecvc2n c2n dummyc2 vdd vss selectclock_recvwide
-xrecvf1p f1p dummyf1 vdd vss selectclock_recv
-xrecvf1n f1n clkfrecv vdd vss selectclock_recv
-
-* The fine mux's taps reach its tri-states through a two-inverter sharpener, so the fine clock
-* passes a copy of it, driving the tri-state data pair's gate load, to keep its place behind
-* the data at every corner. The copy starts from f1n, so that the extra load stage restores
-* the clock's polarity.
-xsharpenf clkfrecv clkfmid clkfsharp vdd vss selectclock_sharpen
-xloadf clkfsharp clkfbar vdd vss selectclock_dataload
+xrecvf1p f1p clkfbar vdd vss selectclock_recv
+xrecvf1n f1n dummyf1 vdd vss selectclock_recv
 
 * clock drivers
 xdrivec clkcbar clkc vdd vss selectclock_drive
@@ -382,24 +375,6 @@ Xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * The extra load slows the last replica stage by a share of its own delay, which follows the period.
 Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xn out in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-.ends
-
-* same devices and wires as the fine mux's sharpener
-.subckt selectclock_sharpen in mid out vdd vss
-* 3/0.15 and 1.5/0.15: first sharpener stage
-Xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 4/0.15 and 2/0.15: second sharpener stage
-Xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwire_mid mid vss 1f
-Cwire_out out vss 1f
-.ends
-
-.subckt selectclock_dataload in out vdd vss
-* 6/0.15 and 2/0.15: the fine tri-state's data pair, the sharpener's load in the fine mux
-Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
 .subckt selectclock_drive in out vdd vss

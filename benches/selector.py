@@ -225,10 +225,9 @@ def power_up_ic(instance, vdd):
     pairs += [f"v({pick}.slotbar{k})={vdd}" for k in range(16)] + [f"v({pick}.picked{k})=0" for k in range(16)]
     pairs += [f"v({pick}.anybar{g})={vdd}" for g in range(4)]
     high = [f"{clock}.cpbuf", f"{clock}.c1n", f"{clock}.c2n", f"{clock}.clkcbar", f"{instance}.lag",
-            f"{clock}.lagbuf", f"{clock}.f1p", f"{clock}.clkfrecv", f"{clock}.clkfsharp",
-            f"{instance}.xcoarse.clkf", f"{instance}.lead"]
+            f"{clock}.lagbuf", f"{clock}.f1p", f"{instance}.xcoarse.clkf", f"{instance}.lead"]
     low = [f"{instance}.xcoarse.clockbar", f"{clock}.c1p", f"{clock}.c2p", f"{instance}.xcoarse.clkc",
-           f"{clock}.lagbar", f"{clock}.f1n", f"{clock}.clkfmid", f"{clock}.clkfbar", f"{instance}.xcoarse.xmux.leadbus",
+           f"{clock}.lagbar", f"{clock}.f1n", f"{clock}.clkfbar", f"{instance}.xcoarse.xmux.leadbus",
            f"{instance}.xcoarse.xmux.lagbus"]
     pairs += [f"v({node})={vdd}" for node in high] + [f"v({node})=0" for node in low]
     return [".ic " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
