@@ -103,3 +103,5 @@ instead of four. The 8/4 inverter that drives the first replica stage back at 4/
 dummy receiver on the unused node of the second stage saved only 0.03 mW on the same walk
 (7.35 mW, a scratch copy of commit 3c801be, not kept). The complement flops' clock load is where
 the rest would come from.
+
+On the merged selector the 500 MHz figures at slow and fast are superseded by the note `select-edge-move-merged.md`.

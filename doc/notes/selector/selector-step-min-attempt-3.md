@@ -142,3 +142,5 @@ Two levers are in reach. The fine rank's clock can be moved by the extra delay o
 which belongs with the select window's own rows at 400 and 600 MHz. A smaller
 `FIRST_STEP_EXTRA_PS` shortens the down step from 8k+1 to 8k at slow, at the cost of the up step
 into 8k+1 at fast. Either needs a refit and the corners and samples again.
+
+On the merged selector the 500 MHz figures at slow and fast are superseded by the note `select-edge-move-merged.md`.
