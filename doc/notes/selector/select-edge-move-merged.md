@@ -30,11 +30,12 @@ machine with two runs side by side. CPU is the bench's own `cpu_s`.
 | 0e21250 (merged), slow | 8.66 to 23.74 | 128 | 23.74 | 951 | 1 | 7.21 | 797 |
 | 0e21250 (merged), fast | 8.08 to 22.49 | 128 | 22.49 | 938 | 1 | 8.37 | 1159 |
 | fcb6512 (attempt 1), slow | 8.56 to 24.01 | 128 | 24.01 | 951 | 1 | 7.27 | 760 |
+| fcb6512 (attempt 1), fast | 8.15 to 22.04 | 128 | 22.04 | 938 | 1 | 8.44 | 1108 |
 
 ## Outcome
 
 The sharpener copy in the fine clock made slow worse by 0.27 ps (24.01 against 23.74 ps), so the
-fine clock's place was not what set the worst step, and the change was reverted. The fast run
-of attempt 1 did not finish in time to be recorded. Neither lowering `FIRST_STEP_EXTRA_PS` with a
+fine clock's place was not what set the worst step, and the change was reverted. At fast it
+lowered the worst step by 0.45 ps. Neither lowering `FIRST_STEP_EXTRA_PS` with a
 refit nor the tt samples were run, so `select_edge_move` and `step_max` still miss at slow by
 0.34 ps on the merged tree, and the window bench was not run on it.
