@@ -23,89 +23,96 @@ selector = coarsemux 16:2 ─► interpolator ─► finemux 8:1 ─► outbuf
 
 ## Results
 
-Every figure below comes from schematic netlists (no layout is extracted yet) and was printed by
-`signoff run signoff/pll.toml` in one run of `.ci/run` on a clean clone of commit f7a742c on this
-machine, with HOME an empty folder. Random jitter has not been estimated yet.
+Every figure below comes from schematic netlists (no layout is extracted yet). The selector, the
+select clocks, the fine mux and the loop bench changed in this landing, and their figures come from
+`signoff sim` runs of the commit named in each row on this machine. The ring and model figures are
+from the CI run of commit f7a742c, since neither block changed. Random jitter has not been
+estimated yet.
 
-| figure | limit | tt | slow | fast | bench |
+| figure | limit | tt | slow | fast | bench, run |
 |---|---|---|---|---|---|
-| lowest band-edge frequency, 0.3 VDD tap (MHz) | at most 400 | 222.6 | 172.6 | 322.2 | ring |
-| highest band-edge frequency, 0.7 VDD tap (MHz) | at least 600 | 797.9 | 624.6 | 1107.7 | ring |
-| smallest overlap of adjacent bands (%) | at least 3 | 21.8 | 11.6 | 28.2 | ring |
-| band hold from -40 C to 125 C (margin, %) | at least 0 | 12.5 | 2.2 | 5.7 | ring |
-| latched-state starts that oscillate | 2 | 2 | 2 | 2 | ring |
-| pump code chosen at ratios 8, 10 and 12 | 16 to 63 | 26, 30, 32 | 37, 32, 43 | 24, 25, 25 | model |
-| loop bandwidth, lowest and highest ratio (MHz) | 2 to 4 | 2.86 to 2.95 | 2.51 to 2.75 | 3.04 to 3.06 | model |
-| phase margin, worst ratio (deg) | at least 55 | 62.1 | 62.4 | 60.9 | model |
-| lock time from reset, worst ratio (us) | at most 30 | 26.0 | 26.0 | 24.6 | model |
-| locked on transistors | 1 | 1 | 1 | 1 | loop |
-| static phase error, pin to clk_out at code 0 (ps) | at most 150 | 0.8 | 6.7 | 11.6 | loop |
-| reference spur (dBc) | at most -32 | -45.3 | -46.1 | -50.3 | loop |
-| supply power in lock at 500 MHz (mW) | at most 18 (tt) | 16.65 | 14.74 | 19.02 | loop |
-| model against transistors, phase step (%) | at most 20 | 19.1 | 41.9 | 14.7 | loop |
-| monotonic codes at 500 MHz | 128 | 128 | 128 | 128 | selector |
-| smallest and largest step (ps) | 7.8 to 23.4 | 13.07 to 19.27 | 9.06 to 21.26 | 10.50 to 21.86 | selector |
-| largest edge move while stepping (ps) | at most 23.4 | 22.2 | 23.0 | 21.9 | selector |
-| shortest output pulse while stepping (ps) | at least 800 | 905 | 919 | 884 | selector |
-| clk_out starts after reset from all select lines low | 1 | 1 | 1 | 1 | selector |
+| lowest band-edge frequency, 0.3 VDD tap (MHz) | at most 400 | 222.6 | 172.6 | 322.2 | ring, CI f7a742c |
+| highest band-edge frequency, 0.7 VDD tap (MHz) | at least 600 | 797.9 | 624.6 | 1107.7 | ring, CI f7a742c |
+| smallest overlap of adjacent bands (%) | at least 3 | 21.8 | 11.6 | 28.2 | ring, CI f7a742c |
+| band hold from -40 C to 125 C (margin, %) | at least 0 | 12.5 | 2.2 | 5.7 | ring, CI f7a742c |
+| latched-state starts that oscillate | 2 | 2 | 2 | 2 | ring, CI f7a742c |
+| pump code chosen at ratios 8, 10 and 12 | 16 to 63 | 26, 30, 32 | 37, 32, 43 | 24, 25, 25 | model, CI f7a742c |
+| loop bandwidth, lowest and highest ratio (MHz) | 2 to 4 | 2.86 to 2.95 | 2.51 to 2.75 | 3.04 to 3.06 | model, CI f7a742c |
+| phase margin, worst ratio (deg) | at least 55 | 62.1 | 62.4 | 60.9 | model, CI f7a742c |
+| lock time from reset, worst ratio (us) | at most 30 | 26.0 | 26.0 | 24.6 | model, CI f7a742c |
+| locked on transistors | 1 | 1 | 1 | 1 | loop, 8365b7a |
+| static phase error, pump balance plus path offset (ps) | at most 150 | 1.7 | 7.5 | 8.3 | loop, 8365b7a |
+| reference spur (dBc) | at most -32 | -44.3 | -43.5 | -47.0 | loop, 8365b7a |
+| supply power in lock at 500 MHz (mW) | at most 18 (tt) | 16.66 | 14.75 | 19.04 | loop, 8365b7a |
+| model against transistors, phase step by superposition (%) | at most 20 | 7.3 | 6.2 | 6.9 | loop, 8365b7a |
+| monotonic codes at 500 MHz, both walks | 128 | | 128 | 128 | selector, 0e21250 |
+| smallest and largest step, both walks (ps) | 7.8 to 23.4 | | 8.66 to **23.74** | 8.08 to 22.49 | selector, 0e21250 |
+| largest edge move while stepping (ps) | at most 23.4 | | **23.74** | 22.49 | selector, 0e21250 |
+| shortest output pulse while stepping (ps) | at least 800 | | 951 | 938 | selector, 0e21250 |
+| clk_out starts after reset from all select lines low | 1 | | 1 | 1 | selector, 0e21250 |
 
-On the eight mismatch samples at tt every code is monotonic and the largest step is at most
-22.90 ps (sample 5). The smallest steps of samples 1 to 8 are 11.91, 6.28, 10.69, 3.25, 10.59,
-11.83, 8.89 and 10.82 ps, so samples 2 and 4 miss the 7.8 ps bound. The edge move at slow is the
-row with the least margin, 0.4 ps inside its bound, and `model_agreement` at tt holds by 0.9
-points. The logic bench passes its 14 cases with no
-failure, flags the failed calibration and leaves no output unknown after reset. Rows that are not
-met (`model_agreement` at slow and `step_min_mismatch`), with their best figures, and the parts
-not built yet are listed in `signoff/pending`. Sign-off ended SIGNOFF OPEN with 26 of 32 spec items
-passed, every failing item on that list, and both planted faults caught.
+The loop figures were run before the fine mux and the select clocks of this landing were merged,
+so the power at tt will move. The live selector's fine mux draws 0.4 mW more at tt than before and
+the replica path carries the same fine mux, so we expect about 17.5 mW at tt, which the CI run of
+this landing measures. The tt corner of the merged selector and its eight mismatch samples were
+not run before the landing. On the fine path alone (commit b862307, old select clocks) every one of
+the eight samples held 128 monotonic codes with steps from 9.87 to 22.79 ps, and the merged
+selector at slow misses `step_max` and `select_edge_move` by 0.34 ps on a down step at the
+string's first step (note `doc/notes/selector/select-edge-move-merged.md`).
+
+The select window rows are judged by bench `window` at 600 MHz at slow and at 400 MHz at fast,
+with walks across every interval boundary up and down. With the new select clocks and the old fine
+path (commit 245fd51) the shortest pulse was 46.5 % and 44.4 % of the period, the edge move 0.64
+and 1.45 steps, and the boundary steps 1.18 to 1.45 steps at fast but -0.17 to 0.64 steps at slow,
+because the string spans about 0.96 of an interval at 600 MHz and slow
+(`window_600_slow_step_min` stays pending, note `doc/notes/selector/select-window-boundary-steps.md`).
+The cold run at ss, 1.71 V and -40 C is in note `doc/notes/selector/select-window-cold.md`. The
+logic bench passes its 18 cases with no failure, flags the failed calibration and leaves no output
+unknown after reset. Rows that are not met, with their best figures, and the parts not built yet
+are listed in `signoff/pending`.
 
 The loop bench first runs the model bench's block runs at its corner, which give the model's
 parameter file, and takes band and pump code from the model's cold start at ratio 10, as the logic
-chose them. The settling run has a behavioural oscillator and divider around the transistor refbuf,
-PFD, pump, filter and preset, and starts from a 1 ns phase error. The transistor run is the whole
-deck. It finds the vctrl for 500 MHz on that deck, starts in lock, runs four reference cycles with
-no step (spur, power and the path offset are read there), and then five more after the reference
-edges move 200 ps later. The model is then run from the transistor run's first cycle with the same
-step, with its band curve near lock passing through the deck's starting frequency with the deck's
-own slope, and `model_error_pct` is the largest per-cycle difference of the two phase errors as a
-share of the step. The transistor run starts within 0.03 % of 500 MHz at every corner, and the
-model's curve through the band's three taps would have started it 0.12, 0.87 and -0.27 % off. The
-deck's slope comes from two readings only 3 mV apart at tt, and a 0.006 % change of the second
-reading between two CI runs of the same circuit moved it by 3.5 % and `model_error_pct` at tt from
-12.5 to 19.1 %, so that figure holds its row by less than the bench repeats to (note
-`loop-model-slope-reading-noise.md`). The charge pump's unit devices are one device a leg with
-`m`, the same circuit in 77 devices instead of 200.
+chose them. A ring run with every load that the loop deck puts on the ring gives the model's curve
+and Kvco near lock, and the settling run's behavioural oscillator takes the same slope. The
+settling run has that oscillator and a behavioural divider around the transistor refbuf, PFD,
+pump, filter and preset, and starts from a 1 ns phase error. The transistor deck is run twice side
+by side, started in lock from one vctrl, one run with the reference edges 200 ps later from cycle 1
+on and one without. Spur, power and path offset are read from the run without the step. The model
+runs the same pair from the transistor runs' state at cycle 0, and `model_error_pct` is the largest
+per-cycle difference of the two differenced responses over ten cycles, as a share of the step
+(note `doc/notes/loop/model-agreement-superposition.md`). The static phase error is the pump's
+charge balance plus the path offset from the pin to clk_out (note
+`doc/notes/loop/static-phase-error-reading.md`).
 
-The selector bench tunes the ring to 500 MHz, starts the selector with every select line low,
-resets it and walks the code through every code and the wrap, one code an output cycle, on the
-whole live selector: up in one run and down in another, side by side from the same reset. A
-mismatch sample walks up once. The string's fit aims each interval's first step 4 ps longer than
-the rest, since the first edge after a coarse step comes 3 to 5 ps late. The replica path that
-clocks the divider keeps the string's leading end and drops its lagging end's drive, which a
-tap-0 edge never waits for. The live selector draws 7.2 mW at tt.
+The selector bench tunes the ring to 500 MHz, powers the selector up with every select line low,
+resets it and walks the code through every code and the wrap, one code an output cycle, up in one
+run and down in another, each from its own reset and the same tuned ring state. Steps and
+monotonic codes are read from both walks. A mismatch sample walks up once. The coarse rank is
+clocked from phase k-1 through a flat clock pick and two replica stages, with a true and a
+complement flop for every select line (note `doc/notes/selector/select-window-timing.md`). Each
+tap reaches the fine-mux bus through its receiver, a two-inverter sharpener and a wide, short
+tri-state (note `doc/notes/selector/selector-step-min-attempt-3.md`).
 
-CPU time of each bench in that run (seconds, `cpu_s` as each bench prints it):
+CPU time of each bench (seconds, `cpu_s` as each bench prints it, `signoff sim` runs on this
+machine beside other work):
 
 | bench | tt | slow | fast | each tt mismatch sample |
 |---|---|---|---|---|
-| loop | 929 | 781 | 2161 | |
-| selector | 1231 | 1140 | 2179 | 635 to 707 |
-| ring | 375 | 229 | 341 | |
-| model | 159 | 150 | 213 | |
-| logic | 12 (no corners) | | | |
+| loop (8365b7a) | 1517 | 1527 | 4194 | |
+| selector (0e21250; tt from b862307) | 850 | 797 | 1159 | 449 to 544 |
+| window (245fd51) | | 280 | 517 | |
+| ring (d675220) | 217 | | | |
+| logic (no corners) | 8 | | | |
 
-`make check` took 2223 s (37.1 minutes) of wall time in that run: 2083 s for the rows and 127 s
-for the two planted faults, 254.8 CPU minutes over 21 bench runs. The longest single run is the
-loop's transistor run at fast, 31.5 CPU minutes, and it sets the length of CI: the loop bench at
-fast ran from 1.4 to 34.7 minutes into sign-off, while the selector's walks and samples, at the
-lowest priority, filled the other cores (notes `ci-time-priority-filler.md` and
-`ci-time-fast-corner-newton.md`). A two-core machine would need more than two hours for the same
-CPU time. The front-end bench is not run by sign-off, since no row reads it.
+The loop bench at fast is the longest chain of CI, with two transistor runs of about 30 CPU
+minutes each. CI took 37.1 minutes for commit f7a742c, and this landing adds about 60 CPU minutes,
+which may take it past the 45 minutes that CI is held to here. No whole CI run of this landing
+had finished when this was written (row `loop-bench-cpu` in the pending list). The front-end bench is not run by sign-off, since no row reads it.
 
 The tuning plot comes from the model bench's block runs at tt and the lock transient from the
 settling run of the loop bench at tt, both `signoff sim` runs on the schematic of commit 4d5f20d.
-They were not redrawn for this commit: the ring is unchanged, and the settling run's oscillator is
-fitted to the whole deck, whose replica path has changed since.
+They were not redrawn for this landing.
 
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
@@ -137,8 +144,8 @@ stands in `signoff/pending`, the list of rows not met yet and of parts not built
 | `model/` | real-number SystemVerilog models of the analog blocks, and the model bench's run top |
 | `tb/` | the logic's self-checking testbench, run by the logic bench |
 | `benches/` | bench scripts run by `signoff`, the behavioural loop deck and the measurement code |
-| `signoff/` | the sign-off configuration, the specification's limits (a copy that is never edited) and the pending list |
-| `tests/` | pytest tests of the measurement code and the interpolator generator; `tests/cases/` holds the inputs they write |
+| `signoff/` | the sign-off configuration, the specification's limits (copies of the locked files, never edited) and the pending list |
+| `tests/` | pytest tests of the measurement code and the interpolator generator; `tests/cases/` holds the inputs they write and `tests/faults/` the planted-fault patches |
 | `doc/` | design review table, design notes and plots |
 
 The logic and its bench are in place (`rtl/README.md`, `model/README.md`), and so are the
