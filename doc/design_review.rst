@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, against the specification and its limits
 alone, by working concrete cases through it. A second reading of the plan added five cases (S1 to
-S5). The first closed loop on transistors was then reviewed as built, which gave R11 to R18. Each
-row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+S5). The first closed loop on transistors was then reviewed as built, which gave R11 to R18, and
+the landing after it gave R19 to R25. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Where the covering test belongs to a part that is not built yet, or a figure is still
 missed, the row says so, and the item stands in ``signoff/pending``.
 
@@ -240,3 +240,95 @@ missed, the row says so, and the item stands in ``signoff/pending``.
        delay cells and their band banks on vbp and vbn, and the model bench's phase margin uses
        that pole.
      - Model bench ``phase_margin`` at every corner, ring bench ``vctrl_pole_mhz``.
+   * - R19
+     - The coarse rank was clocked two replica stages after phase k-2 fell, behind four NAND levels
+       of the clock pick, a buffer pair, a receiver, a driver, the flop and a select inverter. At
+       slow and 500 MHz the lines moved 5.9 intervals after the leading phase on an up step and 7.0
+       on a down step, against the 7T/16 bound, and at 600 MHz and slow about 146 ps late, which
+       gave steps of -1.06 ps, a 121.9 ps edge move and a 658 ps pulse. Member 0 and group 0 came
+       from flops that held the complement.
+     - serious
+     - The pick takes phase k-1 through a flat gate tree (the timed edge passes one series pair)
+       into two replica stages, so the fixed part of the coarse clock path fell from 529 to about
+       385 ps at slow and from 291 to about 232 ps at fast. Every member and group line has a true
+       and a complement flop, and the true flops of member 0 and group 0 are set by reset (note
+       ``doc/notes/selector/select-window-timing.md``).
+     - Own rows ``window_600_slow_*`` and ``window_400_fast_*`` (bench ``window``: walks across
+       every interval boundary, up and down). With the old fine path (``signoff sim``,
+       commit 245fd51) the shortest pulse read 46.5 % (slow, 600 MHz) and 44.4 % (fast, 400 MHz),
+       the edge move 0.64 and 1.45 steps and the boundary steps 1.18 to 1.45 steps at fast, but
+       -0.17 to 0.64 steps at slow, where the string spans about 0.96 of an interval, so
+       ``window_600_slow_step_min`` is pending (note
+       ``doc/notes/selector/select-window-boundary-steps.md``). Reading the down walk's steps
+       too, the merged selector misses ``step_max`` and ``select_edge_move`` at slow with
+       23.74 ps (note ``doc/notes/selector/select-edge-move-merged.md``). The run at ss, 1.71 V, -40 C is in note
+       ``doc/notes/selector/select-window-cold.md``.
+   * - R20
+     - ``model_error_pct`` fitted the model's curve to the transistor run that judged it (a slope
+       from two in-run readings 3 mV apart) and counted the start's creep of about 10 ps a cycle
+       at slow as model error.
+     - serious
+     - Superposition: the transistor deck runs twice from one start, with and without the step,
+       and the model likewise from that start. The figure is the largest per-cycle difference of
+       the two differenced responses over ten compared cycles. The model's curve and Kvco near
+       lock come from a ring run with the loop's loads at the lock vctrl and 40 mV either side,
+       and the settling run's oscillator takes the same slope. The bench fails when its two
+       transistor runs differ by more than 1 ps before the step (note
+       ``doc/notes/loop/model-agreement-superposition.md``).
+     - Loop bench ``model_agreement``: 7.3, 6.2 and 6.9 % at tt, slow and fast
+       (``signoff sim``, commit 8365b7a, before the selector changes were merged).
+   * - R21
+     - At ratio 12 on a slow ring band 0 was kept only at 65 counts, so a band 0 that tops out
+       between 600 and 609 MHz raised band_error though it reaches 600 MHz. The rule at band 7
+       was the other way round.
+     - serious
+     - When the last trial and its neighbour lie on one side of the target, the nearer one goes to
+       the gain trim, whose 256-cycle reach test decides (note
+       ``doc/notes/logic/band-choice-fast-end.md``).
+     - Logic bench cases ``fast_end`` (605 MHz), ``fast_end_601``, ``fast_end_short`` (595 MHz,
+       band_error on band 0) and ``slow_end`` (band 7 down to 397 MHz at ratio 8). The old rule
+       failed ``fast_end_601``.
+   * - R22
+     - ``step_min_mismatch`` read 6.28 and 3.25 ps on samples 2 and 4. The minimum-length fine
+       tri-states carried a tap part of 2.7 to 3.1 ps sd, and an interval part of 3.0 to 4.7 ps sd
+       was unplaced.
+     - serious
+     - Each tap reaches the fine-mux bus through its receiver, a two-inverter sharpener and a
+       tri-state whose timed p pair is wide and short, and the string is refitted. Zero-mismatch
+       runs place the interval part in the delay cells' latch pairs and the phase buffers' first
+       stage; a ring phase feeds both ends of neighbouring intervals, so it cancels in the
+       boundary steps, and the ring was not resized (note
+       ``doc/notes/selector/selector-step-min-attempt-3.md``, the third recorded attempt).
+     - Selector mismatch rows on the eight samples and the power row at tt: on the fine path alone (``signoff sim``,
+       commit b862307) every sample held 128 monotonic codes with steps of 9.87 to 22.79 ps, the
+       step sigma 1.76 to 2.94 ps against the 1.8 ps aimed at, and the live selector drew 7.60 mW
+       at tt (7.20 before). The merged selector's samples and the loop's power at tt were not
+       run before the landing.
+   * - R23
+     - ``make check`` compared signoff's last line with the verdict words, and ``make sim``
+       counted the printed rows.
+     - moderate
+     - ``make check`` fails when a test fails or ``signoff run`` exits non-zero, and ``make sim``
+       returns the status of ``signoff sim``.
+     - Makefile.
+   * - R24
+     - The compositions behind binding rows had no tests, and the ring bench's overlap read two
+       bands together when the bands ran the other way.
+     - moderate
+     - The loop bench's reference step, superposition difference, static phase error
+       (balance plus path offset), cycle counts, spur and power windows are functions of
+       ``benches/measure.py``, and the ring bench's band order, range and overlap of
+       ``benches/ringmeasure.py``, each with tests (known 40 ps offsets in both signs, a 200 ps
+       step against a factor of 2, a missing edge that must fail, bands in both orders). The
+       selector bench reads monotonic codes and steps from both walks.
+     - pytest (``tests/test_measure.py``, ``tests/test_loop_bench.py``,
+       ``tests/test_ringmeasure.py``, ``tests/test_windowmeasure.py``).
+   * - R25
+     - Docs untrue to the netlist: the S5 fix, the pump note, the settling run's oscillator, the
+       static phase error's reading, old plots, and 66 notes in one folder with none marked
+       superseded.
+     - moderate
+     - The rows above and the notes corrected to the netlists and benches, the notes grouped by
+       block with an index that gives each note's status (``doc/notes/README.md``), and the plots
+       redrawn with ``make plots``.
+     - Reading. The plots were not redrawn for this landing.
