@@ -35,10 +35,8 @@ missed, the row says so, and the item stands in ``signoff/pending``.
        rank's clock rises two stages after phase k-2 falls (picked by gates of its own), and the
        fine rank's one stage after the lagging output falls.
      - Selector bench ``no_runt`` (``min_pulse_ps``) at every corner: 905, 919 and 884 ps at tt,
-       slow and fast (CI run of commit f7a742c). Run by hand at 400 and 600 MHz
-       (``make select-window``, note
-       ``doc/notes/selector/selector-select-window-600-slow.md``): 600 MHz at slow gives
-       a 658 ps pulse against 667 ps and a 121.9 ps edge move, so the window is still open there.
+       slow and fast (CI run of commit f7a742c). At 400 and 600 MHz the own rows of bench
+       ``window`` (row R19).
    * - R3
      - A binary decode behind the registers passes through other codes on 63 to 64 and picks
        phases that are high.
@@ -137,10 +135,8 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - serious
      - The select change is judged against the phases at the mux inputs, with mux and clock
        buffer delay included.
-     - Selector bench at 500 MHz in CI. The runs at 400 and 600 MHz (``make select-window``),
-       run by hand, fail at 600 MHz and slow (note
-       ``doc/notes/selector/selector-select-window-600-slow.md``), which stands on the pending
-       list.
+     - Selector bench at 500 MHz in CI. At 400 and 600 MHz the own rows of bench ``window``
+       (row R19).
    * - S5
      - An even-stage differential ring has a latched DC state that the start from the operating
        point never finds.
