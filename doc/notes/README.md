@@ -67,6 +67,7 @@ An attempt record is a repair attempt kept as history.
 | `select-window-boundary-steps.md` | window bench's boundary steps; the string's span at 600 MHz slow and the walk-direction error of the first edge | current | 0df94ba |
 | `select-window-cold.md` | window runs at ss, 1.71 V, -40 C at 400 and 600 MHz | current | 3c801be |
 | `selector-step-min-attempt-3.md` | `step_min_mismatch` attempt 3: sharpened fine-mux paths, refit, the eight samples; where the interval part comes from | current | b862307 |
+| `select-edge-move-merged.md` | `select_edge_move` and `step_max` at slow on the merged selector; the fine-clock sharpener copy, tried and reverted | current | 33487e7 |
 
 ## loop
 
@@ -89,6 +90,7 @@ An attempt record is a repair attempt kept as history.
 | `loop-bench-cpu-fast.md` | loop bench CPU at fast and what was tried | superseded by `../ci/ci-time-priority-filler.md` and `../ci/ci-time-fast-corner-newton.md` | 3afc812 |
 | `model-agreement-superposition.md` | `model_error_pct` by superposition of two transistor runs and two model runs from one start; the model's curve from the ring with the loop's loads | current | 8365b7a |
 | `static-phase-error-reading.md` | how the static phase error is composed from the pump's balance and the path offset, and why not a direct mean | current | 577138c |
+| `loop-tt-merged-selector.md` | loop bench at tt stops with no feedback edges on the merged selector; cause not found | current | this landing |
 
 ## model
 
