@@ -23,53 +23,54 @@ selector = coarsemux 16:2 ─► interpolator ─► finemux 8:1 ─► outbuf
 
 ## Results
 
-Every figure below comes from schematic netlists (no layout is extracted yet). The selector, the
-select clocks, the fine mux and the loop bench changed in this landing, and their figures come from
-`signoff sim` runs of the commit named in each row on this machine. The ring and model figures are
-from the CI run of commit f7a742c, since neither block changed. Random jitter has not been
-estimated yet.
+Every figure below comes from schematic netlists (no layout is extracted yet) and was printed by
+`signoff run signoff/pll.toml` in one run of `.ci/run` on a clean clone of commit bb36b0f on this
+machine, with HOME an empty folder. That run failed, because several rows that it missed were not
+yet on the pending list; every missed row is on it now. Random jitter has not been estimated yet.
 
-| figure | limit | tt | slow | fast | bench, run |
+| figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| lowest band-edge frequency, 0.3 VDD tap (MHz) | at most 400 | 222.6 | 172.6 | 322.2 | ring, CI f7a742c |
-| highest band-edge frequency, 0.7 VDD tap (MHz) | at least 600 | 797.9 | 624.6 | 1107.7 | ring, CI f7a742c |
-| smallest overlap of adjacent bands (%) | at least 3 | 21.8 | 11.6 | 28.2 | ring, CI f7a742c |
-| band hold from -40 C to 125 C (margin, %) | at least 0 | 12.5 | 2.2 | 5.7 | ring, CI f7a742c |
-| latched-state starts that oscillate | 2 | 2 | 2 | 2 | ring, CI f7a742c |
-| pump code chosen at ratios 8, 10 and 12 | 16 to 63 | 26, 30, 32 | 37, 32, 43 | 24, 25, 25 | model, CI f7a742c |
-| loop bandwidth, lowest and highest ratio (MHz) | 2 to 4 | 2.86 to 2.95 | 2.51 to 2.75 | 3.04 to 3.06 | model, CI f7a742c |
-| phase margin, worst ratio (deg) | at least 55 | 62.1 | 62.4 | 60.9 | model, CI f7a742c |
-| lock time from reset, worst ratio (us) | at most 30 | 26.0 | 26.0 | 24.6 | model, CI f7a742c |
-| locked on transistors | 1 | 1 | 1 | 1 | loop, 8365b7a |
-| static phase error, pump balance plus path offset (ps) | at most 150 | 1.7 | 7.5 | 8.3 | loop, 8365b7a |
-| reference spur (dBc) | at most -32 | -44.3 | -43.5 | -47.0 | loop, 8365b7a |
-| supply power in lock at 500 MHz (mW) | at most 18 (tt) | 16.66 | 14.75 | 19.04 | loop, 8365b7a |
-| model against transistors, phase step by superposition (%) | at most 20 | 7.3 | 6.2 | 6.9 | loop, 8365b7a |
-| monotonic codes at 500 MHz, both walks | 128 | | 128 | 128 | selector, 0e21250 |
-| smallest and largest step, both walks (ps) | 7.8 to 23.4 | | 8.66 to **23.74** | 8.08 to 22.49 | selector, 0e21250 |
-| largest edge move while stepping (ps) | at most 23.4 | | **23.74** | 22.49 | selector, 0e21250 |
-| shortest output pulse while stepping (ps) | at least 800 | | 951 | 938 | selector, 0e21250 |
-| clk_out starts after reset from all select lines low | 1 | | 1 | 1 | selector, 0e21250 |
+| lowest band-edge frequency, 0.3 VDD tap (MHz) | at most 400 | 222.6 | 172.6 | 322.2 | ring |
+| highest band-edge frequency, 0.7 VDD tap (MHz) | at least 600 | 797.9 | 624.6 | 1107.7 | ring |
+| smallest overlap of adjacent bands (%) | at least 3 | 21.8 | 11.6 | 28.2 | ring |
+| band hold from -40 C to 125 C (margin, %) | at least 0 | 12.5 | 2.2 | 5.7 | ring |
+| latched-state starts that oscillate | 2 | 2 | 2 | 2 | ring |
+| loop bandwidth, lowest and highest ratio (MHz) | 2 to 4 | | 2.51 to 2.75 | 3.04 to 3.06 | model |
+| phase margin, worst ratio (deg) | at least 55 | | 62.4 | 60.9 | model |
+| lock time from reset, worst ratio (us) | at most 30 | 26.0 | | 24.6 | model |
+| locked on transistors | 1 | no value | 1 | 1 | loop |
+| static phase error, pump balance plus path offset (ps) | at most 150 | no value | 10.3 | 9.1 | loop |
+| reference spur (dBc) | at most -32 | no value | -43.5 | -47.2 | loop |
+| supply power in lock at 500 MHz (mW) | at most 18 (tt) | no value | 15.47 | 19.90 | loop |
+| model against transistors, phase step by superposition (%) | at most 20 | no value | 7.9 | 6.5 | loop |
+| monotonic codes at 500 MHz, both walks | 128 | 128 | 128 | 128 | selector |
+| smallest and largest step, both walks (ps) | 7.8 to 23.4 | 9.25 to 22.43 | 8.66 to **23.74** | 8.08 to 22.49 | selector |
+| largest edge move while stepping (ps) | at most 23.4 | 22.43 | **23.74** | 22.49 | selector |
+| shortest output pulse while stepping (ps) | at least 800 | 974 | 951 | 938 | selector |
+| clk_out starts after reset from all select lines low | 1 | 1 | 1 | 1 | selector |
+| live selector power (mW) | | 7.71 | 7.21 | 8.37 | selector |
+| shortest pulse, 600 MHz slow and 400 MHz fast (% of period) | at least 40 | | 41.7 | 46.5 | window |
+| largest edge move at a boundary (nominal steps) | at most 1.5 | | 0.74 | 1.47 | window |
+| boundary steps (nominal steps) | 0.5 to 1.5 | | **-0.15** to 0.74 | 1.09 to 1.47 | window |
 
-The loop figures were run before the fine mux and the select clocks of this landing were merged,
-so the power at tt will move. The live selector's fine mux draws 0.4 mW more at tt than before and
-the replica path carries the same fine mux, so we expect about 17.5 mW at tt, which the CI run of
-this landing measures. The tt corner of the merged selector and its eight mismatch samples were
-not run before the landing. On the fine path alone (commit b862307, old select clocks) every one of
-the eight samples held 128 monotonic codes with steps from 9.87 to 22.79 ps, and the merged
-selector at slow misses `step_max` and `select_edge_move` by 0.34 ps on a down step at the
-string's first step (note `doc/notes/selector/select-edge-move-merged.md`).
+The model bench's rows print only their worst corner in that run's table, so cells left blank are
+not the worst. The loop bench at tt stopped after its settling run with no feedback edges in a
+window that it reads, so no tt loop figure exists for this commit (note
+`doc/notes/loop/loop-tt-merged-selector.md`). Before the fine mux and the select clocks were merged
+it read, at tt, lock 1, a static phase error of 1.7 ps, -44.3 dBc, 16.66 mW and 7.3 %
+(`signoff sim`, commit 8365b7a).
 
-The select window rows are judged by bench `window` at 600 MHz at slow and at 400 MHz at fast,
-with walks across every interval boundary up and down. With the new select clocks and the old fine
-path (commit 245fd51) the shortest pulse was 46.5 % and 44.4 % of the period, the edge move 0.64
-and 1.45 steps, and the boundary steps 1.18 to 1.45 steps at fast but -0.17 to 0.64 steps at slow,
-because the string spans about 0.96 of an interval at 600 MHz and slow
-(`window_600_slow_step_min` stays pending, note `doc/notes/selector/select-window-boundary-steps.md`).
-The cold run at ss, 1.71 V and -40 C is in note `doc/notes/selector/select-window-cold.md`. The
-logic bench passes its 18 cases with no failure, flags the failed calibration and leaves no output
-unknown after reset. Rows that are not met, with their best figures, and the parts not built yet
-are listed in `signoff/pending`.
+On the eight mismatch samples at tt every code is monotonic, but the smallest steps of samples 1
+and 2 are 7.12 and 6.86 ps and the largest steps of samples 1 to 5 and 8 are 23.94 to 27.23 ps. With
+the sharpened fine path and the old select clocks every sample held 9.87 to 22.79 ps (commit
+b862307), so the string, fitted to the old select clocks, must be refitted on the new ones (note
+`doc/notes/selector/select-edge-move-merged.md`). At 600 MHz and slow the string spans about 0.96
+of an interval, which leaves the boundary steps about 0 ps (note
+`doc/notes/selector/select-window-boundary-steps.md`). The cold run at ss, 1.71 V and -40 C is in
+note `doc/notes/selector/select-window-cold.md`. The logic bench passes its 18 cases with no
+failure, flags the failed calibration and leaves no output unknown after reset. Rows that are not
+met, with their best figures, and the parts not built yet are listed in `signoff/pending`. Both
+planted faults were caught.
 
 The loop bench first runs the model bench's block runs at its corner, which give the model's
 parameter file, and takes band and pump code from the model's cold start at ratio 10, as the logic
@@ -94,21 +95,19 @@ complement flop for every select line (note `doc/notes/selector/select-window-ti
 tap reaches the fine-mux bus through its receiver, a two-inverter sharpener and a wide, short
 tri-state (note `doc/notes/selector/selector-step-min-attempt-3.md`).
 
-CPU time of each bench (seconds, `cpu_s` as each bench prints it, `signoff sim` runs on this
-machine beside other work):
+CPU time of each bench in that run (seconds, `cpu_s` as each bench prints it):
 
 | bench | tt | slow | fast | each tt mismatch sample |
 |---|---|---|---|---|
-| loop (8365b7a) | 1517 | 1527 | 4194 | |
-| selector (0e21250; tt from b862307) | 850 | 797 | 1159 | 449 to 544 |
-| window (245fd51) | | 280 | 517 | |
-| ring (d675220) | 217 | | | |
-| logic (no corners) | 8 | | | |
+| loop | stopped | 1109 | 2927 | |
+| selector | 924 | 842 | 1244 | 422 to 485 |
+| window | | 241 | 423 | |
+| ring | 165 | 107 | 150 | |
+| model | 63 | 61 | 78 | |
 
-The loop bench at fast is the longest chain of CI, with two transistor runs of about 30 CPU
-minutes each. CI took 37.1 minutes for commit f7a742c, and this landing adds about 60 CPU minutes,
-which may take it past the 45 minutes that CI is held to here. No whole CI run of this landing
-had finished when this was written (row `loop-bench-cpu` in the pending list). The front-end bench is not run by sign-off, since no row reads it.
+Sign-off took 1770 s for the rows and 53 s for the two planted faults in that run, about 31 minutes.
+The loop bench at fast, with two transistor runs of about 22 CPU minutes each, is the longest
+chain. The front-end bench is not run by sign-off, since no row reads it.
 
 The tuning plot comes from the model bench's block runs at tt and the lock transient from the
 settling run of the loop bench at tt, both `signoff sim` runs on the schematic of commit 4d5f20d.
