@@ -106,7 +106,7 @@ CPU time of each bench in that run (seconds, `cpu_s` as each bench prints it):
 | model | 63 | 61 | 78 | |
 
 Sign-off took 1770 s for the rows and 53 s for the two planted faults in that run, about 31 minutes.
-The loop bench at fast, with two transistor runs of about 22 CPU minutes each, is the longest
+The loop bench at fast, with two transistor runs of about 20 CPU minutes each, is the longest
 chain. The front-end bench is not run by sign-off, since no row reads it.
 
 The tuning plot comes from the model bench's block runs at tt and the lock transient from the
