@@ -16,22 +16,24 @@ xrstbar rst_n rst vdd vss coarsemux_inv2
 xrstbuf rst rstn vdd vss coarsemux_inv2
 
 * Both synchroniser flops run on the fine clock, the later of the two, so the second flop is
-* the staging register that both ranks read in the next output cycle. They need no reset,
-* since the ranks behind them take code 0 on reset and then the staged input code.
-xsyncfirst0 g0 clkf meta0 vdd vss coarsemux_flop
-xsyncsecond0 meta0 clkf gray0 vdd vss coarsemux_flop
-xsyncfirst1 g1 clkf meta1 vdd vss coarsemux_flop
-xsyncsecond1 meta1 clkf gray1 vdd vss coarsemux_flop
-xsyncfirst2 g2 clkf meta2 vdd vss coarsemux_flop
-xsyncsecond2 meta2 clkf gray2 vdd vss coarsemux_flop
-xsyncfirst3 g3 clkf meta3 vdd vss coarsemux_flop
-xsyncsecond3 meta3 clkf gray3 vdd vss coarsemux_flop
-xsyncfirst4 g4 clkf meta4 vdd vss coarsemux_flop
-xsyncsecond4 meta4 clkf gray4 vdd vss coarsemux_flop
-xsyncfirst5 g5 clkf meta5 vdd vss coarsemux_flop
-xsyncsecond5 meta5 clkf gray5 vdd vss coarsemux_flop
-xsyncfirst6 g6 clkf meta6 vdd vss coarsemux_flop
-xsyncsecond6 meta6 clkf gray6 vdd vss coarsemux_flop
+* the staging register that both ranks read in the next output cycle. They are cleared with the
+* ranks, so a reset shorter than two clocks, or released next to a clock edge, still stages code
+* 0. Left at their power-up state they staged a two-hot code in the closed loop at tt, and the
+* select clocks stopped for good.
+xsyncfirst0 g0 clkf rst rstn meta0 vdd vss coarsemux_flop0
+xsyncsecond0 meta0 clkf rst rstn gray0 vdd vss coarsemux_flop0
+xsyncfirst1 g1 clkf rst rstn meta1 vdd vss coarsemux_flop0
+xsyncsecond1 meta1 clkf rst rstn gray1 vdd vss coarsemux_flop0
+xsyncfirst2 g2 clkf rst rstn meta2 vdd vss coarsemux_flop0
+xsyncsecond2 meta2 clkf rst rstn gray2 vdd vss coarsemux_flop0
+xsyncfirst3 g3 clkf rst rstn meta3 vdd vss coarsemux_flop0
+xsyncsecond3 meta3 clkf rst rstn gray3 vdd vss coarsemux_flop0
+xsyncfirst4 g4 clkf rst rstn meta4 vdd vss coarsemux_flop0
+xsyncsecond4 meta4 clkf rst rstn gray4 vdd vss coarsemux_flop0
+xsyncfirst5 g5 clkf rst rstn meta5 vdd vss coarsemux_flop0
+xsyncsecond5 meta5 clkf rst rstn gray5 vdd vss coarsemux_flop0
+xsyncfirst6 g6 clkf rst rstn meta6 vdd vss coarsemux_flop0
+xsyncsecond6 meta6 clkf rst rstn gray6 vdd vss coarsemux_flop0
 
 * binary bit 2 of the code, the top bit of the tap's own Gray code
 xgray2bar gray2 gray2bar vdd vss coarsemux_inv1
@@ -465,36 +467,6 @@ Xpen out enbar top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 Xnen out en bot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4/0.15: wide for matching, since the lead and lag paths differ in this stage at every code
 Xnin bot in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends
-
-* TSPC flop without reset, for the synchronisers
-.subckt coarsemux_flop d clk q vdd vss
-* stage 1, transparent while clk is low
-* 1/0.15: series pair, minimum practical
-Xpd p1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: series pair, minimum practical
-Xpclk1 x clk p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.5/0.15: single pull-down
-Xnd x d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* stage 2, precharged while clk is low
-* 1/0.15: precharge in half a period
-Xpclk2 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: series pair, fast evaluate
-Xnx y x n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: series pair, fast evaluate
-Xnclk2 n2 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stage 3
-* 1/0.15: pull-up of the output stage
-Xpy s3 y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: series pair of the output stage
-Xnclk3 s3 clk n3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: series pair of the output stage
-Xny n3 y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* static output
-* 2/0.15: drives the next flop or the decode
-Xpq q s3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1/0.15: drives the next flop or the decode
-Xnq q s3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
 * TSPC flop, q follows d at the rising clock, asynchronous reset to 0
