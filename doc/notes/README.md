@@ -90,7 +90,7 @@ An attempt record is a repair attempt kept as history.
 | `loop-bench-cpu-fast.md` | loop bench CPU at fast and what was tried | superseded by `../ci/ci-time-priority-filler.md` and `../ci/ci-time-fast-corner-newton.md` | 3afc812 |
 | `model-agreement-superposition.md` | `model_error_pct` by superposition of two transistor runs and two model runs from one start; the model's curve from the ring with the loop's loads | current | 8365b7a |
 | `static-phase-error-reading.md` | how the static phase error is composed from the pump's balance and the path offset, and why not a direct mean | current | 577138c |
-| `loop-tt-merged-selector.md` | loop bench at tt stops with no feedback edges on the merged selector; cause not found | current | ce471a4 |
+| `loop-tt-merged-selector.md` | loop bench at tt stopped: synchronisers outside reset loaded a two-hot code and the select clocks stopped; synchronisers now reset with the ranks | current | 2c26105 |
 
 ## model
 
