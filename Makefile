@@ -38,8 +38,9 @@ check: setup test
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \
 	exit $$failed
 
+# Titles name the runs' commit; RUN overrides it when the runs came from another commit
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --run "$${RUN:-signoff sim at $$(git rev-parse --short HEAD)}"
 
 # The select window bench at its rows' corners (600 MHz at slow, 400 MHz at fast), as CI runs it
 select-window:

@@ -39,7 +39,7 @@ def tuning_points(path):
     return {band: sorted(points) for band, points in bands.items()}
 
 
-def tuning_plot(path, vdd):
+def tuning_plot(path, vdd, run):
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
     for band, points in sorted(tuning_points(path).items()):
         taps, mhz = zip(*points)
@@ -51,14 +51,14 @@ def tuning_plot(path, vdd):
     axes.axhspan(400, 600, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Ring tuning per band at tt, taps 0.3, 0.5, 0.7 VDD\n(schematic, model bench's block runs)", fontsize=8)
+    axes.set_title(f"Ring tuning per band at tt, taps 0.3, 0.5, 0.7 VDD\n(schematic, model bench's block runs, {run})", fontsize=8)
     axes.legend(fontsize=6, ncol=2)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "ring_tuning_tt.png")
 
 
-def lock_plot(path):
+def lock_plot(path, run):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 3:
         sys.exit(f"plots: {path} is not time, phase error, vctrl")
@@ -71,7 +71,8 @@ def lock_plot(path):
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True, linewidth=0.3)
-    top.set_title("Loop bench settling run at tt: 1 ns start error\n(behavioural oscillator, schematic refbuf, PFD, pump, filter)", fontsize=8)
+    top.set_title(f"Loop bench settling run at tt: 1 ns start error, {run}\n"
+                  "(behavioural oscillator, schematic refbuf, PFD, pump, filter)", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "lock_transient_tt.png")
 
@@ -80,12 +81,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--model", type=Path, help="model bench run folder at tt")
     parser.add_argument("--loop", type=Path, help="loop bench run folder at tt")
+    parser.add_argument("--run", required=True, help="the runs' commit and command, printed in the titles")
     args = parser.parse_args()
     model = args.model or newest("build/signoff/*/spec/model/tt").resolve()
     loop = args.loop or newest("build/signoff/*/spec/loop/tt").resolve()
     OUT.mkdir(parents=True, exist_ok=True)
-    tuning_plot(model / "command.log", TT_VDD)
-    lock_plot(loop / "phase_error.txt")
+    tuning_plot(model / "command.log", TT_VDD, args.run)
+    lock_plot(loop / "phase_error.txt", args.run)
     print(f"plots: from {model} and {loop} into {OUT}")
 
 
