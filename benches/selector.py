@@ -195,19 +195,23 @@ def step_source(name, node, first, changes, vdd, ohms=SOURCE_OHMS):
 
 
 def power_up_ic(instance, vdd):
-    """Every rank, synchroniser and decoded select line low, as after a bad power-up."""
+    """Every rank and decoded select line low, and the synchronisers holding code 127 rather
+    than the 0 that the inputs hold, as after a bad power-up."""
     pairs = []
-    flops = [(f"xcoarse.fg{bit}", f"xfinereg{bit}") for bit in range(3)]
+    flops = [(f"xcoarse.fg{bit}", f"xfinereg{bit}", 0) for bit in range(3)]
+    # A staged code other than the inputs' shows a reset that leaves the synchronisers out: the
+    # ranks would load it at the first coarse clock after rst_n rises.
     for bit in range(7):
-        flops.append((f"xcoarse.meta{bit}", f"xsyncfirst{bit}"))
-        flops.append((f"xcoarse.gray{bit}", f"xsyncsecond{bit}"))
-    # The fine clock rests high (below), so each flop on it starts in its evaluated state: y the
-    # complement of s3 and x the complement of y. A y left at 0 V under a high s3 would flip that
-    # flop before any clock has run.
-    for node, flop in flops:
-        pairs.append(f"v({instance}.{node})=0")
-        pairs += [f"v({instance}.xcoarse.{flop}.s3)={vdd}", f"v({instance}.xcoarse.{flop}.y)=0",
-                  f"v({instance}.xcoarse.{flop}.x)={vdd}"]
+        flops.append((f"xcoarse.meta{bit}", f"xsyncfirst{bit}", 1))
+        flops.append((f"xcoarse.gray{bit}", f"xsyncsecond{bit}", 1))
+    # The fine clock rests high (below), so each flop on it starts in its evaluated state: s3 the
+    # complement of q, y the complement of s3 and x the complement of y. A y left at 0 V under a
+    # high s3 would flip that flop before any clock has run.
+    for node, flop, level in flops:
+        q = vdd * level
+        pairs.append(f"v({instance}.{node})={q:g}")
+        pairs += [f"v({instance}.xcoarse.{flop}.s3)={vdd - q:g}", f"v({instance}.xcoarse.{flop}.y)={q:g}",
+                  f"v({instance}.xcoarse.{flop}.x)={vdd - q:g}"]
     # The coarse clock rests low, so the coarse rank's flops start precharged (y high), the true
     # lines low and the complement lines high, so that no tri-state is enabled.
     for kind in ("member", "group"):

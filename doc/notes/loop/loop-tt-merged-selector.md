@@ -42,4 +42,12 @@ Schematic, commit 2c26105, `signoff sim signoff/pll.toml loop --corner tt`:
 | cpu_s (transistor run, curve run) | 1075 (420, 153) |
 
 The 30 ns deck with the fix ran clk_out for all 15 cycles with member 0 and group 0 alone high.
-The slow and fast loop runs and the selector bench were not rerun for this note.
+The slow and fast loop runs and the full selector bench were not rerun for this note.
+
+## The selector bench's power-up
+
+The selector and window benches now power up with the synchronisers holding code 127 while the
+inputs hold 0, so that `select_reset_start` fails on a reset that leaves them out. A 14 ns deck of
+the selector bench at tt (its tuning runs, power-up and reset, no walk) read the held code at each
+clk_out edge of the reset check. With the coarse mux before the fix it read codes 0, 85, 80, 0, 0,
+so the bench's reset check fails. With the fix it read 0 at all four edges.
