@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""Resistor-string interpolator: sizes R1..R8 and C2 and writes analog/interpolator.spice.
+"""Resistor-string interpolator: sizes R1..R8 and writes analog/interpolator.spice.
 
-The sizing follows equations (1) to (3) of section 3.3 of "A Low Jitter and Low Power Frequency
-Synthesizer Applied to 1000Base-T Ethernet". Both string ends are charged by strong pre-buffers,
-and in the middle of an edge every node moves at the same slope a, one step apart in voltage.
-The equations leave a few picoseconds of bow from the real edges, so each resistor carries a
-correction factor and C2 a trim, fitted against simulated tap times at the typical corner
-(`--fit`) and kept in analog/interpolator_fit.json. The fit aims the first step of each interval
-longer than the rest (FIRST_STEP_EXTRA_PS), for the late first edge after a coarse step.
+The taps divide the interval between two ends of equal capacitance (C1 = C2), each charged by a
+strong pre-buffer, and the string is kept light against them, so the tap span follows T/16 at
+every corner and frequency rather than an RC of the string. The starting shape of R1..R8 follows
+equations (1) to (3) of section 3.3 of "A Low Jitter and Low Power Frequency Synthesizer Applied
+to 1000Base-T Ethernet" at STRING_SCALE times their resistance. Each resistor carries a correction
+factor, fitted against simulated tap times at the typical corner (`--fit`) and kept in
+analog/interpolator_fit.json. The fit aims the first step of each interval longer than the rest
+(FIRST_STEP_EXTRA_PS), for the late first edge after a coarse step.
 """
 
 import argparse
@@ -29,7 +30,7 @@ STEP = PERIOD / 128
 SLOPE = 5.1e9
 
 # Pre-buffer: three inverters (n width, p width, length in um), the last one drives the end
-PRE_BUFFER = [(2.0, 4.0, 0.15), (6.0, 15.0, 0.15), (12.0, 30.0, 0.15)]
+PRE_BUFFER = [(2.0, 4.0, 0.15), (6.0, 15.0, 0.15), (18.0, 45.0, 0.15)]
 
 # Fine-mux receiver (n width, p width, length); the lagging end carries copies of it as dummies
 RECEIVER = (3.0, 6.0, 0.25)
@@ -39,11 +40,18 @@ DUMMIES = 8
 C_LOAD = 20e-15
 C_TAP_WIRE = 1.0e-15
 
-# Leading-end capacitor, chosen first, and the current left in R8 as a multiple of I_load.
-# More current in R8 flattens the bow from the tap loads but moves the lagging end with the
-# resistor corner, since C2's share for it is a MIM capacitor.
+# Leading-end capacitor, chosen first, and the current left in R8 as a multiple of I_load (this
+# sets the starting shape only).
 C1 = 600e-15
 R8_LOADS = 2.35
+
+# The equations size C2 above C1 for the current that the string hands to the lagging end, which
+# holds the span at one RC of the string: about 0.52 T/16 + 46 ps, so 0.96 of the interval at
+# 600 MHz and slow and 0.81 at 400 MHz and fast. With C2 = C1 (receiver copies included) and the
+# string at twice the equations' resistance against pre-buffers half as strong again, the ends
+# keep one edge shape and the span is about 0.87 of the interval at both ends of the range.
+C2 = 690e-15
+STRING_SCALE = 1.5
 
 # The first output edge after a coarse step comes 3 to 5 ps late (3.4 ps at tt, 4.6 ps at fast on
 # a short deck), which a fit at held codes does not see, so the step into code 8k+1 fell to 7.55 ps
@@ -62,7 +70,7 @@ def step_targets(step_ps=STEP * 1e12, extra_ps=FIRST_STEP_EXTRA_PS):
 # lagging end's pre-buffer, C2 and dummies a small capacitor on the far end. Tap 0 then feeds the
 # string much as in the live path, where the lagging end stays low for the first T/16 of the edge:
 # with the whole string's resistance it charges in about T/16.
-C_REPLICA_END = 100e-15
+C_REPLICA_END = 50e-15
 
 # Kit: res_high_po at w = 1.41 um (body 325 ohm/sq, effective width, two heads)
 RES_WIDTH = 1.41
@@ -99,11 +107,11 @@ def string_values(c_load, c1, slope, r8_loads, step=STEP):
 
 
 def fitted_values(fit=None):
-    """Equation values with the fitted corrections applied."""
+    """Equation shape at STRING_SCALE with the fitted corrections applied, and C2."""
     fit = load_fit() if fit is None else fit
     values = string_values(C_LOAD, C1, SLOPE, R8_LOADS)
-    values["resistors"] = [r * f for r, f in zip(values["resistors"], fit["resistor_factors"])]
-    values["c2"] = values["c2"] + fit["c2_trim_ff"] * 1e-15
+    values["resistors"] = [r * STRING_SCALE * f for r, f in zip(values["resistors"], fit["resistor_factors"])]
+    values["c2"] = C2
     return values
 
 
@@ -162,8 +170,7 @@ def string_lines(values):
     nodes = [f"tap{k}" for k in range(8)] + ["end"]
     for k, resistance in enumerate(values["resistors"], start=1):
         count, length = resistor_units(resistance)
-        lines.append(f"* R{k} = {resistance:.1f} ohm: {count} unit{'s' if count > 1 else ''} of "
-                     f"{RES_WIDTH}/{length}, {values['currents'][k - 1] * 1e6:.0f} uA at slope a")
+        lines.append(f"* R{k} = {resistance:.1f} ohm: {count} unit{'s' if count > 1 else ''} of {RES_WIDTH}/{length}")
         for unit in range(count):
             lines.append(f"Xr{k}u{unit} {nodes[k - 1]} {nodes[k]} vss sky130_fd_pr__res_high_po "
                          f"w={RES_WIDTH} l={length}")
@@ -218,8 +225,7 @@ def netlist(values):
     lines.append("* end capacitors")
     lines.append(f"* {side1}x{side1} MIM: C1 = {C1 * 1e15:.1f} fF, chosen first")
     lines.append(f"Xc1 tap0 vss sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}")
-    lines.append(f"* {side2}x{side2} MIM and {DUMMIES} receiver copies: C2 = {values['c2'] * 1e15:.1f} fF "
-                 "= (I_buffer + I_R8) / a")
+    lines.append(f"* {side2}x{side2} MIM and {DUMMIES} receiver copies: C2 = {values['c2'] * 1e15:.1f} fF, as C1")
     lines.append(f"Xc2 end vss sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}")
     lines.append("* The receiver copies carry the tap loads' share of C2, so it follows their corner.")
     for dummy in range(DUMMIES):
@@ -244,27 +250,26 @@ def netlist(values):
 
 # Fit against simulated tap times
 
-def refit(factors, c2_trim_ff, jacobian, residuals, weights, damping=0.3, limit=0.4):
-    """One damped Gauss-Newton step on log(R_k) and C2.
+def refit(factors, jacobian, residuals, weights, damping=0.3, limit=0.4):
+    """One damped Gauss-Newton step on log(R_k).
 
-    residuals: eight steps less the target and the lagging end's offset (ps); jacobian: their
-    derivatives by log(R_1..R_8) and by C2 in fF. The total resistance is held by a row of
+    residuals: eight steps less their targets (ps); jacobian: their derivatives by log(R_1..R_8).
+    The eight steps always add up to the interval, so the total resistance is held by a row of
     weights, and each log step is limited.
     """
     import numpy as np
 
     jacobian = np.asarray(jacobian, dtype=float)
     residuals = np.asarray(residuals, dtype=float)
-    if jacobian.shape != (9, 9) or residuals.shape != (9,):
-        raise ValueError("need nine residuals and a 9 x 9 Jacobian")
+    if jacobian.shape != (8, 8) or residuals.shape != (8,):
+        raise ValueError("need eight residuals and an 8 x 8 Jacobian")
     if not (np.all(np.isfinite(jacobian)) and np.all(np.isfinite(residuals))):
         raise ValueError("Jacobian and residuals must be finite")
-    hold = np.append(np.asarray(weights, dtype=float), 0.0) * 10
-    matrix = np.vstack([jacobian, hold, damping * np.eye(9)])
-    target = np.concatenate([-residuals, [0.0], np.zeros(9)])
+    hold = np.asarray(weights, dtype=float) * 10
+    matrix = np.vstack([jacobian, hold, damping * np.eye(8)])
+    target = np.concatenate([-residuals, [0.0], np.zeros(8)])
     change = np.clip(np.linalg.lstsq(matrix, target, rcond=None)[0], -limit, limit)
-    new_factors = [f * math.exp(d) for f, d in zip(factors, change[:8])]
-    return new_factors, c2_trim_ff + change[8]
+    return [f * math.exp(d) for f, d in zip(factors, change)]
 
 
 def fit_deck(header, text, vdd, tap, name_prefix=""):
@@ -348,39 +353,34 @@ def simulate_steps(header, vdd, values, workdir, name, pool=None):
 def fit(header, vdd, workdir, iterations, workers=3):
     import numpy as np
 
-    fit_data = load_fit()
-    factors, trim = list(fit_data["resistor_factors"]), fit_data["c2_trim_ff"]
+    factors = list(load_fit()["resistor_factors"])
     target = np.array(step_targets())
     delta = 0.05
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        def residuals(factors, trim, name):
-            values = fitted_values({"resistor_factors": factors, "c2_trim_ff": trim})
+        def residuals(factors, name):
+            values = fitted_values({"resistor_factors": factors})
             steps, offset = simulate_steps(header, vdd, values, workdir, name, pool)
-            return np.append(steps - target, 0.5 * offset), steps, offset
+            return steps - target, steps, offset
 
         for iteration in range(iterations):
-            base, steps, offset = residuals(factors, trim, f"fit{iteration}")
+            base, steps, offset = residuals(factors, f"fit{iteration}")
             print(f"iteration {iteration}: steps {np.round(steps, 2).tolist()} lagging end {offset:+.2f} ps", flush=True)
-            if np.max(np.abs(steps - target)) < 0.15 and abs(offset) < 0.5:
+            if np.max(np.abs(base)) < 0.15:
                 break
             columns = []
-            for index in range(9):
+            for index in range(8):
                 moved = list(factors)
-                if index < 8:
-                    moved[index] *= math.exp(delta)
-                    columns.append((residuals(moved, trim, f"fit{iteration}_r{index}")[0] - base) / delta)
-                else:
-                    columns.append((residuals(moved, trim + 10 * delta, f"fit{iteration}_c2")[0] - base) / (10 * delta))
-            jacobian = np.array(columns).T
-            resistors = fitted_values({"resistor_factors": factors, "c2_trim_ff": trim})["resistors"]
+                moved[index] *= math.exp(delta)
+                columns.append((residuals(moved, f"fit{iteration}_r{index}")[0] - base) / delta)
+            resistors = fitted_values({"resistor_factors": factors})["resistors"]
             weights = np.array(resistors) / sum(resistors)
-            factors, trim = refit(factors, trim, jacobian, base, weights)
+            factors = refit(factors, np.array(columns).T, base, weights)
         else:
             # the last step was not simulated yet, so the steps kept are those of the values written
-            _, steps, offset = residuals(factors, trim, "fit_final")
+            _, steps, offset = residuals(factors, "fit_final")
             print(f"final: steps {np.round(steps, 2).tolist()} lagging end {offset:+.2f} ps", flush=True)
-    return {"resistor_factors": [round(f, 5) for f in factors], "c2_trim_ff": round(float(trim), 2),
+    return {"resistor_factors": [round(f, 5) for f in factors],
             "tap_steps_tt_ps": [round(float(s), 2) for s in steps], "lagging_end_offset_tt_ps": round(float(offset), 2)}
 
 
