@@ -50,7 +50,7 @@ R8_LOADS = 2.35
 # 600 MHz and slow and 0.81 at 400 MHz and fast. With C2 = C1 (receiver copies included) and the
 # string at twice the equations' resistance against pre-buffers half as strong again, the ends
 # keep one edge shape and the span is about 0.87 of the interval at both ends of the range.
-C2 = 690e-15
+C2 = 660e-15
 STRING_SCALE = 1.5
 
 # The first output edge after a coarse step comes 3 to 5 ps late (3.4 ps at tt, 4.6 ps at fast on

@@ -76,31 +76,48 @@ def test_dummy_loads_match_the_fine_mux_receiver():
 
 def test_refit_solves_a_linear_case():
     rng = np.random.default_rng(3)
-    jacobian = np.eye(9) * 20 + rng.normal(0, 1, (9, 9))
-    change = np.array([0.05, -0.03, 0.02, 0.0, -0.04, 0.01, 0.03, -0.02, 0.0])
+    jacobian = np.eye(8) * 20 + rng.normal(0, 1, (8, 8))
+    change = np.array([0.05, -0.03, 0.02, 0.0, -0.04, 0.01, 0.03, -0.02])
     residuals = -jacobian @ change
+    factors = gen.refit([1.0] * 8, jacobian, residuals, np.zeros(8), damping=1e-6)
+    assert np.allclose(np.log(factors), change, atol=1e-4)
+
+
+def test_refit_holds_the_total_resistance():
+    # scaling the whole string moves no step, so only the hold row fixes the common part
+    jacobian = 20 * (np.eye(8) - np.full((8, 8), 1 / 8))
+    residuals = -jacobian @ np.array([0.1, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])
     weights = np.full(8, 1 / 8)
-    factors, trim = gen.refit([1.0] * 8, 0.0, jacobian, residuals, weights, damping=1e-6)
-    taken = np.log(factors)
-    assert np.allclose(jacobian[:, :8] @ taken + jacobian[:, 8] * trim, -residuals, atol=0.3)
+    factors = gen.refit([1.0] * 8, jacobian, residuals, weights, damping=1e-6)
+    assert sum(np.log(factors) * weights) == pytest.approx(0.0, abs=1e-6)
+    assert math.log(factors[0]) - math.log(factors[1]) == pytest.approx(0.1, abs=1e-3)
 
 
 def test_refit_limits_each_step():
-    jacobian = np.eye(9) * 1e-3
-    residuals = np.ones(9) * -10
-    factors, trim = gen.refit([1.0] * 8, 0.0, jacobian, residuals, np.zeros(8), damping=1e-9)
-    assert max(abs(math.log(f)) for f in factors) <= 0.4 + 1e-12
-    assert abs(trim) <= 0.4 + 1e-12
+    jacobian = np.eye(8) * 1e-3
+    residuals = np.ones(8) * -10
+    factors = gen.refit([1.0] * 8, jacobian, residuals, np.zeros(8), damping=1e-9)
+    assert max(abs(math.log(f)) for f in factors) == pytest.approx(0.4)
 
 
 @pytest.mark.parametrize("jacobian, residuals", [
-    (np.eye(8), np.zeros(9)),
     (np.eye(9), np.zeros(8)),
-    (np.eye(9), np.full(9, np.nan)),
+    (np.eye(8), np.zeros(9)),
+    (np.eye(8), np.full(8, np.nan)),
 ])
 def test_refit_refuses_garbled_input(jacobian, residuals):
     with pytest.raises(ValueError):
-        gen.refit([1.0] * 8, 0.0, jacobian, residuals, np.zeros(8))
+        gen.refit([1.0] * 8, jacobian, residuals, np.zeros(8))
+
+
+def test_fitted_values_scale_the_equations_and_keep_c2():
+    equations = gen.string_values(gen.C_LOAD, gen.C1, gen.SLOPE, gen.R8_LOADS)
+    factors = [1.0, 2.0, 1.0, 1.0, 1.0, 1.0, 1.0, 0.5]
+    values = gen.fitted_values({"resistor_factors": factors})
+    assert values["resistors"][0] == pytest.approx(equations["resistors"][0] * gen.STRING_SCALE)
+    assert values["resistors"][1] == pytest.approx(equations["resistors"][1] * 2 * gen.STRING_SCALE)
+    assert values["resistors"][7] == pytest.approx(equations["resistors"][7] * 0.5 * gen.STRING_SCALE)
+    assert values["c2"] == gen.C2
 
 
 def test_step_targets_keep_the_interval_and_its_boundary():
