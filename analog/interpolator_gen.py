@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Resistor-string interpolator: sizes R1..R8 and writes analog/interpolator.spice.
 
-The taps divide the interval between two ends of equal capacitance (C1 = C2), each charged by a
-strong pre-buffer, and the string is kept light against them, so the tap span follows T/16 at
-every corner and frequency rather than an RC of the string. The starting shape of R1..R8 follows
+The taps divide the interval between two ends of nearly equal capacitance, each charged by a
+strong pre-buffer, so that most of the tap span follows T/16 at every corner and frequency rather
+than an RC of the string. C2 is chosen, not sized. The starting shape of R1..R8 follows
 equations (1) to (3) of section 3.3 of "A Low Jitter and Low Power Frequency Synthesizer Applied
 to 1000Base-T Ethernet" at STRING_SCALE times their resistance. Each resistor carries a correction
 factor, fitted against simulated tap times at the typical corner (`--fit`) and kept in
@@ -42,15 +42,16 @@ C_TAP_WIRE = 1.0e-15
 
 # Leading-end capacitor, chosen first, and the current left in R8 as a multiple of I_load (this
 # sets the starting shape only).
-C1 = 600e-15
+C1 = 750e-15
 R8_LOADS = 2.35
 
-# The equations size C2 above C1 for the current that the string hands to the lagging end, which
-# holds the span at one RC of the string: about 0.52 T/16 + 46 ps, so 0.96 of the interval at
-# 600 MHz and slow and 0.81 at 400 MHz and fast. With C2 = C1 (receiver copies included) and the
-# string at twice the equations' resistance against pre-buffers half as strong again, the ends
-# keep one edge shape and the span is about 0.87 of the interval at both ends of the range.
-C2 = 660e-15
+# The equations size C2 (854 fF) well above C1 for the current that the string hands to the
+# lagging end. That extra charge delays the lagging end by a fixed time, so the span from tap 0
+# to tap 7 was about 0.52 T/16 + 46 ps: 0.96 of the interval at 600 MHz and slow, 0.84 at 400 MHz
+# and fast. With C2 (receiver copies included) only 60 fF above C1, the string at 1.5 times the
+# equations' resistance and the last pre-buffer stage 1.5 times wider, the span is 0.87 to 0.89 of
+# the interval at both ends of the range.
+C2 = 810e-15
 STRING_SCALE = 1.5
 
 # The first output edge after a coarse step comes 3 to 5 ps late (3.4 ps at tt, 4.6 ps at fast on
@@ -58,7 +59,7 @@ STRING_SCALE = 1.5
 # at the fast corner. The fit therefore aims the first step FIRST_STEP_EXTRA_PS long and the six
 # steps after it shorter by a sixth of that each, so that tap 7 and the step across the interval
 # boundary stay where they were.
-FIRST_STEP_EXTRA_PS = 4.0
+FIRST_STEP_EXTRA_PS = 2.0
 
 
 def step_targets(step_ps=STEP * 1e12, extra_ps=FIRST_STEP_EXTRA_PS):
@@ -272,7 +273,7 @@ def refit(factors, jacobian, residuals, weights, damping=0.3, limit=0.4):
     return [f * math.exp(d) for f, d in zip(factors, change)]
 
 
-def fit_deck(header, text, vdd, tap, name_prefix=""):
+def fit_deck(header, text, vdd, tap, name_prefix="", period=PERIOD, vectors=None):
     """Three phases through phase buffers and two coarse-mux pick blocks (intervals 0 and 1),
     each into a string, a fine mux and an output buffer into the clk_out load. Interval 0
     selects the tap under test and interval 1 tap 0, which gives the boundary step.
@@ -281,7 +282,6 @@ def fit_deck(header, text, vdd, tap, name_prefix=""):
     receiver still switches next to the bus and moves the selected tap's edge by a few tenths
     of a picosecond, more for the later taps.
     """
-    period = PERIOD
     interval = period / 16
     edge = 120e-12
     lines = ["* interpolator fit", f'.include "{header}"']
@@ -312,7 +312,7 @@ def fit_deck(header, text, vdd, tap, name_prefix=""):
             f"xo{index} fo{index} clk{index} vdd 0 outbuf",
             f"cclk{index} clk{index} 0 200f",
         ]
-    vectors = ["v(clk0)", "v(clk1)", "v(xs0.end)", "v(t1_0)"]
+    vectors = vectors or ["v(clk0)", "v(clk1)", "v(xs0.end)", "v(t1_0)"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {0.3e-9 + 3 * period:.4e} 0 5p", f"wrdata {name_prefix}fit.txt {' '.join(vectors)}",
               ".endc", ".end"]
@@ -348,6 +348,50 @@ def simulate_steps(header, vdd, values, workdir, name, pool=None):
     outputs = [r[0] for r in results] + [results[7][1]]
     steps = np.diff(outputs) * 1e12
     return steps, results[0][2] * 1e12
+
+
+# Span check at other corners and frequencies
+
+SPAN_RECEIVERS = [f"v(xf0.tapbar{k})" for k in range(8)] + ["v(xf1.tapbar0)"]
+
+
+def span_figures(times_ps, interval_ps):
+    """Span from tap 0 to tap 7, its share of the interval and the boundary step in nominal steps,
+    from the nine receiver edges of the span deck (taps 0 to 7 of interval 0, tap 0 of interval 1)."""
+    import numpy as np
+
+    times = np.asarray(times_ps, dtype=float)
+    if times.shape != (9,) or not np.all(np.isfinite(times)):
+        raise ValueError("need nine finite edge times")
+    if interval_ps <= 0:
+        raise ValueError("the interval must be positive")
+    if np.any(np.diff(times) <= -interval_ps / 2):
+        raise ValueError("edge times are out of order")
+    span = times[7] - times[0]
+    return {"span_ps": span, "span_share": span / interval_ps,
+            "boundary_steps": (times[8] - times[7]) / (interval_ps / 8),
+            "steps_ps": np.diff(times).tolist()}
+
+
+def measure_span(header, vdd, mhz, workdir, name):
+    """Tap edges at the receivers of the fit deck, every tap in one run, at mhz."""
+    sys.path.insert(0, str(HERE.parent / "benches"))
+    import measure
+    import spice
+
+    period = 1e-6 / mhz
+    deck, vectors = fit_deck(header, netlist(fitted_values()), vdd, 0, f"{name}_", period, SPAN_RECEIVERS)
+    spice.run(deck, name, workdir)
+    wave = spice.read_wrdata(Path(workdir) / f"{name}_fit.txt", vectors)
+    keep = wave["time"] > 0.3e-9 + 2 * period - 0.2e-9
+    times = []
+    for vector in vectors:
+        # a receiver inverts, so a rising tap gives a falling edge here
+        edges = measure.crossings(wave["time"][keep], wave[vector][keep], vdd / 2, "fall")
+        if edges.size == 0:
+            raise spice.BenchError(f"{vector} has no edge in the span window")
+        times.append(edges[0] * 1e12)
+    return span_figures(times, period / 16 * 1e12)
 
 
 def fit(header, vdd, workdir, iterations, workers=3):
@@ -393,7 +437,19 @@ def main(argv=None):
     parser.add_argument("--workdir", default="build/interpolator_fit")
     parser.add_argument("--iterations", type=int, default=4)
     parser.add_argument("--workers", type=int, default=3, help="fit decks run at once")
+    parser.add_argument("--span", type=float, metavar="MHZ",
+                        help="print the tap span at MHZ with --header and --vdd of any corner, and write nothing")
     args = parser.parse_args(argv)
+
+    if args.span:
+        if not args.header:
+            parser.error("--span needs --header (a corner header from a signoff run)")
+        Path(args.workdir).mkdir(parents=True, exist_ok=True)
+        figures = measure_span(args.header, args.vdd, args.span, args.workdir, f"span{args.span:g}")
+        print(f"span {figures['span_ps']:.2f} ps, {figures['span_share']:.3f} of the interval, "
+              f"boundary step {figures['boundary_steps']:.2f} steps; steps (ps) "
+              + " ".join(f"{step:.2f}" for step in figures["steps_ps"]))
+        return
 
     if args.fit:
         if not args.header:

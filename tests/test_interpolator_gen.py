@@ -165,3 +165,33 @@ def test_fine_mux_paths_are_identical():
     instances = fine_mux_instances()
     for kind in ("finemux_receiver", "finemux_sharpen", "finemux_tristate", "finemux_inv"):
         assert sum(1 for i in instances if i[-1] == kind) == 8
+
+
+# Even string at 500 MHz: taps 15.625 ps apart, span 7/8 of the 125 ps interval, boundary one step
+def test_span_figures_even_string():
+    times = [1000.0 + 15.625 * k for k in range(9)]
+    figures = gen.span_figures(times, 125.0)
+    assert figures["span_ps"] == pytest.approx(109.375)
+    assert figures["span_share"] == pytest.approx(0.875)
+    assert figures["boundary_steps"] == pytest.approx(1.0)
+    assert figures["steps_ps"] == pytest.approx([15.625] * 8)
+
+
+def test_span_figures_long_span_gives_a_short_boundary():
+    # 600 MHz: interval 104.17 ps, taps spread over 100 ps leave 4.17 ps, 0.32 of a step
+    interval = 1e6 / 600 / 16
+    times = [100 * k / 7 for k in range(8)] + [interval]
+    figures = gen.span_figures(times, interval)
+    assert figures["span_share"] == pytest.approx(100 / interval)
+    assert figures["boundary_steps"] == pytest.approx((interval - 100) / (interval / 8))
+
+
+@pytest.mark.parametrize("times, interval", [
+    ([0.0] * 8, 125.0),
+    ([float("nan")] + [0.0] * 8, 125.0),
+    ([0.0] * 9, 0.0),
+    ([0.0, 15.6, 31.2, 46.8, 62.4, 78.0, 93.6, 109.2, 109.2 - 90.0], 125.0),
+])
+def test_span_figures_refuse_garbled_input(times, interval):
+    with pytest.raises(ValueError):
+        gen.span_figures(times, interval)
