@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""Resistor-string interpolator: sizes R1..R8 and C2 and writes analog/interpolator.spice.
+"""Resistor-string interpolator: sizes R1..R8 and writes analog/interpolator.spice.
 
-The sizing follows equations (1) to (3) of section 3.3 of "A Low Jitter and Low Power Frequency
-Synthesizer Applied to 1000Base-T Ethernet". Both string ends are charged by strong pre-buffers,
-and in the middle of an edge every node moves at the same slope a, one step apart in voltage.
-The equations leave a few picoseconds of bow from the real edges, so each resistor carries a
-correction factor and C2 a trim, fitted against simulated tap times at the typical corner
-(`--fit`) and kept in analog/interpolator_fit.json. The fit aims the first step of each interval
-longer than the rest (FIRST_STEP_EXTRA_PS), for the late first edge after a coarse step.
+The taps divide the interval between two ends of nearly equal capacitance, each charged by a
+strong pre-buffer, so that most of the tap span follows T/16 at every corner and frequency rather
+than an RC of the string. C2 is chosen, not sized. The starting shape of R1..R8 follows
+equations (1) to (3) of section 3.3 of "A Low Jitter and Low Power Frequency Synthesizer Applied
+to 1000Base-T Ethernet" at STRING_SCALE times their resistance. Each resistor carries a correction
+factor, fitted against simulated tap times at the typical corner (`--fit`) and kept in
+analog/interpolator_fit.json. The fit aims the first step of each interval longer than the rest
+(FIRST_STEP_EXTRA_PS), for the late first edge after a coarse step.
 """
 
 import argparse
@@ -29,7 +30,7 @@ STEP = PERIOD / 128
 SLOPE = 5.1e9
 
 # Pre-buffer: three inverters (n width, p width, length in um), the last one drives the end
-PRE_BUFFER = [(2.0, 4.0, 0.15), (6.0, 15.0, 0.15), (12.0, 30.0, 0.15)]
+PRE_BUFFER = [(2.0, 4.0, 0.15), (6.0, 15.0, 0.15), (18.0, 45.0, 0.15)]
 
 # Fine-mux receiver (n width, p width, length); the lagging end carries copies of it as dummies
 RECEIVER = (3.0, 6.0, 0.25)
@@ -39,18 +40,26 @@ DUMMIES = 8
 C_LOAD = 20e-15
 C_TAP_WIRE = 1.0e-15
 
-# Leading-end capacitor, chosen first, and the current left in R8 as a multiple of I_load.
-# More current in R8 flattens the bow from the tap loads but moves the lagging end with the
-# resistor corner, since C2's share for it is a MIM capacitor.
-C1 = 600e-15
+# Leading-end capacitor, chosen first, and the current left in R8 as a multiple of I_load (this
+# sets the starting shape only).
+C1 = 750e-15
 R8_LOADS = 2.35
+
+# The equations size C2 (854 fF) well above C1 for the current that the string hands to the
+# lagging end. That extra charge delays the lagging end by a fixed time, so the span from tap 0
+# to tap 7 was about 0.52 T/16 + 46 ps: 0.96 of the interval at 600 MHz and slow, 0.84 at 400 MHz
+# and fast. With C2 (receiver copies included) only 60 fF above C1, the string at 1.5 times the
+# equations' resistance and the last pre-buffer stage 1.5 times wider, the span is 0.87 to 0.89 of
+# the interval at both ends of the range.
+C2 = 810e-15
+STRING_SCALE = 1.5
 
 # The first output edge after a coarse step comes 3 to 5 ps late (3.4 ps at tt, 4.6 ps at fast on
 # a short deck), which a fit at held codes does not see, so the step into code 8k+1 fell to 7.55 ps
 # at the fast corner. The fit therefore aims the first step FIRST_STEP_EXTRA_PS long and the six
 # steps after it shorter by a sixth of that each, so that tap 7 and the step across the interval
 # boundary stay where they were.
-FIRST_STEP_EXTRA_PS = 4.0
+FIRST_STEP_EXTRA_PS = 2.0
 
 
 def step_targets(step_ps=STEP * 1e12, extra_ps=FIRST_STEP_EXTRA_PS):
@@ -62,7 +71,7 @@ def step_targets(step_ps=STEP * 1e12, extra_ps=FIRST_STEP_EXTRA_PS):
 # lagging end's pre-buffer, C2 and dummies a small capacitor on the far end. Tap 0 then feeds the
 # string much as in the live path, where the lagging end stays low for the first T/16 of the edge:
 # with the whole string's resistance it charges in about T/16.
-C_REPLICA_END = 100e-15
+C_REPLICA_END = 50e-15
 
 # Kit: res_high_po at w = 1.41 um (body 325 ohm/sq, effective width, two heads)
 RES_WIDTH = 1.41
@@ -99,11 +108,11 @@ def string_values(c_load, c1, slope, r8_loads, step=STEP):
 
 
 def fitted_values(fit=None):
-    """Equation values with the fitted corrections applied."""
+    """Equation shape at STRING_SCALE with the fitted corrections applied, and C2."""
     fit = load_fit() if fit is None else fit
     values = string_values(C_LOAD, C1, SLOPE, R8_LOADS)
-    values["resistors"] = [r * f for r, f in zip(values["resistors"], fit["resistor_factors"])]
-    values["c2"] = values["c2"] + fit["c2_trim_ff"] * 1e-15
+    values["resistors"] = [r * STRING_SCALE * f for r, f in zip(values["resistors"], fit["resistor_factors"])]
+    values["c2"] = C2
     return values
 
 
@@ -162,8 +171,7 @@ def string_lines(values):
     nodes = [f"tap{k}" for k in range(8)] + ["end"]
     for k, resistance in enumerate(values["resistors"], start=1):
         count, length = resistor_units(resistance)
-        lines.append(f"* R{k} = {resistance:.1f} ohm: {count} unit{'s' if count > 1 else ''} of "
-                     f"{RES_WIDTH}/{length}, {values['currents'][k - 1] * 1e6:.0f} uA at slope a")
+        lines.append(f"* R{k} = {resistance:.1f} ohm: {count} unit{'s' if count > 1 else ''} of {RES_WIDTH}/{length}")
         for unit in range(count):
             lines.append(f"Xr{k}u{unit} {nodes[k - 1]} {nodes[k]} vss sky130_fd_pr__res_high_po "
                          f"w={RES_WIDTH} l={length}")
@@ -218,8 +226,7 @@ def netlist(values):
     lines.append("* end capacitors")
     lines.append(f"* {side1}x{side1} MIM: C1 = {C1 * 1e15:.1f} fF, chosen first")
     lines.append(f"Xc1 tap0 vss sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}")
-    lines.append(f"* {side2}x{side2} MIM and {DUMMIES} receiver copies: C2 = {values['c2'] * 1e15:.1f} fF "
-                 "= (I_buffer + I_R8) / a")
+    lines.append(f"* {side2}x{side2} MIM and {DUMMIES} receiver copies: C2 = {values['c2'] * 1e15:.1f} fF, as C1")
     lines.append(f"Xc2 end vss sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}")
     lines.append("* The receiver copies carry the tap loads' share of C2, so it follows their corner.")
     for dummy in range(DUMMIES):
@@ -244,30 +251,29 @@ def netlist(values):
 
 # Fit against simulated tap times
 
-def refit(factors, c2_trim_ff, jacobian, residuals, weights, damping=0.3, limit=0.4):
-    """One damped Gauss-Newton step on log(R_k) and C2.
+def refit(factors, jacobian, residuals, weights, damping=0.3, limit=0.4):
+    """One damped Gauss-Newton step on log(R_k).
 
-    residuals: eight steps less the target and the lagging end's offset (ps); jacobian: their
-    derivatives by log(R_1..R_8) and by C2 in fF. The total resistance is held by a row of
+    residuals: eight steps less their targets (ps); jacobian: their derivatives by log(R_1..R_8).
+    The eight steps always add up to the interval, so the total resistance is held by a row of
     weights, and each log step is limited.
     """
     import numpy as np
 
     jacobian = np.asarray(jacobian, dtype=float)
     residuals = np.asarray(residuals, dtype=float)
-    if jacobian.shape != (9, 9) or residuals.shape != (9,):
-        raise ValueError("need nine residuals and a 9 x 9 Jacobian")
+    if jacobian.shape != (8, 8) or residuals.shape != (8,):
+        raise ValueError("need eight residuals and an 8 x 8 Jacobian")
     if not (np.all(np.isfinite(jacobian)) and np.all(np.isfinite(residuals))):
         raise ValueError("Jacobian and residuals must be finite")
-    hold = np.append(np.asarray(weights, dtype=float), 0.0) * 10
-    matrix = np.vstack([jacobian, hold, damping * np.eye(9)])
-    target = np.concatenate([-residuals, [0.0], np.zeros(9)])
+    hold = np.asarray(weights, dtype=float) * 10
+    matrix = np.vstack([jacobian, hold, damping * np.eye(8)])
+    target = np.concatenate([-residuals, [0.0], np.zeros(8)])
     change = np.clip(np.linalg.lstsq(matrix, target, rcond=None)[0], -limit, limit)
-    new_factors = [f * math.exp(d) for f, d in zip(factors, change[:8])]
-    return new_factors, c2_trim_ff + change[8]
+    return [f * math.exp(d) for f, d in zip(factors, change)]
 
 
-def fit_deck(header, text, vdd, tap, name_prefix=""):
+def fit_deck(header, text, vdd, tap, name_prefix="", period=PERIOD, vectors=None):
     """Three phases through phase buffers and two coarse-mux pick blocks (intervals 0 and 1),
     each into a string, a fine mux and an output buffer into the clk_out load. Interval 0
     selects the tap under test and interval 1 tap 0, which gives the boundary step.
@@ -276,7 +282,6 @@ def fit_deck(header, text, vdd, tap, name_prefix=""):
     receiver still switches next to the bus and moves the selected tap's edge by a few tenths
     of a picosecond, more for the later taps.
     """
-    period = PERIOD
     interval = period / 16
     edge = 120e-12
     lines = ["* interpolator fit", f'.include "{header}"']
@@ -307,7 +312,7 @@ def fit_deck(header, text, vdd, tap, name_prefix=""):
             f"xo{index} fo{index} clk{index} vdd 0 outbuf",
             f"cclk{index} clk{index} 0 200f",
         ]
-    vectors = ["v(clk0)", "v(clk1)", "v(xs0.end)", "v(t1_0)"]
+    vectors = vectors or ["v(clk0)", "v(clk1)", "v(xs0.end)", "v(t1_0)"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {0.3e-9 + 3 * period:.4e} 0 5p", f"wrdata {name_prefix}fit.txt {' '.join(vectors)}",
               ".endc", ".end"]
@@ -345,42 +350,81 @@ def simulate_steps(header, vdd, values, workdir, name, pool=None):
     return steps, results[0][2] * 1e12
 
 
+# Span check at other corners and frequencies
+
+SPAN_RECEIVERS = [f"v(xf0.tapbar{k})" for k in range(8)] + ["v(xf1.tapbar0)"]
+
+
+def span_figures(times_ps, interval_ps):
+    """Span from tap 0 to tap 7, its share of the interval and the boundary step in nominal steps,
+    from the nine receiver edges of the span deck (taps 0 to 7 of interval 0, tap 0 of interval 1)."""
+    import numpy as np
+
+    times = np.asarray(times_ps, dtype=float)
+    if times.shape != (9,) or not np.all(np.isfinite(times)):
+        raise ValueError("need nine finite edge times")
+    if interval_ps <= 0:
+        raise ValueError("the interval must be positive")
+    if np.any(np.diff(times) <= -interval_ps / 2):
+        raise ValueError("edge times are out of order")
+    span = times[7] - times[0]
+    return {"span_ps": span, "span_share": span / interval_ps,
+            "boundary_steps": (times[8] - times[7]) / (interval_ps / 8),
+            "steps_ps": np.diff(times).tolist()}
+
+
+def measure_span(header, vdd, mhz, workdir, name):
+    """Tap edges at the receivers of the fit deck, every tap in one run, at mhz."""
+    sys.path.insert(0, str(HERE.parent / "benches"))
+    import measure
+    import spice
+
+    period = 1e-6 / mhz
+    deck, vectors = fit_deck(header, netlist(fitted_values()), vdd, 0, f"{name}_", period, SPAN_RECEIVERS)
+    spice.run(deck, name, workdir)
+    wave = spice.read_wrdata(Path(workdir) / f"{name}_fit.txt", vectors)
+    keep = wave["time"] > 0.3e-9 + 2 * period - 0.2e-9
+    times = []
+    for vector in vectors:
+        # a receiver inverts, so a rising tap gives a falling edge here
+        edges = measure.crossings(wave["time"][keep], wave[vector][keep], vdd / 2, "fall")
+        if edges.size == 0:
+            raise spice.BenchError(f"{vector} has no edge in the span window")
+        times.append(edges[0] * 1e12)
+    return span_figures(times, period / 16 * 1e12)
+
+
 def fit(header, vdd, workdir, iterations, workers=3):
     import numpy as np
 
-    fit_data = load_fit()
-    factors, trim = list(fit_data["resistor_factors"]), fit_data["c2_trim_ff"]
+    factors = list(load_fit()["resistor_factors"])
     target = np.array(step_targets())
     delta = 0.05
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        def residuals(factors, trim, name):
-            values = fitted_values({"resistor_factors": factors, "c2_trim_ff": trim})
+        def residuals(factors, name):
+            values = fitted_values({"resistor_factors": factors})
             steps, offset = simulate_steps(header, vdd, values, workdir, name, pool)
-            return np.append(steps - target, 0.5 * offset), steps, offset
+            return steps - target, steps, offset
 
         for iteration in range(iterations):
-            base, steps, offset = residuals(factors, trim, f"fit{iteration}")
+            base, steps, offset = residuals(factors, f"fit{iteration}")
             print(f"iteration {iteration}: steps {np.round(steps, 2).tolist()} lagging end {offset:+.2f} ps", flush=True)
-            if np.max(np.abs(steps - target)) < 0.15 and abs(offset) < 0.5:
+            if np.max(np.abs(base)) < 0.15:
                 break
             columns = []
-            for index in range(9):
+            for index in range(8):
                 moved = list(factors)
-                if index < 8:
-                    moved[index] *= math.exp(delta)
-                    columns.append((residuals(moved, trim, f"fit{iteration}_r{index}")[0] - base) / delta)
-                else:
-                    columns.append((residuals(moved, trim + 10 * delta, f"fit{iteration}_c2")[0] - base) / (10 * delta))
-            jacobian = np.array(columns).T
-            resistors = fitted_values({"resistor_factors": factors, "c2_trim_ff": trim})["resistors"]
+                moved[index] *= math.exp(delta)
+                columns.append((residuals(moved, f"fit{iteration}_r{index}")[0] - base) / delta)
+            resistors = fitted_values({"resistor_factors": factors})["resistors"]
             weights = np.array(resistors) / sum(resistors)
-            factors, trim = refit(factors, trim, jacobian, base, weights)
+            factors = refit(factors, np.array(columns).T, base, weights)
         else:
             # the last step was not simulated yet, so the steps kept are those of the values written
-            _, steps, offset = residuals(factors, trim, "fit_final")
+            _, steps, offset = residuals(factors, "fit_final")
             print(f"final: steps {np.round(steps, 2).tolist()} lagging end {offset:+.2f} ps", flush=True)
-    return {"resistor_factors": [round(f, 5) for f in factors], "c2_trim_ff": round(float(trim), 2),
+    return {"resistor_factors": [round(f, 5) for f in factors],
             "tap_steps_tt_ps": [round(float(s), 2) for s in steps], "lagging_end_offset_tt_ps": round(float(offset), 2)}
 
 
@@ -393,7 +437,19 @@ def main(argv=None):
     parser.add_argument("--workdir", default="build/interpolator_fit")
     parser.add_argument("--iterations", type=int, default=4)
     parser.add_argument("--workers", type=int, default=3, help="fit decks run at once")
+    parser.add_argument("--span", type=float, metavar="MHZ",
+                        help="print the tap span at MHZ with --header and --vdd of any corner, and write nothing")
     args = parser.parse_args(argv)
+
+    if args.span:
+        if not args.header:
+            parser.error("--span needs --header (a corner header from a signoff run)")
+        Path(args.workdir).mkdir(parents=True, exist_ok=True)
+        figures = measure_span(args.header, args.vdd, args.span, args.workdir, f"span{args.span:g}")
+        print(f"span {figures['span_ps']:.2f} ps, {figures['span_share']:.3f} of the interval, "
+              f"boundary step {figures['boundary_steps']:.2f} steps; steps (ps) "
+              + " ".join(f"{step:.2f}" for step in figures["steps_ps"]))
+        return
 
     if args.fit:
         if not args.header:
