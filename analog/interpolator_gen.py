@@ -73,6 +73,12 @@ def step_targets(step_ps=STEP * 1e12, extra_ps=FIRST_STEP_EXTRA_PS):
 # with the whole string's resistance it charges in about T/16.
 C_REPLICA_END = 50e-15
 
+# The replica's leading end at half scale: half the last pre-buffer stage into half of C1. Tap 0
+# keeps nearly the live slope, since C1 is most of that node's load, and the loop saves about
+# 0.6 mW at tt. The slope that the string and receivers take from the smaller end moves tap 0 by
+# a few ps, which adds to the static phase error's path offset.
+REPLICA_SCALE = 0.5
+
 # Kit: res_high_po at w = 1.41 um (body 325 ohm/sq, effective width, two heads)
 RES_WIDTH = 1.41
 RES_SHEET = 325.0
@@ -151,12 +157,15 @@ PRE_BUFFER_NOTES = ["light load on the coarse mux output", "taper of about three
                     "strong against the string and its loads, so both ends keep the same edge"]
 
 
-def pre_buffer(end, node, stages=len(PRE_BUFFER)):
-    """The first `stages` inverters of an end's pre-buffer, the last of all three driving node."""
+def pre_buffer(end, node, stages=len(PRE_BUFFER), last_scale=1.0):
+    """The first `stages` inverters of an end's pre-buffer, the last of all three driving node
+    at `last_scale` times its width."""
     lines = []
     source = end
     for index, (wn, wp, length) in enumerate(PRE_BUFFER[:stages]):
         out = node if index == len(PRE_BUFFER) - 1 else f"{end}{index + 1}"
+        if out == node:
+            wn, wp = wn * last_scale, wp * last_scale
         lines.append(_mos(f"{end}{index + 1}p", out, source, "vdd", "pfet", wp, length,
                           f"{wp:g}/{length:g}: {PRE_BUFFER_NOTES[index]}"))
         lines.append(_mos(f"{end}{index + 1}n", out, source, "vss", "nfet", wn, length,
@@ -186,19 +195,20 @@ def string_lines(values):
 def replica_netlist(values):
     """The replica path's string, which only ever gives tap 0."""
     side = mim_side(C_REPLICA_END)
+    c1 = C1 * REPLICA_SCALE
     lines = ["* interpolator_replica: the string of the replica path, whose fine mux holds tap 0. It keeps",
-             "* the leading end, C1 and the string, so tap 0 and the eight receivers see the live loads, and",
-             "* drops the lagging end's drive, which no tap-0 edge waits for.",
+             f"* the leading end at {REPLICA_SCALE:g} scale and the string, so tap 0 and the eight receivers see",
+             "* nearly the live slope, and drops the lagging end's drive, which no tap-0 edge waits for.",
              ".subckt interpolator_replica lead lag tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd vss",
              "",
-             "* lead pre-buffer"]
-    lines += pre_buffer("lead", "tap0")
+             f"* lead pre-buffer, last stage at {REPLICA_SCALE:g} scale"]
+    lines += pre_buffer("lead", "tap0", last_scale=REPLICA_SCALE)
     lines += ["", "* lag input: the pre-buffer's first stage alone, the live load on the coarse mux's lag output"]
     lines += pre_buffer("lag", "end", stages=1)
     lines += ["",
               "* end capacitors",
-              f"* {mim_side(C1)}x{mim_side(C1)} MIM: C1 = {C1 * 1e15:.1f} fF, as in the live string",
-              f"Xc1 tap0 vss sky130_fd_pr__cap_mim_m3_1 w={mim_side(C1)} l={mim_side(C1)}",
+              f"* {mim_side(c1)}x{mim_side(c1)} MIM: {c1 * 1e15:.1f} fF, C1 at the end's scale",
+              f"Xc1 tap0 vss sky130_fd_pr__cap_mim_m3_1 w={mim_side(c1)} l={mim_side(c1)}",
               f"* {side}x{side} MIM: {C_REPLICA_END * 1e15:.0f} fF on the far end, charged through the whole string in",
               "* about T/16, as the live lagging end stays low that long",
               f"Xcend end vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}",
