@@ -41,7 +41,9 @@ C_LOAD = 20e-15
 C_TAP_WIRE = 1.0e-15
 
 # Leading-end capacitor, chosen first, and the current left in R8 as a multiple of I_load (this
-# sets the starting shape only).
+# sets the starting shape only). C1 was 600 fF with the 12/30 pre-buffer. With the wider one the
+# ends' edges got short enough at fast that the steps along the string tilted with the corner
+# (into 8k+2 short and 8k+6 long at fast, the reverse at slow), so C1 and C2 grew by 150 fF.
 C1 = 750e-15
 R8_LOADS = 2.35
 
@@ -49,8 +51,8 @@ R8_LOADS = 2.35
 # lagging end. That extra charge delays the lagging end by a fixed time, so the span from tap 0
 # to tap 7 was about 0.52 T/16 + 46 ps: 0.96 of the interval at 600 MHz and slow, 0.84 at 400 MHz
 # and fast. With C2 (receiver copies included) only 60 fF above C1, the string at 1.5 times the
-# equations' resistance and the last pre-buffer stage 1.5 times wider, the span is 0.87 to 0.89 of
-# the interval at both ends of the range.
+# equations' resistance and the last pre-buffer stage 1.5 times wider, the span is 0.87 of the
+# interval at 600 MHz and slow and 0.91 at 400 MHz and fast.
 C2 = 810e-15
 STRING_SCALE = 1.5
 
@@ -58,7 +60,9 @@ STRING_SCALE = 1.5
 # a short deck), which a fit at held codes does not see, so the step into code 8k+1 fell to 7.55 ps
 # at the fast corner. The fit therefore aims the first step FIRST_STEP_EXTRA_PS long and the six
 # steps after it shorter by a sixth of that each, so that tap 7 and the step across the interval
-# boundary stay where they were.
+# boundary stay where they were. On the present string most of the first step is the RC of R1
+# into seven tap loads, which grows by about 3.5 ps at slow and shrinks as much at fast, so the
+# extra is now 2 ps (4 ps gave 24.7 ps into 8k+1 at slow).
 FIRST_STEP_EXTRA_PS = 2.0
 
 

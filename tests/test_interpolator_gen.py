@@ -195,3 +195,9 @@ def test_span_figures_long_span_gives_a_short_boundary():
 def test_span_figures_refuse_garbled_input(times, interval):
     with pytest.raises(ValueError):
         gen.span_figures(times, interval)
+
+
+def test_span_check_needs_a_header(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SystemExit):
+        gen.main(["--span", "600"])
