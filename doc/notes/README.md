@@ -68,7 +68,7 @@ An attempt record is a repair attempt kept as history.
 | `select-window-cold.md` | window runs at ss, 1.71 V, -40 C at 400 and 600 MHz | current | 3c801be |
 | `selector-step-min-attempt-3.md` | `step_min_mismatch` attempt 3: sharpened fine-mux paths, refit, the eight samples; where the interval part comes from | current | b862307 |
 | `select-edge-move-merged.md` | `select_edge_move` and `step_max` at slow on the merged selector; the fine-clock sharpener copy, tried and reverted | current | 33487e7 |
-| `interpolator-span.md` | tap span against the interval; C2 near C1, a 1.5 times string and a wider pre-buffer, the span check, three attempts on the window and 500 MHz rows | current | d6bd507 |
+| `interpolator-span.md` | tap span against the interval; C2 near C1, a 1.5 times string, a wider pre-buffer and slower ends, the span check, three attempts on the window and 500 MHz rows, the tt samples | current | d6bd507 |
 
 ## loop
 

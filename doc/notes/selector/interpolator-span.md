@@ -89,7 +89,9 @@ C1 and C2 grow by 150 fF each (750 and 810 fF), which brings the edges at fast b
 those of main with the wider pre-buffer, and the fit aims the first step 2 ps long instead of
 4 ps (`FIRST_STEP_EXTRA_PS`), since the first step now grows by 3.5 ps at slow. On the span deck,
 fitted with the 4 ps extra, the tilt at 500 MHz is +2.9 to -3.6 ps at slow and -3.5 to +2.5 ps
-at fast, and Ds and Df are -19.3 and +31.1 ps. The fit took one iteration on the output edges (17.72, 15.27 to 15.33 and
+at fast, and Ds and Df are -19.3 and +31.1 ps. On d6bd507 itself `--span` reads 89.5 ps at
+600 MHz and slow (0.86 of the interval), 108.9 ps at 500 MHz and tt and 140.0 ps at 400 MHz and
+fast (0.90), so Ds = -19.3 ps and Df = +31.2 ps. The fit took one iteration on the output edges (17.72, 15.27 to 15.33 and
 15.49 ps against 17.63, 15.29 and 15.63 ps). R1 to R8 are 103, 95, 109, 135, 182, 284, 608
 and 215 ohm (1.73 kohm in all).
 
@@ -116,7 +118,9 @@ at 600 MHz and slow (0.87 of the interval) and 141.0 ps at 400 MHz and fast (0.9
 first edge after a change, fell at slow from 3.2 ps on main to 2.3 and 2.8 ps.
 
 The selector bench at 500 MHz, in ps. The slow row of main is from the note
-`select-edge-move-merged.md` (commit 0e21250, the same circuit) and was not rerun.
+`select-edge-move-merged.md` (commit 0e21250, the same circuit) and was not rerun. The tt row of
+d6bd507 is the corner run of `--corner tt --samples 8 -j 3`, with up to three runs of it side by
+side.
 
 | commit | selector, corner | steps | edge move | shortest pulse | selector power (mW) | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -126,6 +130,7 @@ The selector bench at 500 MHz, in ps. The slow row of main is from the note
 | 82768ad (attempt 2) | fast | 7.29 to 23.73 | 23.73 | 940 | 8.22 | 1040 |
 | d6bd507 (attempt 3) | slow | 8.38 to 21.77 | 21.77 | 958 | 7.52 | 610 |
 | d6bd507 (attempt 3) | fast | 8.45 to 23.17 | 23.17 | 939 | 8.68 | 861 |
+| d6bd507 (attempt 3) | tt | 9.41 to 19.77 | 19.77 | 966 | 8.03 | 633 |
 
 Every selector run holds 128 monotonic codes and a clean reset start. On 82768ad the largest
 step at slow is the down step from 105 to 104 and at fast the down step from 14 to 13 (into
@@ -133,3 +138,41 @@ step at slow is the down step from 105 to 104 and at fast the down step from 14 
 On d6bd507 the largest at slow is again a down step into 8k+1 (code 89, 21.77 ps) and the
 smallest a down step into 8k+7 (code 95, 8.38 ps). At fast the largest is the up step into 93
 (8k+5, 23.17 ps, 0.23 ps inside the bound) and the smallest the up step into 25 (8k+1, 8.45 ps).
+
+The eight mismatch samples of the same command (up walk only, one run each):
+
+| tt sample, d6bd507 | smallest step (ps) | largest step (ps) | monotonic codes | CPU (s) |
+|---|---|---|---|---|
+| 1 | 8.51 | 22.46 | 128 | 329 |
+| 2 | 9.31 | 21.02 | 128 | 361 |
+| 3 | 9.51 | 25.85 | 128 | 336 |
+| 4 | 9.40 | 21.63 | 128 | 339 |
+| 5 | 10.06 | 21.77 | 128 | 333 |
+| 6 | 8.38 | 23.36 | 128 | 309 |
+| 7 | 7.64 | 21.34 | 128 | 304 |
+| 8 | 10.01 | 22.61 | 128 | 323 |
+
+On main the samples read 6.86 to 27.23 ps, with the smallest steps of samples 1 and 2 (7.12 and
+6.86 ps) and the largest of six samples out of bounds.
+
+## Power
+
+The live selector draws 0.31 to 0.32 mW more than on main at every corner (8.03 against 7.71 mW
+at tt, 7.52 against 7.21 at slow, 8.68 against 8.37 at fast), about the 0.3 mW allowed it. The
+replica string grows as well, since its leading end copies the live one: on a short tt deck of
+the replica string alone into a fine mux, with 500 MHz inputs (the netlists of 844602c and
+d6bd507, schematic), it draws 1.84 mW against 1.60 mW. The loop should therefore draw about
+0.55 mW more than on main. The loop bench was not run, so whether the loop stays under 18 mW
+at tt is open. Most of the rise is C1: 150 fF more on the leading end of both strings is about
+0.24 mW each at 500 MHz, while the live C2 is 44 fF smaller than the equations' value on main.
+
+
+## Outcome
+
+On d6bd507 every window row is met at 600 MHz and slow and at 400 MHz and fast. At slow the
+largest boundary step and edge move (1.43 steps) sit 0.07 steps inside their bound. At 500 MHz
+`step_min`, `step_max` and `select_edge_move` are met at tt, slow and fast. At fast the largest
+step (23.17 ps) is 0.23 ps inside the bound. On the samples `step_min_mismatch` misses on
+sample 7 alone (7.64 ps) and `step_max_mismatch` on sample 3 alone (25.85 ps), both closer than
+on main. The power rows depend on the loop bench, which was not run on this string. Neither
+were the window bench at tt nor the loop bench's other rows.
