@@ -162,9 +162,17 @@ at tt, 7.52 against 7.21 at slow, 8.68 against 8.37 at fast), about the 0.3 mW a
 replica string grows as well, since its leading end copies the live one: on a short tt deck of
 the replica string alone into a fine mux, with 500 MHz inputs (the netlists of 844602c and
 d6bd507, schematic), it draws 1.84 mW against 1.60 mW. The loop should therefore draw about
-0.55 mW more than on main. The loop bench was not run, so whether the loop stays under 18 mW
-at tt is open. Most of the rise is C1: 150 fF more on the leading end of both strings is about
-0.24 mW each at 500 MHz, while the live C2 is 44 fF smaller than the equations' value on main.
+0.55 mW more than on main. Most of the rise is C1: 150 fF more on the leading end of both
+strings is about 0.24 mW each at 500 MHz, while the live C2 is 44 fF smaller than the equations'
+value on main.
+
+The loop bench at tt on this string merged with the synchronisers' reset (commit e10b7f0,
+`signoff sim signoff/pll.toml loop --corner tt`) read 18.14 mW, over the 18 mW row. The replica's
+leading end now runs at half scale (half the last pre-buffer stage into half of C1, commit
+dbc0b72), since its tap 0 only has to track the live path at code 0. The same run on that commit
+read 17.43 mW, with lock 1, a static phase error of 2.27 ps (3.76 ps before), -43.0 dBc and a
+model error of 10.5 %. The selector and window benches carry only the replica's phase load, so
+they do not change with it.
 
 
 ## Outcome
@@ -174,5 +182,5 @@ largest boundary step and edge move (1.43 steps) sit 0.07 steps inside their bou
 `step_min`, `step_max` and `select_edge_move` are met at tt, slow and fast. At fast the largest
 step (23.17 ps) is 0.23 ps inside the bound. On the samples `step_min_mismatch` misses on
 sample 7 alone (7.64 ps) and `step_max_mismatch` on sample 3 alone (25.85 ps), both closer than
-on main. The power rows depend on the loop bench, which was not run on this string. Neither
-were the window bench at tt nor the loop bench's other rows.
+on main. The power row is met at tt with the replica's leading end at half scale (17.43 mW). The window
+bench at tt and the loop bench at slow and fast were not run on this string before the CI run.

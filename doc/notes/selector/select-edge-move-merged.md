@@ -1,5 +1,7 @@
 # Select edge move on the merged selector
 
+Superseded by `interpolator-span.md`: the refitted string meets `step_max` and `select_edge_move` at slow.
+
 The merged selector holds both the select timing of the note `select-window-timing.md` (coarse
 rank clocked from phase k-1, true and complement flops) and the sharpened fine path of the note
 `selector-step-min-attempt-3.md`. On the merged tree the 500 MHz selector bench misses

@@ -1,5 +1,7 @@
 # Boundary steps at 600 MHz and slow, and steps that depend on the walk's direction
 
+The span part is superseded by `interpolator-span.md`, whose string spans about 0.87 of an interval at 600 MHz and slow. The reading of the walk-direction error still holds.
+
 The select window bench (`signoff sim signoff/pll.toml window --corner slow --samples 0`, commit
 245fd51, schematic) meets the shortest pulse (46.5 % of the period) and the edge move
 (0.64 steps) at 600 MHz and slow, but the boundary steps read -0.17 to 0.64 steps (-2.2 to
