@@ -250,15 +250,18 @@ missed, the row says so, and the item stands in ``signoff/pending``.
        and a complement flop, and the true flops of member 0 and group 0 are set by reset (note
        ``doc/notes/selector/select-window-timing.md``).
      - Own rows ``window_600_slow_*`` and ``window_400_fast_*`` (bench ``window``: walks across
-       every interval boundary, up and down). With the old fine path (``signoff sim``,
-       commit 245fd51) the shortest pulse read 46.5 % (slow, 600 MHz) and 44.4 % (fast, 400 MHz),
-       the edge move 0.64 and 1.45 steps and the boundary steps 1.18 to 1.45 steps at fast, but
-       -0.17 to 0.64 steps at slow, where the string spans about 0.96 of an interval, so
-       ``window_600_slow_step_min`` is pending (note
-       ``doc/notes/selector/select-window-boundary-steps.md``). Reading the down walk's steps
-       too, the merged selector misses ``step_max`` and ``select_edge_move`` at slow with
-       23.74 ps (note ``doc/notes/selector/select-edge-move-merged.md``). The run at ss, 1.71 V, -40 C is in note
-       ``doc/notes/selector/select-window-cold.md``.
+       every interval boundary, up and down). On the merged selector the string spanned about
+       0.96 of an interval at 600 MHz and slow, and the boundary steps read -0.15 steps there.
+       The string now divides between ends of nearly equal capacitance and stiffer pre-buffers,
+       so its span follows the interval (note ``doc/notes/selector/interpolator-span.md``). In
+       the CI run of commit b838461 the shortest pulse read 43.0 % (slow, 600 MHz) and 46.6 %
+       (fast, 400 MHz), the edge move 1.42 and 1.02 steps and the boundary steps 0.73 to 1.42 and
+       0.65 to 1.02 steps, and the 500 MHz selector rows were met at tt, slow and fast (steps
+       9.21 to 19.67, 8.62 to 22.54 and 8.40 to 22.28 ps). The run at ss, 1.71 V, -40 C
+       is in note ``doc/notes/selector/select-window-cold.md``, rerun on the present string. The loop bench at tt then showed that the synchronisers, left out of reset, could
+       hand the ranks a two-hot code after a short reset and stop the select clocks. They are now
+       reset with the ranks, and the selector bench powers them up holding code 127, which fails
+       the reset check on the old coarse mux (note ``doc/notes/loop/loop-tt-merged-selector.md``).
    * - R20
      - ``model_error_pct`` fitted the model's curve to the transistor run that judged it (a slope
        from two in-run readings 3 mV apart) and counted the start's creep of about 10 ps a cycle
@@ -272,7 +275,8 @@ missed, the row says so, and the item stands in ``signoff/pending``.
        transistor runs differ by more than 1 ps before the step (note
        ``doc/notes/loop/model-agreement-superposition.md``).
      - Loop bench ``model_agreement``: 7.3, 6.2 and 6.9 % at tt, slow and fast
-       (``signoff sim``, commit 8365b7a, before the selector changes were merged).
+       (``signoff sim``, commit 8365b7a, before the selector changes were merged), and 10.5, 8.4
+       and 7.5 % on the present selector (CI run of commit b838461).
    * - R21
      - At ratio 12 on a slow ring band 0 was kept only at 65 counts, so a band 0 that tops out
        between 600 and 609 MHz raised band_error though it reaches 600 MHz. The rule at band 7
@@ -298,8 +302,10 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - Selector mismatch rows on the eight samples and the power row at tt: on the fine path alone (``signoff sim``,
        commit b862307) every sample held 128 monotonic codes with steps of 9.87 to 22.79 ps, the
        step sigma 1.76 to 2.94 ps against the 1.8 ps aimed at, and the live selector drew 7.60 mW
-       at tt (7.20 before). The merged selector's samples and the loop's power at tt were not
-       run before the landing.
+       at tt (7.20 before). With the string whose span follows the interval (CI run of commit
+       b838461) every sample holds 128 monotonic codes, and ``step_min_mismatch`` misses on
+       sample 3 alone (7.23 ps) and ``step_max_mismatch`` on sample 6 alone (25.36 ps), both
+       pending. The loop drew 17.43 mW at tt with the replica's leading end at half scale.
    * - R23
      - ``make check`` compared signoff's last line with the verdict words, and ``make sim``
        counted the printed rows.
@@ -327,4 +333,5 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - The rows above and the notes corrected to the netlists and benches, the notes grouped by
        block with an index that gives each note's status (``doc/notes/README.md``), and the plots
        redrawn with ``make plots``.
-     - Reading. The plots were not redrawn for this landing.
+     - Reading. The plots were redrawn with ``make plots`` from the tt runs of the CI run of
+       commit b838461.

@@ -65,7 +65,7 @@ An attempt record is a repair attempt kept as history.
 | `interpolator-fast-slope.md` | first string at a 6 V/ns tap slope | superseded by the string between strong pre-buffers (design review row R11) | e2155df |
 | `select-window-timing.md` | coarse rank clocked from phase k-1 through a flat pick and two replica stages, true and complement flops; where the lines move at 600 MHz slow and 400 MHz fast | current | 2acae8d |
 | `select-window-boundary-steps.md` | window bench's boundary steps; the string's span at 600 MHz slow and the walk-direction error of the first edge | span superseded by `interpolator-span.md`; the direction error's reading holds | 0df94ba |
-| `select-window-cold.md` | window runs at ss, 1.71 V, -40 C at 400 and 600 MHz | current | 3c801be |
+| `select-window-cold.md` | window runs at ss, 1.71 V, -40 C at 400 and 600 MHz, before and after the span string; boundary steps of 1.6 to 2.5 steps there | current | b838461 |
 | `selector-step-min-attempt-3.md` | `step_min_mismatch` attempt 3: sharpened fine-mux paths, refit, the eight samples; where the interval part comes from | current | b862307 |
 | `select-edge-move-merged.md` | `select_edge_move` and `step_max` at slow on the merged selector; the fine-clock sharpener copy, tried and reverted | superseded by `interpolator-span.md`, which meets both rows | 33487e7 |
 | `interpolator-span.md` | tap span against the interval; C2 near C1, a 1.5 times string, a wider pre-buffer and slower ends, the span check, three attempts on the window and 500 MHz rows, the tt samples, the replica's leading end at half scale for power | current | dbc0b72 |

@@ -32,3 +32,29 @@ output rises, and it asked for three. The held code was 0 on both, no edge came 
 the output ran at 1.0039 of the ring's frequency over its one whole cycle. The check now asks for
 two rises, a whole output cycle, which at 500 MHz changes nothing. The rerun with that check (the
 same command on commit 245fd51 with the mended check) read 1, and every other figure as before.
+
+## Rerun on the string whose span follows the interval
+
+The same two commands ran on commit b838461 (note `interpolator-span.md`, schematic), outside CI:
+
+| figure | 600 MHz | 400 MHz | row |
+|---|---|---|---|
+| shortest pulse (% of the period) | 44.3 (739 ps) | 45.6 (1140 ps) | at least 40 |
+| largest edge move (steps) | 2.51 | 1.97 | at most 1.5 |
+| smallest boundary step (steps) | 1.56 | 1.60 | at least 0.5 |
+| largest boundary step (steps) | 2.51 | 1.97 | at most 1.5 |
+| reset start | 1 | 1 | 1 |
+| selector power (mW) | 8.70 | 6.00 | |
+| CPU (s), bench and longest run | 215 and 99 | 257 and 125 | |
+
+The shortest pulse now meets its row at both ends, but every boundary step is too long. The jump
+from tap 0 to tap 7 inside an interval reads 77.5 to 83.2 ps at 600 MHz and 117.9 to 125.8 ps at
+400 MHz, so the taps span about 0.77 of the interval at both frequencies. The span now follows
+the interval, as it should, but at -40 C it is short of the 7/8 that it holds at the slow
+corner's own temperature (0.87 at 600 MHz in the CI run of b838461). The boundary steps read
+20.3 to 26.4 ps up and 23.8 to 32.7 ps down at 600 MHz, so the walk's direction adds a few ps
+as before.
+
+The share of the span that follows the interval therefore still moves with temperature at the
+slow corner. Its cause was not probed. This point is one of the crossings of the specification's
+ranges, which are not CI rows yet, and it stays to be mended with them.
