@@ -24,9 +24,9 @@ selector = coarsemux 16:2 ─► interpolator ─► finemux 8:1 ─► outbuf
 ## Results
 
 Every figure below comes from schematic netlists (no layout is extracted yet) and was printed by
-`signoff run signoff/pll.toml` in one run of `.ci/run` on a clean clone of commit bb36b0f on this
-machine, with HOME an empty folder. That run failed, because several rows that it missed were not
-yet on the pending list; every missed row is on it now. Random jitter has not been estimated yet.
+`signoff run signoff/pll.toml` in one run of `.ci/run` on a clean clone of commit b838461 on this
+machine, with HOME an empty folder. That run exited 0 with SIGNOFF OPEN: every missed row stands in
+`signoff/pending`, and both planted faults were caught. Random jitter has not been estimated yet.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -35,42 +35,35 @@ yet on the pending list; every missed row is on it now. Random jitter has not be
 | smallest overlap of adjacent bands (%) | at least 3 | 21.8 | 11.6 | 28.2 | ring |
 | band hold from -40 C to 125 C (margin, %) | at least 0 | 12.5 | 2.2 | 5.7 | ring |
 | latched-state starts that oscillate | 2 | 2 | 2 | 2 | ring |
-| loop bandwidth, lowest and highest ratio (MHz) | 2 to 4 | | 2.51 to 2.75 | 3.04 to 3.06 | model |
-| phase margin, worst ratio (deg) | at least 55 | | 62.4 | 60.9 | model |
-| lock time from reset, worst ratio (us) | at most 30 | 26.0 | | 24.6 | model |
-| locked on transistors | 1 | no value | 1 | 1 | loop |
-| static phase error, pump balance plus path offset (ps) | at most 150 | no value | 10.3 | 9.1 | loop |
-| reference spur (dBc) | at most -32 | no value | -43.5 | -47.2 | loop |
-| supply power in lock at 500 MHz (mW) | at most 18 (tt) | no value | 15.47 | 19.90 | loop |
-| model against transistors, phase step by superposition (%) | at most 20 | no value | 7.9 | 6.5 | loop |
+| loop bandwidth, lowest and highest ratio (MHz) | 2 to 4 | 2.86 to 2.95 | 2.51 to 2.75 | 3.04 to 3.06 | model |
+| phase margin, worst ratio (deg) | at least 55 | 62.1 | 62.4 | 60.9 | model |
+| lock time from reset, worst ratio (us) | at most 30 | 26.0 | 26.0 | 24.6 | model |
+| locked on transistors | 1 | 1 | 1 | 1 | loop |
+| static phase error, pump balance plus path offset (ps) | at most 150 | 2.3 | 6.3 | 6.5 | loop |
+| reference spur (dBc) | at most -32 | -43.0 | -43.4 | -45.3 | loop |
+| supply power in lock at 500 MHz (mW) | at most 18 (tt) | 17.43 | 15.48 | 19.89 | loop |
+| model against transistors, phase step by superposition (%) | at most 20 | 10.5 | 8.4 | 7.5 | loop |
 | monotonic codes at 500 MHz, both walks | 128 | 128 | 128 | 128 | selector |
-| smallest and largest step, both walks (ps) | 7.8 to 23.4 | 9.25 to 22.43 | 8.66 to **23.74** | 8.08 to 22.49 | selector |
-| largest edge move while stepping (ps) | at most 23.4 | 22.43 | **23.74** | 22.49 | selector |
-| shortest output pulse while stepping (ps) | at least 800 | 974 | 951 | 938 | selector |
+| smallest and largest step, both walks (ps) | 7.8 to 23.4 | 9.21 to 19.67 | 8.62 to 22.54 | 8.40 to 22.28 | selector |
+| largest edge move while stepping (ps) | at most 23.4 | 19.67 | 22.54 | 22.28 | selector |
+| shortest output pulse while stepping (ps) | at least 800 | 966 | 957 | 939 | selector |
 | clk_out starts after reset from all select lines low | 1 | 1 | 1 | 1 | selector |
-| live selector power (mW) | | 7.71 | 7.21 | 8.37 | selector |
-| shortest pulse, 600 MHz slow and 400 MHz fast (% of period) | at least 40 | | 41.7 | 46.5 | window |
-| largest edge move at a boundary (nominal steps) | at most 1.5 | | 0.74 | 1.47 | window |
-| boundary steps (nominal steps) | 0.5 to 1.5 | | **-0.15** to 0.74 | 1.09 to 1.47 | window |
+| live selector power (mW) | | 8.11 | 7.60 | 8.76 | selector |
+| shortest pulse, 600 MHz slow and 400 MHz fast (% of period) | at least 40 | | 43.0 | 46.6 | window |
+| largest edge move at a boundary (nominal steps) | at most 1.5 | | 1.42 | 1.02 | window |
+| boundary steps (nominal steps) | 0.5 to 1.5 | | 0.73 to 1.42 | 0.65 to 1.02 | window |
 
-The model bench's rows print only their worst corner in that run's table, so cells left blank are
-not the worst. The loop bench at tt stopped after its settling run with no feedback edges in a
-window that it reads, so no tt loop figure exists for this commit (note
-`doc/notes/loop/loop-tt-merged-selector.md`). Before the fine mux and the select clocks were merged
-it read, at tt, lock 1, a static phase error of 1.7 ps, -44.3 dBc, 16.66 mW and 7.3 %
-(`signoff sim`, commit 8365b7a).
+On the eight mismatch samples at tt every code is monotonic. The smallest step of sample 3 is
+7.23 ps and the largest step of sample 6 is 25.36 ps, and the other samples hold 8.76 to 11.17 ps
+and 20.01 to 23.38 ps, so `step_min_mismatch` and `step_max_mismatch` stand pending with their
+attempts recorded. The logic bench passes its 18 cases with no failure, flags the failed
+calibration and leaves no output unknown after reset. Rows that are not met, with their best
+figures, and the parts not built yet are listed in `signoff/pending`.
 
-On the eight mismatch samples at tt every code is monotonic, but the smallest steps of samples 1
-and 2 are 7.12 and 6.86 ps and the largest steps of samples 1 to 5 and 8 are 23.94 to 27.23 ps. With
-the sharpened fine path and the old select clocks every sample held 9.87 to 22.79 ps (commit
-b862307), so the string, fitted to the old select clocks, must be refitted on the new ones (note
-`doc/notes/selector/select-edge-move-merged.md`). At 600 MHz and slow the string spans about 0.96
-of an interval, which leaves the boundary steps about 0 ps (note
-`doc/notes/selector/select-window-boundary-steps.md`). The cold run at ss, 1.71 V and -40 C is in
-note `doc/notes/selector/select-window-cold.md`. The logic bench passes its 18 cases with no
-failure, flags the failed calibration and leaves no output unknown after reset. Rows that are not
-met, with their best figures, and the parts not built yet are listed in `signoff/pending`. Both
-planted faults were caught.
+The window bench at ss, 1.71 V and -40 C (outside CI, note
+`doc/notes/selector/select-window-cold.md`) meets the shortest pulse at 400 and 600 MHz, but there
+the string spans about 0.77 of an interval and the boundary steps read 1.6 to 2.5 nominal steps.
+That point is one of the crossings of the specification's ranges, which are not built yet.
 
 The loop bench first runs the model bench's block runs at its corner, which give the model's
 parameter file, and takes band and pump code from the model's cold start at ratio 10, as the logic
@@ -79,40 +72,46 @@ and Kvco near lock, and the settling run's behavioural oscillator takes the same
 settling run has that oscillator and a behavioural divider around the transistor refbuf, PFD,
 pump, filter and preset, and starts from a 1 ns phase error. The transistor deck is run twice side
 by side, started in lock from one vctrl, one run with the reference edges 200 ps later from cycle 1
-on and one without. Spur, power and path offset are read from the run without the step. The model
-runs the same pair from the transistor runs' state at cycle 0, and `model_error_pct` is the largest
-per-cycle difference of the two differenced responses over ten cycles, as a share of the step
-(note `doc/notes/loop/model-agreement-superposition.md`). The static phase error is the pump's
-charge balance plus the path offset from the pin to clk_out (note
+on and one without. It asserts rst_n for 2 ns at power-up, and the synchronisers, like the select
+ranks, are cleared by it (note `doc/notes/loop/loop-tt-merged-selector.md`). Spur, power and path
+offset are read from the run without the step. The model runs the same pair from the transistor
+runs' state at cycle 0, and `model_error_pct` is the largest per-cycle difference of the two
+differenced responses over ten cycles, as a share of the step (note
+`doc/notes/loop/model-agreement-superposition.md`). The static phase error is the pump's charge
+balance plus the path offset from the pin to clk_out (note
 `doc/notes/loop/static-phase-error-reading.md`).
 
-The selector bench tunes the ring to 500 MHz, powers the selector up with every select line low,
-resets it and walks the code through every code and the wrap, one code an output cycle, up in one
-run and down in another, each from its own reset and the same tuned ring state. Steps and
-monotonic codes are read from both walks. A mismatch sample walks up once. The coarse rank is
-clocked from phase k-1 through a flat clock pick and two replica stages, with a true and a
-complement flop for every select line (note `doc/notes/selector/select-window-timing.md`). Each
-tap reaches the fine-mux bus through its receiver, a two-inverter sharpener and a wide, short
-tri-state (note `doc/notes/selector/selector-step-min-attempt-3.md`).
+The selector bench tunes the ring to 500 MHz, powers the selector up with every select line low
+and the synchronisers holding code 127, resets it and walks the code through every code and the
+wrap, one code an output cycle, up in one run and down in another, each from its own reset and the
+same tuned ring state. Steps and monotonic codes are read from both walks. A mismatch sample walks
+up once. The coarse rank is clocked from phase k-1 through a flat clock pick and two replica
+stages, with a true and a complement flop for every select line (note
+`doc/notes/selector/select-window-timing.md`). The string divides each interval between two
+stiff pre-buffers into ends of nearly equal capacitance (750 and 810 fF), so its span follows the
+interval (note `doc/notes/selector/interpolator-span.md`). Each tap reaches the fine-mux bus
+through its receiver, a two-inverter sharpener and a wide, short tri-state (note
+`doc/notes/selector/selector-step-min-attempt-3.md`). The replica path's string has its leading
+end at half scale, which saves about 0.7 mW in the loop.
 
 CPU time of each bench in that run (seconds, `cpu_s` as each bench prints it):
 
 | bench | tt | slow | fast | each tt mismatch sample |
 |---|---|---|---|---|
-| loop | stopped | 1109 | 2927 | |
-| selector | 924 | 842 | 1244 | 422 to 485 |
-| window | | 241 | 423 | |
-| ring | 165 | 107 | 150 | |
-| model | 63 | 61 | 78 | |
+| loop | 1435 | 1222 | 2802 | |
+| selector | 906 | 839 | 1146 | 389 to 453 |
+| window | | 221 | 412 | |
+| ring | 197 | 125 | 181 | |
+| model | 78 | 72 | 91 | |
+| logic | 5 (no corner) | | | |
 
-Sign-off took 1770 s for the rows and 53 s for the two planted faults in that run, about 31 minutes.
-The loop bench at fast, with two transistor runs of about 20 CPU minutes each, is the longest
-chain. The front-end bench is not run by sign-off, since no row reads it.
+Sign-off took 1762 s for the rows and 55 s for the two planted faults, and `make check` 1826 s, so
+`.ci/run` took 30.5 minutes. The loop bench at fast, with two transistor runs of about 20 CPU
+minutes each, is the longest chain. The front-end bench is not run by sign-off, since no row
+reads it.
 
 The tuning plot comes from the model bench's block runs at tt and the lock transient from the
-settling run of the loop bench at tt, both `signoff sim` runs on the schematic of commit 4d5f20d.
-They were not redrawn for this landing.
-
+settling run of the loop bench at tt, both from the CI run of commit b838461 (`make plots`).
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
@@ -125,7 +124,7 @@ They were not redrawn for this landing.
 | `make sim` | the model bench at typical (`signoff sim signoff/pll.toml model --corner tt`): blocks on transistors, the fitted model's cold starts at ratios 8, 10 and 12 with the logic, and the loop's bandwidth, margin and lock time. It prints the rows as `signoff sim` prints them and exits with its status |
 | `make sim-loop` | the typical closed loop on transistors (`signoff sim signoff/pll.toml loop --corner tt`), printing its figures |
 | `make check` | installs the Python packages, runs the tests, runs `signoff run` on every configuration in `signoff/`, prints each bench run's CPU time and `signoff/pending`, and fails when a test fails or a `signoff run` exits non-zero |
-| `make plots` | redraws the PNG plots in `doc/plots/` from the latest model and loop bench runs at typical |
+| `make plots` | redraws the PNG plots in `doc/plots/` from the latest model and loop bench runs at typical, with the commit in their titles (`RUN=...` names another run) |
 | `make rtl` | synthesises the logic for sky130hd at tt into `build/rtl/` and prints its cell count |
 
 The project needs ngspice 45, Python 3.11 with the packages in `requirements.txt`, the SKY130A kit

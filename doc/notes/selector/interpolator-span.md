@@ -184,3 +184,13 @@ step (23.17 ps) is 0.23 ps inside the bound. On the samples `step_min_mismatch` 
 sample 7 alone (7.64 ps) and `step_max_mismatch` on sample 3 alone (25.85 ps), both closer than
 on main. The power row is met at tt with the replica's leading end at half scale (17.43 mW). The window
 bench at tt and the loop bench at slow and fast were not run on this string before the CI run.
+
+## CI run
+
+The CI run of commit b838461 (this string, the replica at half scale and the synchronisers'
+reset) met every window row (slow at 600 MHz: 43.0 %, edge move 1.42 steps, boundary steps 0.73
+to 1.42; fast at 400 MHz: 46.6 %, 1.02, 0.65 to 1.02) and every 500 MHz selector row (steps 9.21
+to 19.67, 8.62 to 22.54 and 8.40 to 22.28 ps at tt, slow and fast), and the loop drew 17.43 mW at
+tt. On the samples `step_min_mismatch` missed on sample 3 (7.23 ps) and `step_max_mismatch` on
+sample 6 (25.36 ps); both stand pending. The sample figures differ from the `signoff sim` run of
+d6bd507 above, whose coarse mux had no reset on its synchronisers.
