@@ -193,4 +193,5 @@ to 1.42; fast at 400 MHz: 46.6 %, 1.02, 0.65 to 1.02) and every 500 MHz selector
 to 19.67, 8.62 to 22.54 and 8.40 to 22.28 ps at tt, slow and fast), and the loop drew 17.43 mW at
 tt. On the samples `step_min_mismatch` missed on sample 3 (7.23 ps) and `step_max_mismatch` on
 sample 6 (25.36 ps); both stand pending. The sample figures differ from the `signoff sim` run of
-d6bd507 above, whose coarse mux had no reset on its synchronisers.
+d6bd507 above, whose coarse mux had no reset on its synchronisers. The cause of the difference
+was not probed.
