@@ -38,9 +38,10 @@ check: setup test
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \
 	exit $$failed
 
-# Titles name the runs' commit; RUN overrides it when the runs came from another commit
+# The titles name the runs behind them, which only the caller knows (make plots RUN="CI run of abc1234")
 plots:
-	$(PYTHON) doc/plots.py --run "$${RUN:-signoff sim at $$(git rev-parse --short HEAD)}"
+	@if [ -z "$(RUN)" ]; then echo "plots: set RUN to the run that made the latest bench folders"; exit 1; fi
+	$(PYTHON) doc/plots.py --run "$(RUN)"
 
 # The select window bench at its rows' corners (600 MHz at slow, 400 MHz at fast), as CI runs it
 select-window:

@@ -79,7 +79,7 @@ C_REPLICA_END = 50e-15
 
 # The replica's leading end at half scale: half the last pre-buffer stage into half of C1. Tap 0
 # keeps nearly the live slope, since C1 is most of that node's load, and the loop saves about
-# 0.6 mW at tt. The slope that the string and receivers take from the smaller end moves tap 0 by
+# 0.7 mW at tt. The slope that the string and receivers take from the smaller end moves tap 0 by
 # a few ps, which adds to the static phase error's path offset.
 REPLICA_SCALE = 0.5
 
@@ -168,12 +168,12 @@ def pre_buffer(end, node, stages=len(PRE_BUFFER), last_scale=1.0):
     source = end
     for index, (wn, wp, length) in enumerate(PRE_BUFFER[:stages]):
         out = node if index == len(PRE_BUFFER) - 1 else f"{end}{index + 1}"
-        if out == node:
+        note = PRE_BUFFER_NOTES[index]
+        if out == node and last_scale != 1.0:
             wn, wp = wn * last_scale, wp * last_scale
-        lines.append(_mos(f"{end}{index + 1}p", out, source, "vdd", "pfet", wp, length,
-                          f"{wp:g}/{length:g}: {PRE_BUFFER_NOTES[index]}"))
-        lines.append(_mos(f"{end}{index + 1}n", out, source, "vss", "nfet", wn, length,
-                          f"{wn:g}/{length:g}: {PRE_BUFFER_NOTES[index]}"))
+            note = f"the live end's last stage at {last_scale:g} scale, into C1 at the same scale"
+        lines.append(_mos(f"{end}{index + 1}p", out, source, "vdd", "pfet", wp, length, f"{wp:g}/{length:g}: {note}"))
+        lines.append(_mos(f"{end}{index + 1}n", out, source, "vss", "nfet", wn, length, f"{wn:g}/{length:g}: {note}"))
         source = out
     return lines
 
@@ -240,7 +240,8 @@ def netlist(values):
     lines.append("* end capacitors")
     lines.append(f"* {side1}x{side1} MIM: C1 = {C1 * 1e15:.1f} fF, chosen first")
     lines.append(f"Xc1 tap0 vss sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}")
-    lines.append(f"* {side2}x{side2} MIM and {DUMMIES} receiver copies: C2 = {values['c2'] * 1e15:.1f} fF, as C1")
+    lines.append(f"* {side2}x{side2} MIM and {DUMMIES} receiver copies: C2 = {values['c2'] * 1e15:.1f} fF, "
+                 f"{(values['c2'] - C1) * 1e15:.0f} fF above C1")
     lines.append(f"Xc2 end vss sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}")
     lines.append("* The receiver copies carry the tap loads' share of C2, so it follows their corner.")
     for dummy in range(DUMMIES):

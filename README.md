@@ -60,10 +60,11 @@ attempts recorded. The logic bench passes its 18 cases with no failure, flags th
 calibration and leaves no output unknown after reset. Rows that are not met, with their best
 figures, and the parts not built yet are listed in `signoff/pending`.
 
-The window bench at ss, 1.71 V and -40 C (outside CI, note
-`doc/notes/selector/select-window-cold.md`) meets the shortest pulse at 400 and 600 MHz, but there
+The window bench at ss, 1.71 V and -40 C (`signoff sim` of commit b838461 outside CI, schematic,
+note `doc/notes/selector/select-window-cold.md`) meets the shortest pulse at 400 and 600 MHz, but there
 the string spans about 0.77 of an interval and the boundary steps read 1.6 to 2.5 nominal steps.
-That point is one of the crossings of the specification's ranges, which are not built yet.
+That point is one of the crossings of the specification's ranges, which are not built yet, and
+it stands in `signoff/pending`.
 
 The loop bench first runs the model bench's block runs at its corner, which give the model's
 parameter file, and takes band and pump code from the model's cold start at ratio 10, as the logic
@@ -92,7 +93,8 @@ stiff pre-buffers into ends of nearly equal capacitance (750 and 810 fF), so its
 interval (note `doc/notes/selector/interpolator-span.md`). Each tap reaches the fine-mux bus
 through its receiver, a two-inverter sharpener and a wide, short tri-state (note
 `doc/notes/selector/selector-step-min-attempt-3.md`). The replica path's string has its leading
-end at half scale, which saves about 0.7 mW in the loop.
+end at half scale, which took the loop at tt from 18.14 to 17.43 mW (loop bench, `signoff sim` of
+commits e10b7f0 and dbc0b72, schematic).
 
 CPU time of each bench in that run (seconds, `cpu_s` as each bench prints it):
 
@@ -111,7 +113,7 @@ minutes each, is the longest chain. The front-end bench is not run by sign-off, 
 reads it.
 
 The tuning plot comes from the model bench's block runs at tt and the lock transient from the
-settling run of the loop bench at tt, both from the CI run of commit b838461 (`make plots`).
+settling run of the loop bench at tt, both from the CI run of commit b838461 (`make plots RUN="CI run of b838461"`).
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
@@ -124,7 +126,7 @@ settling run of the loop bench at tt, both from the CI run of commit b838461 (`m
 | `make sim` | the model bench at typical (`signoff sim signoff/pll.toml model --corner tt`): blocks on transistors, the fitted model's cold starts at ratios 8, 10 and 12 with the logic, and the loop's bandwidth, margin and lock time. It prints the rows as `signoff sim` prints them and exits with its status |
 | `make sim-loop` | the typical closed loop on transistors (`signoff sim signoff/pll.toml loop --corner tt`), printing its figures |
 | `make check` | installs the Python packages, runs the tests, runs `signoff run` on every configuration in `signoff/`, prints each bench run's CPU time and `signoff/pending`, and fails when a test fails or a `signoff run` exits non-zero |
-| `make plots` | redraws the PNG plots in `doc/plots/` from the latest model and loop bench runs at typical, with the commit in their titles (`RUN=...` names another run) |
+| `make plots RUN="..."` | redraws the PNG plots in `doc/plots/` from the latest model and loop bench runs at typical, with RUN, the run that made them, in their titles |
 | `make rtl` | synthesises the logic for sky130hd at tt into `build/rtl/` and prints its cell count |
 
 The project needs ngspice 45, Python 3.11 with the packages in `requirements.txt`, the SKY130A kit

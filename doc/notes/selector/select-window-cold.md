@@ -57,4 +57,4 @@ as before.
 
 The share of the span that follows the interval therefore still moves with temperature at the
 slow corner. Its cause was not probed. This point is one of the crossings of the specification's
-ranges, which are not CI rows yet, and it stays to be mended with them.
+ranges, which are not CI rows yet. It stands in `signoff/pending` as `window-cold` until it is mended with them.
