@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGS := build/logs
 
 .NOTPARALLEL:
-.PHONY: setup test sim sim-loop check plots rtl select-window
+.PHONY: setup test sim sim-loop check plots rtl select-window layout
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -20,8 +20,24 @@ sim:
 sim-loop:
 	signoff sim signoff/pll.toml loop --corner tt
 
+# Magic draws each cell from the kit's device generators into build/layout (.mag and .gds). A
+# script that stops early leaves no .gds, which fails the target.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := interpolator finemux
+
+layout:
+	@mkdir -p build/layout
+	@for cell in $(LAYOUTS); do \
+	  rm -f build/layout/$$cell.gds; \
+	  echo "layout: $$cell"; \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/$$cell.tcl \
+	    > $$cell.log 2>&1 < /dev/null); \
+	  if [ ! -s build/layout/$$cell.gds ]; then \
+	    tail -n 20 build/layout/$$cell.log; echo "layout: $$cell.gds was not written"; exit 1; fi; \
+	done
+
 # Every configuration's signoff run must exit 0
-check: setup test
+check: setup test layout
 	@if [ -z "$(CONFIGS)" ]; then echo "check: no configuration in signoff/ besides limits files"; exit 1; fi
 	@mkdir -p $(LOGS)
 	@failed=0; \

@@ -44,9 +44,6 @@ xpick7 sharpbar7 fsel7 fselbar7 bus vdd vss finemux_tristate
 * output
 xdrive bus out vdd vss finemux_drive
 
-* wire estimates
-Cwire_bus bus vss 6f
-Cwire_out out vss 3f
 .ends finemux
 
 * gates
@@ -69,8 +66,6 @@ Xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.5
 * 4/0.15 and 2/0.15: taper of about 1.3 into the tri-state's data pair
 Xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwire_mid mid vss 1f
-Cwire_out out vss 1f
 .ends
 
 .subckt finemux_inv in out vdd vss

@@ -38,6 +38,8 @@ DUMMIES = 8
 
 # Effective load of one tap: receiver gate with its Miller share, wire and string parasitics
 C_LOAD = 20e-15
+
+# The live string is drawn and extracted. The replica string is not, so it keeps this estimate.
 C_TAP_WIRE = 1.0e-15
 
 # Leading-end capacitor, chosen first, and the current left in R8 as a multiple of I_load (this
@@ -178,8 +180,8 @@ def pre_buffer(end, node, stages=len(PRE_BUFFER), last_scale=1.0):
     return lines
 
 
-def string_lines(values):
-    """R1..R8 from tap 0 to the far end, and the wire estimates."""
+def string_lines(values, wire_estimates=False):
+    """R1..R8 from tap 0 to the far end, with wire estimates where the string is not drawn."""
     lines = []
     nodes = [f"tap{k}" for k in range(8)] + ["end"]
     for k, resistance in enumerate(values["resistors"], start=1):
@@ -188,6 +190,8 @@ def string_lines(values):
         for unit in range(count):
             lines.append(f"Xr{k}u{unit} {nodes[k - 1]} {nodes[k]} vss sky130_fd_pr__res_high_po "
                          f"w={RES_WIDTH} l={length}")
+    if not wire_estimates:
+        return lines
     lines.append("")
     lines.append("* wire estimates, part of C_load")
     for k in range(8):
@@ -217,7 +221,7 @@ def replica_netlist(values):
               "* about T/16, as the live lagging end stays low that long",
               f"Xcend end vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}",
               ""]
-    lines += string_lines(values)
+    lines += string_lines(values, wire_estimates=True)
     lines += [".ends interpolator_replica", ""]
     return lines
 
@@ -259,7 +263,6 @@ def netlist(values):
     lines.append(".subckt interpolator_dummy in out vdd vss")
     lines.append(_mos("p", "out", "in", "vdd", "pfet", wp, length, f"{wp:g}/{length:g}: as the receiver"))
     lines.append(_mos("n", "out", "in", "vss", "nfet", wn, length, f"{wn:g}/{length:g}: as the receiver"))
-    lines.append("Cwire_out out vss 2f")
     lines.append(".ends interpolator_dummy")
     return "\n".join(lines) + "\n"
 
