@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGS := build/logs
 
 .NOTPARALLEL:
-.PHONY: setup test sim sim-loop check plots rtl select-window layout
+.PHONY: setup test sim sim-loop check plots rtl select-window layout layout-plots
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -34,6 +34,12 @@ layout:
 	    > $$cell.log 2>&1 < /dev/null); \
 	  if [ ! -s build/layout/$$cell.gds ]; then \
 	    tail -n 20 build/layout/$$cell.log; echo "layout: $$cell.gds was not written"; exit 1; fi; \
+	done
+
+# KLayout draws each cell's GDS in the kit's colours
+layout-plots: layout
+	@for cell in $(LAYOUTS); do \
+	  $${PYTHON_EXE:-python3} doc/layout_png.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
 	done
 
 # Every configuration's signoff run must exit 0
