@@ -207,6 +207,7 @@ def replica_netlist(values):
     lines = ["* interpolator_replica: the string of the replica path, whose fine mux holds tap 0. It keeps",
              f"* the leading end at {REPLICA_SCALE:g} scale and the string, so tap 0 and the eight receivers see",
              "* nearly the live slope, and drops the lagging end's drive, which no tap-0 edge waits for.",
+             "* It is not drawn, so it keeps the estimated wire loads that the live string has lost.",
              ".subckt interpolator_replica lead lag tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd vss",
              "",
              f"* lead pre-buffer, last stage at {REPLICA_SCALE:g} scale"]
@@ -222,8 +223,8 @@ def replica_netlist(values):
               f"Xcend end vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}",
               ""]
     lines += string_lines(values, wire_estimates=True)
-    lines += [".ends interpolator_replica", ""]
-    return lines
+    lines += [".ends interpolator_replica"]
+    return "\n".join([GENERATED_LINE] + lines) + "\n"
 
 
 def netlist(values):
@@ -255,8 +256,6 @@ def netlist(values):
     lines += string_lines(values)
     lines.append(".ends interpolator")
     lines.append("")
-
-    lines += replica_netlist(values)
 
     wn, wp, length = RECEIVER
     lines.append("* copy of the fine-mux receiver, a tap load on the lagging end")
@@ -449,6 +448,7 @@ def fit(header, vdd, workdir, iterations, workers=3):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--output", default=str(HERE / "interpolator.spice"))
+    parser.add_argument("--replica-output", default=str(HERE / "interpolator_replica.spice"))
     parser.add_argument("--fit", action="store_true", help="refit the corrections against simulated tap times")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="typical-corner header for --fit")
     parser.add_argument("--vdd", type=float, default=1.8)
@@ -478,6 +478,7 @@ def main(argv=None):
 
     values = fitted_values()
     Path(args.output).write_text(netlist(values))
+    Path(args.replica_output).write_text(replica_netlist(values))
     for k, resistance in enumerate(values["resistors"], start=1):
         print(f"R{k} = {resistance:.2f} ohm")
     print(f"C2 = {values['c2'] * 1e15:.2f} fF")
