@@ -6,7 +6,7 @@ load finemux
 
 set column 1.05
 set pitch [expr {6 * $column}]
-set first 0.65
+set first 1.7
 set driver [expr {$first + 8 * $pitch}]
 set width [expr {$driver + 0.8}]
 
@@ -15,8 +15,8 @@ set ntop 3.8
 set pbottom 5.2
 set low 4.2
 set high 4.8
-set nstack 2.8
-set bus 8.2
+set nstack 3.1
+set bus 6.1
 set height 12.1
 
 proc place {x1 y1 x2 y2} {
@@ -171,6 +171,26 @@ for {set slice 0} {$slice < 8} {incr slice} {
     }
 }
 
+# Slice 0 would have no neighbour on its left, so the enable inverter's wiring is copied
+# there on vss. Its tap then sees the same wires as every other tap.
+set copy [expr {$first - $column}]
+set channel [expr {$copy - 0.35}]
+bar $copy
+rails $copy 0.15 0.5 1
+set d [expr {$copy + [strip 0.15]}]
+rect metal1 [expr {$d - 0.115}] 0.2 [expr {$d + 0.115}] $ntop
+rect metal1 [expr {$d - 0.115}] $pbottom [expr {$d + 0.115}] [expr {$pbottom + 1}]
+foreach y [list [expr {$ntop - 0.25}] [expr {$pbottom + 0.25}]] {
+    rect metal1 [expr {$d - 0.13}] [expr {$y - 0.16}] [expr {$d + 0.13}] [expr {$y + 0.16}]
+    via1 $d $y
+}
+rect metal2 [expr {$d - 0.13}] [expr {$ntop - 0.41}] [expr {$d + 0.13}] [expr {$pbottom + 0.41}]
+rect metal2 0 [expr {$high - 0.13}] [expr {$d + 0.13}] [expr {$high + 0.13}]
+rect metal1 [expr {$copy - 0.6}] [expr {$low - 0.16}] [expr {$copy + 0.145}] [expr {$low + 0.16}]
+rect metal2 [expr {$channel - 0.13}] 0 [expr {$channel + 0.13}] [expr {$low + 0.16}]
+via1 $channel $low
+via1 $channel 0.24
+
 # Bus
 set left [expr {$first + 4 * $column + 0.02}]
 set right [expr {$first + 7 * $pitch + 4 * $column + 0.42}]
@@ -196,18 +216,18 @@ rect metal4 [expr {$middle - 0.2}] [expr {$bus - 0.2}] [expr {$input + 0.2}] [ex
 
 # Rails and well ties
 rect metal1 0 0 $width 0.48
-rect psubdiff 0.08 0.07 [expr {$width - 0.08}] 0.41
-rect locali 0.15 0.1 [expr {$width - 0.15}] 0.38
-rect psubdiffcont 0.2 0.155 [expr {$width - 0.2}] 0.325
-rect viali 0.25 0.155 [expr {$width - 0.25}] 0.325
+rect psubdiff 0.2 0.125 [expr {$width - 0.2}] 0.41
+rect locali 0.2 0.07 [expr {$width - 0.2}] 0.41
+rect psubdiffcont 0.32 0.155 [expr {$width - 0.32}] 0.325
+rect viali 0.37 0.155 [expr {$width - 0.37}] 0.325
 set pins(vss) [list 0 0 $width 0.48]
 
 rect nwell 0 4.5 $width $height
 rect metal1 0 11.48 $width 11.96
-rect nsubdiff 0.08 11.55 [expr {$width - 0.08}] 11.89
-rect locali 0.15 11.58 [expr {$width - 0.15}] 11.86
-rect nsubdiffcont 0.2 11.635 [expr {$width - 0.2}] 11.805
-rect viali 0.25 11.635 [expr {$width - 0.25}] 11.805
+rect nsubdiff 0.2 11.55 [expr {$width - 0.2}] 11.89
+rect locali 0.2 11.55 [expr {$width - 0.2}] 11.89
+rect nsubdiffcont 0.32 11.635 [expr {$width - 0.32}] 11.805
+rect viali 0.37 11.635 [expr {$width - 0.37}] 11.805
 set pins(vdd) [list 0 11.48 $width 11.96]
 
 # Ports in the schematic's order
