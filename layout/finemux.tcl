@@ -52,14 +52,15 @@ proc device {type w l x y} {
         load $name
         box -100um -100um 100um 100um
         select area ${type}mos
+        # select bbox answers in internal units of 5 nm
         lassign [select bbox] left bottom right top
         select clear
         load finemux
         set edge [expr {$type eq "n" ? $top : $bottom}]
         set cells($key) [list $name [expr {($left + $right) / 400.0}] [expr {$edge / 200.0}]]
     }
-    lassign $cells($key) name cx cy
-    getcell $name child ${cx}um ${cy}um parent ${x}um ${y}um
+    lassign $cells($key) name centre edge
+    getcell $name child ${centre}um ${edge}um parent ${x}um ${y}um
 }
 
 # Strip centre of a source or drain, from the gate centre
@@ -79,9 +80,9 @@ proc stack {x y} {
 # Source strips to their rails
 proc rails {x l nw pw} {
     global ntop pbottom
-    set s [expr {$x - [strip $l]}]
-    rect metal1 [expr {$s - 0.115}] 0.2 [expr {$s + 0.115}] [expr {$ntop - $nw + 0.1}]
-    rect metal1 [expr {$s - 0.115}] [expr {$pbottom + $pw - 0.1}] [expr {$s + 0.115}] 11.7
+    set source [expr {$x - [strip $l]}]
+    rect metal1 [expr {$source - 0.115}] 0.2 [expr {$source + 0.115}] [expr {$ntop - $nw + 0.1}]
+    rect metal1 [expr {$source - 0.115}] [expr {$pbottom + $pw - 0.1}] [expr {$source + 0.115}] 11.7
 }
 
 proc bar {x} {
@@ -89,19 +90,25 @@ proc bar {x} {
     rect metal1 [expr {$x - 0.145}] [expr {$ntop + 0.16}] [expr {$x + 0.145}] [expr {$pbottom - 0.16}]
 }
 
-# Inverter column: shared gate bar, drain strips joined on metal2 across the gap
+# Drain strips joined on metal2 across the gap
+proc drains {x l} {
+    global ntop pbottom
+    set drain [expr {$x + [strip $l]}]
+    foreach y [list [expr {$ntop - 0.25}] [expr {$pbottom + 0.25}]] {
+        rect metal1 [expr {$drain - 0.13}] [expr {$y - 0.16}] [expr {$drain + 0.13}] [expr {$y + 0.16}]
+        via1 $drain $y
+    }
+    rect metal2 [expr {$drain - 0.13}] [expr {$ntop - 0.41}] [expr {$drain + 0.13}] [expr {$pbottom + 0.41}]
+}
+
+# Inverter column: shared gate bar, sources to the rails
 proc inverter {x nw pw l} {
     global ntop pbottom
     device n $nw $l $x $ntop
     device p $pw $l $x $pbottom
     bar $x
     rails $x $l $nw $pw
-    set d [expr {$x + [strip $l]}]
-    foreach y [list [expr {$ntop - 0.25}] [expr {$pbottom + 0.25}]] {
-        rect metal1 [expr {$d - 0.13}] [expr {$y - 0.16}] [expr {$d + 0.13}] [expr {$y + 0.16}]
-        via1 $d $y
-    }
-    rect metal2 [expr {$d - 0.13}] [expr {$ntop - 0.41}] [expr {$d + 0.13}] [expr {$pbottom + 0.41}]
+    drains $x $l
 }
 
 # Gate input on the gap's lower track, from the left
@@ -172,20 +179,16 @@ for {set slice 0} {$slice < 8} {incr slice} {
 }
 
 # Slice 0 would have no neighbour on its left, so the enable inverter's wiring is copied
-# there on vss. Its tap then sees the same wires as every other tap.
+# there without its devices and tied to vss. Its tap then sees the same wires as every other tap.
 set copy [expr {$first - $column}]
 set channel [expr {$copy - 0.35}]
+set drain [expr {$copy + [strip 0.15]}]
 bar $copy
 rails $copy 0.15 0.5 1
-set d [expr {$copy + [strip 0.15]}]
-rect metal1 [expr {$d - 0.115}] 0.2 [expr {$d + 0.115}] $ntop
-rect metal1 [expr {$d - 0.115}] $pbottom [expr {$d + 0.115}] [expr {$pbottom + 1}]
-foreach y [list [expr {$ntop - 0.25}] [expr {$pbottom + 0.25}]] {
-    rect metal1 [expr {$d - 0.13}] [expr {$y - 0.16}] [expr {$d + 0.13}] [expr {$y + 0.16}]
-    via1 $d $y
-}
-rect metal2 [expr {$d - 0.13}] [expr {$ntop - 0.41}] [expr {$d + 0.13}] [expr {$pbottom + 0.41}]
-rect metal2 0 [expr {$high - 0.13}] [expr {$d + 0.13}] [expr {$high + 0.13}]
+drains $copy 0.15
+rect metal1 [expr {$drain - 0.115}] 0.2 [expr {$drain + 0.115}] $ntop
+rect metal1 [expr {$drain - 0.115}] $pbottom [expr {$drain + 0.115}] [expr {$pbottom + 1}]
+rect metal2 0 [expr {$high - 0.13}] [expr {$drain + 0.13}] [expr {$high + 0.13}]
 rect metal1 [expr {$copy - 0.6}] [expr {$low - 0.16}] [expr {$copy + 0.145}] [expr {$low + 0.16}]
 rect metal2 [expr {$channel - 0.13}] 0 [expr {$channel + 0.13}] [expr {$low + 0.16}]
 via1 $channel $low
