@@ -28,6 +28,21 @@ proc via {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# via1 with 0.085 um of both metals on every side, as the KLayout deck asks
+proc via1 {x y} {
+    foreach layer {metal1 metal2} {
+        via $layer $x $y 0.32
+    }
+    via via1 $x $y 0.26
+}
+
+# metal2 to metal4, with a metal3 pad large enough for met3.6
+proc stack {x y} {
+    via metal3 $x $y 0.5
+    via via2 $x $y 0.4
+    via via3 $x $y 0.4
+}
+
 # lower left corner of the generated cell at x, y
 proc place {device name x y args} {
     box [um $x] [um $y] [um $x] [um $y]
@@ -39,17 +54,18 @@ set vdd_ring 1.0
 set vss_ring 20.25
 set link 12.0
 set pitch 1.89
-set yb [expr {$vss_ring + 3.38}]
-set bottom_band [list [expr {$yb - 1.9}] [expr {$yb - 0.7}]]
-set top_band [list [expr {$yb + 1.3}] [expr {$yb + 2.5}]]
-set ring_low [expr {$yb - 2.98}]
-set ring_high [expr {$yb + 3.915}]
+set body_bottom [expr {$vss_ring + 3.38}]
+set bottom_band [list [expr {$body_bottom - 1.9}] [expr {$body_bottom - 0.7}]]
+set top_band [list [expr {$body_bottom + 1.3}] [expr {$body_bottom + 2.5}]]
+set ring_low [expr {$body_bottom - 2.98}]
+set ring_high [expr {$body_bottom + 3.915}]
 set top [expr {$ring_high + 0.94}]
 
 # inverter
+# Neighbours that share a guard ring side pass glc 0, so only one of them puts contacts there. The
 # P guard ring's bottom side sits in the vdd rail and N guard ring's top side in the vss rail. The
 # gate comb is on the input side, source and drain bars on metal2 run to the output side.
-proc inverter {name center dir l nf wp wn} {
+proc inverter {name center dir l nf wp wn args} {
     global vdd_ring vss_ring link
     set step [expr {$l + ($nf == 1 ? 0.29 : 0.33)}]
     set half [expr {$nf * $step / 2.0}]
@@ -58,10 +74,10 @@ proc inverter {name center dir l nf wp wn} {
     set output [expr {$center + $dir * $ring}]
     set yp [expr {$vdd_ring + $wp / 2.0 + 0.83}]
     set yn [expr {$vss_ring - $wn / 2.0 - 0.785}]
-    # the generator aligns the guard ring's centre line to the box
+    # the generator aligns the guard ring's center line to the box
     set left [expr {$center - $ring}]
-    place pfet_01v8 ${name}p $left $vdd_ring w $wp l $l nf $nf
-    place nfet_01v8 ${name}n $left [expr {$yn - $wn / 2.0 - 0.785}] w $wn l $l nf $nf
+    place pfet_01v8 ${name}p $left $vdd_ring w $wp l $l nf $nf {*}$args
+    place nfet_01v8 ${name}n $left [expr {$yn - $wn / 2.0 - 0.785}] w $wn l $l nf $nf {*}$args
 
     # gates
     set reach [expr {$center + $dir * ($half - $step / 2.0 + 0.145)}]
@@ -80,7 +96,7 @@ proc inverter {name center dir l nf wp wn} {
             set far $output
             for {set i $parity} {$i <= $nf} {incr i 2} {
                 set x [expr {$first + $i * $step}]
-                via via1 $x $ybar 0.26
+                via1 $x $ybar
                 if {abs($x - $output) > abs($far - $output)} {set far $x}
             }
             hwire metal2 $far $output $ybar 0.32
@@ -89,75 +105,73 @@ proc inverter {name center dir l nf wp wn} {
     vwire metal2 $output [expr {$yp + $wp / 4.0}] [expr {$yn - $wn / 4.0}] 0.3
     vwire metal2 $output 0.6 [expr {$yp - $wp / 4.0}] 0.3
     vwire metal2 $output [expr {$yn + $wn / 4.0}] [expr {$vss_ring + 0.2}] 0.3
-    via via1 $output 0.6 0.26
-    via via1 $output [expr {$vss_ring + 0.2}] 0.26
+    via1 $output 0.6
+    via1 $output [expr {$vss_ring + 0.2}]
 
     # well and substrate ties
     set inner [expr {$ring - 0.45}]
     foreach y [list $vdd_ring $vss_ring] {
         rect mcon [expr {$center - $inner}] [expr {$y - 0.085}] [expr {$center + $inner}] [expr {$y + 0.085}]
     }
-    return [list $input $output $ring]
+    return [list $input $output]
 }
 
 # end capacitors
 # C1 is flipped so that its bottom plate contact faces the cell's edge. Other metal3 keeps 1.4 um
 # from either capm (capm.11).
-set c1_half 10.535
 set c1_top [expr {$vss_ring - 0.6}]
 place cap_mim_m3_1 c1 0.3 [expr {$c1_top - 2 * 9.805}] w 19.21 l 19.21
 select cell c1
 sideways
 select clear
-set c1_center [expr {0.3 + $c1_half}]
+set c1_center [expr {0.3 + 10.535}]
 set c1_plate [list [expr {$c1_center - 8.675}] [expr {$c1_center + 10.135}] [expr {$c1_top - 0.4 - 18.81}] [expr {$c1_top - 0.4}]]
 set c1_capm_right [expr {$c1_center + 10.335}]
 
 # lead pre-buffer, flowing left into C1
 set x [expr {$c1_capm_right + 1.6}]
 set lead3 [inverter lead3 [expr {$x + 2.73}] -1 0.15 9 5 2]
-set lead2 [inverter lead2 [expr {[lindex $lead3 0] + 1.29}] -1 0.15 3 5 2]
-set lead1 [inverter lead1 [expr {[lindex $lead2 0] + 0.79}] -1 0.15 1 4 2]
+set lead2 [inverter lead2 [expr {[lindex $lead3 0] + 1.29}] -1 0.15 3 5 2 glc 0]
+set lead1 [inverter lead1 [expr {[lindex $lead2 0] + 0.79}] -1 0.15 1 4 2 glc 0]
 foreach stage [list $lead2 $lead1] {
-    via via1 [lindex $stage 1] $link 0.26
+    via1 [lindex $stage 1] $link
 }
-set tap0_x [lindex $lead3 1]
-via via2 $tap0_x $link 0.4
-via via3 $tap0_x $link 0.4
-hwire metal4 [expr {[lindex $c1_plate 1] - 0.5}] $tap0_x $link 0.6
+set lead_output [lindex $lead3 1]
+stack $lead_output $link
+hwire metal4 [expr {[lindex $c1_plate 1] - 0.5}] $lead_output $link 0.6
 
 # lag pre-buffer, flowing right into the receiver copies and C2
 set lag1 [inverter lag1 [expr {[lindex $lead1 0] + 0.9 + 0.79}] 1 0.15 1 4 2]
-set lag2 [inverter lag2 [expr {[lindex $lag1 1] + 1.29}] 1 0.15 3 5 2]
-set lag3 [inverter lag3 [expr {[lindex $lag2 1] + 2.73}] 1 0.15 9 5 2]
+set lag2 [inverter lag2 [expr {[lindex $lag1 1] + 1.29}] 1 0.15 3 5 2 glc 0]
+set lag3 [inverter lag3 [expr {[lindex $lag2 1] + 2.73}] 1 0.15 9 5 2 glc 0]
 foreach stage [list $lag1 $lag2 $lag3] {
-    via via1 [lindex $stage 1] $link 0.26
+    via1 [lindex $stage 1] $link
 }
-set end_x [lindex $lag3 1]
-via via2 $end_x $link 0.4
+set lag_output [lindex $lag3 1]
+via via2 $lag_output $link 0.4
 
 # inputs
 foreach stage [list $lead1 $lag1] {
     set x [lindex $stage 0]
-    via via1 $x $link 0.26
-    vwire metal2 $x 0 $link 0.3
+    via1 $x $link
+    vwire metal2 $x 0.15 $link 0.3
 }
 
 # receiver copies
 # Pairs share their input side, so the end net is one comb for two copies.
-set x $end_x
+set x $lag_output
 for {set copy 0} {$copy < 8} {incr copy} {
     if {$copy % 2 == 0} {
-        set stage [inverter dummy$copy [expr {$x + 0.84}] 1 0.25 1 6 3]
+        set stage [inverter dummy$copy [expr {$x + 0.84}] 1 0.25 1 6 3 glc 0]
         set x [expr {[lindex $stage 1] + 0.9}]
     } else {
         set stage [inverter dummy$copy [expr {$x + 0.84}] -1 0.25 1 6 3]
         set x [lindex $stage 0]
-        via via1 $x $link 0.26
+        via1 $x $link
         via via2 $x $link 0.4
     }
 }
-hwire metal3 $end_x $x $link 0.4
+hwire metal3 $lag_output $x $link 0.4
 via via3 $x $link 0.4
 set nwell_right [expr {$x + 0.265}]
 
@@ -186,27 +200,33 @@ proc boundary {k} {
 }
 
 set strips {}
-place res_high_po_1p41 rdummy0 [expr {[strip 0] - 0.705}] [expr {$yb - 2.16}] \
+place res_high_po_1p41 rdummy0 [expr {[strip 0] - 0.705}] [expr {$body_bottom - 2.16}] \
     w 1.41 l [lindex $lengths 0] nx 1 guard 0 vias 0
 lappend strips [list [lindex $lengths 0] 0]
 foreach l $lengths u $units slot {1 2 3 4 5 6 7 8} {
-    place res_high_po_1p41 r$slot [expr {[strip [expr {5 * $slot - 4}]] - 0.705}] [expr {$yb - 2.16}] \
+    place res_high_po_1p41 r$slot [expr {[strip [expr {5 * $slot - 4}]] - 0.705}] [expr {$body_bottom - 2.16}] \
         w 1.41 l $l nx 5 guard 0 vias 0
     set start [expr {(5 - $u) / 2}]
     for {set j 0} {$j < 5} {incr j} {
         lappend strips [list $l [expr {$j >= $start && $j < $start + $u}]]
     }
 }
-place res_high_po_1p41 rdummy1 [expr {[strip 41] - 0.705}] [expr {$yb - 2.16}] \
+place res_high_po_1p41 rdummy1 [expr {[strip 41] - 0.705}] [expr {$body_bottom - 2.16}] \
     w 1.41 l [lindex $lengths 7] nx 1 guard 0 vias 0
 lappend strips [list [lindex $lengths 7] 0]
 
 # substrate ring around the string
 set row_right [expr {[strip 41] + 1.525}]
-foreach {x1 y1 x2 y2} [list 0.3 $ring_low $row_right [expr {$ring_low + 0.34}] \
-                           0.3 $ring_high $row_right [expr {$ring_high + 0.34}] \
-                           0.3 $ring_low 0.64 [expr {$ring_high + 0.34}] \
-                           [expr {$row_right - 0.34}] $ring_low $row_right [expr {$ring_high + 0.34}]] {
+set ring [list 0.3 $ring_low $row_right [expr {$ring_low + 0.34}] \
+              0.3 $ring_high $row_right [expr {$ring_high + 0.34}] \
+              0.3 $ring_low 0.64 [expr {$ring_high + 0.34}] \
+              [expr {$row_right - 0.34}] $ring_low $row_right [expr {$ring_high + 0.34}]]
+foreach {x1 y1 x2 y2} $ring {
+    set long [expr {$x2 - $x1 > $y2 - $y1}]
+    rect psubdiff [expr {$x1 - 0.12 * $long}] [expr {$y1 - 0.12 * !$long}] \
+        [expr {$x2 + 0.12 * $long}] [expr {$y2 + 0.12 * !$long}]
+}
+foreach {x1 y1 x2 y2} $ring {
     rect psubdiffcont $x1 $y1 $x2 $y2
     rect mcon $x1 $y1 $x2 $y2
 }
@@ -223,50 +243,41 @@ foreach entry $strips {
             rect mcon [expr {$x - 0.5}] [expr {[lindex $band 0] + 0.1}] [expr {$x + 0.5}] [expr {[lindex $band 1] - 0.1}]
         }
     } else {
-        rect locali [expr {$x - 0.5}] [expr {$ring_low + 0.24}] [expr {$x + 0.5}] [expr {$yb - 2.0}]
-        rect locali [expr {$x - 0.5}] [expr {$yb + $body + 2.0}] [expr {$x + 0.5}] [expr {$ring_high + 0.1}]
+        rect locali [expr {$x - 0.5}] [expr {$ring_low + 0.24}] [expr {$x + 0.5}] [expr {$body_bottom - 2.0}]
+        rect locali [expr {$x - 0.5}] [expr {$body_bottom + $body + 2.0}] [expr {$x + 0.5}] [expr {$ring_high + 0.1}]
     }
     incr s
 }
 
 # tap bars
-# Bar k joins the strips of R(k) and R(k+1): even bars below the row, odd bars above it.
-proc live_edge {slot side} {
-    global strips
-    set found {}
-    for {set j 0} {$j < 5} {incr j} {
-        set s [expr {5 * $slot + 1 + $j}]
-        if {[lindex $strips $s 1]} {lappend found [strip $s]}
-    }
-    expr {$side < 0 ? [lindex $found 0] - 0.705 : [lindex $found end] + 0.705}
-}
+# Bar k joins the strips of R(k) and R(k+1): even bars below the row, odd bars above it. Every bar
+# spans both slots whole, over the dummies' heads too, so each tap carries the same bar.
 for {set k 0} {$k <= 8} {incr k} {
     set band [expr {$k % 2 ? $top_band : $bottom_band}]
     set x [boundary $k]
-    set left [expr {$k > 0 ? [live_edge [expr {$k - 1}] -1] : $x - 0.3}]
-    set right [expr {$k < 8 ? [live_edge $k 1] : $x + 0.3}]
+    set left [expr {$k > 0 ? $x - 5 * $pitch + 0.24 : $x - 0.3}]
+    set right [expr {$k < 8 ? $x + 5 * $pitch - 0.24 : $x + 0.3}]
     rect metal1 $left [lindex $band 0] $right [lindex $band 1]
 }
 
 # tap wires
 # Every tap runs on metal2 from the bottom band to the top edge, so each carries the same wire
 # whether its bar is above or below the row.
-set bottom_tap [expr {$yb - 1.3}]
+set bottom_tap [expr {$body_bottom - 1.3}]
 for {set k 0} {$k < 8} {incr k} {
     set x [boundary $k]
     vwire metal2 $x [expr {$bottom_tap - 0.1}] [expr {$top - 0.2}] 0.4
-    via via1 $x [expr {$k % 2 ? $yb + 1.9 : $bottom_tap}] 0.26
+    via1 $x [expr {$k % 2 ? $body_bottom + 1.9 : $bottom_tap}]
 }
 
 # string ends down to the capacitors' top plates
 foreach k {0 8} plate [list $c1_plate $c2_plate] {
     set x [boundary $k]
     if {$k == 8} {
-        via via1 $x $bottom_tap 0.26
+        via1 $x $bottom_tap
         vwire metal2 $x $bottom_tap $bottom_tap 0.4
     }
-    via via2 $x $bottom_tap 0.4
-    via via3 $x $bottom_tap 0.4
+    stack $x $bottom_tap
     vwire metal4 $x [expr {[lindex $plate 3] - 0.5}] $bottom_tap 0.6
 }
 
