@@ -16,6 +16,7 @@ import concurrent.futures
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -54,8 +55,10 @@ R8_LOADS = 2.35
 # to tap 7 was about 0.52 T/16 + 46 ps: 0.96 of the interval at 600 MHz and slow, 0.84 at 400 MHz
 # and fast. With C2 (receiver copies included) only 60 fF above C1, the string at 1.5 times the
 # equations' resistance and the last pre-buffer stage 1.5 times wider, the span is 0.87 of the
-# interval at 600 MHz and slow and 0.91 at 400 MHz and fast.
-C2 = 810e-15
+# interval at 600 MHz and slow and 0.91 at 400 MHz and fast. The drawn string's extracted span
+# came out 9 ps short at tt with C2 at 810 fF (lagging end 21 ps early), so C2 is 864 fF there,
+# set on the fit deck of the extracted cells.
+C2 = 864e-15
 STRING_SCALE = 1.5
 
 # The first output edge after a coarse step comes 3 to 5 ps late (3.4 ps at tt, 4.6 ps at fast on
@@ -92,6 +95,7 @@ RES_WIDTH_EFFECTIVE = RES_WIDTH - 0.001
 RES_LENGTH_EXTRA = 0.247
 RES_HEAD = 345.8312 / (RES_WIDTH_EFFECTIVE + 0.1558)
 RES_LENGTH_MIN = 0.5
+GRID = 0.005
 
 # Kit: cap_mim_m3_1 at 2 fF/um2, drawn edge plus 0.15 um
 MIM_DENSITY = 2e-15
@@ -143,7 +147,8 @@ def resistor_units(resistance):
     """Parallel units of w = 1.41 and their length for one string resistor."""
     count = max(1, math.ceil(unit_resistance(RES_LENGTH_MIN) / resistance))
     length = (count * resistance - RES_HEAD) * RES_WIDTH_EFFECTIVE / RES_SHEET - RES_LENGTH_EXTRA
-    return count, round(length, 3)
+    # on the kit's 5 nm grid, as the layout draws it
+    return count, round(round(length / GRID) * GRID, 3)
 
 
 def mim_side(capacitance):
@@ -266,6 +271,83 @@ def netlist(values):
     return "\n".join(lines) + "\n"
 
 
+# Wiring of the drawn cells, for the fit
+
+STRING_NETS = [f"tap{k}" for k in range(8)] + ["end"]
+_SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+
+
+def spice_number(text):
+    lowered = text.lower()
+    if lowered[-1:] in _SPICE_SCALE:
+        return float(lowered[:-1]) * _SPICE_SCALE[lowered[-1]]
+    return float(lowered)
+
+
+def wiring_capacitance(paths):
+    """Extracted wiring capacitance on each string net (taps and the lagging end), in farads,
+    summed over the given flat extracted netlists. A coupling capacitor counts in full on each of
+    its nets."""
+    totals = dict.fromkeys(STRING_NETS, 0.0)
+    for path in paths:
+        text = Path(path).read_text()
+        found = False
+        for number, line in enumerate(text.splitlines(), start=1):
+            fields = line.split()
+            if not fields or not fields[0][:1] in ("C", "c"):
+                continue
+            if len(fields) < 4:
+                raise ValueError(f"{path}:{number}: a capacitor needs two nets and a value")
+            try:
+                value = spice_number(fields[3])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: {fields[3]!r} is not a capacitance") from None
+            if not (value >= 0 and math.isfinite(value)):
+                raise ValueError(f"{path}:{number}: {fields[3]!r} is not a capacitance")
+            found = True
+            for net in fields[1:3]:
+                if net in totals:
+                    totals[net] += value
+        if not found:
+            raise ValueError(f"{path} holds no capacitor, so it is no extracted netlist")
+    return totals
+
+
+_DRAWN_RESISTOR = re.compile(r"^(X\S*) (\S+) (\S+) (vss sky130_fd_pr__res_high_po_1p41) l=(\S+)(.*)$")
+
+
+_DRAWN_C2 = re.compile(r"^(X\S* end vss sky130_fd_pr__cap_mim_m3_1) l=\S+ w=\S+")
+
+
+def drawn_string(text, values):
+    """The extracted interpolator with its live string resistors redrawn to values, each at its
+    drawn unit count, and C2's MIM at its value. The fit then sees the layout's wiring."""
+    nodes = [f"tap{k}" for k in range(8)] + ["end"]
+    pairs = {frozenset(nodes[k:k + 2]): k for k in range(8)}
+    found = [[] for _ in range(8)]
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        match = _DRAWN_RESISTOR.match(line)
+        if match and frozenset(match.group(2, 3)) in pairs:
+            found[pairs[frozenset(match.group(2, 3))]].append(index)
+    if not all(found):
+        raise ValueError("the extracted netlist lacks a resistor of the string")
+    side = mim_side(values["c2"] - DUMMIES * C_LOAD)
+    c2 = [index for index, line in enumerate(lines) if _DRAWN_C2.match(line)]
+    if len(c2) != 1:
+        raise ValueError("the extracted netlist has no single MIM capacitor on the lagging end")
+    lines[c2[0]] = _DRAWN_C2.sub(rf"\g<1> l={side} w={side}", lines[c2[0]])
+    for k, indices in enumerate(found):
+        count = len(indices)
+        length = (count * values["resistors"][k] - RES_HEAD) * RES_WIDTH_EFFECTIVE / RES_SHEET - RES_LENGTH_EXTRA
+        if length < RES_LENGTH_MIN - 0.05:
+            raise ValueError(f"R{k + 1} needs {length:.3f} um at {count} drawn units")
+        for index in indices:
+            match = _DRAWN_RESISTOR.match(lines[index])
+            lines[index] = f"{match.group(1)} {match.group(2)} {match.group(3)} {match.group(4)} l={length:.4f}{match.group(6)}"
+    return "\n".join(lines) + "\n"
+
+
 # Fit against simulated tap times
 
 def refit(factors, jacobian, residuals, weights, damping=0.3, limit=0.4):
@@ -290,7 +372,7 @@ def refit(factors, jacobian, residuals, weights, damping=0.3, limit=0.4):
     return [f * math.exp(d) for f, d in zip(factors, change)]
 
 
-def fit_deck(header, text, vdd, tap, name_prefix="", period=PERIOD, vectors=None):
+def fit_deck(header, text, vdd, tap, name_prefix="", period=PERIOD, vectors=None, finemux=None):
     """Three phases through phase buffers and two coarse-mux pick blocks (intervals 0 and 1),
     each into a string, a fine mux and an output buffer into the clk_out load. Interval 0
     selects the tap under test and interval 1 tap 0, which gives the boundary step.
@@ -302,8 +384,9 @@ def fit_deck(header, text, vdd, tap, name_prefix="", period=PERIOD, vectors=None
     interval = period / 16
     edge = 120e-12
     lines = ["* interpolator fit", f'.include "{header}"']
-    for name in ("coarsemux", "finemux", "outbuf", "phasebuf", "delaycell", "bandbank"):
+    for name in ("coarsemux", "outbuf", "phasebuf", "delaycell", "bandbank"):
         lines.append(f'.include "{HERE / (name + ".spice")}"')
+    lines.append(f'.include "{finemux or HERE / "finemux.spice"}"')
     lines += [text, f"vdd vdd 0 {vdd}"]
     for phase in range(3):
         start = 0.3e-9 + phase * interval
@@ -336,17 +419,18 @@ def fit_deck(header, text, vdd, tap, name_prefix="", period=PERIOD, vectors=None
     return "\n".join(lines) + "\n", vectors
 
 
-def simulate_steps(header, vdd, values, workdir, name, pool=None):
+def simulate_steps(header, vdd, values, workdir, name, pool=None, drawn=None):
     """Steps of interval 0 and its boundary, and the lagging end's offset, all in ps."""
     sys.path.insert(0, str(HERE.parent / "benches"))
     import measure
     import spice
     import numpy as np
 
-    text = netlist(values)
+    text = drawn_string(drawn["interpolator"], values) if drawn else netlist(values)
+    finemux = drawn["finemux"] if drawn else HERE / "finemux.spice"
 
     def one(tap):
-        deck, vectors = fit_deck(header, text, vdd, tap, f"{name}_t{tap}_")
+        deck, vectors = fit_deck(header, text, vdd, tap, f"{name}_t{tap}_", finemux=finemux)
         spice.run(deck, f"{name}_t{tap}", workdir)
         wave = spice.read_wrdata(Path(workdir) / f"{name}_t{tap}_fit.txt", vectors)
         t = wave["time"]
@@ -411,17 +495,19 @@ def measure_span(header, vdd, mhz, workdir, name):
     return span_figures(times, period / 16 * 1e12)
 
 
-def fit(header, vdd, workdir, iterations, workers=3):
+def fit(header, vdd, workdir, iterations, workers=3, drawn=None):
     import numpy as np
 
     factors = list(load_fit()["resistor_factors"])
     target = np.array(step_targets())
     delta = 0.05
+    wiring = wiring_capacitance([drawn["interpolator_path"], drawn["finemux"]]) if drawn else {}
+    wiring_ff = {net: round(value * 1e15, 2) for net, value in wiring.items()}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         def residuals(factors, name):
-            values = fitted_values({"resistor_factors": factors})
-            steps, offset = simulate_steps(header, vdd, values, workdir, name, pool)
+            values = fitted_values({"resistor_factors": factors, "wiring_ff": wiring_ff})
+            steps, offset = simulate_steps(header, vdd, values, workdir, name, pool, drawn)
             return steps - target, steps, offset
 
         for iteration in range(iterations):
@@ -434,15 +520,18 @@ def fit(header, vdd, workdir, iterations, workers=3):
                 moved = list(factors)
                 moved[index] *= math.exp(delta)
                 columns.append((residuals(moved, f"fit{iteration}_r{index}")[0] - base) / delta)
-            resistors = fitted_values({"resistor_factors": factors})["resistors"]
+            resistors = fitted_values({"resistor_factors": factors, "wiring_ff": wiring_ff})["resistors"]
             weights = np.array(resistors) / sum(resistors)
             factors = refit(factors, np.array(columns).T, base, weights)
         else:
             # the last step was not simulated yet, so the steps kept are those of the values written
             _, steps, offset = residuals(factors, "fit_final")
             print(f"final: steps {np.round(steps, 2).tolist()} lagging end {offset:+.2f} ps", flush=True)
-    return {"resistor_factors": [round(f, 5) for f in factors],
-            "tap_steps_tt_ps": [round(float(s), 2) for s in steps], "lagging_end_offset_tt_ps": round(float(offset), 2)}
+    result = {"resistor_factors": [round(f, 5) for f in factors],
+              "tap_steps_tt_ps": [round(float(s), 2) for s in steps], "lagging_end_offset_tt_ps": round(float(offset), 2)}
+    if wiring_ff:
+        result["wiring_ff"] = wiring_ff
+    return result
 
 
 def main(argv=None):
@@ -455,6 +544,8 @@ def main(argv=None):
     parser.add_argument("--workdir", default="build/interpolator_fit")
     parser.add_argument("--iterations", type=int, default=4)
     parser.add_argument("--workers", type=int, default=3, help="fit decks run at once")
+    parser.add_argument("--extracted", nargs=2, metavar=("INTERPOLATOR", "FINEMUX"),
+                        help="fit on these extracted netlists (signoff extract), the string's lengths redrawn")
     parser.add_argument("--span", type=float, metavar="MHZ",
                         help="print the tap span at MHZ with --header and --vdd of any corner, and write nothing")
     args = parser.parse_args(argv)
@@ -473,7 +564,11 @@ def main(argv=None):
         if not args.header:
             parser.error("--fit needs --header (a typical-corner header from a signoff run)")
         Path(args.workdir).mkdir(parents=True, exist_ok=True)
-        result = fit(args.header, args.vdd, args.workdir, args.iterations, args.workers)
+        drawn = None
+        if args.extracted:
+            interpolator, finemux = (str(Path(path).resolve()) for path in args.extracted)
+            drawn = {"interpolator": Path(interpolator).read_text(), "interpolator_path": interpolator, "finemux": finemux}
+        result = fit(args.header, args.vdd, args.workdir, args.iterations, args.workers, drawn)
         FIT_FILE.write_text(json.dumps(result, indent=2) + "\n")
 
     values = fitted_values()

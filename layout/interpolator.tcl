@@ -49,6 +49,10 @@ proc place {device name x y args} {
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
 }
 
+# string resistors, as analog/interpolator.spice gives them
+set lengths {0.64 0.62 0.51 0.91 0.95 1.045 1.37 1.915}
+set units {5 5 4 4 3 2 1 2}
+
 # levels
 set vdd_ring 1.0
 set vss_ring 20.25
@@ -58,7 +62,9 @@ set body_bottom [expr {$vss_ring + 3.38}]
 set bottom_band [list [expr {$body_bottom - 1.9}] [expr {$body_bottom - 0.7}]]
 set top_band [list [expr {$body_bottom + 1.3}] [expr {$body_bottom + 2.5}]]
 set ring_low [expr {$body_bottom - 2.98}]
-set ring_high [expr {$body_bottom + 3.915}]
+# The ring's top side clears the longest strip's implant by poly.9, which grows by twice the length
+set longest [tcl::mathfunc::max {*}$lengths]
+set ring_high [expr {$body_bottom + 3.915 + 2 * max(0.0, $longest - 1.433)}]
 set top [expr {$ring_high + 0.94}]
 
 # inverter
@@ -119,14 +125,18 @@ proc inverter {name center dir l nf wp wn args} {
 # end capacitors
 # C1 is flipped so that its bottom plate contact faces the cell's edge. Other metal3 keeps 1.4 um
 # from either capm (capm.11).
+set c1_side 19.21
+set c2_side 18.61
+set c1_half [expr {$c1_side / 2.0}]
+set c2_half [expr {$c2_side / 2.0}]
 set c1_top [expr {$vss_ring - 0.6}]
-place cap_mim_m3_1 c1 0.3 [expr {$c1_top - 2 * 9.805}] w 19.21 l 19.21
+place cap_mim_m3_1 c1 0.3 [expr {$c1_top - 2 * ($c1_half + 0.2)}] w $c1_side l $c1_side
 select cell c1
 sideways
 select clear
-set c1_center [expr {0.3 + 10.535}]
-set c1_plate [list [expr {$c1_center - 8.675}] [expr {$c1_center + 10.135}] [expr {$c1_top - 0.4 - 18.81}] [expr {$c1_top - 0.4}]]
-set c1_capm_right [expr {$c1_center + 10.335}]
+set c1_center [expr {0.3 + $c1_half + 0.93}]
+set c1_plate [list [expr {$c1_center - $c1_half + 0.93}] [expr {$c1_center + $c1_half + 0.53}] [expr {$c1_top - $c1_side}] [expr {$c1_top - 0.4}]]
+set c1_capm_right [expr {$c1_center + $c1_half + 0.73}]
 
 # lead pre-buffer, flowing left into C1
 set x [expr {$c1_capm_right + 1.6}]
@@ -176,10 +186,10 @@ via via3 $x $link 0.4
 set nwell_right [expr {$x + 0.265}]
 
 set c2_capm_left [expr {$x + 0.2 + 1.4}]
-set c2_center [expr {$c2_capm_left + 9.67}]
+set c2_center [expr {$c2_capm_left + $c2_half + 0.73}]
 set c2_top $c1_top
-place cap_mim_m3_1 c2 [expr {$c2_center - 9.87}] [expr {$c2_top - 2 * 9.14}] w 17.88 l 17.88
-set c2_plate [list [expr {$c2_center - 9.47}] [expr {$c2_center + 8.01}] [expr {$c2_top - 0.4 - 17.48}] [expr {$c2_top - 0.4}]]
+place cap_mim_m3_1 c2 [expr {$c2_center - $c2_half - 0.93}] [expr {$c2_top - 2 * ($c2_half + 0.2)}] w $c2_side l $c2_side
+set c2_plate [list [expr {$c2_center - $c2_half - 0.53}] [expr {$c2_center + $c2_half - 0.93}] [expr {$c2_top - $c2_side}] [expr {$c2_top - 0.4}]]
 hwire metal4 $x [expr {[lindex $c2_plate 0] + 0.5}] $link 0.6
 
 # n-well over all P devices
@@ -188,8 +198,6 @@ rect nwell [expr {[lindex $lead3 1] - 0.265}] [expr {$vdd_ring - 0.265}] $nwell_
 # resistor string
 # Every resistor owns a slot of five strips, the unused places are dummies, so the taps fall on a
 # regular pitch. Strips are aligned at the bottom of their bodies.
-set lengths {0.58 0.865 0.693 0.554 1.168 1.261 1.433 0.655}
-set units {4 5 4 3 3 2 1 2}
 set x0 1.825
 proc strip {s} {
     global x0 pitch
@@ -282,7 +290,7 @@ foreach k {0 8} plate [list $c1_plate $c2_plate] {
 }
 
 # rails
-set right [expr {max($row_right, $c2_center + 9.87) + 0.3}]
+set right [expr {max($row_right, $c2_center + $c2_half + 0.93) + 0.3}]
 rect metal1 0 0 $right 1.2
 rect metal1 0 [expr {$vss_ring - 0.2}] $right [expr {$vss_ring + 0.85}]
 

@@ -210,3 +210,54 @@ def test_span_check_needs_a_header(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SystemExit):
         gen.main(["--span", "600"])
+
+
+# Extracted wiring for the fit
+
+def test_wiring_sums_each_string_net_over_both_cells(tmp_path):
+    string = tmp_path / "interpolator.spice"
+    string.write_text(".subckt interpolator tap0 tap1 end\nCw0 tap1 vss 2f\nCw1 tap1 tap2 0.5e-15\n"
+                      "Cw2 end vss 3e-15\nX1 tap0 tap1 vss sky130_fd_pr__res_high_po_1p41 l=0.58\n.ends\n")
+    mux = tmp_path / "finemux.spice"
+    mux.write_text(".subckt finemux tap1 out\nC7 tap1 vss 1.5F\n.ends\n")
+    wiring = gen.wiring_capacitance([string, mux])
+    assert wiring["tap1"] == pytest.approx(4.0e-15)
+    assert wiring["tap2"] == pytest.approx(0.5e-15)
+    assert wiring["end"] == pytest.approx(3e-15)
+    assert wiring["tap0"] == 0.0
+
+
+@pytest.mark.parametrize("body", ["Cw0 tap1 vss two\n", "Cw0 tap1 vss\n", "Cw0 tap1 vss -1f\n", "X1 a b c\n"])
+def test_garbled_or_empty_extraction_fails(tmp_path, body):
+    path = tmp_path / "bad.spice"
+    path.write_text(".subckt interpolator tap1\n" + body + ".ends\n")
+    with pytest.raises(ValueError):
+        gen.wiring_capacitance([path])
+
+
+def test_missing_extraction_fails(tmp_path):
+    with pytest.raises(OSError):
+        gen.wiring_capacitance([tmp_path / "none.spice"])
+
+
+def test_drawn_string_takes_new_lengths_at_its_drawn_counts():
+    values = gen.fitted_values()
+    nodes = [f"tap{k}" for k in range(8)] + ["end"]
+    rows, first = ["X90 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.26",
+                   "X91 end vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10"], []
+    for k, resistance in enumerate(values["resistors"]):
+        count, _ = gen.resistor_units(resistance)
+        first.append(f"X{k}u0")
+        for unit in range(count):
+            a, b = (nodes[k], nodes[k + 1]) if unit % 2 else (nodes[k + 1], nodes[k])
+            rows.append(f"X{k}u{unit} {a} {b} vss sky130_fd_pr__res_high_po_1p41 l=0.9")
+    text = gen.drawn_string("\n".join([".subckt interpolator"] + rows + [".ends"]), values)
+    lengths = dict(re.findall(r"^(X\S+) .* l=([\d.]+)", text, re.MULTILINE))
+    assert lengths["X90"] == "1.26"
+    side = gen.mim_side(values["c2"] - gen.DUMMIES * gen.C_LOAD)
+    assert f"X91 end vss sky130_fd_pr__cap_mim_m3_1 l={side} w={side}" in text
+    for k, name in enumerate(first):
+        count, length = gen.resistor_units(values["resistors"][k])
+        assert float(lengths[name]) == pytest.approx(length, abs=0.003)
+    with pytest.raises(ValueError):
+        gen.drawn_string("\n".join(rows[:5]), values)
