@@ -6,8 +6,8 @@ strong pre-buffer, so that most of the tap span follows T/16 at every corner and
 than an RC of the string. C2 is chosen, not sized. The starting shape of R1..R8 follows
 equations (1) to (3) of section 3.3 of "A Low Jitter and Low Power Frequency Synthesizer Applied
 to 1000Base-T Ethernet" at STRING_SCALE times their resistance. Each resistor carries a correction
-factor, fitted against simulated tap times at the typical corner (`--fit`) and kept in
-analog/interpolator_fit.json. The fit aims the first step of each interval longer than the rest
+factor, fitted against simulated tap times at the typical corner (`--fit`, on the drawn cells'
+extracted netlists with `--extracted`) and kept in analog/interpolator_fit.json. The fit aims the first step of each interval longer than the rest
 (FIRST_STEP_EXTRA_PS), for the late first edge after a coarse step.
 """
 
