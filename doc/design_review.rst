@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, against the specification and its limits
 alone, by working concrete cases through it. A second reading of the plan added five cases (S1 to
 S5). The first closed loop on transistors was then reviewed as built, which gave R11 to R18, and
-the landing after it gave R19 to R25. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+the landing after it gave R19 to R25. Drawing the interpolator and fine mux gave R26 and R27. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Where the covering test belongs to a part that is not built yet, or a figure is still
 missed, the row says so, and the item stands in ``signoff/pending``.
 
@@ -335,3 +335,28 @@ missed, the row says so, and the item stands in ``signoff/pending``.
        redrawn with ``make plots``.
      - Reading. The plots were redrawn with ``make plots`` from the tt runs of the CI run of
        commit b838461.
+   * - R26
+     - The interpolator and fine mux were judged on schematics with 1 fF tap wires. Drawn, each tap
+       carries about 8 fF of wiring, tap 0 and the lagging end 57 and 76 fF, and the fine mux's bus
+       33 fF. The first extraction tilted the steps from 20.6 ps into tap 1 to 9.0 ps into tap 7 at
+       tt (11.0 ps off at slow).
+     - serious
+     - Both cells are drawn in Magic from the kit's generators (``layout/``), the string as one row
+       of 42 strips in equal slots with equal tap wires and the fine mux as eight equal slices. The
+       string is fitted on the extracted cells (``interpolator_gen.py --fit --extracted``), C2 is
+       set to 864 fF on that deck, and a test holds the layout script's strip lengths to the
+       schematic (note ``doc/notes/layout/drawn-string-span.md``).
+     - ``signoff/interp.toml``: zero DRC errors, LVS match, ``drawn_fine_steps`` 1.97, 4.51 and 2.51 ps at tt, slow and fast. The selector,
+       window and loop rows of ``pll.toml`` run on the extracted cells (CI run of commit e75db6e):
+       the 500 MHz selector rows hold at every corner (steps 11.55 to 19.99, 8.52 to 22.10 and 9.80
+       to 21.65 ps), but power at tt (18.27 mW) and the 600 MHz slow window (39.3 %, boundary step
+       0.01 steps) miss with C2 at 864 fF and stand pending, and the static phase error rose to
+       about 53 ps as the replica string is not drawn.
+   * - R27
+     - No planted layout slip passes LVS and fails the drawn row. LVS compares merged resistor,
+       MIM and MOS sizes and the slices' wiring, and the taps are stiff against wiring (14 fF on
+       one tap moved the worst step by under 1 ps).
+     - moderate
+     - None yet. The slips tried and their figures are in note
+       ``doc/notes/layout/layout-fault-not-built.md``.
+     - Open: ``fault-layout`` in ``signoff/pending``.

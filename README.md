@@ -7,7 +7,8 @@ technique it carries over from the 1000Base-T synthesizer of "A Low Jitter and L
 Synthesizer Applied to 1000Base-T Ethernet" (section 3.3) is the resistor-string dynamic
 interpolator, which splits each of the 16 ring intervals into eight steps of 15.6 ps. The divider is
 clocked through a code-0 replica of the output path, so in lock clk_out at code 0 lines up with the
-reference pin.
+reference pin. The interpolator and the fine mux are drawn in Magic from the kit's device
+generators and simulated from their extracted layout; every other block is a schematic.
 
 ```
 ref_in ─► refbuf ─┬─► pfd ─► chargepump ─► loopfilter ─► replicabias ─► ring ─────────┬─► phase[15:0]
@@ -23,10 +24,12 @@ selector = coarsemux 16:2 ─► interpolator ─► finemux 8:1 ─► outbuf
 
 ## Results
 
-Every figure below comes from schematic netlists (no layout is extracted yet) and was printed by
-`signoff run signoff/pll.toml` in one run of `.ci/run` on a clean clone of commit b838461 on this
-machine, with HOME an empty folder. That run exited 0 with SIGNOFF OPEN: every missed row stands in
-`signoff/pending`, and both planted faults were caught. Random jitter has not been estimated yet.
+Every figure below was printed by `signoff run` in one run of `.ci/run` on a clean clone of
+commit e75db6e on this machine, with HOME an empty folder. The interpolator and the fine mux come
+from their extracted layout (capacitance only) in every bench, and the other blocks from their
+schematics. That run's `signoff/pll.toml` exited 1, because three rows that the drawn cells moved
+(power, and the shortest pulse and boundary step at 600 MHz and slow) were not yet on the pending
+list. They stand in `signoff/pending` now. Random jitter has not been estimated yet.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -39,32 +42,72 @@ machine, with HOME an empty folder. That run exited 0 with SIGNOFF OPEN: every m
 | phase margin, worst ratio (deg) | at least 55 | 62.1 | 62.4 | 60.9 | model |
 | lock time from reset, worst ratio (us) | at most 30 | 26.0 | 26.0 | 24.6 | model |
 | locked on transistors | 1 | 1 | 1 | 1 | loop |
-| static phase error, pump balance plus path offset (ps) | at most 150 | 2.3 | 6.3 | 6.5 | loop |
-| reference spur (dBc) | at most -32 | -43.0 | -43.4 | -45.3 | loop |
-| supply power in lock at 500 MHz (mW) | at most 18 (tt) | 17.43 | 15.48 | 19.89 | loop |
-| model against transistors, phase step by superposition (%) | at most 20 | 10.5 | 8.4 | 7.5 | loop |
+| static phase error, pump balance plus path offset (ps) | at most 150 | 52.9 | 66.8 | 52.8 | loop |
+| reference spur (dBc) | at most -32 | -42.2 | -43.4 | -44.8 | loop |
+| supply power in lock at 500 MHz (mW) | at most 18 (tt) | 18.27 (missed) | 16.23 | 20.82 | loop |
+| model against transistors, phase step by superposition (%) | at most 20 | 7.3 | 4.8 | 7.7 | loop |
 | monotonic codes at 500 MHz, both walks | 128 | 128 | 128 | 128 | selector |
-| smallest and largest step, both walks (ps) | 7.8 to 23.4 | 9.21 to 19.67 | 8.62 to 22.54 | 8.40 to 22.28 | selector |
-| largest edge move while stepping (ps) | at most 23.4 | 19.67 | 22.54 | 22.28 | selector |
-| shortest output pulse while stepping (ps) | at least 800 | 966 | 957 | 939 | selector |
+| smallest and largest step, both walks (ps) | 7.8 to 23.4 | 11.55 to 19.99 | 8.52 to 22.10 | 9.80 to 21.65 | selector |
+| largest edge move while stepping (ps) | at most 23.4 | 19.99 | 22.10 | 21.65 | selector |
+| shortest output pulse while stepping (ps) | at least 800 | 970 | 932 | 945 | selector |
 | clk_out starts after reset from all select lines low | 1 | 1 | 1 | 1 | selector |
-| live selector power (mW) | | 8.11 | 7.60 | 8.76 | selector |
-| shortest pulse, 600 MHz slow and 400 MHz fast (% of period) | at least 40 | | 43.0 | 46.6 | window |
-| largest edge move at a boundary (nominal steps) | at most 1.5 | | 1.42 | 1.02 | window |
-| boundary steps (nominal steps) | 0.5 to 1.5 | | 0.73 to 1.42 | 0.65 to 1.02 | window |
+| live selector power (mW) | | 8.77 | 8.20 | 9.48 | selector |
+| shortest pulse, 600 MHz slow and 400 MHz fast (% of period) | at least 40 | | 39.3 (missed) | 46.8 | window |
+| largest edge move at a boundary (nominal steps) | at most 1.5 | | 0.94 | 1.12 | window |
+| boundary steps (nominal steps) | 0.5 to 1.5 | | 0.01 (missed) to 0.94 | 0.83 to 1.12 | window |
+| fine steps of the drawn cells alone, largest error (ps) | at most 7.8 | 1.97 | 4.51 | 2.51 | drawn |
 
-On the eight mismatch samples at tt every code is monotonic. The smallest step of sample 3 is
-7.23 ps and the largest step of sample 6 is 25.36 ps, and the other samples hold 8.76 to 11.17 ps
-and 20.01 to 23.38 ps, so `step_min_mismatch` and `step_max_mismatch` stand pending with their
-attempts recorded. The logic bench passes its 18 cases with no failure, flags the failed
-calibration and leaves no output unknown after reset. Rows that are not met, with their best
-figures, and the parts not built yet are listed in `signoff/pending`.
+On the eight mismatch samples at tt every code is monotonic. The smallest steps of samples 8 and 6
+are 7.11 and 7.66 ps and the largest steps of samples 2 and 4 are 24.72 and 23.70 ps, and the other
+samples hold 8.23 to 10.83 ps and 21.31 to 22.48 ps, so `step_min_mismatch` and
+`step_max_mismatch` stand pending with their attempts recorded. The logic bench passes its 18
+cases with no failure, flags the failed calibration and leaves no output unknown after reset. Rows
+that are not met, with their best figures, and the parts not built yet are listed in
+`signoff/pending`.
+
+The drawn cells moved three rows against the schematic cells of the CI run of commit b838461
+(note `doc/notes/layout/drawn-string-span.md`). C2, set to 864 fF so that the extracted string's
+span fits the interval at 500 MHz and tt, makes the span about a whole interval at 600 MHz and
+slow, where the boundary step falls to 0.01 steps and the shortest pulse to 39.3 %. The drawn
+wiring and the larger C2 take the loop's power at tt from 17.43 to 18.27 mW. The static phase
+error grew from 2 to 6 ps to about 53 ps, because the replica path's string is not drawn and no
+longer carries the live string's wiring. No repair was tried on these yet.
 
 The window bench at ss, 1.71 V and -40 C (`signoff sim` of commit b838461 outside CI, schematic,
 note `doc/notes/selector/select-window-cold.md`) meets the shortest pulse at 400 and 600 MHz, but there
 the string spans about 0.77 of an interval and the boundary steps read 1.6 to 2.5 nominal steps.
 That point is one of the crossings of the specification's ranges, which are not built yet, and
-it stands in `signoff/pending`.
+it stands in `signoff/pending`. It was not rerun on the drawn cells.
+
+### Drawn cells
+
+The interpolator and the fine mux are drawn by `layout/interpolator.tcl` and `layout/finemux.tcl`
+from the kit's device generators and signed off by `signoff/interp.toml` (CI run of commit
+e75db6e: SIGNOFF PASS).
+
+| cell | size (um) | area_um2 | wiring_fF | DRC | LVS |
+|---|---|---|---|---|---|
+| interpolator | 82.1 x 29.5 | 2418.4 | 292.1 | 0 errors (KLayout deck and Magic) | match |
+| finemux | 52.9 x 12.1 | 640.1 | 194.7 | 0 errors (KLayout deck and Magic) | match |
+
+The string is one row of 42 res_high_po strips (w 1.41 um) in eight slots of five, one slot a
+resistor, with the unused places and one strip at each end as dummies tied to the substrate ring.
+Every tap runs on an identical metal2 wire to its port on the top edge (9.45 um pitch), and each
+carries about 8 fF of wiring. C1 (750 fF) and the leading pre-buffer sit under tap 0's end, C2
+(864 fF with the eight receiver copies) and the lagging pre-buffer under the far end. The fine
+mux has eight identical slices at a 6.3 um pitch (receiver, sharpener, tri-state and enable
+inverter), with tap and select inputs on the bottom edge on equal wires, and a metal3 bus fed to
+the driver from its middle. The string was fitted on the extracted cells
+(`analog/interpolator_gen.py --fit --extracted`), after the first extraction tilted the steps
+(note `doc/notes/layout/drawn-string-span.md`). The drawn bench runs the extracted cells alone
+with eight copies, each holding one fine code, fed one ring interval at 500 MHz through copies of
+the coarse mux's output stage. No planted layout fault is built yet (note
+`doc/notes/layout/layout-fault-not-built.md`).
+
+![Interpolator layout](doc/plots/interpolator_layout.png)
+![Fine mux layout](doc/plots/finemux_layout.png)
+
+### How the benches run
 
 The loop bench first runs the model bench's block runs at its corner, which give the model's
 parameter file, and takes band and pump code from the model's cold start at ratio 10, as the logic
@@ -89,8 +132,9 @@ same tuned ring state. Steps and monotonic codes are read from both walks. A mis
 up once. The coarse rank is clocked from phase k-1 through a flat clock pick and two replica
 stages, with a true and a complement flop for every select line (note
 `doc/notes/selector/select-window-timing.md`). The string divides each interval between two
-stiff pre-buffers into ends of nearly equal capacitance (750 and 810 fF), so its span follows the
-interval (note `doc/notes/selector/interpolator-span.md`). Each tap reaches the fine-mux bus
+stiff pre-buffers into ends of nearly equal capacitance (750 and 810 fF on the schematic), so its
+span follows the interval (note `doc/notes/selector/interpolator-span.md`). The drawn string needs
+C2 at 864 fF, which costs the 600 MHz slow window (above). Each tap reaches the fine-mux bus
 through its receiver, a two-inverter sharpener and a wide, short tri-state (note
 `doc/notes/selector/selector-step-min-attempt-3.md`). The replica path's string has its leading
 end at half scale, which took the loop at tt from 18.14 to 17.43 mW (loop bench, `signoff sim` of
@@ -100,20 +144,23 @@ CPU time of each bench in that run (seconds, `cpu_s` as each bench prints it):
 
 | bench | tt | slow | fast | each tt mismatch sample |
 |---|---|---|---|---|
-| loop | 1435 | 1222 | 2802 | |
-| selector | 906 | 839 | 1146 | 389 to 453 |
-| window | | 221 | 412 | |
-| ring | 197 | 125 | 181 | |
-| model | 78 | 72 | 91 | |
-| logic | 5 (no corner) | | | |
+| loop | 1350 | 1109 | 2725 | |
+| selector | 899 | 825 | 1092 | 351 to 455 |
+| window | | 217 | 334 | |
+| ring | 183 | 118 | 167 | |
+| model | 73 | 70 | 96 | |
+| logic | 6 (no corner) | | | |
+| drawn (`interp.toml`) | 55 | 56 | 65 | |
 
-Sign-off took 1762 s for the rows and 55 s for the two planted faults, and `make check` 1826 s, so
-`.ci/run` took 30.5 minutes. The loop bench at fast, with two transistor runs of about 20 CPU
+Sign-off of `pll.toml` took 1654 s for the rows and 50 s for the two planted faults, and
+`.ci/run` took 29.7 minutes. The loop bench at fast, with two transistor runs of about 19 CPU
 minutes each, is the longest chain. The front-end bench is not run by sign-off, since no row
 reads it.
 
 The tuning plot comes from the model bench's block runs at tt and the lock transient from the
-settling run of the loop bench at tt, both from the CI run of commit b838461 (`make plots RUN="CI run of b838461"`).
+settling run of the loop bench at tt, both from the CI run of commit b838461 on the schematic
+cells (`make plots RUN="CI run of b838461"`); they were not redrawn on the drawn cells. The layout
+plots come from `make layout-plots` on commit e75db6e's scripts.
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
@@ -125,12 +172,14 @@ settling run of the loop bench at tt, both from the CI run of commit b838461 (`m
 |---|---|
 | `make sim` | the model bench at typical (`signoff sim signoff/pll.toml model --corner tt`): blocks on transistors, the fitted model's cold starts at ratios 8, 10 and 12 with the logic, and the loop's bandwidth, margin and lock time. It prints the rows as `signoff sim` prints them and exits with its status |
 | `make sim-loop` | the typical closed loop on transistors (`signoff sim signoff/pll.toml loop --corner tt`), printing its figures |
-| `make check` | installs the Python packages, runs the tests, runs `signoff run` on every configuration in `signoff/`, prints each bench run's CPU time and `signoff/pending`, and fails when a test fails or a `signoff run` exits non-zero |
+| `make check` | installs the Python packages, runs the tests, draws the layouts, runs `signoff run` on every configuration in `signoff/`, prints each bench run's CPU time and `signoff/pending`, and fails when a test fails or a `signoff run` exits non-zero |
 | `make plots RUN="..."` | redraws the PNG plots in `doc/plots/` from the latest model and loop bench runs at typical, with RUN, the run that made them, in their titles |
 | `make rtl` | synthesises the logic for sky130hd at tt into `build/rtl/` and prints its cell count |
+| `make layout` | draws the interpolator and the fine mux with Magic into `build/layout/` (.mag and .gds) |
+| `make layout-plots` | draws both layouts and renders them into `doc/plots/` with KLayout |
 
-The project needs ngspice 45, Python 3.11 with the packages in `requirements.txt`, the SKY130A kit
-under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` runs the benches
+The project needs ngspice 45, Python 3.11 with the packages in `requirements.txt`, Magic, the
+SKY130A kit under `$PDK_ROOT`, KLayout's Python module for the layout plots, and `signoff`, the sign-off command of this machine. `signoff` runs the benches
 at the typical, slow and fast corners and holds every figure to the specification. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`, the list of rows not met yet and of parts not built yet.
@@ -140,15 +189,17 @@ stands in `signoff/pending`, the list of rows not met yet and of parts not built
 | folder | contents |
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit a leaf block, and the levels above (`ring`, `selector`, `pll`) |
+| `layout/` | Magic scripts of the two drawn cells, the interpolator and the fine mux |
 | `rtl/` | the control logic in SystemVerilog, with its synthesis script |
 | `model/` | real-number SystemVerilog models of the analog blocks, and the model bench's run top |
 | `tb/` | the logic's self-checking testbench, run by the logic bench |
 | `benches/` | bench scripts run by `signoff`, the behavioural loop deck and the measurement code |
-| `signoff/` | the sign-off configuration, the specification's limits (copies of the locked files, never edited) and the pending list |
+| `signoff/` | the sign-off configurations (`pll.toml` for the whole IP, `interp.toml` for the drawn cells), the specification's limits (copies of the locked files, never edited) and the pending list |
 | `tests/` | pytest tests of the measurement code and the interpolator generator; `tests/cases/` holds the inputs they write and `tests/faults/` the planted-fault patches |
 | `doc/` | design review table, design notes and plots |
 
 The logic and its bench are in place (`rtl/README.md`, `model/README.md`), and so are the
 real-number models, which the logic bench runs on the plan's design values and the model bench fits
-to the blocks at each corner. The jitter budget, the flow and the layout are not built yet. They
-stand in `signoff/pending` under keys without a colon.
+to the blocks at each corner. The two drawn cells are in place. The jitter budget, the flow, the
+crossings, the second circuit fault and the layout fault are not built yet. They stand in
+`signoff/pending` under keys without a colon.

@@ -39,3 +39,26 @@ interpolator's area is 2418 um2.
 The fit at tt used the header of a `signoff sim` tt run folder and the extracted netlists of
 `signoff extract signoff/interp.toml interpolator finemux` (runs under /work/runs/i14/fit, not
 kept).
+
+## Rows that the drawn cells moved
+
+The CI run of commit e75db6e ran every bench of `signoff/pll.toml` on the extracted interpolator
+and fine mux. Against the schematic cells of the CI run of commit b838461:
+
+| row | schematic (b838461) | extracted (e75db6e) |
+|---|---|---|
+| steps at tt, slow, fast (ps) | 9.21-19.67, 8.62-22.54, 8.40-22.28 | 11.55-19.99, 8.52-22.10, 9.80-21.65 |
+| window, 600 MHz slow: pulse, boundary steps | 43.0 %, 0.73-1.42 | 39.3 %, 0.01-0.94 |
+| window, 400 MHz fast: pulse, boundary steps | 46.6 %, 0.65-1.02 | 46.8 %, 0.83-1.12 |
+| loop power at tt (mW) | 17.43 | 18.27 |
+| live selector power at tt (mW) | 8.11 | 8.77 |
+| static phase error at tt, slow, fast (ps) | 2.3, 6.3, 6.5 | 52.9, 66.8, 52.8 |
+
+The 600 MHz slow window misses because C2 at 864 fF delays the lagging end by a fixed time, so
+the span that fits the interval at 500 MHz and tt covers about a whole interval at 600 MHz and
+slow. The power rises with the drawn wiring and the larger C2. The static phase error grows
+because the replica path's string is not drawn: it keeps 1 fF wire estimates, while the live
+string's tap 0 carries 57 fF, so code 0 on clk_out now comes about 50 ps after the replica's
+edge. The three misses stand in `signoff/pending`; no repair was tried on them yet. A repair has
+to restore the span's share of the interval with a smaller C2 (for example by matching the two
+ends' drawn wiring), and the replica string needs the live string's wiring to track it again.
