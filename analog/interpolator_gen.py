@@ -143,10 +143,15 @@ def unit_resistance(length):
     return RES_HEAD + RES_SHEET * (length + RES_LENGTH_EXTRA) / RES_WIDTH_EFFECTIVE
 
 
+def unit_length(count, resistance):
+    """Length of each of count parallel units that together give resistance."""
+    return (count * resistance - RES_HEAD) * RES_WIDTH_EFFECTIVE / RES_SHEET - RES_LENGTH_EXTRA
+
+
 def resistor_units(resistance):
     """Parallel units of w = 1.41 and their length for one string resistor."""
     count = max(1, math.ceil(unit_resistance(RES_LENGTH_MIN) / resistance))
-    length = (count * resistance - RES_HEAD) * RES_WIDTH_EFFECTIVE / RES_SHEET - RES_LENGTH_EXTRA
+    length = unit_length(count, resistance)
     # on the kit's 5 nm grid, as the layout draws it
     return count, round(round(length / GRID) * GRID, 3)
 
@@ -339,7 +344,7 @@ def drawn_string(text, values):
     lines[c2[0]] = _DRAWN_C2.sub(rf"\g<1> l={side} w={side}", lines[c2[0]])
     for k, indices in enumerate(found):
         count = len(indices)
-        length = (count * values["resistors"][k] - RES_HEAD) * RES_WIDTH_EFFECTIVE / RES_SHEET - RES_LENGTH_EXTRA
+        length = unit_length(count, values["resistors"][k])
         if length < RES_LENGTH_MIN - 0.05:
             raise ValueError(f"R{k + 1} needs {length:.3f} um at {count} drawn units")
         for index in indices:
@@ -501,12 +506,13 @@ def fit(header, vdd, workdir, iterations, workers=3, drawn=None):
     factors = list(load_fit()["resistor_factors"])
     target = np.array(step_targets())
     delta = 0.05
+    # recorded in the fit file, so a later extraction can be compared with the one fitted on
     wiring = wiring_capacitance([drawn["interpolator_path"], drawn["finemux"]]) if drawn else {}
     wiring_ff = {net: round(value * 1e15, 2) for net, value in wiring.items()}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         def residuals(factors, name):
-            values = fitted_values({"resistor_factors": factors, "wiring_ff": wiring_ff})
+            values = fitted_values({"resistor_factors": factors})
             steps, offset = simulate_steps(header, vdd, values, workdir, name, pool, drawn)
             return steps - target, steps, offset
 
@@ -520,7 +526,7 @@ def fit(header, vdd, workdir, iterations, workers=3, drawn=None):
                 moved = list(factors)
                 moved[index] *= math.exp(delta)
                 columns.append((residuals(moved, f"fit{iteration}_r{index}")[0] - base) / delta)
-            resistors = fitted_values({"resistor_factors": factors, "wiring_ff": wiring_ff})["resistors"]
+            resistors = fitted_values({"resistor_factors": factors})["resistors"]
             weights = np.array(resistors) / sum(resistors)
             factors = refit(factors, np.array(columns).T, base, weights)
         else:
