@@ -62,3 +62,12 @@ string's tap 0 carries 57 fF, so code 0 on clk_out now comes about 50 ps after t
 edge. The three misses stand in `signoff/pending`; no repair was tried on them yet. A repair has
 to restore the span's share of the interval with a smaller C2 (for example by matching the two
 ends' drawn wiring), and the replica string needs the live string's wiring to track it again.
+
+## The replica string's own file
+
+With a layout key, signoff hands the benches the extracted `interpolator` alone, so the replica
+path's string (`interpolator_replica`, not drawn) moved to a generated file of its own. The first
+loop run after the move (`signoff sim signoff/pll.toml loop --corner tt`, commit 4db90ec) stopped in the model's replica-path deck with "unknown subckt interpolator_replica", since
+that deck included the selector's level file but not the new one. The replica-path deck and the
+loop bench's decks now include it (`blocks.REPLICA_STRING`), and the rerun (commit 8722d3b) locked at
+tt with 17.32 mW on the schematic cells.
