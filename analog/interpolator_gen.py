@@ -30,12 +30,17 @@ STEP = PERIOD / 128
 # corner, so that the lagging end is already moving when tap 1 crosses.
 SLOPE = 5.1e9
 
-# Pre-buffer: three inverters (n width, p width, length in um), the last one drives the end
-PRE_BUFFER = [(2.0, 4.0, 0.15), (6.0, 15.0, 0.15), (18.0, 45.0, 0.15)]
+# Pre-buffer: three inverters (n width, p width, length in um), the last one drives the end. Both
+# ends have the same pre-buffer, capacitor and wiring, so the lagging end falls where tap 0 of the
+# next interval falls at every ratio and corner. The last stage and the end capacitors were cut to
+# about half (from 18/45 into 750 fF) for power, with the string's resistance raised to hold the
+# share of the interval that it takes from the ends.
+PRE_BUFFER = [(2.0, 4.0, 0.15), (4.0, 10.0, 0.15), (10.0, 25.0, 0.15)]
 
-# Fine-mux receiver (n width, p width, length); the lagging end carries copies of it as dummies
+# Fine-mux receiver (n width, p width, length). The lagging end carries one copy, as tap 0 carries
+# the receiver of its fine-mux path.
 RECEIVER = (3.0, 6.0, 0.25)
-DUMMIES = 8
+DUMMIES = 1
 
 # Effective load of one tap: receiver gate with its Miller share, wire and string parasitics
 C_LOAD = 20e-15
@@ -43,22 +48,14 @@ C_LOAD = 20e-15
 # The live string is drawn and extracted. The replica string is not, so it keeps this estimate.
 C_TAP_WIRE = 1.0e-15
 
-# Leading-end capacitor, chosen first, and the current left in R8 as a multiple of I_load (this
-# sets the starting shape only). C1 was 600 fF with the 12/30 pre-buffer. With the wider one the
-# ends' edges got short enough at fast that the steps along the string tilted with the corner
-# (into 8k+2 short and 8k+6 long at fast, the reverse at slow), so C1 and C2 grew by 150 fF.
-C1 = 750e-15
+# End capacitors, and the current left in R8 as a multiple of I_load (this sets the equations'
+# starting shape only). The equations give C2 = C1 + 8 C_LOAD + 2 I_R8 / a (about 650 fF), for the
+# current that the string hands to the lagging end. That surplus delays the lagging end by a fixed
+# time, so the span fits the interval at one frequency and corner only. C2 is therefore C1, and
+# the ends' share of the string current is held small by the string's resistance instead.
+C1 = 400e-15
+C2 = C1
 R8_LOADS = 2.35
-
-# The equations size C2 (854 fF) well above C1 for the current that the string hands to the
-# lagging end. That extra charge delays the lagging end by a fixed time, so the span from tap 0
-# to tap 7 was about 0.52 T/16 + 46 ps: 0.96 of the interval at 600 MHz and slow, 0.84 at 400 MHz
-# and fast. With C2 (receiver copies included) only 60 fF above C1, the string at 1.5 times the
-# equations' resistance and the last pre-buffer stage 1.5 times wider, the span is 0.87 of the
-# interval at 600 MHz and slow and 0.91 at 400 MHz and fast. The drawn string's extracted span
-# came out 9 ps short at tt with C2 at 810 fF (lagging end 21 ps early), so C2 is 864 fF there,
-# set on the fit deck of the extracted cells.
-C2 = 864e-15
 STRING_SCALE = 1.5
 
 # The first output edge after a coarse step comes 3 to 5 ps late (3.4 ps at tt, 4.6 ps at fast on
@@ -169,8 +166,8 @@ def _mos(name, drain, gate, source, kind, width, length, note):
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
-PRE_BUFFER_NOTES = ["light load on the coarse mux output", "taper of about three",
-                    "strong against the string and its loads, so both ends keep the same edge"]
+PRE_BUFFER_NOTES = ["light load on the coarse mux output", "taper of about two and a half",
+                    "strong against the string, so each end keeps its edge"]
 
 
 def pre_buffer(end, node, stages=len(PRE_BUFFER), last_scale=1.0):
@@ -249,16 +246,14 @@ def netlist(values):
         lines += pre_buffer(end, node)
         lines.append("")
 
-    c2_mim = values["c2"] - DUMMIES * C_LOAD
     side1 = mim_side(C1)
-    side2 = mim_side(c2_mim)
+    side2 = mim_side(values["c2"])
     lines.append("* end capacitors")
-    lines.append(f"* {side1}x{side1} MIM: C1 = {C1 * 1e15:.1f} fF, chosen first")
+    lines.append(f"* {side1}x{side1} MIM: C1 = {C1 * 1e15:.1f} fF")
     lines.append(f"Xc1 tap0 vss sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}")
-    lines.append(f"* {side2}x{side2} MIM and {DUMMIES} receiver copies: C2 = {values['c2'] * 1e15:.1f} fF, "
-                 f"{(values['c2'] - C1) * 1e15:.0f} fF above C1")
+    lines.append(f"* {side2}x{side2} MIM: C2 = {values['c2'] * 1e15:.1f} fF, as C1")
     lines.append(f"Xc2 end vss sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}")
-    lines.append("* The receiver copies carry the tap loads' share of C2, so it follows their corner.")
+    lines.append("* tap 0's fine-mux receiver, copied on the lagging end")
     for dummy in range(DUMMIES):
         lines.append(f"xdummy{dummy} end dummyout{dummy} vdd vss interpolator_dummy")
     lines.append("")
@@ -337,7 +332,7 @@ def drawn_string(text, values):
             found[pairs[frozenset(match.group(2, 3))]].append(index)
     if not all(found):
         raise ValueError("the extracted netlist lacks a resistor of the string")
-    side = mim_side(values["c2"] - DUMMIES * C_LOAD)
+    side = mim_side(values["c2"])
     c2 = [index for index, line in enumerate(lines) if _DRAWN_C2.match(line)]
     if len(c2) != 1:
         raise ValueError("the extracted netlist has no single MIM capacitor on the lagging end")
