@@ -419,38 +419,6 @@ def fit_deck(header, text, vdd, tap, name_prefix="", period=PERIOD, vectors=None
     return "\n".join(lines) + "\n", vectors
 
 
-def simulate_steps(header, vdd, values, workdir, name, pool=None, drawn=None):
-    """Steps of interval 0 and its boundary, and the lagging end's offset, all in ps."""
-    sys.path.insert(0, str(HERE.parent / "benches"))
-    import measure
-    import spice
-    import numpy as np
-
-    text = drawn_string(drawn["interpolator"], values) if drawn else netlist(values)
-    finemux = drawn["finemux"] if drawn else HERE / "finemux.spice"
-
-    def one(tap):
-        deck, vectors = fit_deck(header, text, vdd, tap, f"{name}_t{tap}_", finemux=finemux)
-        spice.run(deck, f"{name}_t{tap}", workdir)
-        wave = spice.read_wrdata(Path(workdir) / f"{name}_t{tap}_fit.txt", vectors)
-        t = wave["time"]
-        keep = t > 0.3e-9 + 2 * PERIOD - 0.2e-9
-
-        def first(vector, edge):
-            times = measure.crossings(t[keep], wave[vector][keep], vdd / 2, edge)
-            if times.size == 0:
-                raise spice.BenchError(f"{vector} has no {edge} edge in the fit window")
-            return times[0]
-
-        offset = first("v(xs0.end)", "rise") - first("v(t1_0)", "rise")
-        return first("v(clk0)", "rise"), first("v(clk1)", "rise"), offset
-
-    results = list(pool.map(one, range(8))) if pool else [one(tap) for tap in range(8)]
-    outputs = [r[0] for r in results] + [results[7][1]]
-    steps = np.diff(outputs) * 1e12
-    return steps, results[0][2] * 1e12
-
-
 # Span check at other corners and frequencies
 
 SPAN_RECEIVERS = [f"v(xf0.tapbar{k})" for k in range(8)] + ["v(xf1.tapbar0)"]
@@ -474,14 +442,24 @@ def span_figures(times_ps, interval_ps):
             "steps_ps": np.diff(times).tolist()}
 
 
-def measure_span(header, vdd, mhz, workdir, name):
-    """Tap edges at the receivers of the fit deck, every tap in one run, at mhz."""
+def header_vdd(header):
+    """Supply of a corner header, from its `.param vdd=` line."""
+    match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", Path(header).read_text(), re.MULTILINE)
+    if not match:
+        raise ValueError(f"{header} sets no vdd")
+    return float(match.group(1))
+
+
+def tap_times(header, text, finemux, mhz, workdir, name):
+    """Edges of taps 0 to 7 of interval 0 and tap 0 of interval 1 at the fine-mux receivers (ps),
+    every tap in one run of the fit deck at mhz."""
     sys.path.insert(0, str(HERE.parent / "benches"))
     import measure
     import spice
 
+    vdd = header_vdd(header)
     period = 1e-6 / mhz
-    deck, vectors = fit_deck(header, netlist(fitted_values()), vdd, 0, f"{name}_", period, SPAN_RECEIVERS)
+    deck, vectors = fit_deck(header, text, vdd, 0, f"{name}_", period, SPAN_RECEIVERS, finemux=finemux)
     spice.run(deck, name, workdir)
     wave = spice.read_wrdata(Path(workdir) / f"{name}_fit.txt", vectors)
     keep = wave["time"] > 0.3e-9 + 2 * period - 0.2e-9
@@ -492,46 +470,85 @@ def measure_span(header, vdd, mhz, workdir, name):
         if edges.size == 0:
             raise spice.BenchError(f"{vector} has no edge in the span window")
         times.append(edges[0] * 1e12)
-    return span_figures(times, period / 16 * 1e12)
+    return times
 
 
-def fit(header, vdd, workdir, iterations, workers=3, drawn=None):
+def string_text(values, drawn=None):
+    """The interpolator netlist for values, on the drawn cell's extraction where one is given."""
+    return drawn_string(drawn["interpolator"], values) if drawn else netlist(values)
+
+
+def measure_span(header, mhz, workdir, name, drawn=None):
+    finemux = drawn["finemux"] if drawn else HERE / "finemux.spice"
+    times = tap_times(header, string_text(fitted_values(), drawn), finemux, mhz, workdir, name)
+    return span_figures(times, 1e6 / mhz / 16)
+
+
+# Points of the fit: corner, frequency (MHz), weight of the seven steps inside the interval and
+# weight of the boundary step. The selector's step rows are read at 500 MHz at every corner and the
+# window rows at 600 MHz at slow and 400 MHz at fast, where only the boundary step counts.
+FIT_POINTS = [
+    ("tt", 500, 1.0, 1.0),
+    ("slow", 500, 0.7, 0.7),
+    ("fast", 500, 0.7, 0.7),
+    ("slow", 600, 0.0, 2.0),
+    ("fast", 400, 0.0, 2.0),
+]
+
+
+def point_residuals(steps_ps, mhz, inner_weight, boundary_weight):
+    """Weighted errors of the eight steps of one fit point, in nominal steps."""
+    import numpy as np
+
+    steps = np.asarray(steps_ps, dtype=float)
+    if steps.shape != (8,) or not np.all(np.isfinite(steps)):
+        raise ValueError("need eight finite steps")
+    step = 1e6 / mhz / 128
+    errors = (steps - np.array(step_targets(step))) / step
+    return np.concatenate([inner_weight * errors[:7], [boundary_weight * errors[7]]])
+
+
+def fit(headers, workdir, iterations, workers=3, drawn=None, points=FIT_POINTS):
+    """Fit R1..R8 over every point together, with the total resistance held."""
     import numpy as np
 
     factors = list(load_fit()["resistor_factors"])
-    target = np.array(step_targets())
     delta = 0.05
-    # recorded in the fit file, so a later extraction can be compared with the one fitted on
+    finemux = drawn["finemux"] if drawn else HERE / "finemux.spice"
     wiring = wiring_capacitance([drawn["interpolator_path"], drawn["finemux"]]) if drawn else {}
-    wiring_ff = {net: round(value * 1e15, 2) for net, value in wiring.items()}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        def residuals(factors, name):
-            values = fitted_values({"resistor_factors": factors})
-            steps, offset = simulate_steps(header, vdd, values, workdir, name, pool, drawn)
-            return steps - target, steps, offset
+        def evaluate(trial, name):
+            text = string_text(fitted_values({"resistor_factors": trial}), drawn)
+            jobs = [pool.submit(tap_times, headers[corner], text, finemux, mhz, workdir, f"{name}_{corner}{mhz}")
+                    for corner, mhz, _, _ in points]
+            steps = [np.diff(job.result()) for job in jobs]
+            errors = np.concatenate([point_residuals(s, mhz, wi, wb) for s, (_, mhz, wi, wb) in zip(steps, points)])
+            return errors, steps
 
-        for iteration in range(iterations):
-            base, steps, offset = residuals(factors, f"fit{iteration}")
-            print(f"iteration {iteration}: steps {np.round(steps, 2).tolist()} lagging end {offset:+.2f} ps", flush=True)
-            if np.max(np.abs(base)) < 0.15:
+        for iteration in range(iterations + 1):
+            base, steps = evaluate(factors, f"fit{iteration}")
+            print(f"iteration {iteration}: cost {float(np.sum(base ** 2)):.4f}", flush=True)
+            for (corner, mhz, _, _), row in zip(points, steps):
+                print(f"  {corner} {mhz} MHz: steps (ps) " + " ".join(f"{x:.2f}" for x in row), flush=True)
+            if iteration == iterations or np.max(np.abs(base)) < 0.02:
                 break
-            columns = []
-            for index in range(8):
-                moved = list(factors)
-                moved[index] *= math.exp(delta)
-                columns.append((residuals(moved, f"fit{iteration}_r{index}")[0] - base) / delta)
+            with concurrent.futures.ThreadPoolExecutor(max_workers=8) as outer:
+                moved = []
+                for index in range(8):
+                    trial = list(factors)
+                    trial[index] *= math.exp(delta)
+                    moved.append(outer.submit(evaluate, trial, f"fit{iteration}_r{index}"))
+                columns = [(job.result()[0] - base) / delta for job in moved]
             resistors = fitted_values({"resistor_factors": factors})["resistors"]
             weights = np.array(resistors) / sum(resistors)
             factors = refit(factors, np.array(columns).T, base, weights)
-        else:
-            # the last step was not simulated yet, so the steps kept are those of the values written
-            _, steps, offset = residuals(factors, "fit_final")
-            print(f"final: steps {np.round(steps, 2).tolist()} lagging end {offset:+.2f} ps", flush=True)
+
     result = {"resistor_factors": [round(f, 5) for f in factors],
-              "tap_steps_tt_ps": [round(float(s), 2) for s in steps], "lagging_end_offset_tt_ps": round(float(offset), 2)}
-    if wiring_ff:
-        result["wiring_ff"] = wiring_ff
+              "points": [{"corner": corner, "mhz": mhz, "steps_ps": [round(float(x), 2) for x in row]}
+                         for (corner, mhz, _, _), row in zip(points, steps)]}
+    if wiring:
+        result["wiring_ff"] = {net: round(value * 1e15, 2) for net, value in wiring.items()}
     return result
 
 
@@ -540,36 +557,45 @@ def main(argv=None):
     parser.add_argument("--output", default=str(HERE / "interpolator.spice"))
     parser.add_argument("--replica-output", default=str(HERE / "interpolator_replica.spice"))
     parser.add_argument("--fit", action="store_true", help="refit the corrections against simulated tap times")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="typical-corner header for --fit")
-    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--headers", nargs="+", metavar="CORNER=HEADER", default=[],
+                        help="corner headers from signoff run folders (tt, slow and fast for --fit)")
     parser.add_argument("--workdir", default="build/interpolator_fit")
-    parser.add_argument("--iterations", type=int, default=4)
+    parser.add_argument("--iterations", type=int, default=3)
     parser.add_argument("--workers", type=int, default=3, help="fit decks run at once")
     parser.add_argument("--extracted", nargs=2, metavar=("INTERPOLATOR", "FINEMUX"),
                         help="fit on these extracted netlists (signoff extract), the string's lengths redrawn")
     parser.add_argument("--span", type=float, metavar="MHZ",
-                        help="print the tap span at MHZ with --header and --vdd of any corner, and write nothing")
+                        help="print the tap span at MHZ for each header given, and write nothing")
     args = parser.parse_args(argv)
 
+    headers = {}
+    for item in args.headers:
+        corner, _, path = item.partition("=")
+        if not corner or not path:
+            parser.error(f"{item!r} is not CORNER=HEADER")
+        headers[corner] = str(Path(path).resolve())
+    drawn = None
+    if args.extracted:
+        interpolator, finemux = (str(Path(path).resolve()) for path in args.extracted)
+        drawn = {"interpolator": Path(interpolator).read_text(), "interpolator_path": interpolator, "finemux": finemux}
+
     if args.span:
-        if not args.header:
-            parser.error("--span needs --header (a corner header from a signoff run)")
+        if not headers:
+            parser.error("--span needs --headers (corner headers from a signoff run)")
         Path(args.workdir).mkdir(parents=True, exist_ok=True)
-        figures = measure_span(args.header, args.vdd, args.span, args.workdir, f"span{args.span:g}")
-        print(f"span {figures['span_ps']:.2f} ps, {figures['span_share']:.3f} of the interval, "
-              f"boundary step {figures['boundary_steps']:.2f} steps; steps (ps) "
-              + " ".join(f"{step:.2f}" for step in figures["steps_ps"]))
+        for corner, header in headers.items():
+            figures = measure_span(header, args.span, args.workdir, f"span_{corner}{args.span:g}", drawn)
+            print(f"{corner} {args.span:g} MHz: span {figures['span_ps']:.2f} ps, {figures['span_share']:.3f} of the "
+                  f"interval, boundary step {figures['boundary_steps']:.2f} steps; steps (ps) "
+                  + " ".join(f"{step:.2f}" for step in figures["steps_ps"]))
         return
 
     if args.fit:
-        if not args.header:
-            parser.error("--fit needs --header (a typical-corner header from a signoff run)")
+        missing = sorted({corner for corner, _, _, _ in FIT_POINTS} - set(headers))
+        if missing:
+            parser.error(f"--fit needs --headers for {', '.join(missing)}")
         Path(args.workdir).mkdir(parents=True, exist_ok=True)
-        drawn = None
-        if args.extracted:
-            interpolator, finemux = (str(Path(path).resolve()) for path in args.extracted)
-            drawn = {"interpolator": Path(interpolator).read_text(), "interpolator_path": interpolator, "finemux": finemux}
-        result = fit(args.header, args.vdd, args.workdir, args.iterations, args.workers, drawn)
+        result = fit(headers, args.workdir, args.iterations, args.workers, drawn)
         FIT_FILE.write_text(json.dumps(result, indent=2) + "\n")
 
     values = fitted_values()
