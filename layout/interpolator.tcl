@@ -1,4 +1,4 @@
-# interpolator: resistor string with its end capacitors, pre-buffers and receiver copies
+# interpolator: resistor string with its end capacitors, pre-buffers and receiver copy
 
 proc um {value} {
     format %.3fum [expr {round($value * 200) / 200.0}]
@@ -53,6 +53,10 @@ proc place {device name x y args} {
 set lengths {0.64 0.62 0.51 0.91 0.95 1.045 1.37 1.915}
 set units {5 5 4 4 3 2 1 2}
 
+# pre-buffer stages from the input, and the receiver copy: fingers, finger widths p and n
+set stages {{1 4 2} {2 5 2} {5 5 2}}
+set receiver {1 6 3}
+
 # levels
 set vdd_ring 1.0
 set vss_ring 20.25
@@ -67,23 +71,57 @@ set longest [tcl::mathfunc::max {*}$lengths]
 set ring_high [expr {$body_bottom + 3.915 + 2 * max(0.0, $longest - 1.433)}]
 set top [expr {$ring_high + 0.94}]
 
+# string slots
+# Every resistor owns a slot of five strips, the unused places are dummies, so the taps fall on a
+# regular pitch. The two ends mirror each other about the middle of the string.
+set x0 1.825
+proc strip {s} {
+    global x0 pitch
+    expr {$x0 + $s * $pitch}
+}
+proc boundary {k} {
+    expr {[strip [expr {5 * $k}]] + 0.945}
+}
+set middle [expr {([boundary 0] + [boundary 8]) / 2.0}]
+proc mirror {x} {
+    global middle
+    expr {2 * $middle - $x}
+}
+set row_right [expr {[strip 41] + 1.525}]
+
 # inverter
-# Neighbours that share a guard ring side pass glc 0, so only one of them puts contacts there. The
-# P guard ring's bottom side sits in the vdd rail and N guard ring's top side in the vss rail. The
-# gate comb is on the input side, source and drain bars on metal2 run to the output side.
-proc inverter {name center dir l nf wp wn args} {
-    global vdd_ring vss_ring link
-    set step [expr {$l + ($nf == 1 ? 0.29 : 0.33)}]
+# The P guard ring's bottom side sits in the vdd rail and N guard ring's top side in the vss rail.
+# The gate comb is on the input side, source and drain bars on metal2 run to the output side.
+# Devices are generated flowing left and flipped to flow right, and fingers are counted from the
+# input side, so an inverter flowing right is the mirror image of one flowing left. Neighbours share
+# a guard ring side, and only the one whose output faces it puts contacts there.
+proc step {l nf} {
+    expr {$l + ($nf == 1 ? 0.29 : 0.33)}
+}
+proc half_width {l nf} {
+    expr {$nf * [step $l $nf] / 2.0 + 0.57}
+}
+proc inverter {name center dir l nf wp wn shared} {
+    global vdd_ring vss_ring
+    set step [step $l $nf]
     set half [expr {$nf * $step / 2.0}]
-    set ring [expr {$half + 0.57}]
+    set ring [half_width $l $nf]
     set input [expr {$center - $dir * $ring}]
     set output [expr {$center + $dir * $ring}]
     set yp [expr {$vdd_ring + $wp / 2.0 + 0.83}]
     set yn [expr {$vss_ring - $wn / 2.0 - 0.785}]
     # the generator aligns the guard ring's center line to the box
     set left [expr {$center - $ring}]
-    place pfet_01v8 ${name}p $left $vdd_ring w $wp l $l nf $nf {*}$args
-    place nfet_01v8 ${name}n $left [expr {$yn - $wn / 2.0 - 0.785}] w $wn l $l nf $nf {*}$args
+    set guard [expr {$shared ? {grc 0} : {}}]
+    place pfet_01v8 ${name}p $left $vdd_ring w $wp l $l nf $nf {*}$guard
+    place nfet_01v8 ${name}n $left [expr {$yn - $wn / 2.0 - 0.785}] w $wn l $l nf $nf {*}$guard
+    if {$dir > 0} {
+        foreach device {p n} {
+            select cell $name$device
+            sideways
+        }
+        select clear
+    }
 
     # gates
     set reach [expr {$center + $dir * ($half - $step / 2.0 + 0.145)}]
@@ -95,13 +133,13 @@ proc inverter {name center dir l nf wp wn args} {
         [expr {$input + 0.15}] [expr {$vss_ring - 0.395}]
 
     # sources and drains
-    set first [expr {$center - $half}]
+    set first [expr {$center - $dir * $half}]
     foreach {y width source} [list $yp $wp -1 $yn $wn 1] {
         foreach {parity side} [list 0 $source 1 [expr {-$source}]] {
             set ybar [expr {$y + $side * $width / 4.0}]
             set far $output
             for {set i $parity} {$i <= $nf} {incr i 2} {
-                set x [expr {$first + $i * $step}]
+                set x [expr {$first + $dir * $i * $step}]
                 via1 $x $ybar
                 if {abs($x - $output) > abs($far - $output)} {set far $x}
             }
@@ -122,91 +160,75 @@ proc inverter {name center dir l nf wp wn args} {
     return [list $input $output]
 }
 
+# pre-buffer from its output back to its input, stage 1 last
+proc prebuffer {name output dir} {
+    global stages link
+    set x $output
+    for {set k [llength $stages]} {$k > 0} {incr k -1} {
+        lassign [lindex $stages [expr {$k - 1}]] nf wp wn
+        set center [expr {$x - $dir * [half_width 0.15 $nf]}]
+        set x [lindex [inverter $name$k $center $dir 0.15 $nf $wp $wn [expr {$k > 1}]] 0]
+        if {$k > 1} {
+            via1 $x $link
+        }
+    }
+    return $x
+}
+
 # end capacitors
-# C1 is flipped so that its bottom plate contact faces the cell's edge. Other metal3 keeps 1.4 um
-# from either capm (capm.11).
-set c1_side 19.21
-set c2_side 18.61
-set c1_half [expr {$c1_side / 2.0}]
-set c2_half [expr {$c2_side / 2.0}]
-set c1_top [expr {$vss_ring - 0.6}]
-place cap_mim_m3_1 c1 0.3 [expr {$c1_top - 2 * ($c1_half + 0.2)}] w $c1_side l $c1_side
+# C1 is flipped so that its bottom plate contact faces the left edge, C2 is drawn as generated
+# with its contact at the right edge. Other metal3 keeps 1.4 um from either capm (capm.11).
+set cap_side 13.99
+set cap_half [expr {$cap_side / 2.0}]
+set cap_top [expr {$vss_ring - 0.6}]
+set plate_top [expr {$cap_top - 0.4}]
+set c1_center [expr {0.3 + $cap_half + 0.93}]
+set c2_center [mirror $c1_center]
+foreach name {c1 c2} center [list $c1_center $c2_center] {
+    place cap_mim_m3_1 $name [expr {$center - $cap_half - 0.93}] [expr {$cap_top - $cap_side - 0.4}] \
+        w $cap_side l $cap_side
+}
 select cell c1
 sideways
 select clear
-set c1_center [expr {0.3 + $c1_half + 0.93}]
-set c1_plate [list [expr {$c1_center - $c1_half + 0.93}] [expr {$c1_center + $c1_half + 0.53}] [expr {$c1_top - $c1_side}] [expr {$c1_top - 0.4}]]
-set c1_capm_right [expr {$c1_center + $c1_half + 0.73}]
+set c1_plate [expr {$c1_center + $cap_half + 0.53}]
+set c1_capm [expr {$c1_center + $cap_half + 0.73}]
 
-# lead pre-buffer, flowing left into C1
-set x [expr {$c1_capm_right + 1.6}]
-set lead3 [inverter lead3 [expr {$x + 2.73}] -1 0.15 9 5 2]
-set lead2 [inverter lead2 [expr {[lindex $lead3 0] + 1.29}] -1 0.15 3 5 2 glc 0]
-set lead1 [inverter lead1 [expr {[lindex $lead2 0] + 0.79}] -1 0.15 1 4 2 glc 0]
-foreach stage [list $lead2 $lead1] {
-    via1 [lindex $stage 1] $link
+# pre-buffers flowing outwards into their capacitors
+# The receiver copy sits between the lag pre-buffer and C2, and the lead side keeps the same gap.
+set gap [expr {2 * [half_width 0.25 [lindex $receiver 0]]}]
+set lead_output [expr {$c1_capm + 1.6 + $gap}]
+set lag_output [mirror $lead_output]
+set lead_input [prebuffer lead $lead_output -1]
+set lag_input [prebuffer lag $lag_output 1]
+foreach x [list $lead_output $lag_output] plate [list [expr {$c1_plate - 0.5}] [mirror [expr {$c1_plate - 0.5}]]] {
+    stack $x $link
+    hwire metal4 $plate $x $link 0.6
 }
-set lead_output [lindex $lead3 1]
-stack $lead_output $link
-hwire metal4 [expr {[lindex $c1_plate 1] - 0.5}] $lead_output $link 0.6
 
-# lag pre-buffer, flowing right into the receiver copies and C2
-set lag1 [inverter lag1 [expr {[lindex $lead1 0] + 0.9 + 0.79}] 1 0.15 1 4 2]
-set lag2 [inverter lag2 [expr {[lindex $lag1 1] + 1.29}] 1 0.15 3 5 2 glc 0]
-set lag3 [inverter lag3 [expr {[lindex $lag2 1] + 2.73}] 1 0.15 9 5 2 glc 0]
-foreach stage [list $lag1 $lag2 $lag3] {
-    via1 [lindex $stage 1] $link
+# receiver copy
+# The lead side carries the copy's input wire without the copy, so that the two ends differ only by
+# the copy's gates and their comb, which stand for tap 0's receiver in the fine mux.
+lassign $receiver nf wp wn
+set copy_output [lindex [inverter dummy [expr {$lag_output + $gap / 2.0}] 1 0.25 $nf $wp $wn 1] 1]
+rect metal1 [expr {$lead_output - 0.15}] [expr {$vdd_ring + 0.395}] \
+    [expr {$lead_output + 0.15}] [expr {$vss_ring - 0.395}]
+foreach x [list $lead_output $lag_output] {
+    via1 $x $link
 }
-set lag_output [lindex $lag3 1]
-via via2 $lag_output $link 0.4
 
 # inputs
-foreach stage [list $lead1 $lag1] {
-    set x [lindex $stage 0]
+foreach x [list $lead_input $lag_input] {
     via1 $x $link
     vwire metal2 $x 0.15 $link 0.3
 }
 
-# receiver copies
-# Pairs share their input side, so the end net is one comb for two copies.
-set x $lag_output
-for {set copy 0} {$copy < 8} {incr copy} {
-    if {$copy % 2 == 0} {
-        set stage [inverter dummy$copy [expr {$x + 0.84}] 1 0.25 1 6 3 glc 0]
-        set x [expr {[lindex $stage 1] + 0.9}]
-    } else {
-        set stage [inverter dummy$copy [expr {$x + 0.84}] -1 0.25 1 6 3]
-        set x [lindex $stage 0]
-        via1 $x $link
-        via via2 $x $link 0.4
-    }
-}
-hwire metal3 $lag_output $x $link 0.4
-via via3 $x $link 0.4
-set nwell_right [expr {$x + 0.265}]
-
-set c2_capm_left [expr {$x + 0.2 + 1.4}]
-set c2_center [expr {$c2_capm_left + $c2_half + 0.73}]
-set c2_top $c1_top
-place cap_mim_m3_1 c2 [expr {$c2_center - $c2_half - 0.93}] [expr {$c2_top - 2 * ($c2_half + 0.2)}] w $c2_side l $c2_side
-set c2_plate [list [expr {$c2_center - $c2_half - 0.53}] [expr {$c2_center + $c2_half - 0.93}] [expr {$c2_top - $c2_side}] [expr {$c2_top - 0.4}]]
-hwire metal4 $x [expr {[lindex $c2_plate 0] + 0.5}] $link 0.6
-
 # n-well over all P devices
-rect nwell [expr {[lindex $lead3 1] - 0.265}] [expr {$vdd_ring - 0.265}] $nwell_right [expr {$vdd_ring + 7.925}]
+set well_right [expr {$copy_output + 0.265}]
+rect nwell [mirror $well_right] [expr {$vdd_ring - 0.265}] $well_right [expr {$vdd_ring + 7.925}]
 
 # resistor string
-# Every resistor owns a slot of five strips, the unused places are dummies, so the taps fall on a
-# regular pitch. Strips are aligned at the bottom of their bodies.
-set x0 1.825
-proc strip {s} {
-    global x0 pitch
-    expr {$x0 + $s * $pitch}
-}
-proc boundary {k} {
-    expr {[strip [expr {5 * $k}]] + 0.945}
-}
-
+# Strips are aligned at the bottom of their bodies.
 set strips {}
 place res_high_po_1p41 rdummy0 [expr {[strip 0] - 0.705}] [expr {$body_bottom - 2.16}] \
     w 1.41 l [lindex $lengths 0] nx 1 guard 0 vias 0
@@ -224,7 +246,6 @@ place res_high_po_1p41 rdummy1 [expr {[strip 41] - 0.705}] [expr {$body_bottom -
 lappend strips [list [lindex $lengths 7] 0]
 
 # substrate ring around the string
-set row_right [expr {[strip 41] + 1.525}]
 set ring [list 0.3 $ring_low $row_right [expr {$ring_low + 0.34}] \
               0.3 $ring_high $row_right [expr {$ring_high + 0.34}] \
               0.3 $ring_low 0.64 [expr {$ring_high + 0.34}] \
@@ -270,41 +291,37 @@ for {set k 0} {$k <= 8} {incr k} {
 
 # tap wires
 # Every tap runs on metal2 from the bottom band to the top edge, so each carries the same wire
-# whether its bar is above or below the row.
+# whether its bar is above or below the row. The far end carries tap 0's wire too.
 set bottom_tap [expr {$body_bottom - 1.3}]
-for {set k 0} {$k < 8} {incr k} {
+for {set k 0} {$k <= 8} {incr k} {
     set x [boundary $k]
     vwire metal2 $x [expr {$bottom_tap - 0.1}] [expr {$top - 0.2}] 0.4
     via1 $x [expr {$k % 2 ? $body_bottom + 1.9 : $bottom_tap}]
 }
 
 # string ends down to the capacitors' top plates
-foreach k {0 8} plate [list $c1_plate $c2_plate] {
+foreach k {0 8} {
     set x [boundary $k]
-    if {$k == 8} {
-        via1 $x $bottom_tap
-        vwire metal2 $x $bottom_tap $bottom_tap 0.4
-    }
     stack $x $bottom_tap
-    vwire metal4 $x [expr {[lindex $plate 3] - 0.5}] $bottom_tap 0.6
+    vwire metal4 $x [expr {$plate_top - 0.5}] $bottom_tap 0.6
 }
 
 # rails
-set right [expr {max($row_right, $c2_center + $c2_half + 0.93) + 0.3}]
-rect metal1 0 0 $right 1.2
-rect metal1 0 [expr {$vss_ring - 0.2}] $right [expr {$vss_ring + 0.85}]
+rect metal1 0 0 [mirror 0] 1.2
+rect metal1 0 [expr {$vss_ring - 0.2}] [mirror 0] [expr {$vss_ring + 0.85}]
 
 # capacitor bottom plates to vss
-foreach center [list [expr {$c1_center + 4}] [expr {$c2_center - 2}]] plate_top [list $c1_top $c2_top] {
-    rect metal3 [expr {$center - 1.5}] [expr {$plate_top - 0.2}] [expr {$center + 1.5}] [expr {$vss_ring + 0.3}]
+foreach center [list [expr {$c1_center + 4}] [mirror [expr {$c1_center + 4}]]] {
+    rect metal3 [expr {$center - 1.5}] [expr {$cap_top - 0.2}] [expr {$center + 1.5}] [expr {$vss_ring + 0.3}]
     rect via2 [expr {$center - 1.4}] [expr {$vss_ring - 0.15}] [expr {$center + 1.4}] [expr {$vss_ring + 0.25}]
     rect via1 [expr {$center - 1.4}] [expr {$vss_ring - 0.15}] [expr {$center + 1.4}] [expr {$vss_ring + 0.25}]
 }
 
 # ports
 set ports {}
-lappend ports lead metal2 [expr {[lindex $lead1 0] - 0.15}] 0 [expr {[lindex $lead1 0] + 0.15}] 0.5
-lappend ports lag metal2 [expr {[lindex $lag1 0] - 0.15}] 0 [expr {[lindex $lag1 0] + 0.15}] 0.5
+foreach name {lead lag} x [list $lead_input $lag_input] {
+    lappend ports $name metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.5
+}
 for {set k 0} {$k < 8} {incr k} {
     set x [boundary $k]
     lappend ports tap$k metal2 [expr {$x - 0.2}] [expr {$top - 0.5}] [expr {$x + 0.2}] $top
