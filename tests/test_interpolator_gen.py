@@ -254,7 +254,7 @@ def test_drawn_string_takes_new_lengths_at_its_drawn_counts():
     text = gen.drawn_string("\n".join([".subckt interpolator"] + rows + [".ends"]), values)
     lengths = dict(re.findall(r"^(X\S+) .* l=([\d.]+)", text, re.MULTILINE))
     assert lengths["X90"] == "1.26"
-    side = gen.mim_side(values["c2"] - gen.DUMMIES * gen.C_LOAD)
+    side = gen.mim_side(values["c2"])
     assert f"X91 end vss sky130_fd_pr__cap_mim_m3_1 l={side} w={side}" in text
     for k, name in enumerate(first):
         count, length = gen.resistor_units(values["resistors"][k])
