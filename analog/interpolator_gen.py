@@ -350,23 +350,22 @@ def drawn_string(text, values):
 
 # Fit against simulated tap times
 
-def refit(factors, jacobian, residuals, weights, damping=0.3, limit=0.4):
+def refit(factors, jacobian, residuals, weights, damping=0.3, limit=0.4, hold=10.0):
     """One damped Gauss-Newton step on log(R_k).
 
-    residuals: eight steps less their targets (ps); jacobian: their derivatives by log(R_1..R_8).
-    The eight steps always add up to the interval, so the total resistance is held by a row of
-    weights, and each log step is limited.
+    residuals: the steps' errors at every fit point; jacobian: their derivatives by log(R_1..R_8).
+    The eight steps of a point always add up to the interval, so the total resistance is held by a
+    row of weights, and each log step is limited.
     """
     import numpy as np
 
     jacobian = np.asarray(jacobian, dtype=float)
     residuals = np.asarray(residuals, dtype=float)
-    if jacobian.shape != (8, 8) or residuals.shape != (8,):
-        raise ValueError("need eight residuals and an 8 x 8 Jacobian")
+    if residuals.ndim != 1 or residuals.size < 8 or jacobian.shape != (residuals.size, 8):
+        raise ValueError("need eight or more residuals and their Jacobian by eight resistors")
     if not (np.all(np.isfinite(jacobian)) and np.all(np.isfinite(residuals))):
         raise ValueError("Jacobian and residuals must be finite")
-    hold = np.asarray(weights, dtype=float) * 10
-    matrix = np.vstack([jacobian, hold, damping * np.eye(8)])
+    matrix = np.vstack([jacobian, np.asarray(weights, dtype=float) * hold, damping * np.eye(8)])
     target = np.concatenate([-residuals, [0.0], np.zeros(8)])
     change = np.clip(np.linalg.lstsq(matrix, target, rcond=None)[0], -limit, limit)
     return [f * math.exp(d) for f, d in zip(factors, change)]
@@ -486,13 +485,13 @@ def measure_span(header, mhz, workdir, name, drawn=None):
 
 # Points of the fit: corner, frequency (MHz), weight of the seven steps inside the interval and
 # weight of the boundary step. The selector's step rows are read at 500 MHz at every corner and the
-# window rows at 600 MHz at slow and 400 MHz at fast, where only the boundary step counts.
+# window rows at 600 MHz at slow and 400 MHz at fast, where the boundary step counts most.
 FIT_POINTS = [
     ("tt", 500, 1.0, 1.0),
-    ("slow", 500, 0.7, 0.7),
-    ("fast", 500, 0.7, 0.7),
-    ("slow", 600, 0.0, 2.0),
-    ("fast", 400, 0.0, 2.0),
+    ("slow", 500, 1.0, 1.0),
+    ("fast", 500, 1.0, 1.0),
+    ("slow", 600, 0.3, 1.5),
+    ("fast", 400, 0.3, 1.5),
 ]
 
 
@@ -542,7 +541,9 @@ def fit(headers, workdir, iterations, workers=3, drawn=None, points=FIT_POINTS):
                 columns = [(job.result()[0] - base) / delta for job in moved]
             resistors = fitted_values({"resistor_factors": factors})["resistors"]
             weights = np.array(resistors) / sum(resistors)
-            factors = refit(factors, np.array(columns).T, base, weights)
+            # the total resistance moves the end's share of the string current too, so it is held
+            # loosely here
+            factors = refit(factors, np.array(columns).T, base, weights, damping=0.15, hold=2.0)
 
     result = {"resistor_factors": [round(f, 5) for f in factors],
               "points": [{"corner": corner, "mhz": mhz, "steps_ps": [round(float(x), 2) for x in row]}

@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import math
 import re
 from pathlib import Path
@@ -261,3 +262,39 @@ def test_drawn_string_takes_new_lengths_at_its_drawn_counts():
         assert float(lengths[name]) == pytest.approx(length, abs=0.003)
     with pytest.raises(ValueError):
         gen.drawn_string("\n".join(rows[:5]), values)
+
+
+def committed_string():
+    """R1..R8 (ohm) and the end MIM sides, read from the committed netlist itself."""
+    text = (ROOT / "analog" / "interpolator.spice").read_text()
+    body = text[text.index(".subckt interpolator "):text.index(".ends interpolator")]
+    units = {}
+    for index, width, length in re.findall(
+            r"^Xr(\d)u\d+ \S+ \S+ vss sky130_fd_pr__res_high_po w=([\d.]+) l=([\d.]+)", body, re.MULTILINE):
+        assert float(width) == gen.RES_WIDTH
+        units.setdefault(int(index), []).append(float(length))
+    resistors = [gen.unit_resistance(units[k][0]) / len(units[k]) for k in range(1, 9)]
+    caps = {name: float(side) for name, side in re.findall(r"^Xc(\d) \S+ vss sky130_fd_pr__cap_mim_m3_1 w=([\d.]+)", body, re.MULTILINE)}
+    return resistors, caps
+
+
+def test_committed_string_follows_the_fit_file():
+    resistors, caps = committed_string()
+    fit = json.loads((ROOT / "analog" / "interpolator_fit.json").read_text())
+    equations = gen.string_values(gen.C_LOAD, gen.C1, gen.SLOPE, gen.R8_LOADS)["resistors"]
+    for k, (drawn, factor, equation) in enumerate(zip(resistors, fit["resistor_factors"], equations), start=1):
+        # lengths are on the 5 nm grid, a few tenths of an ohm on the shortest unit
+        assert drawn == pytest.approx(equation * gen.STRING_SCALE * factor, rel=5e-3), f"R{k}"
+    assert caps["1"] == caps["2"] == gen.mim_side(gen.C1)
+
+
+def test_committed_comments_give_the_drawn_values():
+    text = (ROOT / "analog" / "interpolator.spice").read_text()
+    resistors, caps = committed_string()
+    for k, resistance in enumerate(resistors, start=1):
+        stated = float(re.search(rf"^\* R{k} = ([\d.]+) ohm", text, re.MULTILINE).group(1))
+        assert stated == pytest.approx(resistance, rel=5e-3)
+    for name in ("1", "2"):
+        stated = float(re.search(rf"C{name} = ([\d.]+) fF", text).group(1))
+        side = caps[name]
+        assert stated == pytest.approx(((side + gen.MIM_EDGE) ** 2) * gen.MIM_DENSITY * 1e15, rel=0.01)
