@@ -40,9 +40,6 @@ DUMMIES = 8
 # Effective load of one tap: receiver gate with its Miller share, wire and string parasitics
 C_LOAD = 20e-15
 
-# The live string is drawn and extracted. The replica string is not, so it keeps this estimate.
-C_TAP_WIRE = 1.0e-15
-
 # Leading-end capacitor, chosen first, and the current left in R8 as a multiple of I_load (this
 # sets the starting shape only). C1 was 600 fF with the 12/30 pre-buffer. With the wider one the
 # ends' edges got short enough at fast that the steps along the string tilted with the corner
@@ -75,18 +72,6 @@ def step_targets(step_ps=STEP * 1e12, extra_ps=FIRST_STEP_EXTRA_PS):
     """Target of each of the eight steps from tap 0 of interval 0 to tap 0 of interval 1 (ps)."""
     return [step_ps + extra_ps] + [step_ps - extra_ps / 6] * 6 + [step_ps]
 
-
-# Replica path's string (code 0 only): the leading end as in the live string, and in place of the
-# lagging end's pre-buffer, C2 and dummies a small capacitor on the far end. Tap 0 then feeds the
-# string much as in the live path, where the lagging end stays low for the first T/16 of the edge:
-# with the whole string's resistance it charges in about T/16.
-C_REPLICA_END = 50e-15
-
-# The replica's leading end at half scale: half the last pre-buffer stage into half of C1. Tap 0
-# keeps nearly the live slope, since C1 is most of that node's load, and the loop saves about
-# 0.7 mW at tt. The slope that the string and receivers take from the smaller end moves tap 0 by
-# a few ps, which adds to the static phase error's path offset.
-REPLICA_SCALE = 0.5
 
 # Kit: res_high_po at w = 1.41 um (body 325 ohm/sq, effective width, two heads)
 RES_WIDTH = 1.41
@@ -173,25 +158,21 @@ PRE_BUFFER_NOTES = ["light load on the coarse mux output", "taper of about three
                     "strong against the string and its loads, so both ends keep the same edge"]
 
 
-def pre_buffer(end, node, stages=len(PRE_BUFFER), last_scale=1.0):
-    """The first `stages` inverters of an end's pre-buffer, the last of all three driving node
-    at `last_scale` times its width."""
+def pre_buffer(end, node):
+    """An end's three pre-buffer inverters, the last one driving node."""
     lines = []
     source = end
-    for index, (wn, wp, length) in enumerate(PRE_BUFFER[:stages]):
+    for index, (wn, wp, length) in enumerate(PRE_BUFFER):
         out = node if index == len(PRE_BUFFER) - 1 else f"{end}{index + 1}"
         note = PRE_BUFFER_NOTES[index]
-        if out == node and last_scale != 1.0:
-            wn, wp = wn * last_scale, wp * last_scale
-            note = f"the live end's last stage at {last_scale:g} scale, into C1 at the same scale"
         lines.append(_mos(f"{end}{index + 1}p", out, source, "vdd", "pfet", wp, length, f"{wp:g}/{length:g}: {note}"))
         lines.append(_mos(f"{end}{index + 1}n", out, source, "vss", "nfet", wn, length, f"{wn:g}/{length:g}: {note}"))
         source = out
     return lines
 
 
-def string_lines(values, wire_estimates=False):
-    """R1..R8 from tap 0 to the far end, with wire estimates where the string is not drawn."""
+def string_lines(values):
+    """R1..R8 from tap 0 to the far end."""
     lines = []
     nodes = [f"tap{k}" for k in range(8)] + ["end"]
     for k, resistance in enumerate(values["resistors"], start=1):
@@ -200,41 +181,7 @@ def string_lines(values, wire_estimates=False):
         for unit in range(count):
             lines.append(f"Xr{k}u{unit} {nodes[k - 1]} {nodes[k]} vss sky130_fd_pr__res_high_po "
                          f"w={RES_WIDTH} l={length}")
-    if not wire_estimates:
-        return lines
-    lines.append("")
-    lines.append("* wire estimates, part of C_load")
-    for k in range(8):
-        lines.append(f"Cwire_tap{k} tap{k} vss {C_TAP_WIRE * 1e15:g}f")
-    lines.append(f"Cwire_end end vss {C_TAP_WIRE * 1e15:g}f")
     return lines
-
-
-def replica_netlist(values):
-    """The replica path's string, which only ever gives tap 0."""
-    side = mim_side(C_REPLICA_END)
-    c1 = C1 * REPLICA_SCALE
-    lines = ["* interpolator_replica: the string of the replica path, whose fine mux holds tap 0. It keeps",
-             f"* the leading end at {REPLICA_SCALE:g} scale and the string, so tap 0 and the eight receivers see",
-             "* nearly the live slope, and drops the lagging end's drive, which no tap-0 edge waits for.",
-             "* It is not drawn, so it keeps the estimated wire loads that the live string has lost.",
-             ".subckt interpolator_replica lead lag tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd vss",
-             "",
-             f"* lead pre-buffer, last stage at {REPLICA_SCALE:g} scale"]
-    lines += pre_buffer("lead", "tap0", last_scale=REPLICA_SCALE)
-    lines += ["", "* lag input: the pre-buffer's first stage alone, the live load on the coarse mux's lag output"]
-    lines += pre_buffer("lag", "end", stages=1)
-    lines += ["",
-              "* end capacitors",
-              f"* {mim_side(c1)}x{mim_side(c1)} MIM: {c1 * 1e15:.1f} fF, C1 at the end's scale",
-              f"Xc1 tap0 vss sky130_fd_pr__cap_mim_m3_1 w={mim_side(c1)} l={mim_side(c1)}",
-              f"* {side}x{side} MIM: {C_REPLICA_END * 1e15:.0f} fF on the far end, charged through the whole string in",
-              "* about T/16, as the live lagging end stays low that long",
-              f"Xcend end vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}",
-              ""]
-    lines += string_lines(values, wire_estimates=True)
-    lines += [".ends interpolator_replica"]
-    return "\n".join([GENERATED_LINE] + lines) + "\n"
 
 
 def netlist(values):
@@ -543,7 +490,6 @@ def fit(header, vdd, workdir, iterations, workers=3, drawn=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--output", default=str(HERE / "interpolator.spice"))
-    parser.add_argument("--replica-output", default=str(HERE / "interpolator_replica.spice"))
     parser.add_argument("--fit", action="store_true", help="refit the corrections against simulated tap times")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="typical-corner header for --fit")
     parser.add_argument("--vdd", type=float, default=1.8)
@@ -579,7 +525,6 @@ def main(argv=None):
 
     values = fitted_values()
     Path(args.output).write_text(netlist(values))
-    Path(args.replica_output).write_text(replica_netlist(values))
     for k, resistance in enumerate(values["resistors"], start=1):
         print(f"R{k} = {resistance:.2f} ohm")
     print(f"C2 = {values['c2'] * 1e15:.2f} fF")

@@ -7,14 +7,13 @@ xfine tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 fsel0 fsel1 fsel2 fsel3 fsel4 fsel
 xout fineout out vdd vss outbuf
 .ends selector
 
-* Code 0 wired in, so the replica tracks clk_out at code 0 through the same mux paths, the string's
-* leading end, the fine mux and a scaled output buffer. Its string has no lagging-end drive, which
-* a tap-0 edge never waits for (1.5 mW less at tt). Its output drives the divider and a
-* quarter-scale copy of the clk_out load. vbp, vbn and the band lines are kept for the live
-* selector's pin order.
+* Code 0 wired in, so the replica tracks clk_out at code 0 through the same mux paths, the drawn
+* string and the fine mux, and a scaled output buffer. The string is the drawn interpolator itself,
+* so tap 0 carries the live wiring. Its output drives the divider and a quarter-scale copy of the
+* clk_out load. vbp, vbn and the band lines are kept for the live selector's pin order.
 .subckt selector_replica ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vbp vbn band0 band1 band2 out vdd vss
 xcoarse ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 lead lag fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 vdd vss coarsemux_fixed
-xstring lead lag tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd vss interpolator_replica
+xstring lead lag tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd vss interpolator
 xfine tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 fineout vdd vss finemux
 xout fineout out vdd vss outbuf_replica
 * 4.85x4.85 MIM, 50 fF: a quarter of the clk_out load

@@ -16,8 +16,6 @@ import spice
 ROOT = Path(__file__).resolve().parent.parent
 RING = ROOT / "analog" / "ring.spice"
 SELECTOR = ROOT / "analog" / "selector.spice"
-# The replica path's string is not drawn, so it is no cell of the configuration
-REPLICA_STRING = ROOT / "analog" / "interpolator_replica.spice"
 
 BANDS = 8
 TAPS = (0.3, 0.5, 0.7)
@@ -697,7 +695,7 @@ def replica_path(corner, band, vctrl):
     max_step = 1 / (HOLD_HZ * STEPS_PER_CYCLE)
     control = f"tran {max_step:.4g} {PATH_RUN_S:.6g} 0 {max_step:.4g}\nwrdata path.dat v(ph0) v(clk_replica) v(fb)"
     _, cpu = run(deck(corner, f"replica path and divider, band {band}", "\n".join(body), control,
-                      includes=[RING, REPLICA_STRING, SELECTOR]), "path", corner.dir)
+                      includes=[RING, SELECTOR]), "path", corner.dir)
     wave = spice.read_wrdata(Path(corner.dir) / "path.dat", ["v(ph0)", "v(clk_replica)", "v(fb)"])
     t = wave["time"]
     edges = {name: measure.crossings(t, wave[name], vdd / 2, "rise") for name in ("v(ph0)", "v(clk_replica)", "v(fb)")}

@@ -86,6 +86,24 @@ CURVE_SLOWEST = 0.92
 
 # Model step runs
 MODEL_LIMIT_S = 120
+
+# Power by block: in the transistor deck each group's supply reaches vdd through a 0 V source of its
+# own, named after the group, in the levels of METERED_LEVELS rewritten with one supply pin a group
+SUPPLY_GROUPS = {
+    "replicabias": "ring", "delaycell": "ring", "bandbank": "ring", "phasebuf": "phasebuf",
+    "selector": "selector", "selector_replica": "replica",
+    "refbuf": "frontend", "pfd": "frontend", "chargepump": "frontend", "preset": "frontend",
+    "divider": "divider",
+}
+GROUPS = ("ring", "phasebuf", "selector", "replica", "frontend", "divider")
+METERED_LEVELS = ("ring", "clockcore", "pll")
+LEVEL_FILES = (ROOT / "analog" / "ring.spice", ROOT / "analog" / "pll.spice")
+GROUP_SUPPLIES = " ".join(f"vdd_{group}" for group in GROUPS)
+
+# Vectors of the transistor runs
+SAVED = ["v(ref_in)", "v(xpll.refclk)", "v(fb)", "v(clk_out)", "v(xpll.clk_replica)", "v(vctrl)", "v(vc1)",
+         "i(vsupply)", *[f"i(vmeter_{group})" for group in GROUPS]]
+POWER_SUM_TOLERANCE = 0.01
 _STEP_LINE = re.compile(r"^\s*(error|vctrl)_(\d+)\s*=\s*(\S+)\s*$")
 
 
@@ -293,7 +311,6 @@ def curve_deck(corner, codes, state):
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {ROOT / 'analog' / 'ring.spice'}",
-        f".include {blocks.REPLICA_STRING}",
         f".include {ROOT / 'analog' / 'selector.spice'}",
         f".include {ROOT / 'analog' / 'pll.spice'}",
         "",
@@ -527,6 +544,67 @@ def ic_lines(levels, prefix):
 
 # transistor run
 
+def subcircuits(text):
+    """Subcircuits of a SPICE text by name, each as its lines with continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    found, current = {}, None
+    for line in lines:
+        fields = line.split()
+        if fields[:1] == [".subckt"]:
+            current = fields[1]
+            found[current] = [line]
+        elif current is not None:
+            found[current].append(line)
+            if fields[:1] == [".ends"]:
+                current = None
+    return found
+
+
+def metered_levels(text):
+    """The levels of METERED_LEVELS in text as NAME_metered, with vdd split into GROUP_SUPPLIES.
+    Every element on vdd must be an instance of a cell of SUPPLY_GROUPS or of one of those levels,
+    so that each block's current is read by its own group."""
+    found = subcircuits(text)
+    written = []
+    for level in METERED_LEVELS:
+        if level not in found:
+            raise spice.BenchError(f"power by block: no subcircuit {level}")
+        for line in found[level]:
+            fields = line.split()
+            if not fields or fields[0].startswith("*"):
+                written.append(line)
+                continue
+            if fields[0] == ".subckt":
+                if fields.count("vdd") != 1:
+                    raise spice.BenchError(f"power by block: {level} needs exactly one vdd pin")
+                fields = [GROUP_SUPPLIES if field == "vdd" else field for field in fields]
+                fields[1] = f"{level}_metered"
+            elif fields[0] == ".ends":
+                fields = [".ends", f"{level}_metered"]
+            elif "vdd" in fields[1:]:
+                cell = fields[-1]
+                if not fields[0].lower().startswith("x") or "=" in cell:
+                    raise spice.BenchError(f"power by block: {fields[0]} in {level} sits on vdd and is no "
+                                           f"plain instance of a block")
+                if cell in SUPPLY_GROUPS:
+                    fields = [f"vdd_{SUPPLY_GROUPS[cell]}" if field == "vdd" else field for field in fields]
+                elif cell in METERED_LEVELS:
+                    fields = [GROUP_SUPPLIES if field == "vdd" else field for field in fields[:-1]]
+                    fields.append(f"{cell}_metered")
+                else:
+                    raise spice.BenchError(f"power by block: {fields[0]} in {level} is a {cell}, "
+                                           f"which has no supply group")
+            elif fields[0].lower().startswith("x") and fields[-1] in METERED_LEVELS:
+                raise spice.BenchError(f"power by block: {fields[0]} in {level} is a {fields[-1]} off vdd")
+            written.append(" ".join(fields))
+    return "\n".join(written)
+
+
 def transistor_deck(corner, codes, state, step_s):
     """The whole loop on transistors. The runs with and without the step differ in nothing but
     the reference edges from STEP_CYCLE on, so they match to the last time point before it."""
@@ -626,8 +704,7 @@ def transistor_deck(corner, codes, state, step_s):
         control.append(f'echo "loop_{name} = $&{name}"')
     control += [
         "set filetype=binary",
-        "write closedloop.raw v(ref_in) v(xpll.refclk) v(fb) v(clk_out) v(xpll.clk_replica) v(vctrl) "
-        "v(vc1) i(vsupply)",
+        f"write closedloop.raw {' '.join(SAVED)}",
         ".endc",
         ".end",
     ]
@@ -636,14 +713,15 @@ def transistor_deck(corner, codes, state, step_s):
         f"kauri-phase closed loop on transistors, reference step {step_s * 1e12:.0f} ps",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        f".include {ROOT / 'analog' / 'ring.spice'}",
-        f".include {blocks.REPLICA_STRING}",
         f".include {ROOT / 'analog' / 'selector.spice'}",
-        f".include {ROOT / 'analog' / 'pll.spice'}",
         "",
-        "* supply through 1 ohm",
+        "* ring, clockcore and pll of analog/, with a supply pin a block group",
+        metered_levels("\n".join(path.read_text() for path in LEVEL_FILES)),
+        "",
+        "* supply through 1 ohm, and each group's supply joined to it through 0 V",
         f"vsupply supply 0 {vdd}",
         "rsupply supply vdd 1",
+        *[f"vmeter_{group} vdd vdd_{group} 0" for group in GROUPS],
         "",
         "* reference through 50 ohm into the 1 pF pin: one edge for the refbuf delay, then the",
         "* edge list placed once the feedback edges are known",
@@ -670,13 +748,14 @@ def transistor_deck(corner, codes, state, step_s):
         f"cload clk_out 0 {CLK_OUT_LOAD}",
         "",
         f"xpll ref_in rst_n pump_en 0 0 0 0 {sel0} {sel1} {nets(codes['band'], 3)}",
-        f"+ {nets(codes['code'], 6)} {nets(0, 7)} clk_out {PHASES} vctrl vc1 fb vdd 0 pll",
+        f"+ {nets(codes['code'], 6)} {nets(0, 7)} clk_out {PHASES} vctrl vc1 fb {GROUP_SUPPLIES} 0 pll_metered",
         "",
         "* supply, filter, ring and front end start at their operating levels",
         f".ic v(vdd)={vdd} v(vctrl)={v1:.6f} v(vc1)={v1:.6f}",
+        ".ic " + " ".join(f"v(vdd_{group})={vdd}" for group in GROUPS),
         state,
         "",
-        ".save v(ref_in) v(xpll.refclk) v(fb) v(clk_out) v(xpll.clk_replica) v(vctrl) v(vc1) i(vsupply)",
+        f".save {' '.join(SAVED)}",
         "* KLU takes half the time of the default solver on this deck",
         ".options method=trap klu",
         *control,
@@ -696,9 +775,7 @@ def printed(log, name):
 
 
 def read_transistor_run(work, log):
-    names = ["time", "v(ref_in)", "v(xpll.refclk)", "v(fb)", "v(clk_out)", "v(xpll.clk_replica)",
-             "v(vctrl)", "v(vc1)", "i(vsupply)"]
-    wave = rawfile.read_raw(Path(work) / "closedloop.raw", names)
+    wave = rawfile.read_raw(Path(work) / "closedloop.raw", ["time", *SAVED])
     values = {name: printed(log, "loop_" + name)
               for name in ("f1", "f2", "v1", "v2", "v3", "slope", "tlast", "tfirst", "ton", "tdelay", "tedge0")}
     return wave, values
@@ -719,6 +796,7 @@ def transistor_cycles(wave, values, caps, vdd):
     pad = rises(wave, "v(ref_in)", half, after - 1e-9)
     feedback = rises(wave, "v(fb)", half, after - 5e-9)
     output = rises(wave, "v(clk_out)", half, after - 5e-9)
+    replica = rises(wave, "v(xpll.clk_replica)", half, after - 5e-9)
     if len(refclk) < CYCLES or len(pad) < CYCLES:
         raise spice.BenchError(f"transistor run: {len(refclk)} reference edges, {CYCLES} needed")
     refclk, pad = refclk[:CYCLES], pad[:CYCLES]
@@ -730,6 +808,7 @@ def transistor_cycles(wave, values, caps, vdd):
     charge = caps["c1"] * vc1_idle + caps["c2"] * vctrl_idle
     return {
         "time": time_s, "supply": -wave["i(vsupply)"], "refclk": refclk, "pad": pad, "output": output,
+        "replica": replica, "blocks": {group: wave[f"i(vmeter_{group})"] for group in GROUPS},
         "errors": measure.phase_errors(refclk, feedback),
         "out_from_pad": measure.phase_errors(pad, output),
         "counts": measure.cycle_counts(refclk, output, 1 / TARGET_HZ),
@@ -739,8 +818,9 @@ def transistor_cycles(wave, values, caps, vdd):
 
 def transistor_figures(stepped, plain, values, vdd, workdir):
     """Lock, offsets, spur and power from the two transistor runs, and their per-cycle file. The
-    run without the step gives the spur, power and path offset. The pump's charge line takes the
-    cycles of both, since the step spreads the errors that its slope needs."""
+    run without the step gives the spur, power, power by block, path offset and the live output
+    against the replica. The pump's charge line takes the cycles of both, since the step spreads
+    the errors that its slope needs."""
     try:
         step = measure.reference_step(stepped["pad"], plain["pad"], STEP_CYCLE, SAME_START_S)
     except ValueError as error:
@@ -758,6 +838,20 @@ def transistor_figures(stepped, plain, values, vdd, workdir):
                                                               plain["out_from_pad"], 1 / TARGET_HZ)
     else:
         static = balance = path = float("nan")
+
+    # clk_out at code 0 against clk_replica, edge by edge over the reference cycles
+    window = plain["output"][(plain["output"] >= plain["refclk"][0]) & (plain["output"] <= plain["refclk"][-1])]
+    try:
+        tracking = float(np.mean(measure.paired_offsets(window, plain["replica"], 1 / TARGET_HZ)))
+    except ValueError as error:
+        raise spice.BenchError(f"live output against the replica: {error}") from None
+
+    power = measure.window_power(plain["time"], plain["supply"], vdd, plain["refclk"])
+    try:
+        blocks_power = measure.block_powers(plain["time"], plain["blocks"], vdd, plain["refclk"], power,
+                                            POWER_SUM_TOLERANCE)
+    except ValueError as error:
+        raise spice.BenchError(f"power by block: {error}") from None
 
     # the step moves the reference edges, so the response jumps by -STEP_S and must come back
     response = stepped["errors"] - plain["errors"]
@@ -790,7 +884,9 @@ def transistor_figures(stepped, plain, values, vdd, workdir):
         "vctrl_start": float(plain["vctrl_idle"][0]),
         "vc1_start": float(plain["vc1_idle"][0]),
         "spur": measure.window_spur_dbc(plain["refclk"], plain["output"], TARGET_HZ, REF_HZ),
-        "power": measure.window_power(plain["time"], plain["supply"], vdd, plain["refclk"]),
+        "power": power,
+        "block_power": blocks_power,
+        "live_minus_replica": tracking,
     }
 
 
@@ -985,6 +1081,11 @@ def main():
     spice.emit("settle_us", (refclk_a[settle] - refclk_a[0]) * 1e6 if settle is not None else -1)
     spice.emit("spur_dbc", t["spur"])
     spice.emit("power_mw", t["power"] * 1e3)
+    for group in GROUPS:
+        spice.emit(f"power_{group}_mw", t["block_power"][group] * 1e3)
+    spice.emit("power_blocks_sum_mw", sum(t["block_power"].values()) * 1e3)
+    spice.emit("live_minus_replica_ps", t["live_minus_replica"] * 1e12)
+    spice.emit("live_minus_replica_abs_ps", abs(t["live_minus_replica"]) * 1e12)
     spice.emit("start_freq_error_pct", t["start_error"] * 100)
     spice.emit("ring_only_freq_error_pct", (values["f1"] - TARGET_HZ) / TARGET_HZ * 100)
     spice.emit("refbuf_delay_ps", (values["tdelay"] - PAD_EDGE_S / 2) * 1e12)

@@ -475,3 +475,41 @@ def window_power(t, i, vdd, ref_edges):
     if ref.size < 2:
         raise ValueError("need at least two reference edges")
     return average_power(t, i, vdd, ref[0], ref[-1])
+
+
+def paired_offsets(out_edges, replica_edges, period):
+    """Each output edge less the replica edge nearest to it, before or after. Every pair must lie
+    within half a period, no replica edge may pair twice, and every replica edge within half a
+    period of the output edges must be paired, so that an edge missing on either side fails."""
+    out = _edges(out_edges, "output edges")
+    replica = _edges(replica_edges, "replica edges")
+    if not period > 0:
+        raise ValueError("the period must be positive")
+    after = np.clip(np.searchsorted(replica, out), 0, replica.size - 1)
+    before = np.clip(after - 1, 0, replica.size - 1)
+    nearest = np.where(np.abs(replica[before] - out) <= np.abs(replica[after] - out), before, after)
+    offsets = out - replica[nearest]
+    if np.any(np.abs(offsets) >= period / 2):
+        worst = offsets[np.argmax(np.abs(offsets))]
+        raise ValueError(f"an output edge is {worst:.4g} s from the nearest replica edge, half a period or more")
+    if np.unique(nearest).size != nearest.size:
+        raise ValueError("two output edges pair with one replica edge")
+    near = np.count_nonzero((replica > out[0] - period / 2) & (replica < out[-1] + period / 2))
+    if near != out.size:
+        raise ValueError(f"{near} replica edges beside {out.size} output edges")
+    return offsets
+
+
+def block_powers(t, currents, vdd, ref_edges, total, tolerance=0.01):
+    """Mean power of each block's supply current over the window of window_power. The blocks must
+    add up to the whole supply's power (total) within tolerance, a share of total."""
+    if not currents:
+        raise ValueError("no block currents")
+    if not total > 0:
+        raise ValueError(f"the whole supply's power {total!r} W is not positive")
+    powers = {name: window_power(t, current, vdd, ref_edges) for name, current in currents.items()}
+    share = abs(sum(powers.values()) - total) / total
+    if not share <= tolerance:
+        raise ValueError(f"the blocks add up to {sum(powers.values()) * 1e3:.4g} mW against "
+                         f"{total * 1e3:.4g} mW of the whole supply ({share * 100:.2f} % apart)")
+    return powers

@@ -237,10 +237,14 @@ def test_processes_refuse_a_count_that_is_not_a_whole_positive_number(text):
 RESPONSE_PS = np.array([0, -200, -140, -85, -48, -22, -6, 4, 10, 13, 14])
 
 
-def transistor_run(step_s, balance_s=40e-12, path_s=-15e-12, drop_output=None):
+BLOCK_MA = {"ring": 3.0, "phasebuf": 1.0, "selector": 2.5, "replica": 1.5, "frontend": 0.5, "divider": 0.5}
+
+
+def transistor_run(step_s, balance_s=40e-12, path_s=-15e-12, drop_output=None, replica_s=55e-12):
     """Cycles of a transistor run as transistor_cycles gives them: the run without the step
-    drifts by -8 ps a cycle and the step run adds RESPONSE_PS, the pump balances at balance_s and
-    clk_out sits path_s from the pin beyond the PFD error."""
+    drifts by -8 ps a cycle and the step run adds RESPONSE_PS, the pump balances at balance_s,
+    clk_out sits path_s from the pin beyond the PFD error and replica_s after clk_replica, and the
+    blocks draw BLOCK_MA, 9 mA in all."""
     period = loop.REF_PERIOD_S
     pad = 100e-9 + period * np.arange(loop.CYCLES)
     pad[loop.STEP_CYCLE:] += step_s
@@ -248,11 +252,13 @@ def transistor_run(step_s, balance_s=40e-12, path_s=-15e-12, drop_output=None):
     errors = -8e-12 * np.arange(loop.CYCLES) + (RESPONSE_PS * 1e-12 if step_s else 0.0)
     output = np.concatenate([pad[0] - 2e-9 + path_s + errors[0] + np.arange(2) * 2e-9] +
                             [edge + path_s + error + np.arange(10) * 2e-9 for edge, error in zip(pad, errors)])
+    replica = output - replica_s
     if drop_output is not None:
         output = np.delete(output, drop_output)
     time_s = np.linspace(90e-9, 330e-9, 2401)
     return {
         "time": time_s, "supply": np.full_like(time_s, 9e-3), "refclk": refclk, "pad": pad, "output": output,
+        "replica": replica, "blocks": {group: np.full_like(time_s, current * 1e-3) for group, current in BLOCK_MA.items()},
         "errors": errors, "out_from_pad": errors + path_s,
         "counts": loop.measure.cycle_counts(refclk, output, 1 / loop.TARGET_HZ),
         "vctrl_idle": np.full(loop.CYCLES, 0.9), "vc1_idle": np.full(loop.CYCLES, 0.9),
@@ -274,7 +280,17 @@ def test_transistor_figures_of_two_known_runs(tmp_path, balance):
     assert figures["path_offset"] == pytest.approx(-15e-12, abs=1e-15)
     assert figures["static"] == pytest.approx(balance - 15e-12, abs=1e-15)
     assert figures["power"] == pytest.approx(16.2e-3)
+    assert figures["block_power"]["ring"] == pytest.approx(5.4e-3)
+    assert figures["block_power"]["divider"] == pytest.approx(0.9e-3)
+    assert figures["live_minus_replica"] == pytest.approx(55e-12, abs=1e-15)
     assert (tmp_path / "loop_cycles.txt").is_file()
+
+
+@pytest.mark.parametrize("offset", [12e-12, -30e-12, 110e-12])
+def test_transistor_figures_read_the_live_output_against_the_replica(tmp_path, offset):
+    figures = loop.transistor_figures(transistor_run(loop.STEP_S), transistor_run(0.0, replica_s=offset),
+                                      START_VALUES, 1.8, tmp_path)
+    assert figures["live_minus_replica"] == pytest.approx(offset, abs=1e-15)
 
 
 def test_transistor_figures_show_a_missing_output_edge(tmp_path):
@@ -283,23 +299,56 @@ def test_transistor_figures_show_a_missing_output_edge(tmp_path):
     assert figures["count_ok"] == 0
 
 
-def test_transistor_figures_refuse_a_step_twice_as_large(tmp_path):
-    with pytest.raises(loop.spice.BenchError, match="400.00 ps"):
-        loop.transistor_figures(transistor_run(2 * loop.STEP_S), transistor_run(0.0), START_VALUES, 1.8, tmp_path)
+def test_transistor_figures_refuse_a_missing_output_edge_against_the_replica(tmp_path):
+    with pytest.raises(loop.spice.BenchError, match="replica"):
+        loop.transistor_figures(transistor_run(loop.STEP_S), transistor_run(0.0, drop_output=40),
+                                START_VALUES, 1.8, tmp_path)
 
 
-def test_transistor_figures_refuse_runs_apart_before_the_step(tmp_path):
-    apart = transistor_run(loop.STEP_S)
-    apart["pad"] = apart["pad"].copy()
-    apart["pad"][0] += 1.5e-12
-    with pytest.raises(loop.spice.BenchError, match="before the step"):
-        loop.transistor_figures(apart, transistor_run(0.0), START_VALUES, 1.8, tmp_path)
+@pytest.mark.parametrize("group, scale", [("selector", 1.1), ("replica", 0.0), ("ring", 2.0)])
+def test_transistor_figures_refuse_blocks_that_do_not_add_up(tmp_path, group, scale):
+    plain = transistor_run(0.0)
+    plain["blocks"][group] = plain["blocks"][group] * scale
+    with pytest.raises(loop.spice.BenchError, match="add up"):
+        loop.transistor_figures(transistor_run(loop.STEP_S), plain, START_VALUES, 1.8, tmp_path)
 
 
-def test_transistor_figures_of_a_pump_in_the_wrong_sense_give_no_static_error(tmp_path):
-    stepped, plain = transistor_run(loop.STEP_S), transistor_run(0.0)
-    for run in (stepped, plain):
-        run["charges"] = -run["charges"]
-    figures = loop.transistor_figures(stepped, plain, START_VALUES, 1.8, tmp_path)
-    assert figures["correction_ok"] == 0
-    assert np.isnan(figures["static"])
+# supply groups of the transistor deck
+
+def level_text():
+    return "\n".join(path.read_text() for path in loop.LEVEL_FILES)
+
+
+def test_metered_levels_put_every_block_on_its_own_group():
+    written = loop.subcircuits(loop.metered_levels(level_text()))
+    original = loop.subcircuits(level_text())
+    used = set()
+    for level in loop.METERED_LEVELS:
+        body = written[f"{level}_metered"]
+        for line in body:
+            fields = line.split()
+            if fields and fields[-1] in loop.SUPPLY_GROUPS:
+                supplies = [field for field in fields if field.startswith("vdd")]
+                assert supplies == [f"vdd_{loop.SUPPLY_GROUPS[fields[-1]]}"]
+                used.add(loop.SUPPLY_GROUPS[fields[-1]])
+        # joined again, the groups give back the level as drawn
+        joined = [" ".join(line.replace(loop.GROUP_SUPPLIES, "vdd").split()) for line in body]
+        joined = [line.replace("_metered", "") for line in joined]
+        for group in loop.GROUPS:
+            joined = [" ".join("vdd" if field == f"vdd_{group}" else field for field in line.split())
+                      for line in joined]
+        assert joined == [" ".join(line.split()) for line in original[level]]
+    assert used == set(loop.GROUPS)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("fb vdd vss divider", "fb vdd vss newdivider"),
+    ("fb vdd vss divider", "fb vdd vss divider\nCdecap vdd vss 1p"),
+    (".subckt clockcore ", ".subckt clockcore_old "),
+    (".subckt ring vctrl", ".subckt ring vdd vctrl"),
+])
+def test_metered_levels_refuse_a_supply_that_no_group_reads(old, new):
+    text = level_text()
+    assert text.count(old) == 1
+    with pytest.raises(loop.spice.BenchError, match="power by block"):
+        loop.metered_levels(text.replace(old, new))

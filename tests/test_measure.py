@@ -799,3 +799,103 @@ def test_window_power_refuses_a_window_outside_the_run():
         measure.window_power(t, np.full_like(t, 10e-3), 1.8, REF_EDGES)
     with pytest.raises(ValueError):
         measure.window_power(t, np.full_like(t, 10e-3), 1.8, REF_EDGES[:1])
+
+
+# live output against the replica, edge by edge
+
+REPLICA_EDGES = 10e-9 + T_OUT * np.arange(30)
+
+
+@pytest.mark.parametrize("offset", [55 * PS, -40 * PS, 110 * PS])
+def test_paired_offsets_of_a_known_offset_either_side(offset):
+    out = REPLICA_EDGES[5:25] + offset
+    offsets = measure.paired_offsets(out, REPLICA_EDGES, T_OUT)
+    assert offsets.size == 20
+    assert offsets == pytest.approx(np.full(20, offset), abs=1e-3 * PS)
+
+
+def test_paired_offsets_keep_each_edge_in_its_place():
+    pattern = np.tile([30.0, 70.0, -20.0], 5)[:14] * PS
+    out = REPLICA_EDGES[8:22] + pattern
+    offsets = measure.paired_offsets(out, REPLICA_EDGES, T_OUT)
+    assert offsets == pytest.approx(pattern, abs=1e-3 * PS)
+    assert np.mean(offsets) == pytest.approx(np.mean(pattern), abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("case", ["replica edge missing", "output edge missing", "extra replica edge",
+                                  "half a period apart"])
+def test_paired_offsets_refuse_a_missing_or_stray_edge(case):
+    out = REPLICA_EDGES[5:25] + 55 * PS
+    replica = REPLICA_EDGES
+    if case == "replica edge missing":
+        replica = np.delete(REPLICA_EDGES, 12)
+    elif case == "output edge missing":
+        out = np.delete(out, 7)
+    elif case == "extra replica edge":
+        replica = np.sort(np.append(REPLICA_EDGES, REPLICA_EDGES[15] + 0.9e-9))
+    else:
+        out = REPLICA_EDGES[5:25] + 1.0e-9
+    with pytest.raises(ValueError):
+        measure.paired_offsets(out, replica, T_OUT)
+
+
+@pytest.mark.parametrize("out, replica, period", [
+    ([], REPLICA_EDGES, T_OUT),
+    (REPLICA_EDGES[5:9], [], T_OUT),
+    ([20e-9, float("nan")], REPLICA_EDGES, T_OUT),
+    (REPLICA_EDGES[9:4:-1], REPLICA_EDGES, T_OUT),
+    (REPLICA_EDGES[5:9], REPLICA_EDGES, 0.0),
+])
+def test_paired_offsets_refuse_garbled_input(out, replica, period):
+    with pytest.raises(ValueError):
+        measure.paired_offsets(out, replica, period)
+
+
+# power by block
+
+def block_currents(t, ring=3e-3, selector=2e-3, divider=4e-3):
+    inside = (t >= REF_EDGES[0]) & (t <= REF_EDGES[-1])
+    return {"ring": np.where(inside, ring, 20e-3), "selector": np.where(inside, selector, 0.0),
+            "divider": np.full_like(t, divider)}
+
+
+def test_block_powers_read_each_block_over_the_window():
+    t = np.linspace(0, 200e-9, 20001)
+    powers = measure.block_powers(t, block_currents(t), 1.8, REF_EDGES, 16.2e-3)
+    assert powers["ring"] == pytest.approx(5.4e-3, rel=1e-3)
+    assert powers["selector"] == pytest.approx(3.6e-3, rel=1e-3)
+    assert powers["divider"] == pytest.approx(7.2e-3, rel=1e-3)
+    swapped = measure.block_powers(t, block_currents(t, ring=2e-3, selector=3e-3), 1.8, REF_EDGES, 16.2e-3)
+    assert (swapped["ring"], swapped["selector"]) == pytest.approx((3.6e-3, 5.4e-3), rel=1e-3)
+
+
+@pytest.mark.parametrize("total, fits", [(16.2e-3, True), (16.3e-3, True), (16.5e-3, False), (15.9e-3, False),
+                                         (32.4e-3, False), (8.1e-3, False)])
+def test_block_powers_must_add_up_to_the_whole_supply(total, fits):
+    t = np.linspace(0, 200e-9, 20001)
+    if fits:
+        measure.block_powers(t, block_currents(t), 1.8, REF_EDGES, total)
+    else:
+        with pytest.raises(ValueError, match="add up"):
+            measure.block_powers(t, block_currents(t), 1.8, REF_EDGES, total)
+
+
+@pytest.mark.parametrize("case", ["no blocks", "no total", "nan total", "wrong sign", "nan current",
+                                  "one reference edge"])
+def test_block_powers_refuse_missing_or_garbled_input(case):
+    t = np.linspace(0, 200e-9, 20001)
+    currents, total, edges = block_currents(t), 16.2e-3, REF_EDGES
+    if case == "no blocks":
+        currents = {}
+    elif case == "no total":
+        total = 0.0
+    elif case == "nan total":
+        total = float("nan")
+    elif case == "wrong sign":
+        currents["ring"] = -currents["ring"]
+    elif case == "nan current":
+        currents["divider"] = np.full_like(t, np.nan)
+    else:
+        edges = REF_EDGES[:1]
+    with pytest.raises(ValueError):
+        measure.block_powers(t, currents, 1.8, edges, total)
