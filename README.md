@@ -69,9 +69,40 @@ The drawn cells moved three rows against the schematic cells of the CI run of co
 (note `doc/notes/layout/drawn-string-span.md`). C2, set to 864 fF so that the extracted string's
 span fits the interval at 500 MHz and tt, makes the span about a whole interval at 600 MHz and
 slow, where the boundary step falls to 0.01 steps and the shortest pulse to 39.3 %. The drawn
-wiring and the larger C2 take the loop's power at tt from 17.43 to 18.27 mW. The static phase
-error grew from 2 to 6 ps to about 53 ps, because the replica path's string is not drawn and no
-longer carries the live string's wiring. No repair was tried on these yet.
+wiring and the larger C2 take the loop's power at tt from 17.43 to 18.27 mW. No repair was tried
+on these two rows yet. The static phase error grew from 2 to 6 ps to about 53 ps, because the
+replica path's string was not drawn and did not carry the live string's wiring. The replica path
+now carries the drawn interpolator itself, which brings the static phase error back to 1.0 and 7.4
+ps at tt and slow and takes the power at tt to 21.03 mW (loop bench, `signoff sim` of commit
+0c6ccd2, extracted cells; fast not run). The project's row `replica_tracking` holds clk_out at code
+0 within 20 ps of clk_replica. It reads 6.8 ps at tt and misses at slow with 25.7 ps, all of it in
+the replica's scaled output buffer, and stands in `signoff/pending` (note
+`doc/notes/loop/replica-drawn-string.md`).
+
+### Power by block
+
+The loop bench reads each block group's supply current through a 0 V source of its own, over the
+same ten reference cycles of the transistor run without the step as `power_mw`. The groups must
+add up to the whole supply within 1 %, or the bench fails. The figures below come from
+`LOOP_BENCH_PROCESSES=2 signoff sim signoff/pll.toml loop --corner tt --samples 0 -j 2 --out
+build/loop-tt` on commit 0c6ccd2, with the interpolator and the fine mux extracted and the other
+blocks from their schematics.
+
+| group | blocks | figure | tt (mW) |
+|---|---|---|---|
+| ring | eight delay cells, replica bias, 16 band banks | `power_ring_mw` | 3.80 |
+| phase buffers | 16 phase buffers | `power_phasebuf_mw` | 2.33 |
+| live selector | coarse mux with its select ranks, interpolator, fine mux, output buffer into 200 fF | `power_selector_mw` | 8.84 |
+| replica path | fixed coarse mux, interpolator, fine mux at code 0, scaled output buffer, 50 fF | `power_replica_mw` | 5.83 |
+| front end | refbuf, PFD, pump, loop filter, preset | `power_frontend_mw` | 0.11 |
+| divider | divider | `power_divider_mw` | 0.12 |
+| all groups | | `power_blocks_sum_mw` | 21.03 |
+| whole supply | | `power_mw` | 21.03 |
+
+The replica path costs two thirds of the live selector, since it carries the same string with
+both pre-buffers and both end capacitors. The gate ties of the code and select lines stay on the
+main supply node and draw next to nothing, so the groups and the whole supply agree to 0.1 uW at
+tt.
 
 The window bench at ss, 1.71 V and -40 C (`signoff sim` of commit b838461 outside CI, schematic,
 note `doc/notes/selector/select-window-cold.md`) meets the shortest pulse at 400 and 600 MHz, but there
@@ -117,8 +148,9 @@ settling run has that oscillator and a behavioural divider around the transistor
 pump, filter and preset, and starts from a 1 ns phase error. The transistor deck is run twice side
 by side, started in lock from one vctrl, one run with the reference edges 200 ps later from cycle 1
 on and one without. It asserts rst_n for 2 ns at power-up, and the synchronisers, like the select
-ranks, are cleared by it (note `doc/notes/loop/loop-tt-merged-selector.md`). Spur, power and path
-offset are read from the run without the step. The model runs the same pair from the transistor
+ranks, are cleared by it (note `doc/notes/loop/loop-tt-merged-selector.md`). Spur, power, power by
+block, path offset and `live_minus_replica_ps` are read from the run without the step. The last is
+the mean of each clk_out rise at code 0 less the clk_replica rise from the same ring edge. The model runs the same pair from the transistor
 runs' state at cycle 0, and `model_error_pct` is the largest per-cycle difference of the two
 differenced responses over ten cycles, as a share of the step (note
 `doc/notes/loop/model-agreement-superposition.md`). The static phase error is the pump's charge
@@ -136,9 +168,8 @@ stiff pre-buffers into ends of nearly equal capacitance (750 and 810 fF on the s
 span follows the interval (note `doc/notes/selector/interpolator-span.md`). The drawn string needs
 C2 at 864 fF, which costs the 600 MHz slow window (above). Each tap reaches the fine-mux bus
 through its receiver, a two-inverter sharpener and a wide, short tri-state (note
-`doc/notes/selector/selector-step-min-attempt-3.md`). The replica path's string has its leading
-end at half scale, which took the loop at tt from 18.14 to 17.43 mW (loop bench, `signoff sim` of
-commits e10b7f0 and dbc0b72, schematic).
+`doc/notes/selector/selector-step-min-attempt-3.md`). The replica path carries the drawn
+interpolator, so that its tap 0 has the live wiring.
 
 CPU time of each bench in that run (seconds, `cpu_s` as each bench prints it):
 

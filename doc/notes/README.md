@@ -68,7 +68,7 @@ An attempt record is a repair attempt kept as history.
 | `select-window-cold.md` | window runs at ss, 1.71 V, -40 C at 400 and 600 MHz, before and after the span string; boundary steps of 1.6 to 2.5 steps there | current | b838461 |
 | `selector-step-min-attempt-3.md` | `step_min_mismatch` attempt 3: sharpened fine-mux paths, refit, the eight samples; where the interval part comes from | current | b862307 |
 | `select-edge-move-merged.md` | `select_edge_move` and `step_max` at slow on the merged selector; the fine-clock sharpener copy, tried and reverted | superseded by `interpolator-span.md`, which meets both rows | 33487e7 |
-| `interpolator-span.md` | tap span against the interval; C2 near C1, a 1.5 times string, a wider pre-buffer and slower ends, the span check, three attempts on the window and 500 MHz rows, the tt samples, the replica's leading end at half scale for power | current for the windows and the replica; the drawn string is refitted in `layout/drawn-string-span.md` | dbc0b72 |
+| `interpolator-span.md` | tap span against the interval; C2 near C1, a 1.5 times string, a wider pre-buffer and slower ends, the span check, three attempts on the window and 500 MHz rows, the tt samples, the replica's leading end at half scale for power | current for the windows; the drawn string is refitted in `layout/drawn-string-span.md`, and the replica carries it (`loop/replica-drawn-string.md`) | dbc0b72 |
 | `selector-step-max-attempt-3.md` | `step_max_mismatch` attempt 3: tap 6's receiver found as sample 6's cause; receivers at twice their area, not kept | attempt record | 7fdbc0e |
 
 ## layout
@@ -89,7 +89,8 @@ An attempt record is a repair attempt kept as history.
 | `loop-pump-start-tail.md` | false pump gain and balance from the start; front end from its idle operating point | current | c653754 |
 | `loop-pump-bias-start.md` | pump bias kicked above the rail at the start | superseded by `loop-pump-start-tail.md` | aefed6b |
 | `loop-trim-code.md` | the trim rule in the loop bench and `trim_error` | current (band and code now from the model's cold start) | 0c447f4 |
-| `loop-power-replica-string.md` | replica string without its lagging end, 1.5 mW less at tt | current | 34335a6 |
+| `replica-drawn-string.md` | replica path on the drawn interpolator; `live_minus_replica_ps`, its row, and power by block | current | 0c6ccd2 |
+| `loop-power-replica-string.md` | replica string without its lagging end, 1.5 mW less at tt | superseded by `replica-drawn-string.md` | 34335a6 |
 | `loop-power-after-selector-repairs.md` | 18.15 mW at tt after the selector repairs | superseded by `loop-power-replica-string.md` | 0b15256 |
 | `loop-model-curve-from-deck.md` | model's curve near lock through the deck's start with the deck's slope | superseded by `model-agreement-superposition.md` | b7ca700 |
 | `loop-model-slope-reading-noise.md` | a 3 mV secant that moves `model_error_pct` at tt from 12.5 to 19.1 % | superseded by `model-agreement-superposition.md` | 0cf6e12 |
@@ -126,5 +127,5 @@ An attempt record is a repair attempt kept as history.
 | `ci-time-longest-chain.md` | CI time attempt 1, which lengthened CI to 67.9 minutes | superseded by `ci-time-priority-filler.md` | 0cf6e12 |
 | `ci-run-twice.md` | `.ci/run` that called `make check` twice | current | 4d5f20d |
 | `ci-verdict-line.md` | `make check` reading the first two words of the verdict line | current to the Makefile | d1d1e19 |
-| `signoff-cell-variants.md` | replica variants included by naming their files whole | current (three files now) | d9d6cac |
+| `signoff-cell-variants.md` | replica variants included by naming their files whole | current (two files now: the interpolator is drawn and the replica uses it) | d9d6cac |
 | `signoff-lock-interp-limits.md` | second locked limits file copied into `signoff/` | current | f71e7bf |

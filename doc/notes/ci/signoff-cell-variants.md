@@ -8,3 +8,6 @@ files as the cells' netlists, which `signoff` includes whole.
 
 The replica path has since gained `interpolator_replica`, so `analog/interpolator.spice` is
 named and included whole as well, three files in all (signoff/pll.toml).
+Once the interpolator was drawn, `interpolator_replica` moved to a file of its own, and it is gone
+now that the replica path carries the drawn interpolator (note `../loop/replica-drawn-string.md`),
+so two files are named whole.

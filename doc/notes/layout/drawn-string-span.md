@@ -71,3 +71,6 @@ loop run after the move (`signoff sim signoff/pll.toml loop --corner tt`, commit
 that deck included the selector's level file but not the new one. The replica-path deck and the
 loop bench's decks now include it (`blocks.REPLICA_STRING`), and the rerun (commit 8722d3b) locked at
 tt with 17.32 mW on the schematic cells.
+
+That file is gone since. The replica path carries the drawn interpolator itself, which brings
+the static phase error back to about 1 ps at tt (note `../loop/replica-drawn-string.md`).

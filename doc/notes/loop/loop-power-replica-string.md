@@ -1,5 +1,8 @@
 # Replica path's string without its lagging end
 
+Superseded by `replica-drawn-string.md`: once the string was drawn this replica string no
+longer tracked it, and the replica path now carries the drawn interpolator itself.
+
 The loop read 18.15 mW at tt after the selector's repairs, over the specification's 18 mW (note
 `loop-power-after-selector-repairs.md`). The replica path that clocks the divider carried a whole
 copy of the live string: both pre-buffers, C1, C2 with its eight receiver copies, and the string.
