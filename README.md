@@ -101,8 +101,8 @@ blocks from their schematics.
 
 The replica path costs two thirds of the live selector, since it carries the same string with
 both pre-buffers and both end capacitors. The gate ties of the code and select lines stay on the
-main supply node and draw next to nothing, so the groups and the whole supply agree to 0.1 uW at
-tt.
+main supply node and draw next to nothing, so the groups and the whole supply agree within 0.2 uW
+at tt.
 
 The window bench at ss, 1.71 V and -40 C (`signoff sim` of commit b838461 outside CI, schematic,
 note `doc/notes/selector/select-window-cold.md`) meets the shortest pulse at 400 and 600 MHz, but there
@@ -150,8 +150,8 @@ by side, started in lock from one vctrl, one run with the reference edges 200 ps
 on and one without. It asserts rst_n for 2 ns at power-up, and the synchronisers, like the select
 ranks, are cleared by it (note `doc/notes/loop/loop-tt-merged-selector.md`). Spur, power, power by
 block, path offset and `live_minus_replica_ps` are read from the run without the step. The last is
-the mean of each clk_out rise at code 0 less the clk_replica rise from the same ring edge. The model runs the same pair from the transistor
-runs' state at cycle 0, and `model_error_pct` is the largest per-cycle difference of the two
+the mean of each clk_out rise at code 0 less the clk_replica rise from the same ring edge. The
+model runs the same pair from the transistor runs' state at cycle 0, and `model_error_pct` is the largest per-cycle difference of the two
 differenced responses over ten cycles, as a share of the step (note
 `doc/notes/loop/model-agreement-superposition.md`). The static phase error is the pump's charge
 balance plus the path offset from the pin to clk_out (note
