@@ -151,8 +151,9 @@ on and one without. It asserts rst_n for 2 ns at power-up, and the synchronisers
 ranks, are cleared by it (note `doc/notes/loop/loop-tt-merged-selector.md`). Spur, power, power by
 block, path offset and `live_minus_replica_ps` are read from the run without the step. The last is
 the mean of each clk_out rise at code 0 less the clk_replica rise from the same ring edge. The
-model runs the same pair from the transistor runs' state at cycle 0, and `model_error_pct` is the largest per-cycle difference of the two
-differenced responses over ten cycles, as a share of the step (note
+model runs the same pair from the transistor runs' state at cycle 0, and `model_error_pct` is the
+largest per-cycle difference of the two differenced responses over ten cycles, as a share of the
+step (note
 `doc/notes/loop/model-agreement-superposition.md`). The static phase error is the pump's charge
 balance plus the path offset from the pin to clk_out (note
 `doc/notes/loop/static-phase-error-reading.md`).
