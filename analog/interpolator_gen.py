@@ -55,6 +55,10 @@ C2 = C1
 R8_LOADS = 2.35
 STRING_SCALE = 1.5
 
+# Parallel units of each resistor, as the layout's slots hold them (five places a slot). The fit on
+# the extracted cells keeps these counts, so the schematic does too.
+UNITS = [5, 5, 4, 4, 3, 2, 1, 2]
+
 # The first output edge after a coarse step comes 3 to 5 ps late (3.4 ps at tt, 4.6 ps at fast on
 # a short deck), which a fit at held codes does not see, so the step into code 8k+1 fell to 7.55 ps
 # at the fast corner. The fit therefore aims the first step FIRST_STEP_EXTRA_PS long and the six
@@ -130,10 +134,14 @@ def unit_length(count, resistance):
     return (count * resistance - RES_HEAD) * RES_WIDTH_EFFECTIVE / RES_SHEET - RES_LENGTH_EXTRA
 
 
-def resistor_units(resistance):
-    """Parallel units of w = 1.41 and their length for one string resistor."""
-    count = max(1, math.ceil(unit_resistance(RES_LENGTH_MIN) / resistance))
+def resistor_units(resistance, count=None):
+    """Parallel units of w = 1.41 and their length for one string resistor, the fewest that
+    reach the minimum length unless count is given."""
+    if count is None:
+        count = max(1, math.ceil(unit_resistance(RES_LENGTH_MIN) / resistance))
     length = unit_length(count, resistance)
+    if length < RES_LENGTH_MIN - 1e-3:
+        raise ValueError(f"{resistance:.1f} ohm needs {length:.3f} um at {count} units")
     # on the kit's 5 nm grid, as the layout draws it
     return count, round(round(length / GRID) * GRID, 3)
 
@@ -172,8 +180,8 @@ def string_lines(values):
     """R1..R8 from tap 0 to the far end."""
     lines = []
     nodes = [f"tap{k}" for k in range(8)] + ["end"]
-    for k, resistance in enumerate(values["resistors"], start=1):
-        count, length = resistor_units(resistance)
+    for k, (resistance, units) in enumerate(zip(values["resistors"], UNITS), start=1):
+        count, length = resistor_units(resistance, units)
         lines.append(f"* R{k} = {resistance:.1f} ohm: {count} unit{'s' if count > 1 else ''} of {RES_WIDTH}/{length}")
         for unit in range(count):
             lines.append(f"Xr{k}u{unit} {nodes[k - 1]} {nodes[k]} vss sky130_fd_pr__res_high_po "

@@ -50,7 +50,7 @@ proc place {device name x y args} {
 }
 
 # string resistors, as analog/interpolator.spice gives them
-set lengths {0.64 0.62 0.51 0.91 0.95 1.045 1.37 1.915}
+set lengths {0.775 0.76 0.66 1.15 1.305 1.755 4.555 5.085}
 set units {5 5 4 4 3 2 1 2}
 
 # pre-buffer stages from the input, and the receiver copy: fingers, finger widths p and n
@@ -260,6 +260,17 @@ foreach {x1 y1 x2 y2} $ring {
     rect mcon $x1 $y1 $x2 $y2
 }
 
+# Band of tap bar k. Odd bars sit on the top heads, which start 0.16 um under each strip's length
+# and run 2.16 um. Where a pair of strips is too long for the common band, its bar rises to the
+# overlap of the two heads.
+proc bar_band {k} {
+    global bottom_band top_band body_bottom lengths
+    if {$k % 2 == 0} {return $bottom_band}
+    set longer [tcl::mathfunc::max [lindex $lengths [expr {$k - 1}]] [lindex $lengths $k]]
+    if {$longer <= 1.95} {return $top_band}
+    return [list [expr {$body_bottom + $longer - 0.06}] [expr {$body_bottom + $longer + 1.14}]]
+}
+
 # strip ends
 # Live strips get contacts to the tap bars; dummies are tied to the ring on local interconnect.
 set s 0
@@ -268,7 +279,8 @@ foreach entry $strips {
     set x [strip $s]
     set body [expr {$l - 0.16}]
     if {$live} {
-        foreach band [list $bottom_band $top_band] {
+        set slot [expr {($s - 1) / 5 + 1}]
+        foreach band [list $bottom_band [bar_band [expr {$slot % 2 ? $slot : $slot - 1}]]] {
             rect mcon [expr {$x - 0.5}] [expr {[lindex $band 0] + 0.1}] [expr {$x + 0.5}] [expr {[lindex $band 1] - 0.1}]
         }
     } else {
@@ -282,7 +294,7 @@ foreach entry $strips {
 # Bar k joins the strips of R(k) and R(k+1): even bars below the row, odd bars above it. Every bar
 # spans both slots whole, over the dummies' heads too, so each tap carries the same bar.
 for {set k 0} {$k <= 8} {incr k} {
-    set band [expr {$k % 2 ? $top_band : $bottom_band}]
+    set band [bar_band $k]
     set x [boundary $k]
     set left [expr {$k > 0 ? $x - 5 * $pitch + 0.24 : $x - 0.3}]
     set right [expr {$k < 8 ? $x + 5 * $pitch - 0.24 : $x + 0.3}]
@@ -296,7 +308,8 @@ set bottom_tap [expr {$body_bottom - 1.3}]
 for {set k 0} {$k <= 8} {incr k} {
     set x [boundary $k]
     vwire metal2 $x [expr {$bottom_tap - 0.1}] [expr {$top - 0.2}] 0.4
-    via1 $x [expr {$k % 2 ? $body_bottom + 1.9 : $bottom_tap}]
+    set band [bar_band [expr {min($k, 7)}]]
+    via1 $x [expr {$k % 2 ? ([lindex $band 0] + [lindex $band 1]) / 2.0 : $bottom_tap}]
 }
 
 # string ends down to the capacitors' top plates
