@@ -8,6 +8,7 @@ output buffer and the clk_out load. The rising clk_out edges give the seven step
 tap 7, and the eighth step is T/16 less the span from tap 0 to tap 7.
 """
 
+import os
 import resource
 import sys
 from pathlib import Path
@@ -20,7 +21,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-PERIOD = 2e-9
+# The row is read at 500 MHz. DRAWN_MHZ runs the same bench at another frequency, outside CI.
+PERIOD = 1e-6 / float(os.environ.get("DRAWN_MHZ", "500"))
 INTERVAL = PERIOD / 16
 STEP = PERIOD / 128
 TAPS = 8

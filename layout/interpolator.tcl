@@ -50,7 +50,7 @@ proc place {device name x y args} {
 }
 
 # string resistors, as analog/interpolator.spice gives them
-set lengths {0.775 0.76 0.66 1.15 1.305 1.755 4.555 5.085}
+set lengths {0.645 0.635 0.59 1.01 1.16 1.59 4.615 6.285}
 set units {5 5 4 4 3 2 1 2}
 
 # pre-buffer stages from the input, and the receiver copy: fingers, finger widths p and n
@@ -260,15 +260,12 @@ foreach {x1 y1 x2 y2} $ring {
     rect mcon $x1 $y1 $x2 $y2
 }
 
-# Band of tap bar k. Odd bars sit on the top heads, which start 0.16 um under each strip's length
-# and run 2.16 um. Where a pair of strips is too long for the common band, its bar rises to the
-# overlap of the two heads.
-proc bar_band {k} {
-    global bottom_band top_band body_bottom lengths
-    if {$k % 2 == 0} {return $bottom_band}
-    set longer [tcl::mathfunc::max [lindex $lengths [expr {$k - 1}]] [lindex $lengths $k]]
-    if {$longer <= 1.95} {return $top_band}
-    return [list [expr {$body_bottom + $longer - 0.06}] [expr {$body_bottom + $longer + 1.14}]]
+# Band of a strip's top head, which starts 0.16 um under the strip's length and runs 2.16 um. A
+# strip too long for the common band gets a band on its own head.
+proc head_band {l} {
+    global top_band body_bottom
+    if {$l <= 1.95} {return $top_band}
+    return [list [expr {$body_bottom + $l - 0.06}] [expr {$body_bottom + $l + 1.14}]]
 }
 
 # strip ends
@@ -279,8 +276,7 @@ foreach entry $strips {
     set x [strip $s]
     set body [expr {$l - 0.16}]
     if {$live} {
-        set slot [expr {($s - 1) / 5 + 1}]
-        foreach band [list $bottom_band [bar_band [expr {$slot % 2 ? $slot : $slot - 1}]]] {
+        foreach band [list $bottom_band [head_band $l]] {
             rect mcon [expr {$x - 0.5}] [expr {[lindex $band 0] + 0.1}] [expr {$x + 0.5}] [expr {[lindex $band 1] - 0.1}]
         }
     } else {
@@ -293,12 +289,22 @@ foreach entry $strips {
 # tap bars
 # Bar k joins the strips of R(k) and R(k+1): even bars below the row, odd bars above it. Every bar
 # spans both slots whole, over the dummies' heads too, so each tap carries the same bar.
+# An odd bar whose two strips differ in length has each half on its own strip's head and a joint
+# at the tap.
 for {set k 0} {$k <= 8} {incr k} {
-    set band [bar_band $k]
     set x [boundary $k]
     set left [expr {$k > 0 ? $x - 5 * $pitch + 0.24 : $x - 0.3}]
     set right [expr {$k < 8 ? $x + 5 * $pitch - 0.24 : $x + 0.3}]
-    rect metal1 $left [lindex $band 0] $right [lindex $band 1]
+    if {$k % 2 == 0} {
+        rect metal1 $left [lindex $bottom_band 0] $right [lindex $bottom_band 1]
+        continue
+    }
+    set low [head_band [lindex $lengths [expr {$k - 1}]]]
+    set high [head_band [lindex $lengths $k]]
+    rect metal1 $left [lindex $low 0] $x [lindex $low 1]
+    rect metal1 $x [lindex $high 0] $right [lindex $high 1]
+    rect metal1 [expr {$x - 0.15}] [expr {min([lindex $low 0], [lindex $high 0])}] \
+        [expr {$x + 0.15}] [expr {max([lindex $low 1], [lindex $high 1])}]
 }
 
 # tap wires
@@ -308,7 +314,7 @@ set bottom_tap [expr {$body_bottom - 1.3}]
 for {set k 0} {$k <= 8} {incr k} {
     set x [boundary $k]
     vwire metal2 $x [expr {$bottom_tap - 0.1}] [expr {$top - 0.2}] 0.4
-    set band [bar_band [expr {min($k, 7)}]]
+    set band [head_band [lindex $lengths [expr {max($k - 1, 0)}]]]
     via1 $x [expr {$k % 2 ? ([lindex $band 0] + [lindex $band 1]) / 2.0 : $bottom_tap}]
 }
 
