@@ -75,8 +75,10 @@ replica path's string was not drawn and did not carry the live string's wiring. 
 now carries the drawn interpolator itself, which brings the static phase error back to 1.0 and 7.4
 ps at tt and slow and takes the power at tt to 21.03 mW (loop bench, `signoff sim` of commit
 0c6ccd2, extracted cells; fast not run). The project's row `replica_tracking` holds clk_out at code
-0 within 20 ps of clk_replica. It reads 6.8 ps at tt and misses at slow with 25.7 ps, all of it in
-the replica's scaled output buffer, and stands in `signoff/pending` (note
+0 within 20 ps of clk_replica. It read 6.8 ps at tt and 25.7 ps at slow, all of it in the
+replica's scaled output buffer. With the live output stages built from the replica's units and
+gate loads in place of its MIMs it reads 1.3 ps at slow, where the static phase error is 20.6 ps
+(loop bench, `signoff sim` of commit 27f9183, extracted cells; tt and fast not rerun; note
 `doc/notes/loop/replica-drawn-string.md`).
 
 ### Power by block
@@ -93,7 +95,7 @@ blocks from their schematics.
 | ring | eight delay cells, replica bias, 16 band banks | `power_ring_mw` | 3.80 |
 | phase buffers | 16 phase buffers | `power_phasebuf_mw` | 2.33 |
 | live selector | coarse mux with its select ranks, interpolator, fine mux, output buffer into 200 fF | `power_selector_mw` | 8.84 |
-| replica path | fixed coarse mux, interpolator, fine mux at code 0, scaled output buffer, 50 fF | `power_replica_mw` | 5.83 |
+| replica path | fixed coarse mux, interpolator, fine mux at code 0, scaled output buffer and its load | `power_replica_mw` | 5.83 |
 | front end | refbuf, PFD, pump, loop filter, preset | `power_frontend_mw` | 0.11 |
 | divider | divider | `power_divider_mw` | 0.12 |
 | all groups | | `power_blocks_sum_mw` | 21.03 |

@@ -89,7 +89,7 @@ An attempt record is a repair attempt kept as history.
 | `loop-pump-start-tail.md` | false pump gain and balance from the start; front end from its idle operating point | current | c653754 |
 | `loop-pump-bias-start.md` | pump bias kicked above the rail at the start | superseded by `loop-pump-start-tail.md` | aefed6b |
 | `loop-trim-code.md` | the trim rule in the loop bench and `trim_error` | current (band and code now from the model's cold start) | 0c447f4 |
-| `replica-drawn-string.md` | replica path on the drawn interpolator; `live_minus_replica_ps`, its row, and power by block | current | 0c6ccd2 |
+| `replica-drawn-string.md` | replica path on the drawn interpolator; `live_minus_replica_ps`, its row, and power by block; replica output buffer from the live stage's units with gate dummies and a gate load | current | 27f9183 |
 | `loop-power-replica-string.md` | replica string without its lagging end, 1.5 mW less at tt | superseded by `replica-drawn-string.md` | 34335a6 |
 | `loop-power-after-selector-repairs.md` | 18.15 mW at tt after the selector repairs | superseded by `loop-power-replica-string.md` | 0b15256 |
 | `loop-model-curve-from-deck.md` | model's curve near lock through the deck's start with the deck's slope | superseded by `model-agreement-superposition.md` | b7ca700 |

@@ -32,8 +32,9 @@ edges. Only rising edges are timed, so the weak pull-up costs nothing.
 The divider's clock pin first carried a 34 fF MIM so that clk_replica would see a quarter of
 clk_out's load. In the loop clk_replica then came 31 ps after clk_out, because the replica selector
 was matched to clk_out with its output unloaded. The MIM is gone, and the pin is now the receiver
-alone, about 20 fF. Note that clk_replica still carries the replica selector's own 50 fF MIM, a
-quarter of clk_out's 200 fF load (analog/selector.spice).
+alone, about 20 fF. Note that clk_replica still carries the replica selector's own load, which with
+the receiver makes a quarter of clk_out's 200 fF load (analog/selector.spice, note
+`../loop/replica-drawn-string.md`).
 
 | corner | balance offset (ps) | path offset (ps) | static phase error (ps) |
 |---|---|---|---|
