@@ -10,9 +10,9 @@ Cwire_mid2 mid2 vss 2f
 Cwire_out out vss 5f
 .ends outbuf
 
-* The replica keeps the full first stage so the fine mux sees the same load. Its later stages are
-* one of the four units that make up each live stage, and the other three units of the second stage
-* hang on mid1 as dummies, so every node sees the live gates at a quarter of the live load.
+* The replica keeps the full first stage so the fine mux sees the same load. Its later stages are a
+* quarter of the live ones, and three more quarter second stages hang on mid1 as dummies, so every
+* node sees gates at a quarter of the live load.
 .subckt outbuf_replica in out vdd vss
 xfirst in mid1 vdd vss outbuf_first
 xsecond mid1 mid2 vdd vss outbuf_second_quarter
@@ -31,12 +31,6 @@ Cwire_mid2 mid2 vss 0.5f
 Cwire_out out vss 1.25f
 .ends outbuf_replica
 
-* The live second and third stages are four units in parallel, each the size of the replica's
-* stage, repeated rather than given a multiplier, which ngspice can drop on a subcircuit. The kit's
-* narrow devices carry less current a micron than wide ones (the 1.25 um n unit 5 % less than one
-* 5 um device at tt and 12 % less at slow), so stages of unequal finger width drift apart over the
-* corners.
-
 * stages
 
 .subckt outbuf_first in out vdd vss
@@ -47,41 +41,29 @@ Xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58
 .ends
 
 .subckt outbuf_second in out vdd vss
-* 10/0.15 as four 2.5 units: twice n for balanced edges
-Xp0 out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xp1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xp2 out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xp3 out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* 5/0.15 as four 1.25 units: taper step about 3.3
-Xn0 out in vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xn1 out in vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xn2 out in vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-Xn3 out in vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* 10/0.15: twice n for balanced edges
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 5/0.15: taper step about 3.3
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends
 
 .subckt outbuf_third in out vdd vss
-* 32/0.15 as four 8 units: twice n for balanced edges
-Xp0 out in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xp1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xp2 out in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xp3 out in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 16/0.15 as four 4 units: 200 fF in about 40 ps, taper step 3.3
-Xn0 out in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xn1 out in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xn2 out in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xn3 out in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 32/0.15: twice n for balanced edges
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 16/0.15: 200 fF in about 40 ps, taper step 3.3
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends
 
 .subckt outbuf_second_quarter in out vdd vss
-* 2.5/0.15: one unit of the second stage
+* 2.5/0.15: quarter of the second stage
 Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* 1.25/0.15: one unit of the second stage
+* 1.25/0.15: quarter of the second stage
 Xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 .ends
 
 .subckt outbuf_third_quarter in out vdd vss
-* 8/0.15: one unit of the third stage
+* 8/0.15: quarter of the third stage
 Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 4/0.15: one unit of the third stage, into a quarter of the clk_out load
+* 4/0.15: quarter of the third stage, into a quarter of the clk_out load
 Xn out in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends

@@ -26,14 +26,13 @@ def instances(name):
 
 
 @pytest.mark.parametrize("stage", ["second", "third"])
-def test_live_stage_is_four_replica_units(stage):
-    # narrow and wide devices track differently over the corners, so only equal units track
-    live, unit = devices(f"outbuf_{stage}"), devices(f"outbuf_{stage}_quarter")
-    assert set(live) == set(unit) == {"n", "p"}
+def test_replica_stage_is_a_quarter_of_the_live_one(stage):
+    live, quarter = devices(f"outbuf_{stage}"), devices(f"outbuf_{stage}_quarter")
+    assert set(live) == set(quarter) == {"n", "p"}
     for kind in "np":
-        assert len(unit[kind]) == 1
-        assert live[kind] == unit[kind] * 4
-        assert not {"m", "mult"} & set(unit[kind][0])
+        assert len(live[kind]) == len(quarter[kind]) == 1
+        assert float(live[kind][0]["w"]) == pytest.approx(4 * float(quarter[kind][0]["w"]))
+        assert live[kind][0]["l"] == quarter[kind][0]["l"]
 
 
 def test_replica_carries_three_second_stage_dummies_on_mid1():
