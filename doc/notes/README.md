@@ -68,7 +68,7 @@ An attempt record is a repair attempt kept as history.
 | `select-window-cold.md` | window runs at ss, 1.71 V, -40 C at 400 and 600 MHz, before and after the span string; boundary steps of 1.6 to 2.5 steps there | current | b838461 |
 | `selector-step-min-attempt-3.md` | `step_min_mismatch` attempt 3: sharpened fine-mux paths, refit, the eight samples; where the interval part comes from | current | b862307 |
 | `select-edge-move-merged.md` | `select_edge_move` and `step_max` at slow on the merged selector; the fine-clock sharpener copy, tried and reverted | superseded by `interpolator-span.md`, which meets both rows | 33487e7 |
-| `interpolator-span.md` | tap span against the interval; C2 near C1, a 1.5 times string, a wider pre-buffer and slower ends, the span check, three attempts on the window and 500 MHz rows, the tt samples, the replica's leading end at half scale for power | current for the windows; the drawn string is refitted in `layout/drawn-string-span.md`, and the replica carries it (`loop/replica-drawn-string.md`) | dbc0b72 |
+| `interpolator-span.md` | tap span against the interval; C2 near C1, a 1.5 times string, a wider pre-buffer and slower ends, the span check, three attempts on the window and 500 MHz rows, the tt samples, the replica's leading end at half scale for power | superseded by `layout/interpolator-alike-ends.md` (ends alike) and `loop/replica-drawn-string.md` (the replica carries the drawn cell) | dbc0b72 |
 | `select-duty-pulse-change.md` | duty cycle over the steady cycles and the pulse at each code change, select lines carried to clk_out from the data they switch; window runs at slow and fast, selector at tt | current | fbb804b |
 | `selector-step-max-attempt-3.md` | `step_max_mismatch` attempt 3: tap 6's receiver found as sample 6's cause; receivers at twice their area, not kept | attempt record | 7fdbc0e |
 
@@ -76,8 +76,9 @@ An attempt record is a repair attempt kept as history.
 
 | note | what it holds | status | written at |
 |---|---|---|---|
-| `drawn-string-span.md` | extracted tap wiring tilted the steps; fit on the extracted cells, C2 at 864 fF, strip lengths on the grid | current | 3be0e09 |
-| `layout-fault-not-built.md` | layout slips tried as a planted fault: LVS catches sizes and labels, the taps are stiff against wiring | current | 3be0e09 |
+| `interpolator-alike-ends.md` | ends drawn alike at 400 fF and 25/10; the string's own current makes the lagging end early; five-point fit, the window walk's spread, attempts, power; window runs at the other ends of the range and cold | current | string branch |
+| `layout-fault-folded-strip.md` | the planted layout fault: R6's units drawn folded, LVS passes, caught at slow; the slips tried before | current | string branch |
+| `drawn-string-span.md` | extracted tap wiring tilted the steps; fit on the extracted cells, C2 at 864 fF, strip lengths on the grid | superseded by `interpolator-alike-ends.md` | 3be0e09 |
 
 ## loop
 

@@ -1,5 +1,8 @@
 # The drawn string tilted its steps until it was refitted on its own extraction
 
+Superseded by `interpolator-alike-ends.md`: the ends are now drawn alike at 400 fF, C2 has no
+surplus, and the string is refitted on that layout.
+
 The first extraction of the drawn interpolator and fine mux (commit b3b552b, `signoff run
 signoff/interp.toml`) missed `drawn_fine_steps` at slow. The steps of one interval fell along the
 string, from 20.6 ps into tap 1 to 9.0 ps into tap 7 at tt and from 23.2 to 4.7 ps at slow

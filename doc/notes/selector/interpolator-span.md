@@ -1,5 +1,8 @@
 # Tap span against the interval
 
+Superseded by `../layout/interpolator-alike-ends.md` for the string, whose ends are now drawn alike
+with no C2 surplus, and by `../loop/replica-drawn-string.md` for the replica path.
+
 The string's eight taps must spread over 7/8 of the ring interval T/16, whatever the corner and
 the frequency, so that the step across an interval boundary stays one step. On main (844602c)
 they did not. The span from tap 0 to tap 7 was about 0.52 T/16 + 46 ps, so at 600 MHz and slow it
