@@ -223,10 +223,23 @@ xcpbuf clockbar cpbuf vdd vss selectclock_split
 xlagbar lag lagbar vdd vss coarsemux_inv1
 xlagbuf lagbar lagbuf vdd vss coarsemux_inv2
 
+* Bias copy of the replica stages. Their head and foot gates kick the bias lines at the select
+* clocks' own times, which move one interval with each coarse step, and on the ring's own lines
+* those kicks shifted the ring's phases by up to 8 ps and its period by up to 10 ps at a coarse
+* change. A series resistor and a local capacitor keep the kicks here.
+* 20 kohm: 61 squares at 325 ohm, a 30 ns pole with the 1.5 pF below, fifteen periods
+Xbiasrp vbp vbpf vss sky130_fd_pr__res_high_po w=0.35 l=21
+* 20 kohm: as the vbp filter
+Xbiasrn vbn vbnf vss sky130_fd_pr__res_high_po w=0.35 l=21
+* 20/5: about 0.85 pF of gate to the supply, with the stages' own 0.6 pF
+Xbiascp vdd vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 20/5: about 0.85 pF of gate to ground
+Xbiascn vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * replica stages, each node loaded as a ring node (next stage, band bank, phase buffer input)
-xstage1 clockbar cpbuf c1p c1n vbp vbn vdd vss delaycell
-xstage2 c1p c1n c2p c2n vbp vbn vdd vss delaycell
-xstage3 lagbuf lagbar f1p f1n vbp vbn vdd vss delaycell
+xstage1 clockbar cpbuf c1p c1n vbpf vbnf vdd vss delaycell
+xstage2 c1p c1n c2p c2n vbpf vbnf vdd vss delaycell
+xstage3 lagbuf lagbar f1p f1n vbpf vbnf vdd vss delaycell
 xbankc1p c1p band0 band1 band2 vdd vss bandbank
 xbankc1n c1n band0 band1 band2 vdd vss bandbank
 xbankc2p c2p band0 band1 band2 vdd vss bandbank

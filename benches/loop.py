@@ -230,6 +230,9 @@ def ring_state(work, prefix="xpll.xcore."):
         node = name[2:-1]
         if node.startswith("xring.") or node in ("vbp", "vbn"):
             lines.append(f".ic v({prefix}{node})={values[-1]:.5f}")
+        # the live select clocks' filtered bias copy, whose pole would still be settling in lock
+        if node in ("vbp", "vbn"):
+            lines.append(f".ic v({prefix}xlive.xcoarse.xclock.{node}f)={values[-1]:.5f}")
     if len(lines) < 50:
         raise spice.BenchError(f"ring state: only {len(lines)} nodes read")
     return "\n".join(lines)

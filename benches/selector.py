@@ -53,6 +53,11 @@ LATENCY = 3
 
 PHASES = " ".join(f"ph{k}" for k in range(16))
 
+# A 20 ps step limit left the steps read at clk_out up to 2.5 ps off at fast and 2 ps at tt, against
+# runs at 8 ps and at reltol 1e-4, from the integration of the slow tap ramps. At 10 ps they stay
+# within 0.6 ps.
+MAX_STEP = "10p"
+
 
 def gray(code):
     return code ^ (code >> 1)
@@ -168,7 +173,7 @@ def tuning_deck(corner, vctrl, band, name, tstop, state):
     lines += [
         ".control",
         "set num_threads=1",
-        f"tran 2p {tstop:.5e} 0 20p uic",
+        f"tran 2p {tstop:.5e} 0 {MAX_STEP} uic",
         f"write {name}.raw",
         ".endc",
         ".end",
@@ -237,6 +242,20 @@ def power_up_ic(instance, vdd):
     return [".ic " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
 
 
+def bias_copy_ic(instance, state):
+    """The select clocks' filtered copy of the ring bias, started at the ring's own levels.
+
+    Its pole is fifteen periods long, so from 0 V it would still be settling through the walks.
+    """
+    levels = {}
+    for line in state:
+        levels.update(re.findall(r"v\((vbp|vbn)\)=([-+.\deE]+)", line))
+    if set(levels) != {"vbp", "vbn"}:
+        raise spice.BenchError("the ring state carries no vbp or vbn level")
+    clock = f"{instance}.xcoarse.xclock"
+    return [f".ic v({clock}.vbpf)={levels['vbp']} v({clock}.vbnf)={levels['vbn']}"]
+
+
 RANK_NODES = ([f"v(xsel.xcoarse.{kind}{m})" for kind in ("member", "group") for m in range(4)]
               + [f"v(xsel.xcoarse.fg{bit})" for bit in range(3)])
 
@@ -271,6 +290,7 @@ def corner_deck(corner, vctrl, band, state, changes, tstop, name, saves=()):
     lines += step_source("rst", "rst_n", 1, [(RESET_LOW[0], 0), (RESET_LOW[1], 1)], vdd)
     lines.append(hot_probe(vdd))
     lines += state
+    lines += bias_copy_ic("xsel", state)
     lines += power_up_ic("xsel", vdd)
     lines.append(f".ic v(rst_n)={vdd} v(vddring)={vdd} v(vddsel)={vdd}")
     nodes = list(dict.fromkeys(RANK_NODES + PULSE_NODES + list(saves)))
@@ -278,7 +298,7 @@ def corner_deck(corner, vctrl, band, state, changes, tstop, name, saves=()):
         ".save v(ph0) v(clk_out) v(probehot) i(vsel) " + " ".join(nodes),
         ".control",
         "set num_threads=1",
-        f"tran 2p {tstop:.5e} 0 20p uic",
+        f"tran 2p {tstop:.5e} 0 {MAX_STEP} uic",
         f"write {name}.raw",
         ".endc",
         ".end",

@@ -173,3 +173,15 @@ def test_pulse_readings_refuse_a_coarse_line_before_the_first_edge():
     wave["v(xsel.xcoarse.group2)"] = level(t, [0.8e-9], [0.9e-9])
     with pytest.raises(ValueError):
         selector.pulse_readings(wave, VDD, [40, 47, 48], PERIOD, rises, codes, 0.5e-9, 8.9 * PERIOD)
+
+
+def test_bias_copy_starts_at_the_ring_bias():
+    state = [".ic v(xring.node0)=1.2 v(vbn)=0.83536", ".ic v(ph3)=0.1 v(vbp)=0.63626"]
+    line, = selector.bias_copy_ic("xsel", state)
+    assert "v(xsel.xcoarse.xclock.vbpf)=0.63626" in line
+    assert "v(xsel.xcoarse.xclock.vbnf)=0.83536" in line
+
+
+def test_bias_copy_refuses_a_state_without_the_bias():
+    with pytest.raises(selector.spice.BenchError):
+        selector.bias_copy_ic("xsel", [".ic v(xring.node0)=1.2 v(vbn)=0.83536"])
