@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGS := build/logs
 
 .NOTPARALLEL:
-.PHONY: setup test sim sim-loop check plots rtl select-window layout layout-plots
+.PHONY: setup test sim sim-loop check plots rtl select-window layout layout-plots flow
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -78,3 +78,7 @@ rtl:
 	@awk '/ cells$$/ {cells = $$1} /__df/ {flops += $$1} /Chip area/ {area = $$NF} \
 	  END {printf "rtl: %d cells, %d flip-flops, %.0f um2 (build/rtl/pll_ctrl.v)\n", cells, flops, area}' \
 	  build/rtl/cells.txt
+
+# The logic through the stock OpenROAD flow (run folders in build/flow), timed at slow and fast
+flow:
+	signoff sim signoff/pll.toml flow --out build/signoff/flow
