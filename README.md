@@ -107,6 +107,23 @@ the coarse mux's output stage. No planted layout fault is built yet (note
 ![Interpolator layout](doc/plots/interpolator_layout.png)
 ![Fine mux layout](doc/plots/finemux_layout.png)
 
+### Logic through the OpenROAD flow
+
+The logic is taken through the kit's stock OpenROAD flow on sky130hd by the flow bench
+(`flow/flow.py`, `make flow`), with refclk at 20 ns, fb at 5 ns, a 5 % derate and repair at the
+slow and fast corners. Each corner is then timed alone on the routed block with its OpenRCX
+parasitics. The figures below come from `make flow` of commit cfaba97 outside CI, from the routed
+layout (note `doc/notes/logic/flow-openroad.md`). The power is the flow's vectorless estimate with
+fb at 200 MHz. The bench took 373 s of wall time and 599 CPU seconds on two threads.
+
+| figure | limit | slow | fast | reported |
+|---|---|---|---|---|
+| worst setup slack (ns) | at least 0 | 0.514 | 3.578 | 0.514 |
+| worst hold slack (ns) | at least 0 | 0.259 | 0.141 | 0.141 |
+| detailed-route violations | at most 0 | | | 0 |
+| standard cells (count, um2) | | | | 2161, 16,877 |
+| power (mW) | | 2.39 | 3.45 | |
+
 ### How the benches run
 
 The loop bench first runs the model bench's block runs at its corner, which give the model's
@@ -177,6 +194,7 @@ plots come from `make layout-plots` on commit e75db6e's scripts.
 | `make rtl` | synthesises the logic for sky130hd at tt into `build/rtl/` and prints its cell count |
 | `make layout` | draws the interpolator and the fine mux with Magic into `build/layout/` (.mag and .gds) |
 | `make layout-plots` | draws both layouts and renders them into `doc/plots/` with KLayout |
+| `make flow` | takes the logic through the stock OpenROAD flow into `build/flow/` and prints its worst setup and hold slack at slow and fast, the router's violations, area and power (`signoff sim signoff/pll.toml flow --out build/signoff/flow`) |
 
 The project needs ngspice 45, Python 3.11 with the packages in `requirements.txt`, Magic, the
 SKY130A kit under `$PDK_ROOT`, KLayout's Python module for the layout plots, and `signoff`, the sign-off command of this machine. `signoff` runs the benches
@@ -191,6 +209,7 @@ stands in `signoff/pending`, the list of rows not met yet and of parts not built
 | `analog/` | one hand-written SPICE subcircuit a leaf block, and the levels above (`ring`, `selector`, `pll`) |
 | `layout/` | Magic scripts of the two drawn cells, the interpolator and the fine mux |
 | `rtl/` | the control logic in SystemVerilog, with its synthesis script |
+| `flow/` | the logic's OpenROAD flow: ORFS configuration, constraints, per-corner timing script and the flow bench |
 | `model/` | real-number SystemVerilog models of the analog blocks, and the model bench's run top |
 | `tb/` | the logic's self-checking testbench, run by the logic bench |
 | `benches/` | bench scripts run by `signoff`, the behavioural loop deck and the measurement code |
@@ -200,6 +219,6 @@ stands in `signoff/pending`, the list of rows not met yet and of parts not built
 
 The logic and its bench are in place (`rtl/README.md`, `model/README.md`), and so are the
 real-number models, which the logic bench runs on the plan's design values and the model bench fits
-to the blocks at each corner. The two drawn cells are in place. The jitter budget, the flow, the
+to the blocks at each corner. The two drawn cells are in place. The jitter budget, the
 crossings, the second circuit fault and the layout fault are not built yet. They stand in
 `signoff/pending` under keys without a colon.

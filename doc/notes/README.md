@@ -116,6 +116,7 @@ An attempt record is a repair attempt kept as history.
 |---|---|---|---|
 | `logic-write-after-reset.md` | register write lost while the reset synchroniser holds the registers | current | e52fd65 |
 | `band-choice-fast-end.md` | band choice when the last trial and its neighbour lie on one side of the target; cases at 601, 605 and 595 MHz and at band 7 | current | 5db1b52 |
+| `flow-openroad.md` | the logic through the stock OpenROAD flow at slow and fast: settings, slacks, route violations, area and power; the adder map that missed 5 ns | current | cfaba97 |
 
 ## ci
 
