@@ -240,6 +240,15 @@ def power_up_ic(instance, vdd):
 RANK_NODES = ([f"v(xsel.xcoarse.{kind}{m})" for kind in ("member", "group") for m in range(4)]
               + [f"v(xsel.xcoarse.fg{bit})" for bit in range(3)])
 
+# Select lines and the data each one switches. A fine line enables its own slice's tri-state, whose
+# data (sharpbar) is the sharpened tap, inverted against clk_out. A coarse line switches phases at
+# the first mux level; they are taken as ph0 moved by whole intervals, since the ring's phases are
+# evenly spaced and only ph0 is saved.
+COARSE_LINES = [f"v(xsel.xcoarse.{kind}{m})" for kind in ("member", "group") for m in range(4)]
+FINE_LINES = [f"v(xsel.fsel{f})" for f in range(8)]
+FINE_DATA = [f"v(xsel.xfine.sharpbar{f})" for f in range(8)]
+PULSE_NODES = FINE_LINES + FINE_DATA
+
 
 def hot_probe(vdd):
     """Behavioural probe, outside the circuit: how many decoded select lines are high."""
@@ -264,8 +273,9 @@ def corner_deck(corner, vctrl, band, state, changes, tstop, name, saves=()):
     lines += state
     lines += power_up_ic("xsel", vdd)
     lines.append(f".ic v(rst_n)={vdd} v(vddring)={vdd} v(vddsel)={vdd}")
+    nodes = list(dict.fromkeys(RANK_NODES + PULSE_NODES + list(saves)))
     lines += [
-        ".save v(ph0) v(clk_out) v(probehot) i(vsel) " + " ".join(RANK_NODES + list(saves)),
+        ".save v(ph0) v(clk_out) v(probehot) i(vsel) " + " ".join(nodes),
         ".control",
         "set num_threads=1",
         f"tran 2p {tstop:.5e} 0 20p uic",
@@ -443,11 +453,52 @@ def walk_deck(corner, band, vctrl, state, period, first_fall, units, name, saves
     return corner_deck(corner, vctrl, band, state, changes, tstop, name, saves), name
 
 
-def read_walk(corner, units, name):
-    """Each output edge from the end of the reset check, tagged with the code the ranks hold."""
+def pulse_readings(wave, vdd, units, ring, edges, codes, t_from, t_to):
+    """Duty cycle of each steady output cycle, and the pulse change at each code change less its
+    nominal move (s). Every select-line crossing is carried to clk_out from the data it switches.
+
+    edges are clk_out's rises from t_from to t_to and codes the code that the ranks hold at each.
+    """
+    t = wave["time"]
+
+    def crossings(node, kind, window=True):
+        times = measure.crossings(t, wave[node], vdd / 2, kind)
+        return times[(times > t_from) & (times < t_to)] if window else times
+
+    falls = crossings("v(clk_out)", "fall")
+    instants = []
+    for line, data in zip(FINE_LINES, FINE_DATA):
+        moved = crossings(line, "both")
+        if moved.size:
+            instants += list(windowmeasure.referred_times(moved, crossings(data, "rise"), crossings(data, "fall"),
+                                                          edges, falls, inverting=True))
+
+    # each coarse crossing against the leading phase of the interval that the ranks held before it
+    moved = np.sort(np.concatenate([crossings(line, "both") for line in COARSE_LINES]))
+    held = np.searchsorted(edges - ring / 8, moved) - 1
+    if np.any(held < 0):
+        raise ValueError("a coarse select line moved before the first output edge")
+    intervals = np.asarray(codes)[held] // windowmeasure.INTERVAL
+    phase_rises, phase_falls = crossings("v(ph0)", "rise", False), crossings("v(ph0)", "fall", False)
+    for interval in np.unique(intervals):
+        shift = interval * ring / 16
+        instants += list(windowmeasure.referred_times(moved[intervals == interval], phase_rises + shift,
+                                                      phase_falls + shift, edges, falls, inverting=False))
+
+    changes = windowmeasure.change_instants(instants, edges, windowmeasure.nominal_moves(units, ring))
+    return {
+        "duty": windowmeasure.steady_duty(edges, falls, instants),
+        "pulse_changes": windowmeasure.pulse_changes(edges, falls, changes, ring),
+    }
+
+
+def read_walk(corner, units, name, pulses=False):
+    """Each output edge from the end of the reset check, tagged with the code the ranks hold; with
+    pulses, also the steady duty cycles and the pulse changes."""
     vdd = corner.vdd
     wave = rawfile.read_raw(Path(corner.dir) / f"{name}.raw",
-                            ["time", "v(ph0)", "v(clk_out)", "v(probehot)", "i(vsel)"] + RANK_NODES)
+                            ["time", "v(ph0)", "v(clk_out)", "v(probehot)", "i(vsel)"] + RANK_NODES
+                            + (PULSE_NODES if pulses else []))
     t = wave["time"]
     # reset start: clk_out at the ring frequency and code 0 held once rst_n is released
     keep = (t > RESET_CHECK[0]) & (t < RESET_CHECK[1])
@@ -470,7 +521,8 @@ def read_walk(corner, units, name):
     if seen != expected:
         raise spice.BenchError(f"{name} read codes {seen[:12]}... against {expected[:12]}...")
     keep = t > RESET_CHECK[1]
-    return {
+    result = pulse_readings(wave, vdd, units, ring, edges, codes, RESET_CHECK[1], t[-1] - ring / 2) if pulses else {}
+    return result | {
         "edges": edges,
         "groups": groups,
         "ring": ring,
@@ -500,7 +552,7 @@ def corner_run(corner, runs, band, vctrl, state, period, first_fall):
     walks = {direction: walk_units(direction) for direction in ("up", "down")}
     runs.run_side_by_side([walk_deck(corner, band, vctrl, state, period, first_fall, units, f"walk_{direction}")
                            for direction, units in walks.items()])
-    up, down = (read_walk(corner, units, f"walk_{direction}") for direction, units in walks.items())
+    up, down = (read_walk(corner, units, f"walk_{direction}", pulses=True) for direction, units in walks.items())
     moves = (measure.edge_moves(up["edges"], up["ring"]) + measure.edge_moves(down["edges"], down["ring"]))
     # every code step read from both walks, the down walk's with its sign turned
     table = [windowmeasure.walk_code_steps(walks[direction],
@@ -509,6 +561,9 @@ def corner_run(corner, runs, band, vctrl, state, period, first_fall):
     return {
         "steps": table,
         "edge_move_max": measure.worst_edge_move(moves),
+        "duty": windowmeasure.duty_extremes(up["duty"], down["duty"]),
+        "pulse_change_max": windowmeasure.worst_magnitude(*(walk["pulse_changes"] / (walk["ring"] / CODES)
+                                                            for walk in (up, down))),
         "min_pulse": min(up["min_pulse"], down["min_pulse"]),
         "reset_ok": int(up["reset_ok"] and down["reset_ok"]),
         "edges_before_reset": max(up["edges_before_reset"], down["edges_before_reset"]),
@@ -579,6 +634,9 @@ def main():
         result = corner_run(corner, runs, band, vctrl, state, period, first_fall)
         emit_steps(result["steps"])
         spice.emit("edge_move_max_ps", result["edge_move_max"] * 1e12)
+        spice.emit("duty_min_pct", result["duty"][0] * 100)
+        spice.emit("duty_max_pct", result["duty"][1] * 100)
+        spice.emit("pulse_change_max_steps", result["pulse_change_max"])
         spice.emit("min_pulse_ps", result["min_pulse"] * 1e12)
         spice.emit("reset_start_ok", result["reset_ok"])
         spice.emit("clk_out_edges_before_reset", result["edges_before_reset"])

@@ -65,8 +65,9 @@ def main():
                            for direction, units in walks.items()])
 
     steps, moves_worst, pulses, shortest, resets, powers, rows = [], [], [], [], [], [], []
+    duty, pulse_changes = [], []
     for direction, units in walks.items():
-        result = selector.read_walk(corner, units, f"window_{direction}")
+        result = selector.read_walk(corner, units, f"window_{direction}", pulses=True)
         ring = result["ring"]
         moves = windowmeasure.change_moves(result["edges"], result["groups"], ring)
         steps += list(windowmeasure.boundary_steps(units, moves) / (ring / windowmeasure.CODES))
@@ -75,6 +76,8 @@ def main():
         shortest.append(result["min_pulse"])
         resets.append(result["reset_ok"])
         powers.append(result["power"])
+        duty.append(result["duty"])
+        pulse_changes.append(result["pulse_changes"] / (ring / windowmeasure.CODES))
         kinds = windowmeasure.changes(units)
         rows += [f"{direction} {before % 128} {after % 128} {kind} {move * 1e12:.3f}\n"
                  for before, after, kind, move in zip(units[:-1], units[1:], kinds, moves)]
@@ -83,6 +86,10 @@ def main():
     spice.emit("window_edge_move_steps", max(moves_worst))
     spice.emit("window_step_min_steps", min(steps))
     spice.emit("window_step_max_steps", max(steps))
+    duty_min, duty_max = windowmeasure.duty_extremes(*duty)
+    spice.emit("window_duty_min_pct", duty_min * 100)
+    spice.emit("window_duty_max_pct", duty_max * 100)
+    spice.emit("window_pulse_change_max_steps", windowmeasure.worst_magnitude(*pulse_changes))
     spice.emit("window_min_pulse_ps", min(shortest) * 1e12)
     spice.emit("window_reset_start_ok", int(all(resets)))
     spice.emit("window_selector_power_mw", float(np.mean(powers)) * 1e3)
