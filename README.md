@@ -146,7 +146,11 @@ The selector bench tunes the ring to 500 MHz, powers the selector up with every 
 and the synchronisers holding code 127, resets it and walks the code through every code and the
 wrap, one code an output cycle, up in one run and down in another, each from its own reset and the
 same tuned ring state. Steps and monotonic codes are read from both walks. A mismatch sample walks
-up once. The coarse rank is clocked from phase k-1 through a flat clock pick and two replica
+up once. The corner runs and the window bench also read clk_out's duty cycle over the cycles in
+which no select line moves, and for each code change the pulse that the change falls in against
+the old code's pulse of that polarity, less the change's nominal move, with each select line
+carried to clk_out from the data it switches (note `doc/notes/selector/select-duty-pulse-change.md`).
+The coarse rank is clocked from phase k-1 through a flat clock pick and two replica
 stages, with a true and a complement flop for every select line (note
 `doc/notes/selector/select-window-timing.md`). The string divides each interval between two
 stiff pre-buffers into ends of nearly equal capacitance (750 and 810 fF on the schematic), so its

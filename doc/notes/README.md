@@ -69,6 +69,7 @@ An attempt record is a repair attempt kept as history.
 | `selector-step-min-attempt-3.md` | `step_min_mismatch` attempt 3: sharpened fine-mux paths, refit, the eight samples; where the interval part comes from | current | b862307 |
 | `select-edge-move-merged.md` | `select_edge_move` and `step_max` at slow on the merged selector; the fine-clock sharpener copy, tried and reverted | superseded by `interpolator-span.md`, which meets both rows | 33487e7 |
 | `interpolator-span.md` | tap span against the interval; C2 near C1, a 1.5 times string, a wider pre-buffer and slower ends, the span check, three attempts on the window and 500 MHz rows, the tt samples, the replica's leading end at half scale for power | current for the windows and the replica; the drawn string is refitted in `layout/drawn-string-span.md` | dbc0b72 |
+| `select-duty-pulse-change.md` | duty cycle over the steady cycles and the pulse at each code change, select lines carried to clk_out from the data they switch; window runs at slow and fast, selector at tt | current | fbb804b |
 | `selector-step-max-attempt-3.md` | `step_max_mismatch` attempt 3: tap 6's receiver found as sample 6's cause; receivers at twice their area, not kept | attempt record | 7fdbc0e |
 
 ## layout
