@@ -13,11 +13,12 @@ setup:
 test:
 	$(PYTHON) -m pytest -q
 
-# The model bench at tt; its status is signoff sim's own
-sim:
+# The model bench at tt; its status is signoff sim's own. Both simulate the drawn cells' layout,
+# so they draw it first.
+sim: layout
 	signoff sim signoff/pll.toml model --corner tt
 
-sim-loop:
+sim-loop: layout
 	signoff sim signoff/pll.toml loop --corner tt
 
 # Magic draws each cell from the kit's device generators into build/layout (.mag and .gds). A
@@ -66,7 +67,7 @@ plots:
 	$(PYTHON) doc/plots.py --run "$(RUN)"
 
 # The select window bench at its rows' corners (600 MHz at slow, 400 MHz at fast), as CI runs it
-select-window:
+select-window: layout
 	signoff sim signoff/pll.toml window --samples 0 -j 2 --out build/signoff/select-window
 
 # Logic for sky130hd at tt; any Yosys warning other than ABC's notes fails the target

@@ -50,10 +50,11 @@ C_TAP_WIRE = 1.0e-15
 C1 = 750e-15
 R8_LOADS = 2.35
 
-# The equations size C2 (854 fF) well above C1 for the current that the string hands to the
-# lagging end. That extra charge delays the lagging end by a fixed time, so the span from tap 0
-# to tap 7 was about 0.52 T/16 + 46 ps: 0.96 of the interval at 600 MHz and slow, 0.84 at 400 MHz
-# and fast. With C2 (receiver copies included) only 60 fF above C1, the string at 1.5 times the
+# The equations size C2 well above C1 for the current that the string hands to the lagging end
+# (C2 = C1 + 8 C_LOAD + 2 I_R8 / a, 1004 fF with C1 at 750 fF; the first string, with C1 at 600 fF,
+# had 854 fF). That extra charge delays the lagging end by a fixed time, so the span from tap 0 to
+# tap 7 was about 0.52 T/16 + 46 ps: 0.96 of the interval at 600 MHz and slow, 0.84 at 400 MHz and
+# fast. With C2 (receiver copies included) only 60 fF above C1, the string at 1.5 times the
 # equations' resistance and the last pre-buffer stage 1.5 times wider, the span is 0.87 of the
 # interval at 600 MHz and slow and 0.91 at 400 MHz and fast. The drawn string's extracted span
 # came out 9 ps short at tt with C2 at 810 fF (lagging end 21 ps early), so C2 is 864 fF there,

@@ -261,3 +261,24 @@ def test_drawn_string_takes_new_lengths_at_its_drawn_counts():
         assert float(lengths[name]) == pytest.approx(length, abs=0.003)
     with pytest.raises(ValueError):
         gen.drawn_string("\n".join(rows[:5]), values)
+
+
+def test_committed_string_follows_the_fit_file():
+    # read from the committed netlist itself, not from the generator's writer
+    text = (ROOT / "analog" / "interpolator.spice").read_text()
+    body = text[text.index(".subckt interpolator "):text.index(".ends interpolator")]
+    units = {}
+    for index, width, length in re.findall(
+            r"^Xr(\d)u\d+ \S+ \S+ vss sky130_fd_pr__res_high_po w=([\d.]+) l=([\d.]+)", body, re.MULTILINE):
+        assert float(width) == gen.RES_WIDTH
+        units.setdefault(int(index), []).append(float(length))
+    factors = gen.load_fit()["resistor_factors"]
+    equations = gen.string_values(gen.C_LOAD, gen.C1, gen.SLOPE, gen.R8_LOADS)["resistors"]
+    for k in range(1, 9):
+        drawn = gen.unit_resistance(units[k][0]) / len(units[k])
+        # lengths are on the 5 nm grid, a few tenths of an ohm on the shortest unit
+        assert drawn == pytest.approx(equations[k - 1] * gen.STRING_SCALE * factors[k - 1], rel=5e-3), f"R{k}"
+        stated = float(re.search(rf"^\* R{k} = ([\d.]+) ohm", text, re.MULTILINE).group(1))
+        assert stated == pytest.approx(drawn, rel=5e-3), f"R{k} comment"
+    side = float(re.search(r"^Xc1 tap0 vss sky130_fd_pr__cap_mim_m3_1 w=([\d.]+)", body, re.MULTILINE).group(1))
+    assert side == gen.mim_side(gen.C1)

@@ -79,6 +79,27 @@ the string spans about 0.77 of an interval and the boundary steps read 1.6 to 2.
 That point is one of the crossings of the specification's ranges, which are not built yet, and
 it stands in `signoff/pending`. It was not rerun on the drawn cells.
 
+### Interpolator string against its equations
+
+R1 to R8 start from equations (1) to (3) of section 3.3 of "A Low Jitter and Low Power Frequency
+Synthesizer Applied to 1000Base-T Ethernet", with a 15.625 ps step, a tap slope of 5.1 V/ns, a tap
+load of 20 fF, C1 at 750 fF and a current in R8 of 2.35 tap loads (V = 79.7 mV, branch currents
+from 954 down to 240 uA). The committed values come from `analog/interpolator_gen.py`, which scales
+the equations' resistors by 1.5 and by the factors fitted on the extracted cells at 500 MHz and tt
+(`analog/interpolator_fit.json`). A test reads the committed netlist against that file.
+
+| element | equations (1) to (3) | committed | reason for the change |
+|---|---|---|---|
+| R1 | 83.6 ohm | 85.1 ohm | the string at 1.5 times the equations' resistance, so that the ends keep their edge against it, and the fit's first step 2 ps long for the late first edge after a coarse change |
+| R2 to R6 | 93.6, 106.3, 123.0, 146.0, 179.6 ohm | 84.1, 99.0, 121.9, 165.5, 259.6 ohm | the fit on the extracted cells, where every tap carries about 8 fF of drawn wiring |
+| R7 | 233.2 ohm | 593.5 ohm | as R2 to R6. The equations make every resistor larger than the one before, and the fit does not |
+| R8 | 332.4 ohm | 360.0 ohm | as R2 to R6 |
+| C1 | chosen | 750 fF | slower ends at the fast corner, after the last pre-buffer stage was widened |
+| C2 | 1004 fF | 864 fF (704 fF MIM and eight receiver copies) | set on the fit deck of the extracted cells so that the span fits the interval at 500 MHz and tt. Its surplus over C1 is a fixed delay of the lagging end, which costs the 600 MHz slow window (note `doc/notes/layout/drawn-string-span.md`) |
+
+The datasheet, which is to list these with every other change from the published design, is not
+built yet and stands in `signoff/pending`.
+
 ### Drawn cells
 
 The interpolator and the fine mux are drawn by `layout/interpolator.tcl` and `layout/finemux.tcl`
