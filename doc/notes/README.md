@@ -77,6 +77,7 @@ An attempt record is a repair attempt kept as history.
 | note | what it holds | status | written at |
 |---|---|---|---|
 | `drawn-string-span.md` | extracted tap wiring tilted the steps; fit on the extracted cells, C2 at 864 fF, strip lengths on the grid | current | 3be0e09 |
+| `interpolator-alike-ends.md` | ends drawn alike at 400 fF and 10/25 n/p; the string's own current makes the lagging end early; five-point fit, the window walk's spread, the runs at the other ends of the range and cold, power, and why the selector rows at tt and fast ended it | attempt record, not kept | febf828 |
 | `layout-fault-not-built.md` | layout slips tried as a planted fault: LVS catches sizes and labels, the taps are stiff against wiring | current | 3be0e09 |
 
 ## loop
