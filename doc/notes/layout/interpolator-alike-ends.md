@@ -64,7 +64,7 @@ frequencies, outside CI. Each line below changes the one before it.
 | E2: R1 to R6 x 0.96, R8 x 1.2 | 4.78, 4.91, 4.92 | 0.15 to 1.12 (missed) | 1.18 to 1.45 | 10.53 to 23.44 (missed) |
 | W1: R8 x 0.8 | 7.38, 6.66, 6.30 | 0.50 to 1.45 | 1.25 to 1.49 | 8.65 to 23.80 (missed) |
 | W3: R1 x 0.94, R2 x 1.05 | 7.50, 6.56, 6.40 | 0.52 to 1.46 | 1.20 to 1.51 (missed) | 8.75 to 22.35 |
-| W6: R7 x 1.085, R8 x 0.98 (kept) | 7.13, 6.11, 5.94 | 0.51 to 1.46 | 1.20 to 1.48 | 9.13 to 22.18 |
+| W6: R7 x 1.085, R8 x 0.98 (last) | 7.13, 6.11, 5.94 | 0.51 to 1.46 | 1.20 to 1.48 | 9.13 to 22.18 |
 
 W6's resistors are R1 to R8 = 80.2, 89.1, 103.6, 127.7, 181.9, 322.3, 1456.7 and 678.1 ohm. Its
 margins are small. The window walk reads its boundary steps 0.36 steps below the drawn bench at
