@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, against the specification and its limits
 alone, by working concrete cases through it. A second reading of the plan added five cases (S1 to
 S5). The first closed loop on transistors was then reviewed as built, which gave R11 to R18, and
-the landing after it gave R19 to R25. Drawing the interpolator and fine mux gave R26 and R27. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+the landing after it gave R19 to R25. Drawing the interpolator and fine mux gave R26 and R27, and the review of the drawn cells gave R28 to
+R33. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Where the covering test belongs to a part that is not built yet, or a figure is still
 missed, the row says so, and the item stands in ``signoff/pending``.
 
@@ -360,3 +361,56 @@ missed, the row says so, and the item stands in ``signoff/pending``.
      - None yet. The slips tried and their figures are in note
        ``doc/notes/layout/layout-fault-not-built.md``.
      - Open: ``fault-layout`` in ``signoff/pending``.
+   * - R28
+     - Three rows met on the schematic cells miss on the drawn ones and stand on
+       ``signoff/pending``: power at tt (18.27 mW), the shortest pulse at 600 MHz and slow
+       (39.26 %) and the smallest boundary step there (0.01 steps).
+     - serious
+     - None landed. The string with alike ends (R30, R31) and the replica on the drawn cell (R29)
+       met all three, but missed ``step_max`` at tt and fast and ``step_min`` at fast, which the
+       present string meets, so it was not kept (note
+       ``doc/notes/layout/interpolator-alike-ends.md``).
+     - Open: the three rows in ``signoff/pending``.
+   * - R29
+     - The replica path keeps an undrawn string with wire estimates and trails the drawn live path
+       by about 55 ps (static phase error 52.9, 66.8 and 52.8 ps).
+     - serious
+     - Not landed. The attempt put the drawn ``interpolator`` itself in ``selector_replica`` and
+       gave the replica's output buffer gate dummies and a gate load in place of MIMs, which
+       followed the cap corner; live minus replica read -3.87 and -7.14 ps at tt and slow.
+     - Open; the attempt's runs are in the note above.
+   * - R30
+     - The tap span does not follow the interval: C2 at 864 fF delays the lagging end by a fixed
+       time, so the span fits 500 MHz and tt alone.
+     - serious
+     - Not landed. With both ends drawn alike the string still takes current from the leading
+       end and hands it to the lagging one, which then falls early by 0.14 to 0.26 of the
+       interval with the corner, and the taps' delays through the string are a fixed time. The
+       window rows were met, with small margins, but not with the 500 MHz selector rows at tt and
+       fast.
+     - Open; note ``doc/notes/layout/interpolator-alike-ends.md``.
+   * - R31
+     - Power 18.27 mW at tt, with the string's ends switching about 1.75 pF.
+     - serious
+     - Not landed. Ends at 400 fF and the last stage at 10/25 n/p gave 17.64 mW at tt with the
+       drawn replica.
+     - Open: ``power`` in ``signoff/pending``.
+   * - R32
+     - The window pulse rows judge clk_out's duty cycle and the bench's own jumps, and the
+       edge-move rows repeat the step rows.
+     - moderate
+     - clk_out's duty cycle over the cycles that hold one code, and the pulse that each code
+       change falls in against the old code's pulse of that polarity less the change's nominal
+       move, each with rows of the project's own at 500 MHz at every corner and at both window
+       points. The edge-move rows' texts say that they repeat the step rows (note
+       ``doc/notes/selector/select-duty-pulse-change.md``).
+     - Selector and window benches, pytest on pulse trains of known answer; the pulse change at
+       600 MHz and slow stands in ``signoff/pending``.
+   * - R33
+     - The committed string no longer follows equations (1) to (3), and the generator's comment
+       gives C2 as 854 fF.
+     - moderate
+     - The comment gives the equations' 1004 fF at C1 = 750 fF, a test reads the committed
+       netlist against the fit file, and the README lists the equations' values beside the
+       committed ones with each reason. The datasheet stands in ``signoff/pending``.
+     - ``tests/test_interpolator_gen.py``; reading.

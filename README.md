@@ -25,11 +25,11 @@ selector = coarsemux 16:2 ─► interpolator ─► finemux 8:1 ─► outbuf
 ## Results
 
 Every figure below was printed by `signoff run` in one run of `.ci/run` on a clean clone of
-commit e75db6e on this machine, with HOME an empty folder. The interpolator and the fine mux come
-from their extracted layout (capacitance only) in every bench, and the other blocks from their
-schematics. That run's `signoff/pll.toml` exited 1, because three rows that the drawn cells moved
-(power, and the shortest pulse and boundary step at 600 MHz and slow) were not yet on the pending
-list. They stand in `signoff/pending` now. Random jitter has not been estimated yet.
+commit c1fd644 on this machine, with HOME an empty folder (`make check` 2543 s, exit 0). The
+interpolator and the fine mux come from their extracted layout (capacitance only) in every bench,
+and the other blocks from their schematics. `signoff/pll.toml` ended SIGNOFF OPEN with every
+failure on `signoff/pending`, and `signoff/interp.toml` SIGNOFF PASS. The rows that were there
+before read as in the CI run of commit e75db6e. Random jitter has not been estimated yet.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -52,9 +52,13 @@ list. They stand in `signoff/pending` now. Random jitter has not been estimated 
 | shortest output pulse while stepping (ps) | at least 800 | 970 | 932 | 945 | selector |
 | clk_out starts after reset from all select lines low | 1 | 1 | 1 | 1 | selector |
 | live selector power (mW) | | 8.77 | 8.20 | 9.48 | selector |
+| clk_out duty cycle over cycles that hold one code, 500 MHz (%) | 45 to 55 | 48.78 to 48.83 | 51.90 to 52.04 | 47.41 to 47.54 | selector |
+| pulse at a code change against the old code's, less its nominal move (steps) | at most 1 | 0.28 | 0.45 | 0.38 | selector |
 | shortest pulse, 600 MHz slow and 400 MHz fast (% of period) | at least 40 | | 39.3 (missed) | 46.8 | window |
 | largest edge move at a boundary (nominal steps) | at most 1.5 | | 0.94 | 1.12 | window |
 | boundary steps (nominal steps) | 0.5 to 1.5 | | 0.01 (missed) to 0.94 | 0.83 to 1.12 | window |
+| clk_out duty cycle, 600 MHz slow and 400 MHz fast (%) | 45 to 55 | | 53.00 to 53.33 | 47.00 to 47.09 | window |
+| pulse at a code change, 600 MHz slow and 400 MHz fast (steps) | at most 1 | | 1.09 (missed) | 0.23 | window |
 | fine steps of the drawn cells alone, largest error (ps) | at most 7.8 | 1.97 | 4.51 | 2.51 | drawn |
 
 On the eight mismatch samples at tt every code is monotonic. The smallest steps of samples 8 and 6
@@ -182,22 +186,25 @@ through its receiver, a two-inverter sharpener and a wide, short tri-state (note
 end at half scale, which took the loop at tt from 18.14 to 17.43 mW (loop bench, `signoff sim` of
 commits e10b7f0 and dbc0b72, schematic).
 
-CPU time of each bench in that run (seconds, `cpu_s` as each bench prints it):
+CPU time of each bench in the CI run of commit c1fd644 (seconds, `cpu_s` as each bench prints it;
+the flow and the logic have no corner):
 
 | bench | tt | slow | fast | each tt mismatch sample |
 |---|---|---|---|---|
-| loop | 1350 | 1109 | 2725 | |
-| selector | 899 | 825 | 1092 | 351 to 455 |
-| window | | 217 | 334 | |
-| ring | 183 | 118 | 167 | |
-| model | 73 | 70 | 96 | |
-| logic | 6 (no corner) | | | |
-| drawn (`interp.toml`) | 55 | 56 | 65 | |
+| loop | 2152 | 1839 | 3981 | |
+| selector | 1140 | 1027 | 1300 | 483 to 530 |
+| window | | 300 | 496 | |
+| ring | 285 | 183 | 266 | |
+| model | 92 | 86 | 117 | |
+| logic | 6 | | | |
+| flow | 466 | | | |
+| drawn (`interp.toml`) | 64 | 65 | 74 | |
 
-Sign-off of `pll.toml` took 1654 s for the rows and 50 s for the two planted faults, and
-`.ci/run` took 29.7 minutes. The loop bench at fast, with two transistor runs of about 19 CPU
-minutes each, is the longest chain. The front-end bench is not run by sign-off, since no row
-reads it.
+`.ci/run` took 42.4 minutes of wall time for `make check`. Every bench ran beside the others on
+the machine's eight cores, so each took more CPU time than in the CI run of commit e75db6e (the
+loop at tt 2152 s against 1350 s, with the same netlists). The loop bench at fast, with two
+transistor runs of about 27 CPU minutes each, is the longest chain. The front-end bench is not run
+by sign-off, since no row reads it.
 
 The tuning plot comes from the model bench's block runs at tt and the lock transient from the
 settling run of the loop bench at tt, both from the CI run of commit b838461 on the schematic
@@ -212,8 +219,8 @@ plots come from `make layout-plots` on commit e75db6e's scripts.
 
 | command | what it does |
 |---|---|
-| `make sim` | the model bench at typical (`signoff sim signoff/pll.toml model --corner tt`): blocks on transistors, the fitted model's cold starts at ratios 8, 10 and 12 with the logic, and the loop's bandwidth, margin and lock time. It prints the rows as `signoff sim` prints them and exits with its status |
-| `make sim-loop` | the typical closed loop on transistors (`signoff sim signoff/pll.toml loop --corner tt`), printing its figures |
+| `make sim` | draws the two layouts, then runs the model bench at typical (`signoff sim signoff/pll.toml model --corner tt`): blocks on transistors, the fitted model's cold starts at ratios 8, 10 and 12 with the logic, and the loop's bandwidth, margin and lock time. It prints the rows as `signoff sim` prints them and exits with its status |
+| `make sim-loop` | draws the two layouts, then runs the typical closed loop on transistors (`signoff sim signoff/pll.toml loop --corner tt`), printing its figures |
 | `make check` | installs the Python packages, runs the tests, draws the layouts, runs `signoff run` on every configuration in `signoff/`, prints each bench run's CPU time and `signoff/pending`, and fails when a test fails or a `signoff run` exits non-zero |
 | `make plots RUN="..."` | redraws the PNG plots in `doc/plots/` from the latest model and loop bench runs at typical, with RUN, the run that made them, in their titles |
 | `make rtl` | synthesises the logic for sky130hd at tt into `build/rtl/` and prints its cell count |
