@@ -75,13 +75,16 @@ span fits the interval at 500 MHz and tt, makes the span about a whole interval 
 slow, where the boundary step falls to 0.01 steps and the shortest pulse to 39.3 %. The drawn
 wiring and the larger C2 take the loop's power at tt from 17.43 to 18.27 mW. The static phase
 error grew from 2 to 6 ps to about 53 ps, because the replica path's string is not drawn and no
-longer carries the live string's wiring. No repair was tried on these yet.
+longer carries the live string's wiring. One repair was built and run, and not kept: ends drawn
+alike at 400 fF with the replica on the drawn cell met these three rows but missed `step_max` at
+tt and fast and `step_min` at fast (note `doc/notes/layout/interpolator-alike-ends.md`).
 
 The window bench at ss, 1.71 V and -40 C (`signoff sim` of commit b838461 outside CI, schematic,
 note `doc/notes/selector/select-window-cold.md`) meets the shortest pulse at 400 and 600 MHz, but there
 the string spans about 0.77 of an interval and the boundary steps read 1.6 to 2.5 nominal steps.
 That point is one of the crossings of the specification's ranges, which are not built yet, and
-it stands in `signoff/pending`. It was not rerun on the drawn cells.
+it stands in `signoff/pending`. It was not rerun on the present drawn cells; the string that was
+not kept read 1.77 to 2.61 steps there (same note).
 
 ### Interpolator string against its equations
 
