@@ -43,19 +43,27 @@ layout-plots: layout
 	  $${PYTHON_EXE:-python3} doc/layout_png.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
 	done
 
-# Every configuration's signoff run must exit 0
+# Every configuration's signoff run must exit 0. The runs go side by side, so the short
+# configuration's benches take cores that the long one leaves idle; a run that leaves no status fails.
 check: setup test layout
 	@if [ -z "$(CONFIGS)" ]; then echo "check: no configuration in signoff/ besides limits files"; exit 1; fi
 	@mkdir -p $(LOGS)
-	@failed=0; \
+	@rm -f $(LOGS)/*.status
+	@for config in $(CONFIGS); do \
+	  log=$(LOGS)/$$(basename $$config .toml).log; \
+	  echo "== signoff run $$config started (full log in $$log)"; \
+	  (status=0; signoff run $$config > $$log 2>&1 < /dev/null || status=$$?; echo $$status > $$log.status) & \
+	done; \
+	wait; \
+	failed=0; \
 	for config in $(CONFIGS); do \
 	  log=$(LOGS)/$$(basename $$config .toml).log; \
+	  status=$$(cat $$log.status 2>/dev/null || echo none); \
 	  echo "== signoff run $$config (full log in $$log)"; \
-	  status=0; signoff run $$config > $$log 2>&1 < /dev/null || status=$$?; \
 	  tail -n 40 $$log; \
 	  echo "== CPU time of each bench run ($$config)"; \
 	  $(PYTHON) benches/cpu_report.py build/signoff/$$(basename $$config .toml)/spec || failed=1; \
-	  if [ $$status -ne 0 ]; then echo "check: signoff run $$config exited with $$status"; failed=1; fi; \
+	  if [ "$$status" != 0 ]; then echo "check: signoff run $$config exited with status $$status"; failed=1; fi; \
 	done; \
 	echo "== pending rows (signoff/pending)"; \
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \

@@ -50,7 +50,7 @@ proc place {device name x y args} {
 }
 
 # string resistors, as analog/interpolator.spice gives them
-set lengths {0.535 0.725 0.59 1.01 1.16 1.59 5.11 4.675}
+set lengths {0.585 0.785 0.645 1.075 1.23 1.59 5.235 4.675}
 set units {5 5 4 4 3 2 1 2}
 
 # pre-buffer stages from the input, and the receiver copy: fingers, finger widths p and n

@@ -12,9 +12,9 @@ resistance at typical (`rcon`), whatever its length, so a unit of about 520 ohm 
 again.
 
 The patch changes only the strip placement and ends in `layout/interpolator.tcl`, not the `set
-lengths` and `set units` lines, so it still applies after the string is refitted. It stops `make
-layout` with an error if R6 has more than two units, since the folded strips would not fit the
-slot's five places.
+lengths` and `set units` lines, so a refit of the string leaves it applicable. It was ported once,
+when the top bars began to follow each strip's head. It stops `make layout` with an error if R6
+has more than two units, since the folded strips would not fit the slot's five places.
 
 ## Why LVS passes
 
@@ -44,29 +44,23 @@ extracted with an LVS match, and run on the drawn bench at slow:
 
 ## Figures
 
-`signoff sim signoff/interp.toml drawn --corner C --samples 0 --out DIR` on the extracted cells of
-commit 443bf35, and on a copy of it with the patch applied by `patch -p1` and `make layout` (runs
-under /work/runs/fault-base and /work/runs/fault-r6, not kept):
+`signoff run signoff/interp.toml` on commit c96ab44 (the final string, R6 at two units of
+1.59 um), extracted cells. The fault's figures are those of its planted copy, which signoff builds
+with `make layout` and runs at every corner.
 
 | corner | without the fault: error, steps 1 to 8 (ps) | with the fault: error, steps 1 to 8 (ps) |
 |---|---|---|
-| tt | 18.22: 17.98 15.11 14.54 13.78 12.69 10.86 6.21 33.84 | 15.94: 17.54 14.77 14.26 13.59 12.58 15.99 4.72 31.57 |
-| slow | 18.10: 20.11 16.31 15.27 14.20 12.64 10.02 2.72 33.73 | 15.80: 19.78 16.08 15.07 14.05 12.61 14.67 1.32 31.43 |
-| fast | 14.80: 15.77 14.29 14.69 14.45 13.72 12.34 9.31 30.43 | 12.76: 15.24 13.76 14.19 14.10 13.63 18.10 7.58 28.39 |
+| tt | 7.13: 15.79 14.92 14.38 13.99 13.90 14.03 15.24 22.76 | 5.38: 15.60 14.72 14.22 13.83 13.79 19.50 12.35 21.00 |
+| slow | 6.11: 18.38 16.94 15.91 15.16 14.62 13.82 9.52 20.65 | 8.97: 18.22 16.81 15.78 15.06 14.57 19.10 6.65 18.79 |
+| fast | 5.94: 13.35 13.11 13.34 13.52 14.17 15.28 20.68 21.57 | 5.53: 13.12 12.86 13.06 13.25 13.99 21.15 17.58 19.98 |
 
-The fold lengthens step 6 by 5.13, 4.65 and 5.76 ps at tt, slow and fast, and shortens step 7 by
-about 1.5 ps and the boundary step by about 2.2 ps.
+The fold lengthens step 6 by 5.5 to 5.9 ps and shortens step 7 by 2.9 to 3.1 ps. At slow, where
+step 7 is shortest, it falls to 6.65 ps and the row catches the fault (8.97 ps against 7.8 ps). At
+tt and fast the fold brings the boundary step nearer its ideal, and the row still holds. The same
+check on the string W1 (commit 873d77c) read 9.38 ps at slow.
 
-Without the fault the row misses at every corner, because the string has not been refitted since C2
-was made equal to C1. `signoff run signoff/interp.toml -j 2` of commit c3d0017 therefore reports for
-the fault "spec:drawn_fine_steps fails without the fault too, so it can catch nothing", after its
-planted copy read 12.76 to 15.94 ps over the three corners, as above. The catch cannot be judged
-until the refitted string meets the row. On a refitted string step 6 is near 15.6 ps, so the fold
-should move it by about 6 ps (15.6 ps times ln 1.49). That alone is under 7.8 ps, so the row catches
-the fault only where the refitted string leaves step 6 about 1.6 ps long already. Fast is the
-likeliest corner, since its late steps run longer than at tt (step 6 at 12.34 against 10.86 ps
-above) and the fold moves step 6 most there. At slow the late steps run short, and the fold brings
-step 6 nearer its ideal. The fault check must be rerun once the refit is in.
+Before the string was refitted (commit 443bf35, C2 just made equal to C1) the row missed at every
+corner without the fault, and signoff reported that the fault could catch nothing.
 
 ## Slips tried before
 

@@ -93,10 +93,12 @@ second stage's gate, and a 50 fF MIM on the output. Three things kept it from tr
 
 The fix, in commit 27f9183:
 
-* The live second and third stages of `outbuf` are now four units in parallel (`mult=4 m=4`),
-  each unit exactly the replica's stage, so both paths use devices of one finger width. This
-  makes clk_out 4.3 ps later at tt and 9.4 ps later at slow, which the loop absorbs, since the
-  replica moves with it.
+* The live second and third stages of `outbuf` were made four units in parallel (`mult=4 m=4`),
+  each unit exactly the replica's stage, so both paths used devices of one finger width. This
+  made clk_out 4.3 ps later at tt and 9.4 ps later at slow. It did not land: with it the window
+  walk read 0.499 steps at 600 MHz and slow and 1.515 steps at 400 MHz and fast (rows
+  `window_600_slow_step_min` and `window_400_fast_step_max`), so the live stages are single wide
+  devices again (section below).
 * The MIM on mid1 is replaced by three open-output copies of the replica's second stage
   (`xdummy1` to `xdummy3`), so mid1 carries the same gates as in `outbuf`.
 * The 50 fF MIM in `selector_replica` is replaced by an n and a p gate load, 3/1 each, sized for
@@ -171,3 +173,13 @@ within the specification's 150 ps. The replica's 25.75 ps lag had pulled the pat
 the 1.3 ps left here plus about 10.7 ps between the refbuf and divider paths (9.1 ps in the run
 of commit 0c6ccd2). The power and CPU figures are not comparable with that run, because the
 interpolator changed in between (both ends alike, C2 = C1 at 400 fF).
+
+## Live output buffer kept as it was
+
+The final tree keeps `outbuf`'s single wide stages and the replica's other repairs (the gate
+dummies on mid1 and the gate load on its output). The replica's narrow stages then run a few ps
+late against the live ones at slow and fast, from the device widths alone. The loop bench on the
+string W1 with that buffer (commit 873d77c, `LOOP_BENCH_PROCESSES=2 signoff sim signoff/pll.toml
+loop --corner C --samples 0 -j 2`, extracted cells) read `live_minus_replica_ps` -3.74 ps at tt and
+-6.42 ps at fast, static phase errors of +3.11 and -1.87 ps, and 17.63 mW at tt. Slow was not run
+outside CI; the README gives the CI run's figures at every corner.
