@@ -35,9 +35,9 @@ PAD_EDGE_S = 200e-12
 SOURCE_OHM = 100
 SOURCE_EDGE_S = 50e-12
 
-# The live selector's select clocks run through replica delay cells on vbp and vbn (three in
-# coarsemux's selectclock, two for the coarse clock and one for the fine clock, each with a band
-# bank on both outputs). This stand-in carries that many.
+# The live selector's select clocks run through replica delay cells on a filtered copy of vbp and
+# vbn (three in coarsemux's selectclock, two for the coarse clock and one for the fine clock, each
+# with a band bank on both outputs). This stand-in carries that many, behind the same filter.
 SELECT_CLOCK_CELLS = 3
 
 # Ring tuning runs
@@ -342,11 +342,16 @@ def select_clock_stand_in(band):
     """The live selector's select-clock cells on vbp and vbn, clocked from phase 0 as at code 0."""
     lines = ["* select-clock delay cells of the live selector (stand-in)",
              "xclkfirst ph0 clkbar vdd 0 coarsemux_inv1",
-             "xclksecond clkbar clkbuf vdd 0 coarsemux_inv1"]
+             "xclksecond clkbar clkbuf vdd 0 coarsemux_inv1",
+             "* the select clocks' filtered copy of the bias, as selectclock has it",
+             "xselbiasrp vbp vbpf 0 sky130_fd_pr__res_high_po w=0.35 l=21",
+             "xselbiasrn vbn vbnf 0 sky130_fd_pr__res_high_po w=0.35 l=21",
+             "xselbiascp vdd vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58",
+             "xselbiascn 0 vbnf 0 0 sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58"]
     inp, inn = "clkbuf", "clkbar"
     for cell in range(1, SELECT_CLOCK_CELLS + 1):
         outp, outn = f"selp{cell}", f"seln{cell}"
-        lines += [f"xselcell{cell} {inp} {inn} {outp} {outn} vbp vbn vdd 0 delaycell",
+        lines += [f"xselcell{cell} {inp} {inn} {outp} {outn} vbpf vbnf vdd 0 delaycell",
                   f"xselbankp{cell} {outp} {nets(band, 3)} vdd 0 bandbank",
                   f"xselbankn{cell} {outn} {nets(band, 3)} vdd 0 bandbank"]
         inp, inn = outp, outn

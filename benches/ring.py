@@ -93,7 +93,8 @@ class Case:
 
 def select_clock_standin():
     """Load of the live selector's select clocks on vbp and vbn: a ring phase through two small
-    inverters into a chain of delay cells with a band bank on every output, as the coarse mux has it."""
+    inverters into a chain of delay cells with a band bank on every output, on a filtered copy of
+    the bias, as the coarse mux has it."""
     device = "X{name} {d} {g} {s} {s} sky130_fd_pr__{kind}_01v8 w={w:g} l=0.15 ad={a:.3g} as={a:.3g} pd={p:.3g} ps={p:.3g}"
 
     def inverter(prefix, a, y):
@@ -104,9 +105,16 @@ def select_clock_standin():
 
     lines = [".subckt selectclock_standin in vbp vbn band0 band1 band2 vdd vss"]
     lines += inverter("first", "in", "inbar") + inverter("second", "inbar", "inbuf")
+    # the select clocks' filtered copy of the bias, as selectclock has it
+    lines += [
+        "Xbiasrp vbp vbpf vss sky130_fd_pr__res_high_po w=0.35 l=21",
+        "Xbiasrn vbn vbnf vss sky130_fd_pr__res_high_po w=0.35 l=21",
+        "Xbiascp vdd vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58",
+        "Xbiascn vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58",
+    ]
     plus, minus = "inbuf", "inbar"
     for cell in range(SELECT_CLOCK_CELLS):
-        lines.append(f"Xcell{cell} {plus} {minus} p{cell} n{cell} vbp vbn vdd vss delaycell")
+        lines.append(f"Xcell{cell} {plus} {minus} p{cell} n{cell} vbpf vbnf vdd vss delaycell")
         lines.append(f"Xbankp{cell} p{cell} band0 band1 band2 vdd vss bandbank")
         lines.append(f"Xbankn{cell} n{cell} band0 band1 band2 vdd vss bandbank")
         plus, minus = f"p{cell}", f"n{cell}"
