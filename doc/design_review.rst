@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, against the specification
 alone, by working concrete cases through it. A second reading of the plan added five cases (S1 to
 S5). The first closed loop on transistors was then reviewed as built, which gave R11 to R18, and
 the landing after it gave R19 to R25. Drawing the interpolator and fine mux gave R26 and R27, and the review of the drawn cells gave R28 to
-R33. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+R33, and the selector walks on the repaired string gave R34 and R35. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Where the covering test belongs to a part that is not built yet, or a figure is still
 missed, the row says so, and the item stands in ``signoff/pending``.
 
@@ -354,63 +354,99 @@ missed, the row says so, and the item stands in ``signoff/pending``.
        0.01 steps) miss with C2 at 864 fF and stand pending, and the static phase error rose to
        about 53 ps as the replica string is not drawn.
    * - R27
-     - No planted layout slip passes LVS and fails the drawn row. LVS compares merged resistor,
-       MIM and MOS sizes and the slices' wiring, and the taps are stiff against wiring (14 fF on
-       one tap moved the worst step by under 1 ps).
+     - No planted layout slip passed LVS and failed the drawn row. LVS compares merged resistor,
+       MIM and MOS sizes and the slices' wiring, and on the first drawn string the taps were stiff
+       against wiring (14 fF on one tap moved the worst step by under 1 ps).
      - moderate
-     - None yet. The slips tried and their figures are in note
-       ``doc/notes/layout/layout-fault-not-built.md``.
-     - Open: ``fault-layout`` in ``signoff/pending``.
+     - Planted fault ``r6_folded`` of ``signoff/interp.toml``: every unit of R6 drawn as two
+       series strips of half its length. Netgen merges the halves by length, so LVS passes, while
+       each unit gains a second pair of contact heads (note
+       ``doc/notes/layout/layout-fault-folded-strip.md``).
+     - ``signoff run signoff/interp.toml`` on the circuit of commit 7bc26d7: the fault reads 9.82
+       ps at slow against 7.8 ps, where the string without it reads 7.01 ps.
    * - R28
-     - Three rows met on the schematic cells miss on the drawn ones and stand on
+     - Three rows met on the schematic cells missed on the drawn ones and stood on
        ``signoff/pending``: power at tt (18.27 mW), the shortest pulse at 600 MHz and slow
        (39.26 %) and the smallest boundary step there (0.01 steps).
      - serious
-     - None landed. The string with alike ends (R30, R31) and the replica on the drawn cell (R29)
-       met all three, but missed ``step_max`` at tt and fast and ``step_min`` at fast, which the
-       present string meets, so it was not kept (note
-       ``doc/notes/layout/interpolator-alike-ends.md``).
-     - Open: the three rows in ``signoff/pending``.
+     - The string's ends drawn alike and lighter, the replica on the drawn cell, the select clocks
+       on a filtered bias copy (R29 to R31, R34), and the three lines taken off the pending list.
+     - ``signoff sim`` on the circuit of commit 7bc26d7: ``power`` 17.64 mW,
+       ``window_600_slow_min_pulse`` 41.09 %, ``window_600_slow_step_min`` 0.60 steps, all met.
    * - R29
-     - The replica path keeps an undrawn string with wire estimates and trails the drawn live path
-       by about 55 ps (static phase error 52.9, 66.8 and 52.8 ps).
+     - The replica path kept an undrawn string with wire estimates and trailed the drawn live path
+       by about 55 ps, so the static phase error read 52.9, 66.8 and 52.8 ps.
      - serious
-     - Not landed. The attempt put the drawn ``interpolator`` itself in ``selector_replica`` and
-       gave the replica's output buffer gate dummies and a gate load in place of MIMs, which
-       followed the cap corner; live minus replica read -3.87 and -7.14 ps at tt and slow.
-     - Open; the attempt's runs are in the note above.
+     - ``selector_replica`` instantiates the drawn ``interpolator`` itself. Its output buffer
+       carries gate dummies and a gate load in place of MIMs, which followed the cap corner (25 ps
+       slow at slow). The loop bench prints ``live_minus_replica_ps`` and the project's row
+       ``replica_tracking`` holds it within 20 ps (note ``doc/notes/loop/replica-drawn-string.md``).
+     - Loop bench on the circuit of commit 7bc26d7: ``live_minus_replica_ps`` -3.79, -8.57
+       and -5.82 ps, static phase error 5.75, 12.09 and 1.92 ps at tt, slow and
+       fast. The aim of 10 ps is missed at slow.
    * - R30
-     - The tap span does not follow the interval: C2 at 864 fF delays the lagging end by a fixed
-       time, so the span fits 500 MHz and tt alone.
+     - The tap span did not follow the interval: C2 at 864 fF delayed the lagging end by a fixed
+       time, so the span fitted 500 MHz and tt alone.
      - serious
-     - Not landed. With both ends drawn alike the string still takes current from the leading
-       end and hands it to the lagging one, which then falls early by 0.14 to 0.26 of the
-       interval with the corner, and the taps' delays through the string are a fixed time. The
-       window rows were met, with small margins, but not with the 500 MHz selector rows at tt and
-       fast.
-     - Open; note ``doc/notes/layout/interpolator-alike-ends.md``.
+     - Both ends drawn alike (last pre-buffer stage 10/25 n/p, 400 fF, mirror-image wiring, one
+       receiver load each), R1 to R8 fitted on the extracted cells over five points and set on
+       the drawn, window and selector benches. The ends alike do not make the span follow by
+       construction: the string takes current from the leading end and hands it to the lagging
+       one, which falls early by 0.14 to 0.26 of the interval with the corner, and the taps'
+       delays through the string are a fixed time (note
+       ``doc/notes/layout/interpolator-alike-ends.md``).
+     - Window bench on the circuit of commit 7bc26d7: boundary steps 0.60 to 1.35 and 1.20 to
+       1.44 steps at 600 and 400 MHz at slow, 1.11 to 1.35 and 1.27 to 1.39 steps at 600 and 400
+       MHz at fast (the rows' points in CI, the others outside it), and 1.08 to 1.38 steps at 600 MHz
+       and tt. At 400 MHz and tt the first step from a code held since reset reads 1.51 steps
+       (``window-range-ends``). At ss, 1.71 V, -40 C they read
+       1.88 to 2.40 and 1.99 to 2.21 steps, which stands open as ``window-cold`` in
+       ``signoff/pending``.
    * - R31
      - Power 18.27 mW at tt, with the string's ends switching about 1.75 pF.
      - serious
-     - Not landed. Ends at 400 fF and the last stage at 10/25 n/p gave 17.64 mW at tt with the
-       drawn replica.
-     - Open: ``power`` in ``signoff/pending``.
+     - Last pre-buffer stage from 18/45 to 10/25 and the ends from 750 and 864 fF to 400 fF each,
+       one receiver copy on the far end instead of eight. The loop bench prints power by block
+       (README, "Power by block").
+     - Loop bench on the circuit of commit 7bc26d7: 17.64 mW at tt. The 17 mW aim was not
+       reached.
    * - R32
-     - The window pulse rows judge clk_out's duty cycle and the bench's own jumps, and the
-       edge-move rows repeat the step rows.
+     - The window pulse rows judged clk_out's duty cycle and the bench's own jumps, and the
+       edge-move rows repeated the step rows.
      - moderate
      - clk_out's duty cycle over the cycles that hold one code, and the pulse that each code
        change falls in against the old code's pulse of that polarity less the change's nominal
        move, each with rows of the project's own at 500 MHz at every corner and at both window
        points. The edge-move rows' texts say that they repeat the step rows (note
        ``doc/notes/selector/select-duty-pulse-change.md``).
-     - Selector and window benches, pytest on pulse trains of known answer; the pulse change at
-       600 MHz and slow stands in ``signoff/pending``.
+     - Selector and window benches with pytest on pulse trains of known answer. On the circuit of
+       commit 7bc26d7 the pulse change reads at most 0.53 steps at 500 MHz and 0.46 steps at 600
+       MHz and slow, where it read 1.09 steps on the string with C2 at 864 fF.
    * - R33
-     - The committed string no longer follows equations (1) to (3), and the generator's comment
-       gives C2 as 854 fF.
+     - The committed string no longer followed equations (1) to (3), and the generator's comments
+       said otherwise.
      - moderate
-     - The comment gives the equations' 1004 fF at C1 = 750 fF, a test reads the committed
-       netlist against the fit file, and the README lists the equations' values beside the
-       committed ones with each reason. The datasheet stands in ``signoff/pending``.
+     - The generator's comments give the committed values and the equations' C2 (654 fF at C1 =
+       400 fF), a test reads the committed netlist against the fit file, and the README lists the
+       equations' values beside the committed ones with each reason. The datasheet, which must
+       list them too, stands in ``signoff/pending``.
      - ``tests/test_interpolator_gen.py``; reading.
+   * - R34
+     - The select clocks' replica stages shared the ring's bias lines and kicked them at times that
+       move with the coarse code. The ring's phases stood up to 8 ps off even spacing in a pattern
+       that turned with the code, and its period jumped by up to 10 ps at a coarse change, which
+       spread the walks' steps by about 4 ps.
+     - serious
+     - The select clocks run from a copy of the bias through 20 kohm and about 1.5 pF (a 30 ns
+       pole); the benches start the copy at the ring's levels, and the ring bench's stand-in for
+       the select clocks carries the same filter (note
+       ``doc/notes/selector/select-clock-bias-kick.md``).
+     - Selector and window benches at every corner.
+   * - R35
+     - The selector and window walks ran at a 20 ps step limit, which moved the steps read at
+       clk_out by up to 2.5 ps at fast and 2 ps at tt, more than the rows' margins.
+     - serious
+     - The walks and their tuning runs take a 10 ps limit, within 0.6 ps of runs at 8 ps and at
+       reltol 1e-4, at about 1.45 times the CPU at tt and slow (note
+       ``doc/notes/selector/selector-walk-time-step.md``).
+     - Selector and window benches; the CPU time stands in ``selector-bench-cpu``.

@@ -24,116 +24,107 @@ selector = coarsemux 16:2 ─► interpolator ─► finemux 8:1 ─► outbuf
 
 ## Results
 
-Every figure below was printed by `signoff run` in one run of `.ci/run` on a clean clone of
-commit c1fd644 on this machine, with HOME an empty folder (`make check` 2543 s, exit 0). The
-interpolator and the fine mux come from their extracted layout (capacitance only) in every bench,
-and the other blocks from their schematics. `signoff/pll.toml` ended SIGNOFF OPEN with every
-failure on `signoff/pending`, and `signoff/interp.toml` SIGNOFF PASS. The rows that were there
-before read as in the CI run of commit e75db6e. Random jitter has not been estimated yet.
+The figures below come from `signoff sim signoff/pll.toml BENCH --corner C --samples 0` (the drawn
+row from `signoff run signoff/interp.toml`) on the circuits and benches of commit 1f6b3ff, outside CI, one run of each bench at each corner on this
+machine; the interpolator and the fine mux come from their extracted layout (capacitance only) in
+every bench, and the other blocks from their schematics. The selector, window and drawn runs were made on
+a copy with the same netlists before the ring and model benches' stand-ins for the select clocks
+took their bias filter, which those runs do not use. The logic and flow figures are those of the
+CI run of commit c1fd644, whose logic is unchanged. Random jitter has not been estimated yet.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| lowest band-edge frequency, 0.3 VDD tap (MHz) | at most 400 | 222.6 | 172.6 | 322.2 | ring |
-| highest band-edge frequency, 0.7 VDD tap (MHz) | at least 600 | 797.9 | 624.6 | 1107.7 | ring |
-| smallest overlap of adjacent bands (%) | at least 3 | 21.8 | 11.6 | 28.2 | ring |
-| band hold from -40 C to 125 C (margin, %) | at least 0 | 12.5 | 2.2 | 5.7 | ring |
+| lowest band-edge frequency, 0.3 VDD tap (MHz) | at most 400 | 222.7 | 172.8 | 322.5 | ring |
+| highest band-edge frequency, 0.7 VDD tap (MHz) | at least 600 | 795.7 | 623.5 | 1105.4 | ring |
+| smallest overlap of adjacent bands (%) | at least 3 | 21.3 | 11.1 | 27.7 | ring |
+| band hold from -40 C to 125 C (margin, %) | at least 0 | 5.8 | 2.0 | 5.6 | ring |
 | latched-state starts that oscillate | 2 | 2 | 2 | 2 | ring |
 | loop bandwidth, lowest and highest ratio (MHz) | 2 to 4 | 2.86 to 2.95 | 2.51 to 2.75 | 3.04 to 3.06 | model |
-| phase margin, worst ratio (deg) | at least 55 | 62.1 | 62.4 | 60.9 | model |
+| phase margin, worst ratio (deg) | at least 55 | 62.3 | 62.7 | 61.1 | model |
 | lock time from reset, worst ratio (us) | at most 30 | 26.0 | 26.0 | 24.6 | model |
 | locked on transistors | 1 | 1 | 1 | 1 | loop |
-| static phase error, pump balance plus path offset (ps) | at most 150 | 52.9 | 66.8 | 52.8 | loop |
-| reference spur (dBc) | at most -32 | -42.2 | -43.4 | -44.8 | loop |
-| supply power in lock at 500 MHz (mW) | at most 18 (tt) | 18.27 (missed) | 16.23 | 20.82 | loop |
-| model against transistors, phase step by superposition (%) | at most 20 | 7.3 | 4.8 | 7.7 | loop |
+| static phase error, pump balance plus path offset (ps) | at most 150 | 5.75 | 12.09 | 1.92 | loop |
+| clk_out at code 0 less clk_replica (ps) | within 20 | -3.79 | -8.57 | -5.82 | loop |
+| reference spur (dBc) | at most -32 | -42.7 | -43.0 | -45.8 | loop |
+| supply power in lock at 500 MHz (mW) | at most 18 (tt) | 17.64 | 15.59 | 20.16 | loop |
+| model against transistors, phase step by superposition (%) | at most 20 | 5.3 | 5.6 | 4.9 | loop |
 | monotonic codes at 500 MHz, both walks | 128 | 128 | 128 | 128 | selector |
-| smallest and largest step, both walks (ps) | 7.8 to 23.4 | 11.55 to 19.99 | 8.52 to 22.10 | 9.80 to 21.65 | selector |
-| largest edge move while stepping (ps) | at most 23.4 | 19.99 | 22.10 | 21.65 | selector |
-| shortest output pulse while stepping (ps) | at least 800 | 970 | 932 | 945 | selector |
+| smallest and largest step, both walks (ps) | 7.8 to 23.4 | 13.20 to 22.91 | 8.32 to 20.67 | 12.29 to 22.81 | selector |
+| largest edge move while stepping (ps) | at most 23.4 | 22.91 | 20.67 | 22.81 | selector |
+| shortest output pulse while stepping (ps) | at least 800 | 978 | 935 | 958 | selector |
 | clk_out starts after reset from all select lines low | 1 | 1 | 1 | 1 | selector |
-| live selector power (mW) | | 8.77 | 8.20 | 9.48 | selector |
-| clk_out duty cycle over cycles that hold one code, 500 MHz (%) | 45 to 55 | 48.78 to 48.83 | 51.90 to 52.04 | 47.41 to 47.54 | selector |
-| pulse at a code change against the old code's, less its nominal move (steps) | at most 1 | 0.28 | 0.45 | 0.38 | selector |
-| shortest pulse, 600 MHz slow and 400 MHz fast (% of period) | at least 40 | | 39.3 (missed) | 46.8 | window |
-| largest edge move at a boundary (nominal steps) | at most 1.5 | | 0.94 | 1.12 | window |
-| boundary steps (nominal steps) | 0.5 to 1.5 | | 0.01 (missed) to 0.94 | 0.83 to 1.12 | window |
-| clk_out duty cycle, 600 MHz slow and 400 MHz fast (%) | 45 to 55 | | 53.00 to 53.33 | 47.00 to 47.09 | window |
-| pulse at a code change, 600 MHz slow and 400 MHz fast (steps) | at most 1 | | 1.09 (missed) | 0.23 | window |
-| fine steps of the drawn cells alone, largest error (ps) | at most 7.8 | 1.97 | 4.51 | 2.51 | drawn |
+| live selector power (mW) | | 7.06 | 6.53 | 7.75 | selector |
+| clk_out duty cycle over cycles that hold one code, 500 MHz (%) | 45 to 55 | 49.07 to 49.15 | 51.80 to 51.94 | 47.93 to 47.99 | selector |
+| pulse at a code change against the old code's, less its nominal move (steps) | at most 1 | 0.53 | 0.47 | 0.46 | selector |
+| shortest pulse, 600 MHz slow and 400 MHz fast (% of period) | at least 40 | | 41.1 | 46.8 | window |
+| largest edge move at a boundary (nominal steps) | at most 1.5 | | 1.35 | 1.39 | window |
+| boundary steps (nominal steps) | 0.5 to 1.5 | | 0.60 to 1.35 | 1.27 to 1.39 | window |
+| clk_out duty cycle, 600 MHz slow and 400 MHz fast (%) | 45 to 55 | | 52.96 to 53.27 | 47.89 to 47.96 | window |
+| pulse at a code change, 600 MHz slow and 400 MHz fast (steps) | at most 1 | | 0.46 | 0.43 | window |
+| fine steps of the drawn cells alone, largest error (ps) | at most 7.8 | 6.30 | 7.01 | 5.24 | drawn |
 
-On the eight mismatch samples at tt every code is monotonic. The smallest steps of samples 8 and 6
-are 7.11 and 7.66 ps and the largest steps of samples 2 and 4 are 24.72 and 23.70 ps, and the other
-samples hold 8.23 to 10.83 ps and 21.31 to 22.48 ps, so `step_min_mismatch` and
-`step_max_mismatch` stand pending with their attempts recorded. The logic bench passes its 18
-cases with no failure, flags the failed calibration and leaves no output unknown after reset. Rows
-that are not met, with their best figures, and the parts not built yet are listed in
-`signoff/pending`.
+The mismatch samples at tt were not run on this string outside CI; their last figures, with their
+attempts, stand in `signoff/pending` (`step_min_mismatch`, `step_max_mismatch`). The logic bench
+passes its 18 cases with no failure, flags the failed calibration and leaves no output unknown
+after reset. Rows that are not met, with their best figures, and the parts not built yet are listed
+in `signoff/pending`.
 
-The drawn cells moved three rows against the schematic cells of the CI run of commit b838461
-(note `doc/notes/layout/drawn-string-span.md`). C2, set to 864 fF so that the extracted string's
-span fits the interval at 500 MHz and tt, makes the span about a whole interval at 600 MHz and
-slow, where the boundary step falls to 0.01 steps and the shortest pulse to 39.3 %. The drawn
-wiring and the larger C2 take the loop's power at tt from 17.43 to 18.27 mW. No repair was tried
-on these two rows yet. The static phase error grew from 2 to 6 ps to about 53 ps, because the
-replica path's string was not drawn and did not carry the live string's wiring. The replica path
-now carries the drawn interpolator itself, which brings the static phase error back to 1.0 and 7.4
-ps at tt and slow and takes the power at tt to 21.03 mW (loop bench, `signoff sim` of commit
-0c6ccd2, extracted cells; fast not run). The project's row `replica_tracking` holds clk_out at code
-0 within 20 ps of clk_replica. It read 6.8 ps at tt and 25.7 ps at slow, all of it in the
-replica's scaled output buffer. With the live output stages built from the replica's units and
-gate loads in place of its MIMs it reads 1.3 ps at slow, where the static phase error is 20.6 ps
-(loop bench, `signoff sim` of commit 27f9183, extracted cells; tt and fast not rerun; note
-`doc/notes/loop/replica-drawn-string.md`).
+The drawn cells had moved three rows against the schematic cells (note
+`doc/notes/layout/drawn-string-span.md`): power at tt to 18.27 mW, and at 600 MHz and slow the
+shortest pulse to 39.3 % and the smallest boundary step to 0.01 steps, with C2 at 864 fF. The
+string's ends are now drawn alike, at 400 fF each behind the same pre-buffer, and R1 to R8 are
+fitted on the extracted cells over the range's ends (note
+`doc/notes/layout/interpolator-alike-ends.md`). The replica path carries the drawn interpolator
+itself and an output buffer with gate dummies and a gate load, so that it tracks the live path
+(note `doc/notes/loop/replica-drawn-string.md`). The select clocks run from a filtered copy of the
+ring's bias, since their kicks on the ring's own bias lines moved its phases with the code (note
+`doc/notes/selector/select-clock-bias-kick.md`), and the walks run at a 10 ps step limit (note
+`doc/notes/selector/selector-walk-time-step.md`). Outside CI the window bench also read boundary
+steps of 1.11 to 1.35 steps at 600 MHz and fast, 1.20 to 1.44 steps at 400 MHz and slow and 1.08
+to 1.38 steps at 600 MHz and tt. At 400 MHz and tt one step reads 1.51 steps, the first from a
+code held since reset, which stands in `signoff/pending` as `window-range-ends`. At ss,
+1.71 V and -40 C it reads 1.88 to 2.40 and 1.99 to 2.21 steps at 600 and 400 MHz, and a duty cycle
+of 43.5 % at 600 MHz, which stands in `signoff/pending` as `window-cold`.
 
 ### Power by block
 
 The loop bench reads each block group's supply current through a 0 V source of its own, over the
 same ten reference cycles of the transistor run without the step as `power_mw`. The groups must
-add up to the whole supply within 1 %, or the bench fails. The figures below come from
-`LOOP_BENCH_PROCESSES=2 signoff sim signoff/pll.toml loop --corner tt --samples 0 -j 2 --out
-build/loop-tt` on commit 0c6ccd2, with the interpolator and the fine mux extracted and the other
-blocks from their schematics.
+add up to the whole supply within 1 %, or the bench fails. The figures below come from the loop
+bench runs of the table above.
 
-| group | blocks | figure | tt (mW) |
-|---|---|---|---|
-| ring | eight delay cells, replica bias, 16 band banks | `power_ring_mw` | 3.80 |
-| phase buffers | 16 phase buffers | `power_phasebuf_mw` | 2.33 |
-| live selector | coarse mux with its select ranks, interpolator, fine mux, output buffer into 200 fF | `power_selector_mw` | 8.84 |
-| replica path | fixed coarse mux, interpolator, fine mux at code 0, scaled output buffer and its load | `power_replica_mw` | 5.83 |
-| front end | refbuf, PFD, pump, loop filter, preset | `power_frontend_mw` | 0.11 |
-| divider | divider | `power_divider_mw` | 0.12 |
-| all groups | | `power_blocks_sum_mw` | 21.03 |
-| whole supply | | `power_mw` | 21.03 |
+| group | blocks | figure | tt (mW) | slow (mW) | fast (mW) |
+|---|---|---|---|---|---|
+| ring | eight delay cells, replica bias, 16 band banks | `power_ring_mw` | 3.81 | 2.65 | 5.27 |
+| phase buffers | 16 phase buffers | `power_phasebuf_mw` | 2.33 | 2.14 | 2.56 |
+| live selector | coarse mux with its select ranks, interpolator, fine mux, output buffer into 200 fF | `power_selector_mw` | 7.15 | 6.61 | 7.81 |
+| replica path | fixed coarse mux, interpolator, fine mux at code 0, scaled output buffer and its load | `power_replica_mw` | 4.12 | 3.98 | 4.28 |
+| front end | refbuf, PFD, pump, loop filter, preset | `power_frontend_mw` | 0.11 | 0.10 | 0.12 |
+| divider | divider | `power_divider_mw` | 0.12 | 0.11 | 0.13 |
+| whole supply | | `power_mw` | 17.64 | 15.59 | 20.16 |
 
-The replica path costs two thirds of the live selector, since it carries the same string with
-both pre-buffers and both end capacitors. The gate ties of the code and select lines stay on the
-main supply node and draw next to nothing, so the groups and the whole supply agree within 0.2 uW
-at tt.
-
-The window bench at ss, 1.71 V and -40 C (`signoff sim` of commit b838461 outside CI, schematic,
-note `doc/notes/selector/select-window-cold.md`) meets the shortest pulse at 400 and 600 MHz, but there
-the string spans about 0.77 of an interval and the boundary steps read 1.6 to 2.5 nominal steps.
-That point is one of the crossings of the specification's ranges, which are not built yet, and
-it stands in `signoff/pending`. It was not rerun on the present drawn cells; the string that was
-not kept read 1.77 to 2.61 steps there (same note).
+The replica path costs more than half the live selector, since it carries the same string with
+both pre-buffers and both end capacitors. The 17 mW aim at tt is not reached.
 
 ### Interpolator string against its equations
 
 R1 to R8 start from equations (1) to (3) of section 3.3 of "A Low Jitter and Low Power Frequency
 Synthesizer Applied to 1000Base-T Ethernet", with a 15.625 ps step, a tap slope of 5.1 V/ns, a tap
-load of 20 fF, C1 at 750 fF and a current in R8 of 2.35 tap loads (V = 79.7 mV, branch currents
+load of 20 fF, C1 at 400 fF and a current in R8 of 2.35 tap loads (V = 79.7 mV, branch currents
 from 954 down to 240 uA). The committed values come from `analog/interpolator_gen.py`, which scales
-the equations' resistors by 1.5 and by the factors fitted on the extracted cells at 500 MHz and tt
-(`analog/interpolator_fit.json`). A test reads the committed netlist against that file.
+the equations' resistors by 1.5 and by the factors in `analog/interpolator_fit.json`: a fit on the
+extracted cells at 500 MHz at tt, slow and fast, 600 MHz at slow and 400 MHz at fast, then set on
+the drawn, window and selector benches (note `doc/notes/layout/interpolator-alike-ends.md`). A
+test reads the committed netlist against that file.
 
 | element | equations (1) to (3) | committed | reason for the change |
 |---|---|---|---|
-| R1 | 83.6 ohm | 85.1 ohm | the string at 1.5 times the equations' resistance, so that the ends keep their edge against it, and the fit's first step 2 ps long for the late first edge after a coarse change |
-| R2 to R6 | 93.6, 106.3, 123.0, 146.0, 179.6 ohm | 84.1, 99.0, 121.9, 165.5, 259.6 ohm | the fit on the extracted cells, where every tap carries about 8 fF of drawn wiring |
-| R7 | 233.2 ohm | 593.5 ohm | as R2 to R6. The equations make every resistor larger than the one before, and the fit does not |
-| R8 | 332.4 ohm | 360.0 ohm | as R2 to R6 |
-| C1 | chosen | 750 fF | slower ends at the fast corner, after the last pre-buffer stage was widened |
-| C2 | 1004 fF | 864 fF (704 fF MIM and eight receiver copies) | set on the fit deck of the extracted cells so that the span fits the interval at 500 MHz and tt. Its surplus over C1 is a fixed delay of the lagging end, which costs the 600 MHz slow window (note `doc/notes/layout/drawn-string-span.md`) |
+| R1 to R5 | 83.6, 93.6, 106.3, 123.0, 146.0 ohm | 82.6, 91.8, 106.7, 131.5, 187.3 ohm | the string at 1.5 times the equations' resistance, so that the ends keep their edge against it, then the fit on the extracted cells, where every tap carries about 30 fF (receiver, its Miller share and the drawn wire), so the middle taps are largely a delay line from the leading end |
+| R6 | 179.6 ohm | 322.3 ohm | as R1 to R5 |
+| R7 | 233.2 ohm | 1485.8 ohm | the string's own current makes the lagging end fall 0.14 to 0.26 of an interval early, so tap 7 sits next to the lagging end behind a large R7. The equations make every resistor larger than the one before, and the fit does not |
+| R8 | 332.4 ohm | 678.1 ohm | as R7 |
+| C1 | chosen | 400 fF | the ends drawn alike and lighter (last pre-buffer stage 10/25 n/p), for power |
+| C2 | 654 fF | 400 fF, as C1 | the equations' surplus over C1 is a fixed delay of the lagging end, so the span would fit the interval at one frequency and corner only |
 
 The datasheet, which is to list these with every other change from the published design, is not
 built yet and stands in `signoff/pending`.
@@ -141,27 +132,27 @@ built yet and stands in `signoff/pending`.
 ### Drawn cells
 
 The interpolator and the fine mux are drawn by `layout/interpolator.tcl` and `layout/finemux.tcl`
-from the kit's device generators and signed off by `signoff/interp.toml` (CI run of commit
-e75db6e: SIGNOFF PASS).
+from the kit's device generators and signed off by `signoff/interp.toml` (`signoff run
+signoff/interp.toml` on the circuit of commit 7bc26d7: SIGNOFF PASS, the planted fault caught).
 
-| cell | size (um) | area_um2 | wiring_fF | DRC | LVS |
-|---|---|---|---|---|---|
-| interpolator | 82.1 x 29.5 | 2418.4 | 292.1 | 0 errors (KLayout deck and Magic) | match |
-| finemux | 52.9 x 12.1 | 640.1 | 194.7 | 0 errors (KLayout deck and Magic) | match |
+| cell | area_um2 | wiring_fF | DRC | LVS |
+|---|---|---|---|---|
+| interpolator | 2928.3 | 212.7 | 0 errors (KLayout deck and Magic) | match |
+| finemux | 640.1 | 194.7 | 0 errors (KLayout deck and Magic) | match |
 
-The string is one row of 42 res_high_po strips (w 1.41 um) in eight slots of five, one slot a
+The string is one row of res_high_po strips (w 1.41 um) in eight slots of five, one slot a
 resistor, with the unused places and one strip at each end as dummies tied to the substrate ring.
-Every tap runs on an identical metal2 wire to its port on the top edge (9.45 um pitch), and each
-carries about 8 fF of wiring. C1 (750 fF) and the leading pre-buffer sit under tap 0's end, C2
-(864 fF with the eight receiver copies) and the lagging pre-buffer under the far end. The fine
-mux has eight identical slices at a 6.3 um pitch (receiver, sharpener, tri-state and enable
-inverter), with tap and select inputs on the bottom edge on equal wires, and a metal3 bus fed to
-the driver from its middle. The string was fitted on the extracted cells
-(`analog/interpolator_gen.py --fit --extracted`), after the first extraction tilted the steps
-(note `doc/notes/layout/drawn-string-span.md`). The drawn bench runs the extracted cells alone
-with eight copies, each holding one fine code, fed one ring interval at 500 MHz through copies of
-the coarse mux's output stage. No planted layout fault is built yet (note
-`doc/notes/layout/layout-fault-not-built.md`).
+Every tap runs on an identical metal2 wire to its port on the top edge. The two ends are mirror
+images about the middle of the string: each has the same three-stage pre-buffer (n/p widths 2/4,
+4/10 and 10/25 um), the same 400 fF MIM and the same wiring, and the far end carries a copy of tap
+0's receiver and a twin of its wire. The fine mux has eight identical slices at a 6.3 um pitch
+(receiver, sharpener, tri-state and enable inverter), with tap and select inputs on the bottom edge
+on equal wires, and a metal3 bus fed to the driver from its middle. The drawn bench runs the
+extracted cells alone with eight copies, each holding one fine code, fed one ring interval at 500
+MHz through copies of the coarse mux's output stage; its largest step error reads 6.30, 7.01 and
+5.24 ps at tt, slow and fast. The planted layout fault `r6_folded` draws R6's units as folded
+series halves, which LVS merges and passes, and it reads 9.82 ps at slow (note
+`doc/notes/layout/layout-fault-folded-strip.md`).
 
 ![Interpolator layout](doc/plots/interpolator_layout.png)
 ![Fine mux layout](doc/plots/finemux_layout.png)
@@ -213,11 +204,12 @@ the old code's pulse of that polarity, less the change's nominal move, with each
 carried to clk_out from the data it switches (note `doc/notes/selector/select-duty-pulse-change.md`).
 The coarse rank is clocked from phase k-1 through a flat clock pick and two replica
 stages, with a true and a complement flop for every select line (note
-`doc/notes/selector/select-window-timing.md`). The string divides each interval between two
-stiff pre-buffers into ends of nearly equal capacitance (750 and 810 fF on the schematic), so its
-span follows the interval (note `doc/notes/selector/interpolator-span.md`). The drawn string needs
-C2 at 864 fF, which costs the 600 MHz slow window (above). Each tap reaches the fine-mux bus
-through its receiver, a two-inverter sharpener and a wide, short tri-state (note
+`doc/notes/selector/select-window-timing.md`). The select clocks' replica stages run from a copy of
+the ring's bias through a 30 ns filter, which the benches start at the ring's levels. The walks and
+their tuning runs take a 10 ps step limit. The string divides each interval between two alike
+pre-buffers into ends of equal capacitance, with its resistors fitted on the extracted cells (note
+`doc/notes/layout/interpolator-alike-ends.md`). Each tap reaches the fine-mux bus through its
+receiver, a two-inverter sharpener and a wide, short tri-state (note
 `doc/notes/selector/selector-step-min-attempt-3.md`). The replica path carries the drawn
 interpolator, so that its tap 0 has the live wiring.
 
@@ -235,16 +227,18 @@ the flow and the logic have no corner):
 | flow | 466 | | | |
 | drawn (`interp.toml`) | 64 | 65 | 74 | |
 
-`.ci/run` took 42.4 minutes of wall time for `make check`. Every bench ran beside the others on
-the machine's eight cores, so each took more CPU time than in the CI run of commit e75db6e (the
-loop at tt 2152 s against 1350 s, with the same netlists). The loop bench at fast, with two
-transistor runs of about 27 CPU minutes each, is the longest chain. The front-end bench is not run
-by sign-off, since no row reads it.
+`.ci/run` took 42.4 minutes of wall time for `make check` in that run. Every bench ran beside
+the others on the machine's eight cores, so each took more CPU time than in the CI run of commit
+e75db6e (the loop at tt 2152 s against 1350 s, with the same netlists). The loop bench at fast,
+with two transistor runs of about 27 CPU minutes each, is the longest chain. Since that run the
+walks take a 10 ps step limit, which costs about 1.45 times the CPU at tt and slow and the same at
+fast (note `doc/notes/selector/selector-walk-time-step.md`), and `make check` runs the two
+configurations side by side. The front-end bench is not run by sign-off, since no row reads it.
 
 The tuning plot comes from the model bench's block runs at tt and the lock transient from the
 settling run of the loop bench at tt, both from the CI run of commit b838461 on the schematic
 cells (`make plots RUN="CI run of b838461"`); they were not redrawn on the drawn cells. The layout
-plots come from `make layout-plots` on commit e75db6e's scripts.
+plots come from `make layout-plots` on commit 1f6b3ff's scripts.
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)

@@ -69,6 +69,8 @@ An attempt record is a repair attempt kept as history.
 | `selector-step-min-attempt-3.md` | `step_min_mismatch` attempt 3: sharpened fine-mux paths, refit, the eight samples; where the interval part comes from | current | b862307 |
 | `select-edge-move-merged.md` | `select_edge_move` and `step_max` at slow on the merged selector; the fine-clock sharpener copy, tried and reverted | superseded by `interpolator-span.md`, which meets both rows | 33487e7 |
 | `interpolator-span.md` | tap span against the interval; C2 near C1, a 1.5 times string, a wider pre-buffer and slower ends, the span check, three attempts on the window and 500 MHz rows, the tt samples, the replica's leading end at half scale for power | superseded by `layout/interpolator-alike-ends.md` (ends alike) and `loop/replica-drawn-string.md` (the replica carries the drawn cell) | dbc0b72 |
+| `select-clock-bias-kick.md` | the select clocks' replica stages kicked the ring's bias and moved its phases with the code; a filtered bias copy, and the benches' start of it | current | 2d2c982 |
+| `selector-walk-time-step.md` | walk steps off by up to 2.5 ps at a 20 ps step limit; settings compared at each corner, 10 ps kept | current | 7bc26d7 |
 | `select-duty-pulse-change.md` | duty cycle over the steady cycles and the pulse at each code change, select lines carried to clk_out from the data they switch; window runs at slow and fast, selector at tt | current | fbb804b |
 | `selector-step-max-attempt-3.md` | `step_max_mismatch` attempt 3: tap 6's receiver found as sample 6's cause; receivers at twice their area, not kept | attempt record | 7fdbc0e |
 
@@ -76,8 +78,8 @@ An attempt record is a repair attempt kept as history.
 
 | note | what it holds | status | written at |
 |---|---|---|---|
-| `interpolator-alike-ends.md` | ends drawn alike at 400 fF and 25/10; the string's own current makes the lagging end early; five-point fit, the window walk's spread, attempts, power; window runs at the other ends of the range and cold | current | string branch |
-| `layout-fault-folded-strip.md` | the planted layout fault: R6's units drawn folded, LVS passes, caught at slow; the slips tried before | current | string branch |
+| `interpolator-alike-ends.md` | ends drawn alike at 400 fF and 10/25 n/p; the string's own current makes the lagging end early; five-point fit, the window walk's spread, the selector rows at tt and fast and the string W7, window runs at the other ends of the range and cold, power | current | 7bc26d7 |
+| `layout-fault-folded-strip.md` | the planted layout fault: R6's units drawn folded, LVS passes, caught at slow; the slips tried before | current | 7bc26d7 |
 | `drawn-string-span.md` | extracted tap wiring tilted the steps; fit on the extracted cells, C2 at 864 fF, strip lengths on the grid | superseded by `interpolator-alike-ends.md` | 3be0e09 |
 
 ## loop

@@ -18,8 +18,9 @@ has more than two units, since the folded strips would not fit the slot's five p
 
 ## Why LVS passes
 
-Netgen merges series strips by length before it compares sizes. The halves are drawn at 0.52 um,
-extracted at 0.52 um, and merge to 1.04 um against 1.045 um in the schematic (0.5 %), so `signoff
+Netgen merges series strips by length before it compares sizes. With R6's units at 1.59 um the
+halves are drawn at 0.80 um and merge to 1.60 um (0.6 %). On the string of commit 443bf35, with
+units of 1.045 um, the halves were drawn and extracted at 0.52 um and merged to 1.04 um (0.5 %), so `signoff
 extract signoff/interp.toml interpolator` reports a match, and `signoff run signoff/interp.toml
 --only drc` passes. The halves are rounded to 0.01 um because the extraction reports lengths on that
 grid: halves on the 5 nm grid (0.525 um) were extracted at 0.53 um, and the merged 1.06 um failed
@@ -44,20 +45,20 @@ extracted with an LVS match, and run on the drawn bench at slow:
 
 ## Figures
 
-`signoff run signoff/interp.toml` on commit c96ab44 (the final string, R6 at two units of
-1.59 um), extracted cells. The fault's figures are those of its planted copy, which signoff builds
-with `make layout` and runs at every corner.
+`signoff run signoff/interp.toml` on the circuit of commit 7bc26d7 (the string W7, R6 at two units
+of 1.59 um), extracted cells: SIGNOFF PASS, the fault caught. The fault's figures are those of its
+planted copy, which signoff builds with `make layout` and runs at every corner.
 
 | corner | without the fault: error, steps 1 to 8 (ps) | with the fault: error, steps 1 to 8 (ps) |
 |---|---|---|
-| tt | 7.13: 15.79 14.92 14.38 13.99 13.90 14.03 15.24 22.76 | 5.38: 15.60 14.72 14.22 13.83 13.79 19.50 12.35 21.00 |
-| slow | 6.11: 18.38 16.94 15.91 15.16 14.62 13.82 9.52 20.65 | 8.97: 18.22 16.81 15.78 15.06 14.57 19.10 6.65 18.79 |
-| fast | 5.94: 13.35 13.11 13.34 13.52 14.17 15.28 20.68 21.57 | 5.53: 13.12 12.86 13.06 13.25 13.99 21.15 17.58 19.98 |
+| tt | 6.30: 16.15 15.32 14.80 14.33 14.15 13.75 14.57 21.92 | 4.59: 15.97 15.12 14.63 14.18 14.05 19.10 11.74 20.21 |
+| slow | 7.01: 18.85 17.44 16.41 15.55 14.91 13.52 8.61 19.71 | 9.82: 18.69 17.30 16.31 15.46 14.86 18.69 5.81 17.89 |
+| fast | 5.24: 13.63 13.43 13.69 13.83 14.40 14.98 20.17 20.87 | 5.14: 13.41 13.19 13.41 13.56 14.21 20.76 17.13 19.33 |
 
-The fold lengthens step 6 by 5.5 to 5.9 ps and shortens step 7 by 2.9 to 3.1 ps. At slow, where
-step 7 is shortest, it falls to 6.65 ps and the row catches the fault (8.97 ps against 7.8 ps). At
+The fold lengthens step 6 by 5.2 to 5.8 ps and shortens step 7 by 2.8 to 3.0 ps. At slow, where
+step 7 is shortest, it falls to 5.81 ps and the row catches the fault (9.82 ps against 7.8 ps). At
 tt and fast the fold brings the boundary step nearer its ideal, and the row still holds. The same
-check on the string W1 (commit 873d77c) read 9.38 ps at slow.
+check read 8.97 ps at slow on the string W6 (commit c96ab44) and 9.38 ps on W1 (commit 873d77c).
 
 Before the string was refitted (commit 443bf35, C2 just made equal to C1) the row missed at every
 corner without the fault, and signoff reported that the fault could catch nothing.

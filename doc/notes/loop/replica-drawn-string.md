@@ -181,5 +181,10 @@ dummies on mid1 and the gate load on its output). The replica's narrow stages th
 late against the live ones at slow and fast, from the device widths alone. The loop bench on the
 string W1 with that buffer (commit 873d77c, `LOOP_BENCH_PROCESSES=2 signoff sim signoff/pll.toml
 loop --corner C --samples 0 -j 2`, extracted cells) read `live_minus_replica_ps` -3.74 ps at tt and
--6.42 ps at fast, static phase errors of +3.11 and -1.87 ps, and 17.63 mW at tt. Slow was not run
-outside CI; the README gives the CI run's figures at every corner.
+-6.42 ps at fast, static phase errors of +3.11 and -1.87 ps, and 17.63 mW at tt.
+
+On the final string W7 with the select clocks on their bias copy (`signoff sim signoff/pll.toml
+loop --corner C --samples 0` of commit 1f6b3ff, extracted cells) `live_minus_replica_ps` reads
+-3.79, -8.57 and -5.82 ps at tt, slow and fast, the static phase error 5.75, 12.09 and
+1.92 ps, and the power 17.64, 15.59 and 20.16 mW. The 10 ps aim for the static phase
+error is missed at slow, where the pump balance and the refbuf and divider paths add up.

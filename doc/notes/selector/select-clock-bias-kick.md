@@ -36,17 +36,22 @@ walk.
 
 ## Result
 
-Runs of the selector and window benches on the alike-ends string, interpolator and fine mux
-extracted, `signoff sim signoff/pll.toml BENCH --corner C --samples 0`:
+Runs of the selector and window benches on the alike-ends string W6, interpolator and fine mux
+extracted, `signoff sim signoff/pll.toml BENCH --corner C --samples 0`, before and after the bias
+copy at the 20 ps step limit that the walks then had. The selector figures at 20 ps carry up to
+2.5 ps of integration error (note `selector-walk-time-step.md`), so the last column repeats the
+runs with the bias copy at 10 ps.
 
-| bench, corner | before | with the bias copy |
-|---|---|---|
-| selector tt, steps (ps) | 8.49 to 24.96 | 11.59 to 22.99 |
-| selector slow, steps (ps) | 9.13 to 22.18 | 8.89 to 22.29 |
-| selector fast, steps (ps) | 7.19 to 24.54 | 9.56 to 24.43 |
-| window 600 MHz slow, boundary steps (steps) | 0.51 to 1.46 | 0.67 to 1.38 |
-| window 600 MHz slow, pulse change (steps) | | 0.41 |
-| window 400 MHz fast, boundary steps (steps) | 1.20 to 1.48 | 1.14 to 1.38 |
+| bench, corner | before, 20 ps | bias copy, 20 ps | bias copy, 10 ps |
+|---|---|---|---|
+| selector tt, steps (ps) | 8.49 to 24.96 | 11.59 to 22.99 | 13.38 to 23.75 |
+| selector slow, steps (ps) | 9.13 to 22.18 | 8.89 to 22.29 | 9.23 to 21.65 |
+| selector fast, steps (ps) | 7.19 to 24.54 | 9.56 to 24.43 | 12.01 to 23.21 |
+| window 600 MHz slow, boundary steps (steps) | 0.51 to 1.46 | 0.67 to 1.38 | 0.67 to 1.42 |
+| window 600 MHz slow, pulse change (steps) | | 0.41 | 0.39 |
+| window 400 MHz fast, boundary steps (steps) | 1.20 to 1.48 | 1.14 to 1.38 | 1.30 to 1.43 |
 
-The up walk's boundary steps at 600 MHz and slow now read 8.9 to 11.2 ps and the down walk's 12.9
-to 15.4 ps, with the coarse mux's group changes at about 9 ps and the wrap at 17.9 ps.
+With the bias copy the up walk's boundary steps at 600 MHz and slow read 8.9 to 11.2 ps and the
+down walk's 12.9 to 15.4 ps, with the coarse mux's group changes at about 9 ps and the wrap at 17.9
+ps, against a spread of about 0.95 steps before. The string was then centred on these walks
+(note `../layout/interpolator-alike-ends.md`).
