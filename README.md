@@ -231,9 +231,10 @@ the flow and the logic have no corner):
 the others on the machine's eight cores, so each took more CPU time than in the CI run of commit
 e75db6e (the loop at tt 2152 s against 1350 s, with the same netlists). The loop bench at fast,
 with two transistor runs of about 27 CPU minutes each, is the longest chain. Since that run the
-walks take a 10 ps step limit, which costs about 1.45 times the CPU at tt and slow and the same at
-fast (note `doc/notes/selector/selector-walk-time-step.md`), and `make check` runs the two
-configurations side by side. The front-end bench is not run by sign-off, since no row reads it.
+walks take a 10 ps step limit (note `doc/notes/selector/selector-walk-time-step.md`), and `make
+check` runs the two configurations side by side. In the CI run of commit 9a28893 that made
+`make check` take 58.7 minutes, over the project's 45, with the selector walks at about twice
+their former CPU (note `doc/notes/ci/ci-time-walk-step.md`). The front-end bench is not run by sign-off, since no row reads it.
 
 The tuning plot comes from the model bench's block runs at tt and the lock transient from the
 settling run of the loop bench at tt, both from the CI run of commit b838461 on the schematic

@@ -127,6 +127,7 @@ An attempt record is a repair attempt kept as history.
 
 | note | what it holds | status | written at |
 |---|---|---|---|
+| `ci-time-walk-step.md` | CI at 58.7 minutes after the walks took a 10 ps step limit; where the CPU went, what to try | current | 9a28893 |
 | `ci-time-priority-filler.md` | CI time attempts 2 to 5: selector as filler, sessions and niceness, pump legs; 37.1 minutes | current | 6a6dd26 |
 | `ci-time-fast-corner-newton.md` | Newton iterations of the selector deck at fast, spread over the live selector | current | 0cf6e12 |
 | `ci-time-longest-chain.md` | CI time attempt 1, which lengthened CI to 67.9 minutes | superseded by `ci-time-priority-filler.md` | 0cf6e12 |
