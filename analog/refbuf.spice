@@ -4,7 +4,7 @@
 * receiver, copied exactly at the divider's clock input
 * weak pull-up, the falling pad edge is not timed
 XMP1 mid pad vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* low trip point, so a slow pad edge and the replica's fast edge see about the same delay
+* low trip point, so a 200 ps pad edge and the replica's fast edge see about the same delay
 XMN1 mid pad vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * drives the clock of two TSPC flops, as in the divider
 XMP2 clk mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, against the specification
 alone, by working concrete cases through it. A second reading of the plan added five cases (S1 to
 S5). The first closed loop on transistors was then reviewed as built, which gave R11 to R18, and
 the landing after it gave R19 to R25. Drawing the interpolator and fine mux gave R26 and R27, and the review of the drawn cells gave R28 to
-R33, and the selector walks on the repaired string gave R34 and R35. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+R33, the selector walks on the repaired string gave R34 and R35, and the conditions of use at the pins gave R36. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Where the covering test belongs to a part that is not built yet, or a figure is still
 missed, the row says so, and the item stands in ``signoff/pending``.
 
@@ -450,3 +450,9 @@ missed, the row says so, and the item stands in ``signoff/pending``.
        reltol 1e-4, at about 1.45 times the CPU at tt and slow (note
        ``doc/notes/selector/selector-walk-time-step.md``).
      - Selector and window benches; the CPU time stands in ``selector-bench-cpu``.
+   * - R36
+     - 2 ns reference edges at fast, a phase pin 20 fF heavier at slow, and the 500 MHz steps at
+       ss, 1.71 V, -40 C fail rows.
+     - moderate
+     - Conditions in the README, the cold case in ``window-cold``.
+     - Reading.

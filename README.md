@@ -63,6 +63,13 @@ CI run of commit c1fd644, whose logic is unchanged. Random jitter has not been e
 | pulse at a code change, 600 MHz slow and 400 MHz fast (steps) | at most 1 | | 0.46 | 0.43 | window |
 | fine steps of the drawn cells alone, largest error (ps) | at most 7.8 | 6.30 | 7.01 | 5.24 | drawn |
 
+The static phase error figures hold for the loop bench's reference, a ramp from 0 to VDD in 200 ps
+(160 ps from 10 to 90 %) behind 50 ohm into the 1 pF pin. The reference receiver trips below half
+supply, so a slower edge makes refclk, and with it clk_out, lead the pin, most at the fast corner.
+With 2 ns edges (10 to 90 %) the static phase error row fails at the fast corner. No run of the
+project's own has found the slowest edge for which the row still holds, so the figures are known
+to hold only for edges as fast as the bench's.
+
 The mismatch samples at tt were not run on this string outside CI; their last figures, with their
 attempts, stand in `signoff/pending` (`step_min_mismatch`, `step_max_mismatch`). The logic bench
 passes its 18 cases with no failure, flags the failed calibration and leaves no output unknown
@@ -84,7 +91,10 @@ steps of 1.11 to 1.35 steps at 600 MHz and fast, 1.20 to 1.44 steps at 400 MHz a
 to 1.38 steps at 600 MHz and tt. At 400 MHz and tt one step reads 1.51 steps, the first from a
 code held since reset, which stands in `signoff/pending` as `window-range-ends`. At ss,
 1.71 V and -40 C it reads 1.88 to 2.40 and 1.99 to 2.21 steps at 600 and 400 MHz, and a duty cycle
-of 43.5 % at 600 MHz, which stands in `signoff/pending` as `window-cold`.
+of 43.5 % at 600 MHz. At that corner the selector at 500 MHz also fails the specification's step
+row for the same cause, since the boundary steps exceed 23.4 ps and the steps into tap 7 sit at the
+7.8 ps limit. The selector bench has not been run at that corner, so no figure is given. Both stand
+in `signoff/pending` as `window-cold`.
 
 ### Power by block
 
@@ -245,6 +255,31 @@ plots come from `make layout-plots` on commit 1f6b3ff's scripts.
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
 
+## Pins
+
+The IP is the analog top level `pll` of `analog/pll.spice` and the logic `pll_ctrl` of `rtl/`,
+joined by the calibration and code lines that `rtl/README.md` lists. The figures under Results hold
+with the pins driven and loaded as below, which is how the loop and selector benches drive and load
+them.
+
+| pin | dir | meaning | drive or load in the benches |
+|---|---|---|---|
+| ref_in | in | 50 MHz reference | 50 ohm source into the 1 pF pin, with the edge given under Results |
+| rst_n | in | asynchronous reset, active low, released on refclk | |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | in | register write, on refclk | |
+| reg_rdata[7:0] | out | register readback | |
+| phase_up, phase_dn | in | one phase step a refclk cycle while exactly one is high | |
+| clk_out | out | selected clock | 200 fF |
+| ph0 to ph15 | out | the 16 ring phases | 20 fF on each pin, all equal |
+| lock, error | out | lock flag; band, trim, time-out or loss-of-lock error | |
+| vdd, vss | supply | 1.8 V within 5 % | |
+
+The 16 phase pins are the nodes that drive the live selector and the replica path, so their loads
+must be equal. A pin loaded more than the others delays its phase, and because the string's middle
+taps follow mostly the leading end, that skew lands mostly on the steps next to tap 7 of the
+interval that the phase leads. With one pin carrying 20 fF more than the others the selector is
+not monotonic at the slow corner, and the specification's step row fails.
+
 ## Commands
 
 | command | what it does |
@@ -281,6 +316,7 @@ stands in `signoff/pending`, the list of rows not met yet and of parts not built
 
 The logic and its bench are in place (`rtl/README.md`, `model/README.md`), and so are the
 real-number models, which the logic bench runs on the plan's design values and the model bench fits
-to the blocks at each corner. The two drawn cells are in place. The jitter budget, the
-crossings, the second circuit fault and the layout fault are not built yet. They stand in
-`signoff/pending` under keys without a colon.
+to the blocks at each corner. The two drawn cells and the planted layout fault are in place. The
+jitter bench, the jitter budget, the crossings, the second circuit fault and the datasheet are not
+built yet. They stand in `signoff/pending`, the jitter bench under its row and the others under
+keys without a colon.
