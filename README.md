@@ -66,9 +66,9 @@ CI run of commit c1fd644, whose logic is unchanged. Random jitter has not been e
 The static phase error figures hold for the loop bench's reference, a ramp from 0 to VDD in 200 ps
 (160 ps from 10 to 90 %) behind 50 ohm into the 1 pF pin. The reference receiver trips below half
 supply, so a slower edge makes refclk, and with it clk_out, lead the pin, most at the fast corner.
-With 2 ns edges (10 to 90 %) the static phase error row fails at the fast corner. No run of the
-project's own has found the slowest edge for which the row still holds, so the figures are known
-to hold only for edges as fast as the bench's.
+With 2 ns edges (10 to 90 %) the static phase error row fails at the fast corner. The project's
+benches have not been run with slower edges, so no slowest passing edge is given, and the figures
+are known to hold only for edges as fast as the bench's.
 
 The mismatch samples at tt were not run on this string outside CI; their last figures, with their
 attempts, stand in `signoff/pending` (`step_min_mismatch`, `step_max_mismatch`). The logic bench
@@ -278,7 +278,8 @@ The 16 phase pins are the nodes that drive the live selector and the replica pat
 must be equal. A pin loaded more than the others delays its phase, and because the string's middle
 taps follow mostly the leading end, that skew lands mostly on the steps next to tap 7 of the
 interval that the phase leads. With one pin carrying 20 fF more than the others the selector is
-not monotonic at the slow corner, and the specification's step row fails.
+not monotonic at the slow corner, and the specification's step row fails. The project's benches
+have not been run with unequal pin loads, so no figure is given.
 
 ## Commands
 
